@@ -1,0 +1,2 @@
+.subckt fothar_fill_1 VDD VSS
+.ends

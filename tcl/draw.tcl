@@ -1,0 +1,211 @@
+namespace eval draw {
+    variable grid 0.005
+    variable height 3.78
+    variable contact 0.16
+    variable diff_cont 0.07
+    variable gate_cont 0.11
+    variable endcap 0.18
+}
+
+proc draw::snap {value} {
+    variable grid
+    return [format %.3f [expr {round($value / $grid) * $grid}]]
+}
+
+proc draw::rect {layer x1 y1 x2 y2} {
+    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    paint $layer
+}
+
+proc draw::erase_rect {layer x1 y1 x2 y2} {
+    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    erase $layer
+}
+
+# A row of devices on one strip of diffusion. Items are {c NET}, a contacted
+# source or drain; {s}, a shared diffusion without contact; and {g L}, a gate
+# of length L. Returns a dict with the x of each contact column (c0, c1, ...)
+# and of each gate (g0, g1, ...), given as its left and right edge.
+proc draw::strip {kind x y w items} {
+    variable contact
+    variable diff_cont
+    variable gate_cont
+    variable endcap
+    set diff [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
+    set cont [expr {$kind eq "n" ? "ndiffc" : "pdiffc"}]
+    set gate [expr {$kind eq "n" ? "nmos" : "pmos"}]
+    set places [dict create]
+    set cursor $x
+    set count [llength $items]
+    set contacts 0
+    set gates 0
+    for {set i 0} {$i < $count} {incr i} {
+        set item [lindex $items $i]
+        switch -- [lindex $item 0] {
+            c {
+                set before [expr {$i == 0 ? $diff_cont : $gate_cont}]
+                set after [expr {$i == $count - 1 ? $diff_cont : $gate_cont}]
+                set left [expr {$cursor + $before}]
+                dict set places c$contacts [list $left [expr {$left + $contact}]]
+                rect $diff $cursor $y [expr {$left + $contact + $after}] [expr {$y + $w}]
+                rect $cont $left [expr {$y + $diff_cont}] [expr {$left + $contact}] [expr {$y + $w - $diff_cont}]
+                set cursor [expr {$left + $contact + $after}]
+                incr contacts
+            }
+            s {
+                rect $diff $cursor $y [expr {$cursor + 0.18}] [expr {$y + $w}]
+                set cursor [expr {$cursor + 0.18}]
+            }
+            g {
+                set length [lindex $item 1]
+                rect $gate $cursor $y [expr {$cursor + $length}] [expr {$y + $w}]
+                rect poly $cursor [expr {$y - $endcap}] [expr {$cursor + $length}] $y
+                rect poly $cursor [expr {$y + $w}] [expr {$cursor + $length}] [expr {$y + $w + $endcap}]
+                dict set places g$gates [list $cursor [expr {$cursor + $length}]]
+                set cursor [expr {$cursor + $length}]
+                incr gates
+            }
+        }
+    }
+    dict set places end $cursor
+    return $places
+}
+
+# Metal1 over a contact column, from y1 to y2.
+proc draw::column {places key y1 y2} {
+    lassign [dict get $places $key] left right
+    rect metal1 $left $y1 $right $y2
+}
+
+# A poly contact whose cut is centred at x, y, with Metal1 over it.
+proc draw::polycontact {x y} {
+    rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect polycont [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.155}] [expr {$x + 0.15}] [expr {$y + 0.155}]
+}
+
+# A narrow device row: diffusion w wide under the gates and 0.30 wide at
+# the contacts, centred on yc. Items as for draw::strip.
+proc draw::narrow {kind x yc w items} {
+    variable contact
+    variable diff_cont
+    variable endcap
+    set diff [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
+    set cont [expr {$kind eq "n" ? "ndiffc" : "pdiffc"}]
+    set gate [expr {$kind eq "n" ? "nmos" : "pmos"}]
+    set places [dict create]
+    set cursor $x
+    set count [llength $items]
+    set contacts 0
+    set gates 0
+    set y1 [expr {$yc - $w / 2.0}]
+    set y2 [expr {$yc + $w / 2.0}]
+
+    # Contacts sit 0.14 from the gates, so the wide pad around each keeps
+    # 0.07 from the poly (Gat.d).
+    for {set i 0} {$i < $count} {incr i} {
+        set item [lindex $items $i]
+        if {[lindex $item 0] eq "c"} {
+            set before [expr {$i == 0 ? $diff_cont : 0.14}]
+            set after [expr {$i == $count - 1 ? $diff_cont : 0.14}]
+            set left [expr {$cursor + $before}]
+            dict set places c$contacts [list $left [expr {$left + $contact}]]
+            rect $diff [expr {$left - $diff_cont}] [expr {$yc - 0.15}] [expr {$left + $contact + $diff_cont}] [expr {$yc + 0.15}]
+            rect $diff $cursor $y1 [expr {$left + $contact + $after}] $y2
+            rect $cont $left [expr {$yc - 0.08}] [expr {$left + $contact}] [expr {$yc + 0.08}]
+            set cursor [expr {$left + $contact + $after}]
+            incr contacts
+        } else {
+            set length [lindex $item 1]
+            rect $gate $cursor $y1 [expr {$cursor + $length}] $y2
+            rect poly $cursor [expr {$y1 - $endcap}] [expr {$cursor + $length}] $y1
+            rect poly $cursor $y2 [expr {$cursor + $length}] [expr {$y2 + $endcap}]
+            dict set places g$gates [list $cursor [expr {$cursor + $length}]]
+            set cursor [expr {$cursor + $length}]
+            incr gates
+        }
+    }
+    dict set places end $cursor
+    return $places
+}
+
+# A Via1 centred at x, y, with Metal1 and Metal2 landing pads.
+proc draw::via {x y} {
+    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.105}] [expr {$x + 0.145}] [expr {$y + 0.105}]
+    rect metal2 [expr {$x - 0.145}] [expr {$y - 0.105}] [expr {$x + 0.145}] [expr {$y + 0.105}]
+    rect via1 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+}
+
+# A port label on a rectangle of metal.
+proc draw::pin {name layer x1 y1 x2 y2 number {use signal} {direction input}} {
+    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    label $name FreeSans 0.1 0 0 0 c $layer
+    port make $number
+    port use $use
+    port class $direction
+    if {$use in {power ground}} {
+        port shape abutment
+    }
+}
+
+# Rails, ties and well of the single template, w microns wide. The rails and
+# tie strips run to both cell edges, as in the kit's cells, so abutting cells
+# merge them.
+proc draw::frame {w nwell_bottom vdd_port vss_port {substrate_tie 1}} {
+    variable height
+    rect metal1 0 -0.22 $w 0.22
+    rect metal1 0 [expr {$height - 0.22}] $w [expr {$height + 0.22}]
+    if {$substrate_tie} {
+        rect psubdiff 0 -0.15 $w 0.15
+    }
+    rect nsubdiff 0 [expr {$height - 0.15}] $w [expr {$height + 0.15}]
+    for {set x 0.16} {$x + 0.16 <= $w} {set x [expr {$x + 0.48}]} {
+        if {$substrate_tie} {
+            rect psubdiffcont $x -0.08 [expr {$x + 0.16}] 0.08
+        }
+        rect nsubdiffcont $x [expr {$height - 0.08}] [expr {$x + 0.16}] [expr {$height + 0.08}]
+    }
+    rect nwell -0.24 $nwell_bottom [expr {$w + 0.24}] [expr {$height + 0.39}]
+    pin VDD metal1 0 [expr {$height - 0.22}] $w [expr {$height + 0.22}] $vdd_port power inout
+    pin VSS metal1 0 -0.22 $w 0.22 $vss_port ground inout
+}
+
+# Start a new cell of w by the template's height.
+proc draw::begin {name w {class CORE}} {
+    variable height
+    load $name -force
+    box values 0 0 0 0
+    select top cell
+    erase
+    property FIXED_BBOX "0 0 [snap $w] $height"
+    property generated_by "mag/$name.tcl"
+    property LEFclass $class
+    property LEFsite CoreSite
+    property LEFsymmetry "X Y"
+}
+
+proc draw::finish {name} {
+    select top cell
+    save $name
+}
+
+# A poly contact above (or below, when side is -1) the gate given by its
+# left and right edge, on a strip whose diffusion ends at edge.
+proc draw::gatecontact {gate edge {side 1}} {
+    lassign $gate left right
+    set x [expr {($left + $right) / 2.0}]
+    set y [expr {$edge + $side * 0.32}]
+    if {$side > 0} {
+        rect poly $left $edge $right $y
+    } else {
+        rect poly $left $y $right $edge
+    }
+    polycontact $x $y
+    return [list $x $y]
+}
+
+# Centre of a contact column.
+proc draw::middle {places key} {
+    lassign [dict get $places $key] left right
+    return [expr {($left + $right) / 2.0}]
+}
