@@ -1,0 +1,167 @@
+Design review
+=============
+
+The findings below are the project's own: the first plan's review (R1 to R12), the second review of the plan (S1 to S4), and what the first cells showed while they were designed and drawn (D1 to D8). Each names the run or test that covers it, or the issue of the later cell that will.
+
+Severity: high means a binding row or a cell's function fails without the fix; medium means a margin or a figure of the datasheet; low means a corner case of a row or of a neighbour.
+
+First plan
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - A hardened MCML flip-flop built as one loop of two copies flips at 20 to 30 fC, against the 100 fC row.
+     - high
+     - Each copy's hold steering must depend on two independent nodes; no third stack level at 1.08 V; 100 fC on the schematic before layout.
+     - Not built yet: fothar_mcml_hdff_1 and its qcrit bench (pending).
+   * - R2
+     - The swing after ten gates cannot stay at 95% in 30 of 30 mismatch samples at the area goal, because the PMOS triode load is near saturation.
+     - high
+     - keep_pct is judged at nominal and the mismatch row bounds swing_last_v at 0.40 V. We also found the load itself to be the main lever (D1) and added a diode load; tail, load and lower pair were sized by the 30-sample run.
+     - cascade_and2 with 30 samples on the schematics (doc/design.md, Mismatch); cascade_and2_swing_mc after extraction.
+   * - R3
+     - The DICE flip-flop's transparent slave captures a glitch of the master node that feeds it at the clock edge.
+     - high
+     - The slave's X0 and X2 (X1 and X3) are written from two different master nodes through separate transmission gates.
+     - Not built yet: fothar_dice_dfq_1 and qcrit_dice_dfq with the strike swept before the closing edge (pending).
+   * - R4
+     - A least swing of 0.45 V breaks the 1% off-branch limit at ff, 125 C.
+     - high
+     - Least swing 0.48 V (bias_swing); a longer lower-pair channel was allowed but not needed: the drawn lower pair gives 0.58% at 0.45 V and 0.21% at 0.50 V at ff, 125 C.
+     - study_offratio on the schematics at ss and ff, 125 C, swings 0.45, 0.475 and 0.5 V (doc/design.md, Off-branch current); offratio_and2 after extraction is not built yet (pending).
+   * - R5
+     - Characterisation and qcrit run counts overrun the CI budget.
+     - medium
+     - Constraint tables of one axis, bisection inside one ngspice process, all loads of a slew in one deck, qcrit at the corners only.
+     - Not built yet: the characteriser and the budget table's measured steps.
+   * - R6
+     - 250 ps per stage at 20 fF has no margin at ss, -40 C.
+     - high
+     - The tail current is held at 45 to 55 uA by the bias cell (45.8 uA at ss, -40 C, 1.08 V). The delay is still missed at every corner (D4).
+     - bias on the schematics and, once the bias cell is drawn, after extraction; cascade_and2 on the schematics at ss, -40 C (doc/design.md).
+   * - R7
+     - The spike ratio of 5 fails at ss, where the kit chain's current falls.
+     - medium
+     - The binding spike rows are judged at tt; the other corners are stretch rows.
+     - Not built yet: spikes_and2 at every corner (pending).
+   * - R8
+     - Tall-template rings at the cell edge fail DRC beside single-height cells.
+     - high
+     - For the single template we drew the empty frame first (fothar_fill_1) and passed abutment beside the kit's cells before devices went in; the tall frame follows with its cells.
+     - abutment of fothar_fill_1 and fothar_mcml_and2_1 with sg13g2_nand2_1, sg13g2_dfrbpq_1 and sg13g2_fill_1; the tall frame is not built yet.
+   * - R9
+     - Ring overhead leaves little device height in the tall template.
+     - medium
+     - Area goals are restated from the measured empty frame.
+     - Not built yet: the tall frame.
+   * - R10
+     - MCML energy and leakage booked with the bias cell's current.
+     - high
+     - The fixture's bias cell and IREF have their own supply (configuration of fothar_mcml_and2_1), and the bias bench does the same.
+     - The bias bench (tail_ua is the gate's own supply current); arcs once the Liberty exists (pending).
+   * - R11
+     - Built views written into committed paths make rebuilt compare a file with itself.
+     - high
+     - Every view is built under build/ and copied only by make release-views.
+     - Test build-clean (make on a clean clone leaves git status clean); rebuilt of lef/fothar.lef.
+   * - R12
+     - The off-branch bench cannot probe an extracted device by name.
+     - medium
+     - offratio becomes a command bench that finds the device by its nets.
+     - Not built yet: offratio_and2 (pending). The schematic study uses device names, which only --schematic allows.
+
+Second review of the plan
+-------------------------
+
+These cases were found by reading the plan. The parts are not built yet, so each is a rule of its cell in doc/design.md and a row of signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - failing case
+     - severity
+     - rule
+     - covered by
+   * - S1
+     - A strike on the DICE cell's internally made clock complement opens both write paths of a same-level pair while the latch stores, so one strike rewrites it; the qcrit bench strikes storage nodes only.
+     - high
+     - Separate local clock inverters for the two write paths of each pair, their drains spaced as a sensitive pair; the qcrit bench strikes every internal clock node with D opposite to the stored bit.
+     - Not built yet (pending row review:S1).
+   * - S2
+     - A strike on the shared VBN erases both copies of the hardened MCML flip-flop, and every flip-flop on that bias cell.
+     - high
+     - The hdff bench strikes VBN and VBP at 100 fC with the fewest and the most gates on the bias cell; bias nets get capacitance or drive until the bit survives.
+     - Not built yet (pending row review:S2).
+   * - S3
+     - The spacing check misses pairs formed through conducting transmission gates between the DICE master and slave.
+     - high
+     - Pairs joined through a conducting transmission gate (M0 with S2, M2 with S0, and likewise) are sensitive pairs for placement and for the spacing script, at 3 um.
+     - Not built yet (pending row review:S3).
+   * - S4
+     - Setup and hold measured at the middle clock slew only miss a hold violation at a slow clock edge.
+     - high
+     - Constraint tables get a clock-slew axis holding at least the fastest and slowest characterised slews.
+     - Not built yet (pending row review:S4).
+
+First cells
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - D1
+     - With plain triode loads the swing after ten gates fell to 0.35 V in the worst of 30 samples: the load that drops 0.5 V is nearly saturated, so a small current or threshold error moves the swing several times over.
+     - high
+     - A diode-connected PMOS beside each triode load, as in a symmetric load, and a replica bias whose amplifier reaches VBP near 0 V (symmetrical OTA).
+     - cascade_and2 with 30 samples on the schematics.
+   * - D2
+     - A simple tail mirror made the tails and the swing follow VDD (swing 0.469 to 0.546 V), because the tail sees T and the diode sees VBN.
+     - high
+     - VREF is made by a cascoded copy of the reference mirror through the resistor, so the swing no longer follows the tail current; the tail ratio carries a 2% trim to centre 45 to 55 uA.
+     - bias on the schematics: tail 45.8 to 54.1 uA, swing 0.510 to 0.530 V.
+   * - D3
+     - A regulated tail mirror (an amplifier holding a fifth-size replica stack at the output level) oscillated, and caps of up to 1 pF on VBN did not settle it.
+     - medium
+     - Not used; the simple tail mirror stays (D2).
+     - Schematic transients during the study; no committed bench, because the circuit is not in the library.
+   * - D4
+     - The AND2 chain takes 330 to 349 ps per stage through B with 20 fF on each output, against 250 ps. The delay is nearly constant over corners because the swing and current are; it is set by R = 0.5 V / 50 uA and about 25 fF of self-load, and the minimum cross-coupled pair alone costs 16%.
+     - high
+     - None yet: the tail current and swing are locked. Open in signoff/pending with its measured value.
+     - cascade_and2 on the schematics and after extraction.
+   * - D5
+     - The AND2 is 56.2 um2 against the 30 um2 goal, 3.4 times the kit's and2_1 plus nand2_1 (16.3 um2): the tail is 8 um2 of gate (R2) and five 2 um pair devices, and the PMOS loads need their own well.
+     - medium
+     - None yet; open in signoff/pending.
+     - goals (area_um2 from lvs).
+   * - D6
+     - The kit's sg13g2_fill_1 has 0.22 um2 of pSD and fails pSD.k alone; beside a cell without a substrate tie it fails in a row. A one-site tie strip of ours is below pSD.k too, so fothar_fill_1 has none, and sg13g2_fill_1 between two fothar_fill_1 would fail.
+     - low
+     - None: a one-site fill cell cannot both pass pSD.k alone and merge its tie with the kit fill's. The abutment run of this issue did not lay that junction.
+     - abutment (not laid: a sample of junctions); named in the closing note.
+   * - D7
+     - Kit cells carry pSD 0.07 um over their edge; a PMOS diffusion of ours 0.3 um from the edge left a pSD.b notch against them and against itself.
+     - medium
+     - The last PMOS diffusion sits 0.13 um from the edge and its end is squared, so its pSD reaches over the edge with no step.
+     - abutment of fothar_mcml_and2_1.
+   * - D8
+     - With one gate on the bias cell, the load replica loop rang (VBP 0.25 V peak to peak).
+     - high
+     - 0.1 pF from VBP to VDD inside the bias cell.
+     - study_bias_step on the schematics at every corner with 1 and 32 gates: ripple below 1 nV after settling.
