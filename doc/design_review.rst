@@ -126,7 +126,7 @@ First cells
      - fix, or reason for none
      - covered by
    * - D1
-     - With plain triode loads the swing after ten gates fell to 0.35 V in the worst of 30 samples: the load that drops 0.5 V is nearly saturated, so a small current or threshold error moves the swing several times over.
+     - In an earlier schematic with plain triode loads, not kept, the swing after ten gates fell well below 0.40 V in the worst of 30 samples: the load that drops 0.5 V is nearly saturated, so a small current or threshold error moves the swing several times over.
      - high
      - A diode-connected PMOS beside each triode load, as in a symmetric load, and a replica bias whose amplifier reaches VBP near 0 V (symmetrical OTA).
      - cascade_and2 with 30 samples on the schematics.
@@ -141,7 +141,7 @@ First cells
      - Not used; the simple tail mirror stays (D2).
      - Schematic transients during the study; no committed bench, because the circuit is not in the library.
    * - D4
-     - The AND2 chain takes 330 to 349 ps per stage through B with 20 fF on each output, against 250 ps. The delay is nearly constant over corners because the swing and current are; it is set by R = 0.5 V / 50 uA and about 25 fF of self-load, and the minimum cross-coupled pair alone costs 16%.
+     - The AND2 chain takes 330 to 349 ps per stage through B with 20 fF on each output, against 250 ps. The delay is nearly constant over corners because the swing and current are; it is set by R = 0.5 V / 50 uA and about 25 fF of self-load.
      - high
      - None yet: the tail current and swing are locked. Open in signoff/pending with its measured value.
      - cascade_and2 on the schematics and after extraction.
@@ -164,4 +164,4 @@ First cells
      - With one gate on the bias cell, the load replica loop rang (VBP 0.25 V peak to peak).
      - high
      - 0.1 pF from VBP to VDD inside the bias cell.
-     - study_bias_step on the schematics at every corner with 1 and 32 gates: ripple below 1 nV after settling.
+     - study_bias_step on the schematics at every corner with 1 and 32 gates: below 1 uV peak to peak after settling.

@@ -36,7 +36,7 @@ Each load is a triode PMOS on VBP with a diode-connected PMOS beside it. The tri
 
 ## Bias cell
 
-The reference current is sunk from IREF through a diode-connected PMOS. Its mirror feeds the VBN diode, a unit of the tail device, at 12.5 uA; the ratio carries a 2% trim that centres the tail range. A cascoded copy of the same mirror sinks 20 uA through a 50 um rppd resistor, so VREF sits at VDD less 0.51 V whatever the supply. A replica half circuit (loads, cross-coupled device, upper and lower device on at VDD, full tail) and a symmetrical OTA set VBP so that the replica's output reaches VREF; the OTA's output stage can pull VBP to about 0.1 V, which the weakest corner needs. VBP has 0.1 pF to VDD, which makes it the dominant pole of that loop.
+The reference current is sunk from IREF through a diode-connected PMOS. Its mirror feeds the VBN diode, a unit of the tail device, at 12.5 uA; the ratio carries a 2% trim that centres the tail range. A cascoded copy of the same mirror sinks 20 uA through a 50 um rppd resistor, so VREF sits at VDD less 0.51 V whatever the supply. A replica half circuit (loads, cross-coupled device, upper and lower device on at VDD, full tail) and a symmetrical OTA set VBP so that the replica's output reaches VREF. The OTA has a push-pull output stage, because the weakest corner needs VBP near ground, below the reach of a five-transistor OTA. VBP has 0.1 pF to VDD, which makes it the dominant pole of that loop.
 
 | device | role | W / L (um) |
 |---|---|---|
@@ -71,7 +71,7 @@ The plan's probe gave 0.58% at 0.5 V and about 1.6% at 0.45 V at ff, 125 C; ours
 
 ### Tail current and delay
 
-`signoff sim signoff/fothar.toml bias --schematic` gives 45.8 uA at ss, -40 C, 1.08 V, the least tail current of all corners; the plan's probe mirror fell to 85% there. The tail stays saturated because the bias cell's replica and the gate share the same stack.
+`signoff sim signoff/fothar.toml bias --schematic` gives 45.8 uA at ss, -40 C, 1.08 V, the least tail current of all corners, 92% of nominal; the plan's probe mirror fell to 85% of its 1.5 V value there.
 
 `signoff sim signoff/fothar.toml cascade_and2 --schematic` runs ten AND2 gates through B with 20 fF on each output.
 
@@ -84,11 +84,11 @@ The plan's probe gave 0.58% at 0.5 V and about 1.6% at 0.45 V at ff, 125 C; ours
 | ff | -40 | 343 | 0.530 | 99.7 |
 | ff | 125 | 336 | 0.510 | 99.6 |
 
-The delay misses the 250 ps row at every corner. It is set by the load, 0.5 V over 50 uA, and by about 25 fF of the gate's own load besides the 20 fF; the plan's probe gave 136 ps with 10 fF. The minimum cross-coupled pair costs 16% of it in our schematic runs. With the tail current and swing locked, the row stays open (doc/design_review.rst, D4).
+The delay misses the 250 ps row at every corner. It is set by the load, 0.5 V over 50 uA, and by about 25 fF of the gate's own load besides the 20 fF; the plan's probe gave 136 ps with 10 fF. With the tail current and swing locked, the row stays open (doc/design_review.rst, D4).
 
 ### Mismatch
 
-The same bench with 30 mismatch samples at tt (`--corner tt`, signoff's fixed seeds) gives a least swing at the tenth gate of 0.430 V, against the 0.40 V row, and 0.588 V at most. The tail (8 um2 of gate), the diode loads and the lower pair were sized by this run; a version with plain triode loads and no diode fell well below 0.40 V. The largest share of the spread is common to all gates on a bias cell: the tail units of the bias cell and its replica load.
+The same bench with 30 mismatch samples at tt (`--corner tt`, signoff's fixed seeds) gives a least swing at the tenth gate of 0.430 V, against the 0.40 V row, and 0.588 V at most. The tail (8 um2 of gate), the diode loads and the lower pair were sized by this run; a version with plain triode loads and no diode fell well below 0.40 V.
 
 ### Loop settling
 
