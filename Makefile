@@ -1,4 +1,5 @@
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON = $(or $(PYTHON_EXE),python3)
 CONFIG = signoff/fothar.toml
 
 # Cells drawn so far: each has mag/CELL.tcl and the mag/CELL.mag it draws.
@@ -18,10 +19,11 @@ views: $(GDS) build/lef/fothar.lef $(EXTRACTED)
 layouts:
 	cd mag && for cell in $(CELLS); do $(MAGIC) < $$cell.tcl > /dev/null || exit 1; done
 
-build/gds/%.gds: mag/%.mag tcl/gds.tcl
+build/gds/%.gds: mag/%.mag tcl/gds.tcl klayout/extblock.py
 	@mkdir -p build/gds
 	cd mag && echo "set cells $*; source ../tcl/gds.tcl" | $(MAGIC) > ../build/gds/$*.log 2>&1
 	@test -s $@
+	$(PYTHON) klayout/extblock.py $@
 
 build/lef/%.lef: mag/%.mag tcl/lef.tcl
 	@mkdir -p build/lef
@@ -32,7 +34,7 @@ build/lef/fothar.lef: $(CELLS:%=build/lef/%.lef) tcl/merge_lef.tcl
 	tclsh tcl/merge_lef.tcl $@ $(CELLS:%=build/lef/%.lef)
 
 # EXTRACTION
-build/extracted/%.spice: mag/%.mag spice/%.spice $(CONFIG)
+build/extracted/%.spice: build/gds/%.gds spice/%.spice $(CONFIG)
 	signoff extract $(CONFIG) $*
 	@test -s $@
 

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797724237
+timestamp 1797728298
 << checkpaint >>
 rect -2048 -2044 5024 2834
 << nwell >>

@@ -209,3 +209,101 @@ proc draw::middle {places key} {
     lassign [dict get $places $key] left right
     return [expr {($left + $right) / 2.0}]
 }
+
+# A column of devices on one strip of diffusion w wide that runs up from y:
+# draw::strip turned a quarter, with the gates lying across the strip.
+# Returns the y of each contact row and gate as its bottom and top edge.
+proc draw::stack {kind x y w items} {
+    variable contact
+    variable diff_cont
+    variable gate_cont
+    variable endcap
+    set diff [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
+    set cont [expr {$kind eq "n" ? "ndiffc" : "pdiffc"}]
+    set gate [expr {$kind eq "n" ? "nmos" : "pmos"}]
+    set places [dict create]
+    set cursor $y
+    set count [llength $items]
+    set contacts 0
+    set gates 0
+    for {set i 0} {$i < $count} {incr i} {
+        set item [lindex $items $i]
+        switch -- [lindex $item 0] {
+            c {
+                set before [expr {$i == 0 ? $diff_cont : $gate_cont}]
+                set after [expr {$i == $count - 1 ? $diff_cont : $gate_cont}]
+                set bottom [expr {$cursor + $before}]
+                dict set places c$contacts [list $bottom [expr {$bottom + $contact}]]
+                rect $diff $x $cursor [expr {$x + $w}] [expr {$bottom + $contact + $after}]
+                rect $cont [expr {$x + $diff_cont}] $bottom [expr {$x + $w - $diff_cont}] [expr {$bottom + $contact}]
+                set cursor [expr {$bottom + $contact + $after}]
+                incr contacts
+            }
+            s {
+                rect $diff $x $cursor [expr {$x + $w}] [expr {$cursor + 0.18}]
+                set cursor [expr {$cursor + 0.18}]
+            }
+            g {
+                set length [lindex $item 1]
+                rect $gate $x $cursor [expr {$x + $w}] [expr {$cursor + $length}]
+                rect poly [expr {$x - $endcap}] $cursor $x [expr {$cursor + $length}]
+                rect poly [expr {$x + $w}] $cursor [expr {$x + $w + $endcap}] [expr {$cursor + $length}]
+                dict set places g$gates [list $cursor [expr {$cursor + $length}]]
+                set cursor [expr {$cursor + $length}]
+                incr gates
+            }
+        }
+    }
+    dict set places end $cursor
+    return $places
+}
+
+# A poly contact centred at x, y with only the Metal1 its cut needs (0.26 by
+# 0.16), for a contact that joins a larger piece of Metal1 close to a rail
+# or to a contact column.
+proc draw::slimcontact {x y} {
+    rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect polycont [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.08}] [expr {$x + 0.13}] [expr {$y + 0.08}]
+}
+
+# A slim poly contact at x, y joined by poly to gate key of a row from
+# draw::strip or draw::narrow; edge is the y where the gate leaves its
+# channel. A gate longer than the contact's poly gets a stem only under the
+# contact, so the rest of its end cap keeps its usual clearance.
+proc draw::gatepad {places key edge x y} {
+    lassign [dict get $places $key] left right
+    if {$x - 0.15 >= $left && $x + 0.15 <= $right} {
+        set left [expr {$x - 0.15}]
+        set right [expr {$x + 0.15}]
+    }
+    rect poly $left [expr {min($edge, $y)}] $right [expr {max($edge, $y)}]
+    rect poly [expr {min($left, $x - 0.15)}] [expr {$y - 0.15}] [expr {max($right, $x + 0.15)}] [expr {$y + 0.15}]
+    slimcontact $x $y
+}
+
+# One straight rppd segment from x, length long and width wide, with a poly
+# head holding a contact at each end. Returns the centres of the two head
+# contacts as x1 y x2 y.
+#
+# A head contact sits exactly 0.20 from the body: the kit's Rppd.c wants the
+# salicide block, which ends where the body ends, neither nearer nor farther.
+proc draw::resistor {x y length {width 0.5}} {
+    variable contact
+    set space 0.20
+    set enclosure 0.07
+    set head [expr {$space + $contact + $enclosure}]
+    set right [expr {$x + $length}]
+    set low [expr {$y + ($width - $contact) / 2.0}]
+    set high [expr {$y + ($width + $contact) / 2.0}]
+    rect ppolyres $x $y $right [expr {$y + $width}]
+    rect poly [expr {$x - $head}] $y $x [expr {$y + $width}]
+    rect poly $right $y [expr {$right + $head}] [expr {$y + $width}]
+    set centres {}
+    foreach left [list [expr {$x - $space - $contact}] [expr {$right + $space}]] {
+        rect polycont $left $low [expr {$left + $contact}] $high
+        rect metal1 [expr {$left - 0.05}] $low [expr {$left + $contact + 0.05}] $high
+        lappend centres [expr {$left + $contact / 2.0}] [expr {$y + $width / 2.0}]
+    }
+    return $centres
+}
