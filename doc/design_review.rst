@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below are the project's own: the first plan's review (R1 to R12), the second review of the plan (S1 to S4), and what the first cells showed while they were designed and drawn (D1 to D8). Each names the run or test that covers it, or the issue of the later cell that will.
+The findings below are the project's own: the first plan's review (R1 to R12), the second review of the plan (S1 to S4), and what the first cells showed while they were designed and drawn (D1 to D10). Each names the run or test that covers it, or the issue of the later cell that will.
 
 Severity: high means a binding row or a cell's function fails without the fix; medium means a margin or a figure of the datasheet; low means a corner case of a row or of a neighbour.
 
@@ -26,7 +26,7 @@ First plan
      - The swing after ten gates cannot stay at 95% in 30 of 30 mismatch samples at the area goal, because the PMOS triode load is near saturation.
      - high
      - keep_pct is judged at nominal and the mismatch row bounds swing_last_v at 0.40 V. We also found the load itself to be the main lever (D1) and added a diode load; tail, load and lower pair were sized by the 30-sample run.
-     - cascade_and2 with 30 samples on the schematics (doc/design.md, Mismatch); cascade_and2_swing_mc after extraction.
+     - cascade_and2 with 30 samples on the schematics (least 0.430 V) and cascade_and2_swing_mc after extraction in signoff run (least 0.485 V).
    * - R3
      - The DICE flip-flop's transparent slave captures a glitch of the master node that feeds it at the clock edge.
      - high
@@ -46,7 +46,7 @@ First plan
      - 250 ps per stage at 20 fF has no margin at ss, -40 C.
      - high
      - The tail current is held at 45 to 55 uA by the bias cell (45.8 uA at ss, -40 C, 1.08 V). The delay is still missed at every corner (D4).
-     - bias on the schematics and, once the bias cell is drawn, after extraction; cascade_and2 on the schematics at ss, -40 C (doc/design.md).
+     - bias_tail in signoff run (45.8 uA at ss, -40 C); cascade_and2 on the schematics and after extraction (doc/design.md).
    * - R7
      - The spike ratio of 5 fails at ss, where the kit chain's current falls.
      - medium
@@ -141,7 +141,7 @@ First cells
      - Not used; the simple tail mirror stays (D2).
      - Schematic transients during the study; no committed bench, because the circuit is not in the library.
    * - D4
-     - The AND2 chain takes 330 to 349 ps per stage through B with 20 fF on each output, against 250 ps. The delay is nearly constant over corners because the swing and current are; it is set by R = 0.5 V / 50 uA and about 25 fF of self-load.
+     - The AND2 chain takes 335 to 350 ps per stage through B with 20 fF on each output on the schematics, and 370 to 388 ps after extraction, against 250 ps. The delay is nearly constant over corners because the swing and current are; it is set by R = 0.5 V / 50 uA and about 25 fF of self-load.
      - high
      - None yet: the tail current and swing are locked. Open in signoff/pending with its measured value.
      - cascade_and2 on the schematics and after extraction.
@@ -151,10 +151,10 @@ First cells
      - None yet; open in signoff/pending.
      - goals (area_um2 from lvs).
    * - D6
-     - The kit's sg13g2_fill_1 has 0.22 um2 of pSD and fails pSD.k alone; beside a cell without a substrate tie it fails in a row. A one-site tie strip of ours is below pSD.k too, so fothar_fill_1 has none, and sg13g2_fill_1 between two fothar_fill_1 would fail.
-     - low
-     - None: a one-site fill cell cannot both pass pSD.k alone and merge its tie with the kit fill's. The abutment run of this issue did not lay that junction.
-     - abutment (not laid: a sample of junctions); named in the closing note.
+     - The kit's sg13g2_fill_1 has 0.22 um2 of pSD and fails pSD.k alone; a fill cell of ours without a substrate tie made it fail in a row (abutment laid sg13g2_fill_1 between two fothar_fill_1), and a nwell that started higher than the kit's left an NW.b notch in one site.
+     - medium
+     - fothar_fill_1 carries a full-width tie and a well from y = 1.75 um, as the kit's fill does; its lone tie is below pSD.k like the kit's, and signoff judges a cell without gates between two gate cells, where the ties merge.
+     - drc and abutment of fothar_fill_1 (57 junctions in 11 rows).
    * - D7
      - Kit cells carry pSD 0.07 um over their edge; a PMOS diffusion of ours 0.3 um from the edge left a pSD.b notch against them and against itself.
      - medium
@@ -165,3 +165,13 @@ First cells
      - high
      - 0.1 pF from VBP to VDD inside the bias cell.
      - study_bias_step on the schematics at every corner with 1 and 32 gates: below 1 uV peak to peak after settling.
+   * - D9
+     - Magic writes rppd without EXTBlock, so the bias cell's resistor was no device and its LVS failed.
+     - high
+     - make adds EXTBlock around each resistor's body and heads to the GDS it writes, and signoff judges that GDS.
+     - lvs of fothar_mcml_bias_1 (27 devices match).
+   * - D10
+     - The bias cell's wide PMOS wells make the kit derive nBuLay, which failed NBL.b against rows above and below; the nBuLay:block drawn over the cell reaches 1.03 um into the row above, and two bias cells 0.96 to 1.44 um apart still fail NBLB.b.
+     - low
+     - nBuLay:block over the cell; bias cells are placed abutted or further apart, a rule for the routed block.
+     - abutment of fothar_mcml_bias_1; the placement rule waits for the routed block.

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797728299
+timestamp 1797728839
 << checkpaint >>
 rect -2048 -2044 13568 2834
 << nwell >>

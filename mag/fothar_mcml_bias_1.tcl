@@ -217,7 +217,8 @@ draw::via $qt_start $track3
 draw::via [draw::middle $tail c4] $track3
 
 # LOAD REPLICA
-# QU and QL copy a gate's stacked input pair and QC its off branch.
+# QU and QL copy a gate's stacked input pair, and QC its cross-coupled
+# device that conducts on the low side.
 set replica [draw::strip n [expr {[dict get $tail end] + 0.21}] [expr {$nmos_top - 2.0}] 2.0 \
     {{c QT} {g 0.13} {s} {g 0.13} {c VR}}]
 set qc [draw::narrow n [expr {[lindex [dict get $replica c1] 0] - 0.07}] $track3 0.15 {{c VR} {g 0.13} {c QT}}]

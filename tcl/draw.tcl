@@ -17,58 +17,157 @@ proc draw::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc draw::erase_rect {layer x1 y1 x2 y2} {
-    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
-    erase $layer
+# Places of a row's items along its length, from start. Items are {c NET},
+# a contacted source or drain; {s}, a shared diffusion without contact; and
+# {g L}, a gate of length L. Each place is {kind from to} and, for a
+# contact, also the start of its cut; gap is the contact's clearance to a
+# gate.
+proc draw::walk {start items gap} {
+    variable contact
+    variable diff_cont
+    set places {}
+    set cursor $start
+    set count [llength $items]
+    for {set i 0} {$i < $count} {incr i} {
+        set item [lindex $items $i]
+        switch -- [lindex $item 0] {
+            c {
+                set before [expr {$i == 0 ? $diff_cont : $gap}]
+                set after [expr {$i == $count - 1 ? $diff_cont : $gap}]
+                set cut [expr {$cursor + $before}]
+                set end [expr {$cut + $contact + $after}]
+                lappend places [list c $cursor $end $cut]
+            }
+            s {
+                set end [expr {$cursor + 0.18}]
+                lappend places [list s $cursor $end]
+            }
+            g {
+                set end [expr {$cursor + [lindex $item 1]}]
+                lappend places [list g $cursor $end]
+            }
+        }
+        set cursor $end
+    }
+    return $places
 }
 
-# A row of devices on one strip of diffusion. Items are {c NET}, a contacted
-# source or drain; {s}, a shared diffusion without contact; and {g L}, a gate
-# of length L. Returns a dict with the x of each contact column (c0, c1, ...)
-# and of each gate (g0, g1, ...), given as its left and right edge.
+# The dict that the row procs return: the span of each contact cut (c0,
+# c1, ...) and of each gate (g0, g1, ...) along the row, and its end.
+proc draw::named {places} {
+    variable contact
+    set named [dict create]
+    set contacts 0
+    set gates 0
+    foreach place $places {
+        lassign $place kind from to cut
+        if {$kind eq "c"} {
+            dict set named c$contacts [list $cut [expr {$cut + $contact}]]
+            incr contacts
+        } elseif {$kind eq "g"} {
+            dict set named g$gates [list $from $to]
+            incr gates
+        }
+    }
+    dict set named end [lindex $places end 2]
+    return $named
+}
+
+proc draw::layers {kind} {
+    if {$kind eq "n"} {
+        return {ndiff ndiffc nmos}
+    }
+    return {pdiff pdiffc pmos}
+}
+
+# A row of devices on one strip of diffusion w wide from y, running right
+# from x, with the gates upright.
 proc draw::strip {kind x y w items} {
     variable contact
     variable diff_cont
     variable gate_cont
     variable endcap
-    set diff [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
-    set cont [expr {$kind eq "n" ? "ndiffc" : "pdiffc"}]
-    set gate [expr {$kind eq "n" ? "nmos" : "pmos"}]
-    set places [dict create]
-    set cursor $x
-    set count [llength $items]
-    set contacts 0
-    set gates 0
-    for {set i 0} {$i < $count} {incr i} {
-        set item [lindex $items $i]
-        switch -- [lindex $item 0] {
+    lassign [layers $kind] diff cont gate
+    set places [walk $x $items $gate_cont]
+    foreach place $places {
+        lassign $place type from to cut
+        switch -- $type {
             c {
-                set before [expr {$i == 0 ? $diff_cont : $gate_cont}]
-                set after [expr {$i == $count - 1 ? $diff_cont : $gate_cont}]
-                set left [expr {$cursor + $before}]
-                dict set places c$contacts [list $left [expr {$left + $contact}]]
-                rect $diff $cursor $y [expr {$left + $contact + $after}] [expr {$y + $w}]
-                rect $cont $left [expr {$y + $diff_cont}] [expr {$left + $contact}] [expr {$y + $w - $diff_cont}]
-                set cursor [expr {$left + $contact + $after}]
-                incr contacts
+                rect $diff $from $y $to [expr {$y + $w}]
+                rect $cont $cut [expr {$y + $diff_cont}] [expr {$cut + $contact}] [expr {$y + $w - $diff_cont}]
             }
             s {
-                rect $diff $cursor $y [expr {$cursor + 0.18}] [expr {$y + $w}]
-                set cursor [expr {$cursor + 0.18}]
+                rect $diff $from $y $to [expr {$y + $w}]
             }
             g {
-                set length [lindex $item 1]
-                rect $gate $cursor $y [expr {$cursor + $length}] [expr {$y + $w}]
-                rect poly $cursor [expr {$y - $endcap}] [expr {$cursor + $length}] $y
-                rect poly $cursor [expr {$y + $w}] [expr {$cursor + $length}] [expr {$y + $w + $endcap}]
-                dict set places g$gates [list $cursor [expr {$cursor + $length}]]
-                set cursor [expr {$cursor + $length}]
-                incr gates
+                rect $gate $from $y $to [expr {$y + $w}]
+                rect poly $from [expr {$y - $endcap}] $to $y
+                rect poly $from [expr {$y + $w}] $to [expr {$y + $w + $endcap}]
             }
         }
     }
-    dict set places end $cursor
-    return $places
+    return [named $places]
+}
+
+# A column of devices on one strip of diffusion w wide from x, running up
+# from y: draw::strip turned a quarter, with the gates lying across it.
+proc draw::stack {kind x y w items} {
+    variable contact
+    variable diff_cont
+    variable gate_cont
+    variable endcap
+    lassign [layers $kind] diff cont gate
+    set places [walk $y $items $gate_cont]
+    foreach place $places {
+        lassign $place type from to cut
+        switch -- $type {
+            c {
+                rect $diff $x $from [expr {$x + $w}] $to
+                rect $cont [expr {$x + $diff_cont}] $cut [expr {$x + $w - $diff_cont}] [expr {$cut + $contact}]
+            }
+            s {
+                rect $diff $x $from [expr {$x + $w}] $to
+            }
+            g {
+                rect $gate $x $from [expr {$x + $w}] $to
+                rect poly [expr {$x - $endcap}] $from $x $to
+                rect poly [expr {$x + $w}] $from [expr {$x + $w + $endcap}] $to
+            }
+        }
+    }
+    return [named $places]
+}
+
+# A narrow device row: diffusion w wide under the gates and 0.30 wide at
+# the contacts, centred on yc. Contacts sit 0.14 from the gates, so the
+# wide pad around each keeps 0.07 from the poly (Gat.d).
+proc draw::narrow {kind x yc w items} {
+    variable contact
+    variable diff_cont
+    variable endcap
+    lassign [layers $kind] diff cont gate
+    set y1 [expr {$yc - $w / 2.0}]
+    set y2 [expr {$yc + $w / 2.0}]
+    set places [walk $x $items 0.14]
+    foreach place $places {
+        lassign $place type from to cut
+        switch -- $type {
+            c {
+                rect $diff [expr {$cut - $diff_cont}] [expr {$yc - 0.15}] [expr {$cut + $contact + $diff_cont}] [expr {$yc + 0.15}]
+                rect $diff $from $y1 $to $y2
+                rect $cont $cut [expr {$yc - 0.08}] [expr {$cut + $contact}] [expr {$yc + 0.08}]
+            }
+            s {
+                rect $diff $from $y1 $to $y2
+            }
+            g {
+                rect $gate $from $y1 $to $y2
+                rect poly $from [expr {$y1 - $endcap}] $to $y1
+                rect poly $from $y2 $to [expr {$y2 + $endcap}]
+            }
+        }
+    }
+    return [named $places]
 }
 
 # Metal1 over a contact column, from y1 to y2.
@@ -84,50 +183,6 @@ proc draw::polycontact {x y} {
     rect metal1 [expr {$x - 0.15}] [expr {$y - 0.155}] [expr {$x + 0.15}] [expr {$y + 0.155}]
 }
 
-# A narrow device row: diffusion w wide under the gates and 0.30 wide at
-# the contacts, centred on yc. Items as for draw::strip.
-proc draw::narrow {kind x yc w items} {
-    variable contact
-    variable diff_cont
-    variable endcap
-    set diff [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
-    set cont [expr {$kind eq "n" ? "ndiffc" : "pdiffc"}]
-    set gate [expr {$kind eq "n" ? "nmos" : "pmos"}]
-    set places [dict create]
-    set cursor $x
-    set count [llength $items]
-    set contacts 0
-    set gates 0
-    set y1 [expr {$yc - $w / 2.0}]
-    set y2 [expr {$yc + $w / 2.0}]
-
-    # Contacts sit 0.14 from the gates, so the wide pad around each keeps
-    # 0.07 from the poly (Gat.d).
-    for {set i 0} {$i < $count} {incr i} {
-        set item [lindex $items $i]
-        if {[lindex $item 0] eq "c"} {
-            set before [expr {$i == 0 ? $diff_cont : 0.14}]
-            set after [expr {$i == $count - 1 ? $diff_cont : 0.14}]
-            set left [expr {$cursor + $before}]
-            dict set places c$contacts [list $left [expr {$left + $contact}]]
-            rect $diff [expr {$left - $diff_cont}] [expr {$yc - 0.15}] [expr {$left + $contact + $diff_cont}] [expr {$yc + 0.15}]
-            rect $diff $cursor $y1 [expr {$left + $contact + $after}] $y2
-            rect $cont $left [expr {$yc - 0.08}] [expr {$left + $contact}] [expr {$yc + 0.08}]
-            set cursor [expr {$left + $contact + $after}]
-            incr contacts
-        } else {
-            set length [lindex $item 1]
-            rect $gate $cursor $y1 [expr {$cursor + $length}] $y2
-            rect poly $cursor [expr {$y1 - $endcap}] [expr {$cursor + $length}] $y1
-            rect poly $cursor $y2 [expr {$cursor + $length}] [expr {$y2 + $endcap}]
-            dict set places g$gates [list $cursor [expr {$cursor + $length}]]
-            set cursor [expr {$cursor + $length}]
-            incr gates
-        }
-    }
-    dict set places end $cursor
-    return $places
-}
 
 # A Via1 centred at x, y, with Metal1 and Metal2 landing pads.
 proc draw::via {x y} {
@@ -210,53 +265,6 @@ proc draw::middle {places key} {
     return [expr {($left + $right) / 2.0}]
 }
 
-# A column of devices on one strip of diffusion w wide that runs up from y:
-# draw::strip turned a quarter, with the gates lying across the strip.
-# Returns the y of each contact row and gate as its bottom and top edge.
-proc draw::stack {kind x y w items} {
-    variable contact
-    variable diff_cont
-    variable gate_cont
-    variable endcap
-    set diff [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
-    set cont [expr {$kind eq "n" ? "ndiffc" : "pdiffc"}]
-    set gate [expr {$kind eq "n" ? "nmos" : "pmos"}]
-    set places [dict create]
-    set cursor $y
-    set count [llength $items]
-    set contacts 0
-    set gates 0
-    for {set i 0} {$i < $count} {incr i} {
-        set item [lindex $items $i]
-        switch -- [lindex $item 0] {
-            c {
-                set before [expr {$i == 0 ? $diff_cont : $gate_cont}]
-                set after [expr {$i == $count - 1 ? $diff_cont : $gate_cont}]
-                set bottom [expr {$cursor + $before}]
-                dict set places c$contacts [list $bottom [expr {$bottom + $contact}]]
-                rect $diff $x $cursor [expr {$x + $w}] [expr {$bottom + $contact + $after}]
-                rect $cont [expr {$x + $diff_cont}] $bottom [expr {$x + $w - $diff_cont}] [expr {$bottom + $contact}]
-                set cursor [expr {$bottom + $contact + $after}]
-                incr contacts
-            }
-            s {
-                rect $diff $x $cursor [expr {$x + $w}] [expr {$cursor + 0.18}]
-                set cursor [expr {$cursor + 0.18}]
-            }
-            g {
-                set length [lindex $item 1]
-                rect $gate $x $cursor [expr {$x + $w}] [expr {$cursor + $length}]
-                rect poly [expr {$x - $endcap}] $cursor $x [expr {$cursor + $length}]
-                rect poly [expr {$x + $w}] $cursor [expr {$x + $w + $endcap}] [expr {$cursor + $length}]
-                dict set places g$gates [list $cursor [expr {$cursor + $length}]]
-                set cursor [expr {$cursor + $length}]
-                incr gates
-            }
-        }
-    }
-    dict set places end $cursor
-    return $places
-}
 
 # A poly contact centred at x, y with only the Metal1 its cut needs (0.26 by
 # 0.16), for a contact that joins a larger piece of Metal1 close to a rail

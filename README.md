@@ -20,7 +20,7 @@ Fothar is a standard-cell library for the IHP SG13G2 kit, for detector read-out 
 | ngspice | benches and characterisation |
 | OpenSTA | Liberty checks; the `sta` that ships with OpenROAD serves here |
 | OpenROAD | the routed block |
-| KLayout | the kit's DRC deck, inside `signoff` |
+| KLayout | the kit's DRC deck, inside `signoff`; klayout/extblock.py adds the EXTBlock layer that Magic leaves off rppd resistors |
 | `signoff` | the sign-off |
 
 The sign-off is `signoff run signoff/fothar.toml`. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of what is not built or not met yet; no release is cut while it holds a row. The flow's own `make lvs` is not used, because it fails as installed; LVS is signoff's.

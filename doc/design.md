@@ -11,12 +11,12 @@ We keep the kit's core supply and the MCML report's level scheme (section 5.7): 
 | supply | 1.2 V, 1.08 V at ss, 1.32 V at ff |
 | MCML high level | VDD |
 | MCML low level | VDD less the swing |
-| swing | 0.51 to 0.53 V over every corner at -40 and 125 C |
+| swing | 0.517 to 0.538 V over every corner at -40 and 125 C |
 | tail current | 50 uA nominal, 45.8 to 54.1 uA over every corner at -40 and 125 C |
 | bias cell current | 100 to 114 uA, IREF excluded |
 | reference | IREF, 10 uA sunk by the chip's bias block |
 
-The swing and tail figures are from `signoff sim signoff/fothar.toml bias --schematic`; the bias rows are judged on the extracted cells by `signoff run`.
+The swing, tail and bias current figures are the bias rows of `signoff run signoff/fothar.toml`, on the extracted AND2 and bias cell.
 
 ## AND2
 
@@ -55,7 +55,7 @@ We also tried a regulated tail mirror, an amplifier holding a fifth-size replica
 
 ## Study
 
-Each table names the command that made it; all ran on the schematics, because the bias cell is not drawn yet.
+The supply decision was made on the schematics, before layout; each table names the command that made it. The last table gives the same benches after extraction.
 
 ### Off-branch current
 
@@ -71,7 +71,7 @@ The plan's probe gave 0.58% at 0.5 V and about 1.6% at 0.45 V at ff, 125 C; ours
 
 ### Tail current and delay
 
-`signoff sim signoff/fothar.toml bias --schematic` gives 45.8 uA at ss, -40 C, 1.08 V, the least tail current of all corners, 92% of nominal; the plan's probe mirror fell to 85% of its 1.5 V value there.
+`signoff sim signoff/fothar.toml bias --schematic` gives 45.8 uA at ss, -40 C, 1.08 V, the least tail current of all corners, 92% of nominal; the plan's probe mirror fell to 85% of its 1.5 V value there. The extracted cells give the same 45.8 uA.
 
 `signoff sim signoff/fothar.toml cascade_and2 --schematic` runs ten AND2 gates through B with 20 fF on each output.
 
@@ -90,6 +90,21 @@ The delay misses the 250 ps row at every corner. It is set by the load, 0.5 V ov
 
 The same bench with 30 mismatch samples at tt (`--corner tt`, signoff's fixed seeds) gives a least swing at the tenth gate of 0.430 V, against the 0.40 V row, and 0.588 V at most. The tail (8 um2 of gate), the diode loads and the lower pair were sized by this run; a version with plain triode loads and no diode fell well below 0.40 V.
 
+### After extraction
+
+`signoff run signoff/fothar.toml` runs the bias and cascade benches on the extracted AND2 and bias cell.
+
+| corner | temperature | tail (uA) | bias current (uA) | swing (V) | delay per stage (ps) | swing at the tenth (V) | kept (%) |
+|---|---|---|---|---|---|---|---|
+| tt | -40 | 49.9 | 107.4 | 0.529 | 375 | 0.530 | 100.1 |
+| tt | 125 | 51.1 | 107.1 | 0.522 | 377 | 0.523 | 99.9 |
+| ss | -40 | 45.8 | 100.2 | 0.522 | 374 | 0.525 | 100.7 |
+| ss | 125 | 47.6 | 101.6 | 0.528 | 388 | 0.528 | 100.0 |
+| ff | -40 | 53.8 | 114.1 | 0.538 | 382 | 0.538 | 99.8 |
+| ff | 125 | 54.1 | 111.6 | 0.517 | 370 | 0.518 | 99.8 |
+
+The 30 mismatch samples give a least swing at the tenth gate of 0.485 V. Extraction adds about 35 ps per stage, with 14.9 fF of wiring in the AND2, and raises the swing by about 0.01 V: the four resistor rows have six more heads than the schematic's one resistor, about 70 ohm each on 26 kohm.
+
 ### Loop settling
 
 `signoff sim signoff/fothar.toml study_bias_step --schematic --at gates=1,32` powers the bias cell up with one gate, or with the load of 32, and kicks a tail with 20 uA for 1 ns. At every corner VBN and VBP settle with no ringing left (below 1 uV peak to peak 1 us after the kick).
@@ -106,7 +121,16 @@ Every layout is drawn by a Magic Tcl script (mag/CELL.tcl) that places boxes thr
 | gate | 0.33 um from the tie strip | pSD.i and pSD.j |
 | last PMOS diffusion | 0.13 um from the edge, end squared | its pSD merges with the kit's over the edge without a notch |
 
-The AND2 is 14.88 um wide (31 sites) and 56.2 um2, against the 30 um2 goal and the 16.3 um2 of the kit's and2_1 plus nand2_1. Its pins are on Metal1 (A and A_N, B_N and B, Y and Y_N side by side); signoff's pex gives 14.9 fF of wiring.
+| cell | width (um) | area (um2) | wiring (fF) |
+|---|---|---|---|
+| fothar_mcml_and2_1 | 14.88 | 56.2 | 14.9 |
+| fothar_mcml_bias_1 | 57.60 | 217.7 | 47.8 |
+| fothar_fill_1 | 0.48 | 1.8 | 0.06 |
+| sg13g2_and2_1 plus sg13g2_nand2_1 | | 16.3 | |
+
+Areas and wiring are signoff's lvs and pex figures. The AND2 misses its 30 um2 goal: the tail is 8 um2 of gate, the five pair devices are 2 um wide, and the PMOS loads need a well of their own. Its pins are on Metal1, with A and A_N, B_N and B, and Y and Y_N side by side.
+
+The bias cell is as wide as its parts: the 50 um rppd resistor is four series rows of 12.5 um, and the mirror, capacitor and replica devices take the full height. Magic writes rppd without the EXTBlock layer that marks it as a resistor, so `make` adds EXTBlock around each resistor's body and heads (klayout/extblock.py) and signoff judges the GDS that `make` writes. The bias cell's PMOS wells are wide enough that the kit derives nBuLay under them, which failed NBL.b against rows above and below; nBuLay:block is drawn over the cell, reaching 0.24 um past its sides and 1.03 um into the row above. Two bias cells 0.96 to 1.44 um apart would still fail NBLB.b, so bias cells are placed abutted or further apart.
 
 ## Rules for cells not built yet
 
