@@ -1,4 +1,5 @@
-* cascade_and2: ten AND2 gates in a chain through B, 20 fF on each output, one bias cell
+* cascade_and2: ten AND2 gates in a chain through B, {cload} fF on each output, one bias cell
+.param cload=20
 vdd VDD 0 {vdd}
 iref IREF 0 10u
 xbias IREF VBN VBP VDD 0 fothar_mcml_bias_1
@@ -11,35 +12,35 @@ vin_n Y0_N 0 pulse({vdd} {vdd - 0.5} 1n 50p 50p 4.95n 10n)
 
 * CHAIN
 x1 AH AL Y0 Y0_N Y1 Y1_N VBN VBP VDD 0 fothar_mcml_and2_1
-c1 Y1 0 20f
-c1_n Y1_N 0 20f
+c1 Y1 0 {cload * 1f}
+c1_n Y1_N 0 {cload * 1f}
 x2 AH AL Y1 Y1_N Y2 Y2_N VBN VBP VDD 0 fothar_mcml_and2_1
-c2 Y2 0 20f
-c2_n Y2_N 0 20f
+c2 Y2 0 {cload * 1f}
+c2_n Y2_N 0 {cload * 1f}
 x3 AH AL Y2 Y2_N Y3 Y3_N VBN VBP VDD 0 fothar_mcml_and2_1
-c3 Y3 0 20f
-c3_n Y3_N 0 20f
+c3 Y3 0 {cload * 1f}
+c3_n Y3_N 0 {cload * 1f}
 x4 AH AL Y3 Y3_N Y4 Y4_N VBN VBP VDD 0 fothar_mcml_and2_1
-c4 Y4 0 20f
-c4_n Y4_N 0 20f
+c4 Y4 0 {cload * 1f}
+c4_n Y4_N 0 {cload * 1f}
 x5 AH AL Y4 Y4_N Y5 Y5_N VBN VBP VDD 0 fothar_mcml_and2_1
-c5 Y5 0 20f
-c5_n Y5_N 0 20f
+c5 Y5 0 {cload * 1f}
+c5_n Y5_N 0 {cload * 1f}
 x6 AH AL Y5 Y5_N Y6 Y6_N VBN VBP VDD 0 fothar_mcml_and2_1
-c6 Y6 0 20f
-c6_n Y6_N 0 20f
+c6 Y6 0 {cload * 1f}
+c6_n Y6_N 0 {cload * 1f}
 x7 AH AL Y6 Y6_N Y7 Y7_N VBN VBP VDD 0 fothar_mcml_and2_1
-c7 Y7 0 20f
-c7_n Y7_N 0 20f
+c7 Y7 0 {cload * 1f}
+c7_n Y7_N 0 {cload * 1f}
 x8 AH AL Y7 Y7_N Y8 Y8_N VBN VBP VDD 0 fothar_mcml_and2_1
-c8 Y8 0 20f
-c8_n Y8_N 0 20f
+c8 Y8 0 {cload * 1f}
+c8_n Y8_N 0 {cload * 1f}
 x9 AH AL Y8 Y8_N Y9 Y9_N VBN VBP VDD 0 fothar_mcml_and2_1
-c9 Y9 0 20f
-c9_n Y9_N 0 20f
+c9 Y9 0 {cload * 1f}
+c9_n Y9_N 0 {cload * 1f}
 x10 AH AL Y9 Y9_N Y10 Y10_N VBN VBP VDD 0 fothar_mcml_and2_1
-c10 Y10 0 20f
-c10_n Y10_N 0 20f
+c10 Y10 0 {cload * 1f}
+c10_n Y10_N 0 {cload * 1f}
 
 .tran 2p 31n
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below are the project's own: the first plan's review (R1 to R12), the second review of the plan (S1 to S4), and what the first cells showed while they were designed and drawn (D1 to D10). Each names the run or test that covers it, or the issue of the later cell that will.
+The findings below are the project's own: the first plan's review (R1 to R12), the second review of the plan (S1 to S4), what the first cells showed while they were designed and drawn (D1 to D10), and the review of the landed AND2's speed (D11 and D12). Each names the run or test that covers it, or the issue of the later cell that will.
 
 Severity: high means a binding row or a cell's function fails without the fix; medium means a margin or a figure of the datasheet; low means a corner case of a row or of a neighbour.
 
@@ -143,12 +143,12 @@ First cells
    * - D4
      - The AND2 chain takes 335 to 350 ps per stage through B with 20 fF on each output on the schematics, and 370 to 388 ps after extraction, against 250 ps. The delay is nearly constant over corners because the swing and current are; it is set by R = 0.5 V / 50 uA and about 25 fF of self-load.
      - high
-     - None yet: the tail current and swing are locked. Open in signoff/pending with its measured value.
+     - The reason given was wrong; see D11.
      - cascade_and2 on the schematics and after extraction.
    * - D5
-     - The AND2 is 56.2 um2 against the 30 um2 goal, 3.4 times the kit's and2_1 plus nand2_1 (16.3 um2): the tail is 8 um2 of gate (R2) and five 2 um pair devices, and the PMOS loads need their own well.
+     - The AND2 was 56.2 um2 against the 30 um2 goal, 3.4 times the kit's and2_1 plus nand2_1 (16.3 um2): the tail is 8 um2 of gate (R2) and five 2 um pair devices, and the PMOS loads need their own well.
      - medium
-     - None yet; open in signoff/pending.
+     - Without the cross-coupled pair (D11) it is 50.8 um2. The rest stays open in signoff/pending (D12).
      - goals (area_um2 from lvs).
    * - D6
      - The kit's sg13g2_fill_1 has 0.22 um2 of pSD and fails pSD.k alone; a fill cell of ours without a substrate tie made it fail in a row (abutment laid sg13g2_fill_1 between two fothar_fill_1), and a nwell that started higher than the kit's left an NW.b notch in one site.
@@ -175,3 +175,13 @@ First cells
      - low
      - nBuLay:block over the cell; bias cells are placed abutted or further apart, a rule for the routed block.
      - abutment of fothar_mcml_bias_1; the placement rule waits for the routed block.
+   * - D11
+     - The missed cascade_and2_delay row was put down to the locked tail current and swing. The load sweep says otherwise: 137, 234 and 332 ps per stage at 0, 10 and 20 fF (tt, schematic), a slope of 0.94 times 0.52 V / 50 uA, so the gate's own 14 fF of load and its RC response were the levers. The minimum cross-coupled pair alone cost 16% of the delay at 20 fF.
+     - high
+     - Speed study of eight designs (doc/design.md). The cross-coupled pair is taken out of the AND2 and of the bias cell's replica: 278, 326 and 250 ps at 20 fF (tt, ss, ff, schematic), least mismatch swing unchanged at 0.422 V, off-branch ratio at ff, 125 C up from 0.38% to 0.71%. Lighter loads fail the 30-sample row and a peaking load gains 1%, so no design of the study reaches 250 ps; the row stays open with its measured value.
+     - benches/study_speed_*.spice with the commands in doc/design.md; cascade_and2 load sweep after extraction.
+   * - D12
+     - Loads above the NMOS tree, the floorplan that the XOR2 and flip-flop are to reuse, leave the tree 1.25 um of height. With 1.25 um pairs the off-branch ratio at ff, 125 C is 2.2%, against 1%, because a narrow lower pair steers less completely at the ff corner's 0.446 V swing.
+     - high
+     - Not drawn: the AND2 keeps 2 um pairs beside the full-height tail and its loads in a column of their own. The floorplan needs the 4 x 2/1 tail refolded into 1.33 um fingers under the loads, with the bias cell's unit redrawn to match; open in signoff/pending as review:and2_floorplan.
+     - study_speed_narrow at ss and ff, 125 C.

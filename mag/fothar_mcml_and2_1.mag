@@ -1,13 +1,13 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797728298
+timestamp 1797737148
 << checkpaint >>
 rect -2048 -2044 5024 2834
 << nwell >>
-rect -48 650 3024 834
-rect 2278 350 3024 650
-rect 2278 198 2694 350
+rect -48 650 2736 834
+rect 1948 350 2736 650
+rect 1948 198 2364 350
 << nmos >>
 rect 178 96 204 496
 rect 280 96 306 496
@@ -18,13 +18,11 @@ rect 790 96 990 496
 rect 1066 96 1266 496
 rect 1342 96 1542 496
 rect 1618 96 1818 496
-rect 2002 195 2028 225
-rect 2116 195 2142 225
 << pmos >>
-rect 2408 260 2448 660
-rect 2524 260 2564 660
-rect 2754 460 2780 660
-rect 2856 460 2882 660
+rect 2078 260 2118 660
+rect 2194 260 2234 660
+rect 2466 460 2492 660
+rect 2568 460 2594 660
 << ndiff >>
 rect 110 482 178 496
 rect 110 110 124 482
@@ -69,54 +67,34 @@ rect 1542 96 1618 110
 rect 1818 482 1886 496
 rect 1818 110 1840 482
 rect 1872 110 1886 482
-rect 1928 226 1988 240
-rect 1928 194 1942 226
-rect 1974 225 1988 226
-rect 2042 226 2102 240
-rect 2042 225 2056 226
-rect 1974 195 2002 225
-rect 2028 195 2056 225
-rect 1974 194 1988 195
-rect 1928 180 1988 194
-rect 2042 194 2056 195
-rect 2088 225 2102 226
-rect 2156 226 2216 240
-rect 2156 225 2170 226
-rect 2088 195 2116 225
-rect 2142 195 2170 225
-rect 2088 194 2102 195
-rect 2042 180 2102 194
-rect 2156 194 2170 195
-rect 2202 194 2216 226
-rect 2156 180 2216 194
 rect 1818 96 1886 110
 << pdiff >>
-rect 2914 660 2950 684
-rect 2340 646 2408 660
-rect 2340 274 2354 646
-rect 2386 274 2408 646
-rect 2340 260 2408 274
-rect 2448 646 2524 660
-rect 2448 274 2470 646
-rect 2502 274 2524 646
-rect 2448 260 2524 274
-rect 2564 646 2632 660
-rect 2564 274 2586 646
-rect 2618 274 2632 646
-rect 2686 646 2754 660
-rect 2686 474 2700 646
-rect 2732 474 2754 646
-rect 2686 460 2754 474
-rect 2780 646 2856 660
-rect 2780 474 2802 646
-rect 2834 474 2856 646
-rect 2780 460 2856 474
-rect 2882 646 2950 660
-rect 2882 474 2904 646
-rect 2936 474 2950 646
-rect 2882 460 2950 474
-rect 2914 436 2950 460
-rect 2564 260 2632 274
+rect 2626 660 2662 684
+rect 2010 646 2078 660
+rect 2010 274 2024 646
+rect 2056 274 2078 646
+rect 2010 260 2078 274
+rect 2118 646 2194 660
+rect 2118 274 2140 646
+rect 2172 274 2194 646
+rect 2118 260 2194 274
+rect 2234 646 2302 660
+rect 2234 274 2256 646
+rect 2288 274 2302 646
+rect 2398 646 2466 660
+rect 2398 474 2412 646
+rect 2444 474 2466 646
+rect 2398 460 2466 474
+rect 2492 646 2568 660
+rect 2492 474 2514 646
+rect 2546 474 2568 646
+rect 2492 460 2568 474
+rect 2594 646 2662 660
+rect 2594 474 2616 646
+rect 2648 474 2662 646
+rect 2594 460 2662 474
+rect 2626 436 2662 460
+rect 2234 260 2302 274
 << ndiffc >>
 rect 124 110 156 482
 rect 226 110 258 482
@@ -129,18 +107,15 @@ rect 1012 110 1044 482
 rect 1288 110 1320 482
 rect 1564 110 1596 482
 rect 1840 110 1872 482
-rect 1942 194 1974 226
-rect 2056 194 2088 226
-rect 2170 194 2202 226
 << pdiffc >>
-rect 2354 274 2386 646
-rect 2470 274 2502 646
-rect 2586 274 2618 646
-rect 2700 474 2732 646
-rect 2802 474 2834 646
-rect 2904 474 2936 646
+rect 2024 274 2056 646
+rect 2140 274 2172 646
+rect 2256 274 2288 646
+rect 2412 474 2444 646
+rect 2514 474 2546 646
+rect 2616 474 2648 646
 << psubdiff >>
-rect 0 16 2976 30
+rect 0 16 2688 30
 rect 0 -16 32 16
 rect 64 -16 128 16
 rect 160 -16 224 16
@@ -169,13 +144,10 @@ rect 2272 -16 2336 16
 rect 2368 -16 2432 16
 rect 2464 -16 2528 16
 rect 2560 -16 2624 16
-rect 2656 -16 2720 16
-rect 2752 -16 2816 16
-rect 2848 -16 2912 16
-rect 2944 -16 2976 16
-rect 0 -30 2976 -16
+rect 2656 -16 2688 16
+rect 0 -30 2688 -16
 << nsubdiff >>
-rect 0 772 2976 786
+rect 0 772 2688 786
 rect 0 740 32 772
 rect 64 740 128 772
 rect 160 740 224 772
@@ -204,11 +176,8 @@ rect 2272 740 2336 772
 rect 2368 740 2432 772
 rect 2464 740 2528 772
 rect 2560 740 2624 772
-rect 2656 740 2720 772
-rect 2752 740 2816 772
-rect 2848 740 2912 772
-rect 2944 740 2976 772
-rect 0 726 2976 740
+rect 2656 740 2688 772
+rect 0 726 2688 740
 << psubdiffcont >>
 rect 32 -16 64 16
 rect 128 -16 160 16
@@ -238,9 +207,6 @@ rect 2336 -16 2368 16
 rect 2432 -16 2464 16
 rect 2528 -16 2560 16
 rect 2624 -16 2656 16
-rect 2720 -16 2752 16
-rect 2816 -16 2848 16
-rect 2912 -16 2944 16
 << nsubdiffcont >>
 rect 32 740 64 772
 rect 128 740 160 772
@@ -270,14 +236,11 @@ rect 2336 740 2368 772
 rect 2432 740 2464 772
 rect 2528 740 2560 772
 rect 2624 740 2656 772
-rect 2720 740 2752 772
-rect 2816 740 2848 772
-rect 2912 740 2944 772
 << poly >>
-rect 2408 660 2448 696
-rect 2524 660 2564 696
-rect 2754 660 2780 696
-rect 2856 660 2882 696
+rect 2078 660 2118 696
+rect 2194 660 2234 696
+rect 2466 660 2492 696
+rect 2568 660 2594 696
 rect 161 576 221 590
 rect 161 544 175 576
 rect 207 544 221 576
@@ -327,35 +290,26 @@ rect 1618 544 1702 560
 rect 1734 560 1748 576
 rect 1734 544 1818 560
 rect 1618 496 1818 544
-rect 1985 326 2045 340
-rect 1985 294 1999 326
-rect 2031 294 2045 326
-rect 1985 280 2045 294
-rect 2002 225 2028 280
-rect 2002 159 2028 195
-rect 2116 225 2142 261
-rect 2754 426 2780 460
-rect 2856 426 2882 460
-rect 2737 412 2797 426
-rect 2737 380 2751 412
-rect 2783 380 2797 412
-rect 2737 366 2797 380
-rect 2839 412 2899 426
-rect 2839 380 2853 412
-rect 2885 380 2899 412
-rect 2839 366 2899 380
-rect 2408 226 2448 260
-rect 2524 226 2564 260
-rect 2116 141 2142 195
-rect 2398 212 2458 226
-rect 2398 180 2412 212
-rect 2444 180 2458 212
-rect 2398 166 2458 180
-rect 2514 212 2574 226
-rect 2514 180 2528 212
-rect 2560 180 2574 212
-rect 2514 166 2574 180
-rect 2099 127 2159 141
+rect 2466 426 2492 460
+rect 2568 426 2594 460
+rect 2449 412 2509 426
+rect 2449 380 2463 412
+rect 2495 380 2509 412
+rect 2449 366 2509 380
+rect 2551 412 2611 426
+rect 2551 380 2565 412
+rect 2597 380 2611 412
+rect 2551 366 2611 380
+rect 2078 226 2118 260
+rect 2194 226 2234 260
+rect 2068 212 2128 226
+rect 2068 180 2082 212
+rect 2114 180 2128 212
+rect 2068 166 2128 180
+rect 2184 212 2244 226
+rect 2184 180 2198 212
+rect 2230 180 2244 212
+rect 2184 166 2244 180
 rect 178 60 204 96
 rect 280 60 306 96
 rect 382 60 408 96
@@ -365,9 +319,6 @@ rect 790 60 990 96
 rect 1066 60 1266 96
 rect 1342 60 1542 96
 rect 1618 60 1818 96
-rect 2099 95 2113 127
-rect 2145 95 2159 127
-rect 2099 81 2159 95
 << polycont >>
 rect 175 544 207 576
 rect 277 544 309 576
@@ -378,14 +329,12 @@ rect 874 544 906 576
 rect 1150 544 1182 576
 rect 1426 544 1458 576
 rect 1702 544 1734 576
-rect 1999 294 2031 326
-rect 2751 380 2783 412
-rect 2853 380 2885 412
-rect 2412 180 2444 212
-rect 2528 180 2560 212
-rect 2113 95 2145 127
+rect 2463 380 2495 412
+rect 2565 380 2597 412
+rect 2082 180 2114 212
+rect 2198 180 2230 212
 << metal1 >>
-rect 0 772 2976 800
+rect 0 772 2688 800
 rect 0 740 32 772
 rect 64 740 128 772
 rect 160 740 224 772
@@ -414,13 +363,10 @@ rect 2272 740 2336 772
 rect 2368 740 2432 772
 rect 2464 740 2528 772
 rect 2560 740 2624 772
-rect 2656 740 2720 772
-rect 2752 740 2816 772
-rect 2848 740 2912 772
-rect 2944 740 2976 772
-rect 0 712 2976 740
+rect 2656 740 2688 772
+rect 0 712 2688 740
 rect 379 591 411 712
-rect 2354 646 2386 656
+rect 2024 646 2056 656
 rect 161 576 221 591
 rect 161 544 175 576
 rect 207 544 221 576
@@ -510,83 +456,59 @@ rect 1320 189 1333 190
 rect 1288 100 1320 110
 rect 1840 482 1872 492
 rect 1827 230 1840 231
-rect 1985 330 2045 341
-rect 1985 290 1995 330
-rect 2035 290 2045 330
-rect 1985 279 2045 290
-rect 2157 316 2215 317
-rect 2157 276 2166 316
-rect 2206 276 2215 316
-rect 2157 275 2215 276
-rect 2341 316 2354 317
-rect 2470 646 2502 712
-rect 2386 316 2399 317
-rect 2341 276 2350 316
-rect 2390 276 2399 316
-rect 2341 275 2354 276
+rect 2011 316 2024 317
+rect 2140 646 2172 712
+rect 2056 316 2069 317
+rect 2011 276 2020 316
+rect 2060 276 2069 316
+rect 2011 275 2024 276
+rect 2056 275 2069 276
 rect 1872 230 1885 231
 rect 1827 190 1836 230
 rect 1876 190 1885 230
 rect 1827 189 1840 190
 rect 1564 44 1596 110
 rect 1872 189 1885 190
-rect 1942 226 1974 240
-rect 1942 145 1974 194
-rect 2043 230 2101 242
-rect 2043 190 2052 230
-rect 2092 190 2101 230
-rect 2043 178 2101 190
-rect 2170 226 2202 275
-rect 2170 180 2202 194
-rect 2386 275 2399 276
-rect 2354 227 2386 274
-rect 2470 264 2502 274
-rect 2586 646 2618 656
-rect 2700 646 2732 656
-rect 2687 540 2700 541
-rect 2802 646 2834 712
-rect 2732 540 2745 541
-rect 2687 500 2696 540
-rect 2736 500 2745 540
-rect 2687 499 2700 500
-rect 2732 499 2745 500
-rect 2700 464 2732 474
-rect 2904 646 2936 656
-rect 2891 540 2904 541
-rect 2936 540 2949 541
-rect 2891 500 2900 540
-rect 2940 500 2949 540
-rect 2891 499 2904 500
-rect 2802 464 2834 474
-rect 2936 499 2949 500
-rect 2904 464 2936 474
-rect 2737 412 2899 427
-rect 2737 380 2751 412
-rect 2783 380 2853 412
-rect 2885 380 2899 412
-rect 2737 365 2899 380
-rect 2586 227 2618 274
-rect 2354 212 2458 227
-rect 2354 180 2412 212
-rect 2444 180 2458 212
-rect 2354 165 2458 180
-rect 2514 212 2631 227
-rect 2514 180 2528 212
-rect 2560 180 2631 212
+rect 2024 227 2056 274
+rect 2140 264 2172 274
+rect 2256 646 2288 656
+rect 2412 646 2444 656
+rect 2399 540 2412 541
+rect 2514 646 2546 712
+rect 2444 540 2457 541
+rect 2399 500 2408 540
+rect 2448 500 2457 540
+rect 2399 499 2412 500
+rect 2444 499 2457 500
+rect 2412 464 2444 474
+rect 2616 646 2648 656
+rect 2603 540 2616 541
+rect 2648 540 2661 541
+rect 2603 500 2612 540
+rect 2652 500 2661 540
+rect 2603 499 2616 500
+rect 2514 464 2546 474
+rect 2648 499 2661 500
+rect 2616 464 2648 474
+rect 2449 412 2611 427
+rect 2449 380 2463 412
+rect 2495 380 2565 412
+rect 2597 380 2611 412
+rect 2449 365 2611 380
+rect 2256 227 2288 274
+rect 2024 212 2128 227
+rect 2024 180 2082 212
+rect 2114 180 2128 212
+rect 2024 165 2128 180
+rect 2184 212 2301 227
+rect 2184 180 2198 212
+rect 2230 180 2301 212
 rect 1840 100 1872 110
-rect 1929 144 1987 145
-rect 1929 104 1938 144
-rect 1978 104 1987 144
-rect 2514 144 2631 180
-rect 1929 103 1987 104
-rect 2099 131 2159 142
-rect 2099 91 2109 131
-rect 2149 91 2159 131
-rect 2514 104 2582 144
-rect 2622 104 2631 144
-rect 2514 103 2631 104
-rect 2099 80 2159 91
-rect 0 16 2976 44
+rect 2184 144 2301 180
+rect 2184 104 2252 144
+rect 2292 104 2301 144
+rect 2184 103 2301 104
+rect 0 16 2688 44
 rect 0 -16 32 16
 rect 64 -16 128 16
 rect 160 -16 224 16
@@ -615,11 +537,8 @@ rect 2272 -16 2336 16
 rect 2368 -16 2432 16
 rect 2464 -16 2528 16
 rect 2560 -16 2624 16
-rect 2656 -16 2720 16
-rect 2752 -16 2816 16
-rect 2848 -16 2912 16
-rect 2944 -16 2976 16
-rect 0 -44 2976 -16
+rect 2656 -16 2688 16
+rect 0 -44 2688 -16
 << via1 >>
 rect 222 362 226 402
 rect 226 362 258 402
@@ -643,88 +562,56 @@ rect 768 190 772 230
 rect 1284 190 1288 230
 rect 1288 190 1320 230
 rect 1320 190 1324 230
-rect 1995 326 2035 330
-rect 1995 294 1999 326
-rect 1999 294 2031 326
-rect 2031 294 2035 326
-rect 1995 290 2035 294
-rect 2166 276 2206 316
-rect 2350 276 2354 316
-rect 2354 276 2386 316
-rect 2386 276 2390 316
+rect 2020 276 2024 316
+rect 2024 276 2056 316
+rect 2056 276 2060 316
 rect 1836 190 1840 230
 rect 1840 190 1872 230
 rect 1872 190 1876 230
-rect 2052 226 2092 230
-rect 2052 194 2056 226
-rect 2056 194 2088 226
-rect 2088 194 2092 226
-rect 2052 190 2092 194
-rect 2696 500 2700 540
-rect 2700 500 2732 540
-rect 2732 500 2736 540
-rect 2900 500 2904 540
-rect 2904 500 2936 540
-rect 2936 500 2940 540
-rect 1938 104 1978 144
-rect 2109 127 2149 131
-rect 2109 95 2113 127
-rect 2113 95 2145 127
-rect 2145 95 2149 127
-rect 2109 91 2149 95
-rect 2582 104 2622 144
+rect 2408 500 2412 540
+rect 2412 500 2444 540
+rect 2444 500 2448 540
+rect 2612 500 2616 540
+rect 2616 500 2648 540
+rect 2648 500 2652 540
+rect 2252 104 2292 144
 << metal2 >>
-rect 2687 540 2745 541
-rect 2687 500 2696 540
-rect 2736 500 2745 540
-rect 2687 499 2745 500
-rect 2891 540 2949 541
-rect 2891 500 2900 540
-rect 2940 500 2949 540
-rect 2891 499 2949 500
+rect 2399 540 2457 541
+rect 2399 500 2408 540
+rect 2448 500 2457 540
+rect 2399 499 2457 500
+rect 2603 540 2661 541
+rect 2603 500 2612 540
+rect 2652 500 2661 540
+rect 2603 499 2661 500
 rect 213 402 679 403
 rect 213 362 222 402
 rect 262 362 630 402
 rect 670 362 679 402
 rect 213 361 679 362
-rect 1986 330 2044 331
-rect 1986 317 1995 330
-rect 315 316 1995 317
+rect 2408 317 2448 499
+rect 315 316 2457 317
 rect 315 276 324 316
-rect 364 290 1995 316
-rect 2035 317 2044 330
-rect 2696 317 2736 499
-rect 2035 316 2745 317
-rect 2035 290 2166 316
-rect 364 276 2166 290
-rect 2206 276 2350 316
-rect 2390 276 2745 316
-rect 315 275 2745 276
-rect 519 230 2101 231
+rect 364 276 2020 316
+rect 2060 276 2457 316
+rect 315 275 2457 276
+rect 519 230 1885 231
 rect 519 190 528 230
 rect 568 190 732 230
 rect 772 190 1284 230
 rect 1324 190 1836 230
-rect 1876 190 2052 230
-rect 2092 190 2101 230
-rect 519 189 2101 190
-rect 2900 145 2940 499
-rect 111 144 2949 145
+rect 1876 190 1885 230
+rect 519 189 1885 190
+rect 2612 145 2652 499
+rect 111 144 2661 145
 rect 111 104 120 144
-rect 160 104 1938 144
-rect 1978 131 2582 144
-rect 1978 104 2109 131
-rect 111 103 2109 104
-rect 2100 91 2109 103
-rect 2149 104 2582 131
-rect 2622 104 2949 144
-rect 2149 103 2949 104
-rect 2149 91 2158 103
-rect 2100 90 2158 91
+rect 160 104 2252 144
+rect 2292 104 2661 144
+rect 111 103 2661 104
 << labels >>
-flabel metal1 0 712 2976 800 0 FreeSans 160 0 0 0 VDD
+flabel metal1 0 712 2688 800 0 FreeSans 160 0 0 0 VDD
 port 9 nsew power bidirectional abutment
-flabel metal1 0 -44 2976 44 0 FreeSans 160 0 0 0 VSS
+flabel metal1 0 -44 2688 44 0 FreeSans 160 0 0 0 VSS
 port 10 nsew ground bidirectional abutment
 flabel metal1 161 529 221 591 0 FreeSans 160 0 0 0 A
 port 1 nsew signal input
@@ -740,10 +627,10 @@ flabel metal1 124 100 156 104 0 FreeSans 160 0 0 0 Y_N
 port 6 nsew signal output
 flabel metal1 860 529 1748 591 0 FreeSans 160 0 0 0 VBN
 port 7 nsew signal input
-flabel metal1 2737 365 2899 427 0 FreeSans 160 0 0 0 VBP
+flabel metal1 2449 365 2611 427 0 FreeSans 160 0 0 0 VBP
 port 8 nsew signal input
 << properties >>
-string FIXED_BBOX 0 0 2976 756
+string FIXED_BBOX 0 0 2688 756
 string generated_by mag/fothar_mcml_and2_1.tcl
 string LEFclass CORE
 string LEFsite CoreSite

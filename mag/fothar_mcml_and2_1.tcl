@@ -1,6 +1,6 @@
 source ../tcl/draw.tcl
 
-set width 14.88
+set width 13.44
 draw::begin fothar_mcml_and2_1 $width
 draw::frame $width 3.25 9 10
 
@@ -54,30 +54,8 @@ foreach key {g0 g1 g2 g3} {
 }
 draw::rect metal1 [expr {[lindex $bias(g0) 0] - 0.15}] 2.645 [expr {[lindex $bias(g3) 0] + 0.15}] 2.955
 
-# CROSS-COUPLED PAIR
-# Minimum width, so its diffusion narrows to 0.15 um under the gates.
-set cross [draw::narrow n [expr {[dict get $tail end] + 0.21}] $bar_t 0.15 {
-    {c Y_N} {g 0.13} {c T} {g 0.13} {c Y}}]
-set x_cross_yn [draw::middle $cross c0]
-set x_cross_t [draw::middle $cross c1]
-set x_cross_y [draw::middle $cross c2]
-draw::rect metal1 [expr {$x_cross_yn - 0.08}] [expr {$bar_yn - 0.105}] [expr {$x_cross_yn + 0.08}] 1.20
-draw::via $x_cross_yn $bar_yn
-draw::rect metal1 [expr {$x_cross_t - 0.145}] [expr {$bar_t - 0.16}] [expr {$x_cross_t + 0.145}] [expr {$bar_t + 0.16}]
-draw::via $x_cross_t $bar_t
-draw::rect metal1 [expr {$x_cross_y - 0.08}] 0.90 [expr {$x_cross_y + 0.08}] [expr {$bar_y + 0.105}]
-draw::via $x_cross_y $bar_y
-lassign [dict get $cross g0] left right
-draw::rect poly $left 1.125 $right 1.55
-draw::polycontact [expr {($left + $right) / 2.0}] 1.55
-draw::via [expr {($left + $right) / 2.0}] 1.55
-lassign [dict get $cross g1] left right
-draw::rect poly $left 0.555 $right 0.975
-draw::polycontact [expr {($left + $right) / 2.0}] 0.555
-draw::via [expr {($left + $right) / 2.0}] 0.555
-
 # DIODE LOADS
-set well_left [expr {[dict get $cross end] + 0.31}]
+set well_left [expr {[dict get $tail end] + 0.31}]
 set diodes [draw::strip p [expr {$well_left + 0.31}] 1.30 2.0 {
     {c Y} {g 0.2} {c VDD} {g 0.2} {c Y_N}}]
 set x_diode_y [draw::middle $diodes c0]
@@ -120,7 +98,7 @@ draw::rect nwell [expr {[dict get $diodes end] - 0.1}] 1.75 [expr {$width + 0.24
 
 # ROUTING
 bar $bar_yn $x_yn $x_triode_yn
-bar $bar_t $x_t $x_cross_t
+bar $bar_t $x_t [draw::middle $tail c4]
 bar $bar_y $x_y $x_triode_y
 bar $bar_s1 $x_s1 $x_s1b
 

@@ -1,15 +1,15 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797728839
+timestamp 1797737157
 << checkpaint >>
 rect -2048 -2044 13568 2834
 << nwell >>
 rect -48 678 11568 834
 rect 4098 224 4758 678
 rect 4978 82 6842 678
-rect 9304 370 11286 678
-rect 10396 82 11286 370
+rect 9190 370 11172 678
+rect 10282 82 11172 370
 << nmos >>
 rect 2948 284 3148 604
 rect 3224 284 3250 604
@@ -24,25 +24,24 @@ rect 7800 204 8000 604
 rect 8076 204 8276 604
 rect 8454 204 8480 604
 rect 8516 204 8542 604
-rect 8624 254 8650 284
-rect 8836 204 8936 604
-rect 9012 204 9112 604
-rect 9290 144 9490 304
+rect 8722 204 8822 604
+rect 8898 204 8998 604
+rect 9176 144 9376 304
 rect 4234 96 4834 136
-rect 9608 140 9808 240
-rect 9928 140 10128 240
+rect 9494 140 9694 240
+rect 9814 140 10014 240
 << pmos >>
 rect 4228 286 4628 386
 rect 5108 144 5148 544
 rect 5224 144 5624 544
 rect 5808 144 6208 544
 rect 6312 144 6712 659
-rect 9366 500 9566 600
-rect 9608 500 9808 600
-rect 9928 500 10128 600
-rect 10170 500 10370 600
-rect 10526 144 10552 344
-rect 10656 144 11156 644
+rect 9252 500 9452 600
+rect 9494 500 9694 600
+rect 9814 500 10014 600
+rect 10056 500 10256 600
+rect 10412 144 10438 344
+rect 10542 144 11042 644
 << ndiff >>
 rect 2880 590 2948 604
 rect 2880 298 2894 590
@@ -102,44 +101,36 @@ rect 8386 204 8454 218
 rect 8480 204 8516 604
 rect 8542 590 8610 604
 rect 8542 218 8564 590
-rect 8596 284 8610 590
-rect 8768 590 8836 604
-rect 8664 285 8724 299
-rect 8664 284 8678 285
-rect 8596 254 8624 284
-rect 8650 254 8678 284
-rect 8596 218 8610 254
-rect 8664 253 8678 254
-rect 8710 253 8724 285
-rect 8664 239 8724 253
-rect 8768 218 8782 590
-rect 8814 218 8836 590
+rect 8596 218 8610 590
 rect 8542 204 8610 218
-rect 8768 204 8836 218
-rect 8936 590 9012 604
-rect 8936 218 8958 590
-rect 8990 218 9012 590
-rect 8936 204 9012 218
-rect 9112 590 9180 604
-rect 9112 218 9134 590
-rect 9166 218 9180 590
-rect 9112 204 9180 218
-rect 9222 290 9290 304
-rect 9222 158 9236 290
-rect 9268 158 9290 290
-rect 9222 144 9290 158
-rect 9490 290 9558 304
-rect 9490 158 9512 290
-rect 9544 158 9558 290
-rect 9608 294 9808 308
-rect 9608 262 9622 294
-rect 9794 262 9808 294
-rect 9608 240 9808 262
-rect 9928 294 10128 308
-rect 9928 262 9942 294
-rect 10114 262 10128 294
-rect 9928 240 10128 262
-rect 9490 144 9558 158
+rect 8654 590 8722 604
+rect 8654 218 8668 590
+rect 8700 218 8722 590
+rect 8654 204 8722 218
+rect 8822 590 8898 604
+rect 8822 218 8844 590
+rect 8876 218 8898 590
+rect 8822 204 8898 218
+rect 8998 590 9066 604
+rect 8998 218 9020 590
+rect 9052 218 9066 590
+rect 8998 204 9066 218
+rect 9108 290 9176 304
+rect 9108 158 9122 290
+rect 9154 158 9176 290
+rect 9108 144 9176 158
+rect 9376 290 9444 304
+rect 9376 158 9398 290
+rect 9430 158 9444 290
+rect 9494 294 9694 308
+rect 9494 262 9508 294
+rect 9680 262 9694 294
+rect 9494 240 9694 262
+rect 9814 294 10014 308
+rect 9814 262 9828 294
+rect 10000 262 10014 294
+rect 9814 240 10014 262
+rect 9376 144 9444 158
 rect 4160 132 4234 136
 rect 4160 100 4174 132
 rect 4206 100 4234 132
@@ -150,14 +141,14 @@ rect 4894 100 4908 132
 rect 4834 96 4908 100
 rect 4160 86 4220 96
 rect 4848 86 4908 96
-rect 9608 118 9808 140
-rect 9608 86 9622 118
-rect 9794 86 9808 118
-rect 9608 72 9808 86
-rect 9928 118 10128 140
-rect 9928 86 9942 118
-rect 10114 86 10128 118
-rect 9928 72 10128 86
+rect 9494 118 9694 140
+rect 9494 86 9508 118
+rect 9680 86 9694 118
+rect 9494 72 9694 86
+rect 9814 118 10014 140
+rect 9814 86 9828 118
+rect 10000 86 10014 118
+rect 9814 72 10014 86
 << pdiff >>
 rect 6244 645 6312 659
 rect 6244 544 6258 645
@@ -191,52 +182,52 @@ rect 6208 144 6312 158
 rect 6712 645 6780 659
 rect 6712 158 6734 645
 rect 6766 158 6780 645
-rect 9366 654 9566 668
-rect 9366 622 9380 654
-rect 9552 622 9566 654
-rect 9366 600 9566 622
-rect 9608 654 9808 668
-rect 9608 622 9622 654
-rect 9794 622 9808 654
-rect 9608 600 9808 622
-rect 9928 654 10128 668
-rect 9928 622 9942 654
-rect 10114 622 10128 654
-rect 9928 600 10128 622
-rect 10170 654 10370 668
-rect 10170 622 10184 654
-rect 10356 622 10370 654
-rect 10170 600 10370 622
-rect 10588 630 10656 644
-rect 9366 478 9566 500
-rect 9366 446 9380 478
-rect 9552 446 9566 478
-rect 9366 432 9566 446
-rect 9608 478 9808 500
-rect 9608 446 9622 478
-rect 9794 446 9808 478
-rect 9608 432 9808 446
-rect 9928 478 10128 500
-rect 9928 446 9942 478
-rect 10114 446 10128 478
-rect 9928 432 10128 446
-rect 10170 478 10370 500
-rect 10170 446 10184 478
-rect 10356 446 10370 478
-rect 10170 432 10370 446
-rect 10588 344 10602 630
-rect 10458 330 10526 344
+rect 9252 654 9452 668
+rect 9252 622 9266 654
+rect 9438 622 9452 654
+rect 9252 600 9452 622
+rect 9494 654 9694 668
+rect 9494 622 9508 654
+rect 9680 622 9694 654
+rect 9494 600 9694 622
+rect 9814 654 10014 668
+rect 9814 622 9828 654
+rect 10000 622 10014 654
+rect 9814 600 10014 622
+rect 10056 654 10256 668
+rect 10056 622 10070 654
+rect 10242 622 10256 654
+rect 10056 600 10256 622
+rect 10474 630 10542 644
+rect 9252 478 9452 500
+rect 9252 446 9266 478
+rect 9438 446 9452 478
+rect 9252 432 9452 446
+rect 9494 478 9694 500
+rect 9494 446 9508 478
+rect 9680 446 9694 478
+rect 9494 432 9694 446
+rect 9814 478 10014 500
+rect 9814 446 9828 478
+rect 10000 446 10014 478
+rect 9814 432 10014 446
+rect 10056 478 10256 500
+rect 10056 446 10070 478
+rect 10242 446 10256 478
+rect 10056 432 10256 446
+rect 10474 344 10488 630
+rect 10344 330 10412 344
 rect 6712 144 6780 158
-rect 10458 158 10472 330
-rect 10504 158 10526 330
-rect 10458 144 10526 158
-rect 10552 158 10602 344
-rect 10634 158 10656 630
-rect 10552 144 10656 158
-rect 11156 630 11224 644
-rect 11156 158 11178 630
-rect 11210 158 11224 630
-rect 11156 144 11224 158
+rect 10344 158 10358 330
+rect 10390 158 10412 330
+rect 10344 144 10412 158
+rect 10438 158 10488 344
+rect 10520 158 10542 630
+rect 10438 144 10542 158
+rect 11042 630 11110 644
+rect 11042 158 11064 630
+rect 11096 158 11110 630
+rect 11042 144 11110 158
 << ndiffc >>
 rect 2894 298 2926 590
 rect 3170 298 3202 590
@@ -252,18 +243,17 @@ rect 8022 218 8054 590
 rect 8298 218 8330 590
 rect 8400 218 8432 590
 rect 8564 218 8596 590
-rect 8678 253 8710 285
-rect 8782 218 8814 590
-rect 8958 218 8990 590
-rect 9134 218 9166 590
-rect 9236 158 9268 290
-rect 9512 158 9544 290
-rect 9622 262 9794 294
-rect 9942 262 10114 294
+rect 8668 218 8700 590
+rect 8844 218 8876 590
+rect 9020 218 9052 590
+rect 9122 158 9154 290
+rect 9398 158 9430 290
+rect 9508 262 9680 294
+rect 9828 262 10000 294
 rect 4174 100 4206 132
 rect 4862 100 4894 132
-rect 9622 86 9794 118
-rect 9942 86 10114 118
+rect 9508 86 9680 118
+rect 9828 86 10000 118
 << pdiffc >>
 rect 4174 300 4206 372
 rect 4650 300 4682 372
@@ -273,17 +263,17 @@ rect 5646 158 5678 530
 rect 5754 158 5786 530
 rect 6258 158 6290 645
 rect 6734 158 6766 645
-rect 9380 622 9552 654
-rect 9622 622 9794 654
-rect 9942 622 10114 654
-rect 10184 622 10356 654
-rect 9380 446 9552 478
-rect 9622 446 9794 478
-rect 9942 446 10114 478
-rect 10184 446 10356 478
-rect 10472 158 10504 330
-rect 10602 158 10634 630
-rect 11178 158 11210 630
+rect 9266 622 9438 654
+rect 9508 622 9680 654
+rect 9828 622 10000 654
+rect 10070 622 10242 654
+rect 9266 446 9438 478
+rect 9508 446 9680 478
+rect 9828 446 10000 478
+rect 10070 446 10242 478
+rect 10358 158 10390 330
+rect 10488 158 10520 630
+rect 11064 158 11096 630
 << psubdiff >>
 rect 0 16 11520 30
 rect 0 -16 32 16
@@ -892,42 +882,36 @@ rect 8192 636 8276 640
 rect 8076 604 8276 636
 rect 8454 636 8482 668
 rect 8514 636 8542 668
+rect 8742 668 8802 682
+rect 8742 640 8756 668
 rect 8454 618 8542 636
-rect 8607 668 8667 682
-rect 8607 636 8621 668
-rect 8653 636 8667 668
-rect 8856 668 8916 682
-rect 8856 640 8870 668
-rect 8607 622 8667 636
-rect 8836 636 8870 640
-rect 8902 640 8916 668
-rect 9032 668 9092 682
-rect 9032 640 9046 668
-rect 8902 636 8936 640
 rect 8454 604 8480 618
 rect 8516 604 8542 618
-rect 8624 284 8650 622
-rect 8836 604 8936 636
-rect 9012 636 9046 640
-rect 9078 640 9092 668
-rect 9078 636 9112 640
-rect 9012 604 9112 636
-rect 8624 218 8650 254
-rect 10656 644 11156 680
-rect 9292 566 9366 600
-rect 9292 534 9306 566
-rect 9338 534 9366 566
-rect 9292 500 9366 534
-rect 9566 500 9608 600
-rect 9808 500 9844 600
-rect 9892 500 9928 600
-rect 10128 500 10170 600
-rect 10370 566 10444 600
-rect 10370 534 10398 566
-rect 10430 534 10444 566
-rect 10370 500 10444 534
-rect 10526 344 10552 380
-rect 9290 304 9490 340
+rect 8722 636 8756 640
+rect 8788 640 8802 668
+rect 8918 668 8978 682
+rect 8918 640 8932 668
+rect 8788 636 8822 640
+rect 8722 604 8822 636
+rect 8898 636 8932 640
+rect 8964 640 8978 668
+rect 8964 636 8998 640
+rect 8898 604 8998 636
+rect 10542 644 11042 680
+rect 9178 566 9252 600
+rect 9178 534 9192 566
+rect 9224 534 9252 566
+rect 9178 500 9252 534
+rect 9452 500 9494 600
+rect 9694 500 9730 600
+rect 9778 500 9814 600
+rect 10014 500 10056 600
+rect 10256 566 10330 600
+rect 10256 534 10284 566
+rect 10316 534 10330 566
+rect 10256 500 10330 534
+rect 10412 344 10438 380
+rect 9176 304 9376 340
 rect 6972 168 7172 204
 rect 7248 168 7448 204
 rect 7524 168 7724 204
@@ -935,8 +919,8 @@ rect 7800 168 8000 204
 rect 8076 168 8276 204
 rect 8454 168 8480 204
 rect 8516 168 8542 204
-rect 8836 168 8936 204
-rect 9012 168 9112 204
+rect 8722 168 8822 204
+rect 8898 168 8998 204
 rect 5108 126 5148 144
 rect 5224 126 5624 144
 rect 5808 126 6208 144
@@ -950,26 +934,26 @@ rect 5224 112 6712 126
 rect 5224 80 5646 112
 rect 5678 80 6032 112
 rect 6064 80 6712 112
-rect 9290 112 9490 144
-rect 9572 140 9608 240
-rect 9808 206 9928 240
-rect 9808 174 9852 206
-rect 9884 174 9928 206
-rect 9808 140 9928 174
-rect 10128 140 10164 240
-rect 9290 108 9374 112
+rect 9176 112 9376 144
+rect 9458 140 9494 240
+rect 9694 206 9814 240
+rect 9694 174 9738 206
+rect 9770 174 9814 206
+rect 9694 140 9814 174
+rect 10014 140 10050 240
+rect 9176 108 9260 112
 rect 5224 66 6712 80
-rect 9360 80 9374 108
-rect 9406 108 9490 112
-rect 9406 80 9420 108
-rect 9360 66 9420 80
-rect 10526 126 10552 144
-rect 10656 126 11156 144
-rect 10526 112 11156 126
-rect 10526 80 10700 112
-rect 10732 80 11024 112
-rect 11056 80 11156 112
-rect 10526 66 11156 80
+rect 9246 80 9260 108
+rect 9292 108 9376 112
+rect 9292 80 9306 108
+rect 9246 66 9306 80
+rect 10412 126 10438 144
+rect 10542 126 11042 144
+rect 10412 112 11042 126
+rect 10412 80 10586 112
+rect 10618 80 10928 112
+rect 10960 80 11042 112
+rect 10412 66 11042 80
 << polycont >>
 rect 134 576 166 608
 rect 2746 576 2778 608
@@ -992,18 +976,17 @@ rect 7608 636 7640 668
 rect 7884 636 7916 668
 rect 8160 636 8192 668
 rect 8482 636 8514 668
-rect 8621 636 8653 668
-rect 8870 636 8902 668
-rect 9046 636 9078 668
-rect 9306 534 9338 566
-rect 10398 534 10430 566
+rect 8756 636 8788 668
+rect 8932 636 8964 668
+rect 9192 534 9224 566
+rect 10284 534 10316 566
 rect 5112 80 5144 112
 rect 5646 80 5678 112
 rect 6032 80 6064 112
-rect 9852 174 9884 206
-rect 9374 80 9406 112
-rect 10700 80 10732 112
-rect 11024 80 11056 112
+rect 9738 174 9770 206
+rect 9260 80 9292 112
+rect 10586 80 10618 112
+rect 10928 80 10960 112
 << ppolyres >>
 rect 206 542 2706 642
 rect 206 406 2706 506
@@ -1264,11 +1247,8 @@ rect 7916 636 8160 668
 rect 8192 636 8202 668
 rect 8472 636 8482 668
 rect 8514 636 8524 668
-rect 8611 668 8663 712
-rect 8611 636 8621 668
-rect 8653 636 8663 668
-rect 8858 636 8870 668
-rect 8902 636 8914 668
+rect 8744 636 8756 668
+rect 8788 636 8800 668
 rect 6918 600 6950 636
 rect 6766 590 6950 600
 rect 6766 552 6918 590
@@ -1307,20 +1287,20 @@ rect 8400 590 8432 600
 rect 8387 289 8400 290
 rect 8564 590 8596 600
 rect 8551 373 8564 374
-rect 8782 590 8814 600
-rect 8769 457 8782 458
-rect 8858 542 8914 636
-rect 9034 636 9046 668
-rect 9078 636 9090 668
-rect 8958 590 8990 600
-rect 8857 541 8915 542
-rect 8857 501 8866 541
-rect 8906 501 8915 541
-rect 8857 500 8915 501
-rect 8814 457 8827 458
-rect 8769 417 8778 457
-rect 8818 417 8827 457
-rect 8769 416 8782 417
+rect 8668 590 8700 600
+rect 8655 457 8668 458
+rect 8744 542 8800 636
+rect 8920 636 8932 668
+rect 8964 636 8976 668
+rect 8844 590 8876 600
+rect 8743 541 8801 542
+rect 8743 501 8752 541
+rect 8792 501 8801 541
+rect 8743 500 8801 501
+rect 8700 457 8713 458
+rect 8655 417 8664 457
+rect 8704 417 8713 457
+rect 8655 416 8668 417
 rect 8596 373 8609 374
 rect 8551 333 8560 373
 rect 8600 333 8609 373
@@ -1333,109 +1313,105 @@ rect 8298 44 8330 218
 rect 8432 248 8445 249
 rect 8400 208 8432 218
 rect 8596 332 8609 333
-rect 8665 289 8723 290
-rect 8665 249 8674 289
-rect 8714 249 8723 289
-rect 8665 224 8723 249
 rect 8564 208 8596 218
-rect 8814 416 8827 417
-rect 8945 289 8958 290
-rect 9034 374 9090 636
-rect 9370 654 9562 712
-rect 9370 622 9380 654
-rect 9552 622 9562 654
-rect 9612 654 9804 712
-rect 9612 622 9622 654
-rect 9794 622 9804 654
-rect 9932 654 10124 712
-rect 9932 622 9942 654
-rect 10114 622 10124 654
-rect 10174 654 10366 712
-rect 10174 622 10184 654
-rect 10356 622 10366 654
-rect 10602 630 10634 712
-rect 9134 590 9166 600
-rect 9033 373 9091 374
-rect 9033 333 9042 373
-rect 9082 333 9091 373
-rect 9033 332 9091 333
-rect 8990 289 9003 290
-rect 8945 249 8954 289
-rect 8994 249 9003 289
-rect 8945 248 8958 249
-rect 8782 208 8814 218
-rect 8990 248 9003 249
-rect 8958 208 8990 218
-rect 9166 534 9306 566
-rect 9338 534 9348 566
-rect 9296 478 9348 534
-rect 10388 534 10398 566
-rect 10430 534 10440 566
-rect 10388 478 10440 534
-rect 9296 446 9380 478
-rect 9552 446 9562 478
-rect 9612 446 9622 478
-rect 9794 446 9804 478
-rect 9932 446 9942 478
-rect 10114 446 10124 478
-rect 10174 446 10184 478
-rect 10356 446 10440 478
-rect 9236 290 9268 300
-rect 9512 290 9544 300
-rect 9668 294 9720 446
-rect 9932 294 9984 446
-rect 10239 417 10248 446
-rect 10288 417 10297 446
-rect 10239 416 10297 417
-rect 10459 373 10517 374
-rect 10459 333 10468 373
-rect 10508 333 10517 373
-rect 10459 332 10517 333
-rect 10472 330 10504 332
-rect 9223 289 9236 290
-rect 9268 289 9281 290
-rect 9223 249 9232 289
-rect 9272 249 9281 289
-rect 9223 248 9236 249
-rect 9134 208 9166 218
-rect 9268 248 9281 249
-rect 9361 205 9419 206
-rect 9361 165 9370 205
-rect 9410 165 9419 205
-rect 9361 164 9419 165
-rect 9236 148 9268 158
-rect 9362 112 9418 164
-rect 9362 80 9374 112
-rect 9406 80 9418 112
-rect 9612 262 9622 294
-rect 9794 262 9804 294
-rect 9842 262 9942 294
-rect 10114 262 10124 294
-rect 9665 249 9674 262
-rect 9714 249 9723 262
-rect 9665 248 9723 249
-rect 9842 206 9894 262
-rect 9842 174 9852 206
-rect 9884 174 9894 206
-rect 9512 44 9544 158
-rect 10472 148 10504 158
-rect 10602 148 10634 158
-rect 11178 630 11210 712
-rect 11178 148 11210 158
-rect 10687 121 10745 144
-rect 9612 86 9622 118
-rect 9794 86 9804 118
-rect 9612 44 9804 86
-rect 9932 86 9942 118
-rect 10114 86 10124 118
-rect 9932 44 10124 86
-rect 10687 81 10696 121
-rect 10736 81 10745 121
-rect 10687 80 10700 81
-rect 10732 80 10745 81
-rect 11010 112 11070 144
-rect 11010 80 11024 112
-rect 11056 80 11070 112
+rect 8700 416 8713 417
+rect 8831 289 8844 290
+rect 8920 374 8976 636
+rect 9256 654 9448 712
+rect 9256 622 9266 654
+rect 9438 622 9448 654
+rect 9498 654 9690 712
+rect 9498 622 9508 654
+rect 9680 622 9690 654
+rect 9818 654 10010 712
+rect 9818 622 9828 654
+rect 10000 622 10010 654
+rect 10060 654 10252 712
+rect 10060 622 10070 654
+rect 10242 622 10252 654
+rect 10488 630 10520 712
+rect 9020 590 9052 600
+rect 8919 373 8977 374
+rect 8919 333 8928 373
+rect 8968 333 8977 373
+rect 8919 332 8977 333
+rect 8876 289 8889 290
+rect 8831 249 8840 289
+rect 8880 249 8889 289
+rect 8831 248 8844 249
+rect 8668 208 8700 218
+rect 8876 248 8889 249
+rect 8844 208 8876 218
+rect 9052 534 9192 566
+rect 9224 534 9234 566
+rect 9182 478 9234 534
+rect 10274 534 10284 566
+rect 10316 534 10326 566
+rect 10274 478 10326 534
+rect 9182 446 9266 478
+rect 9438 446 9448 478
+rect 9498 446 9508 478
+rect 9680 446 9690 478
+rect 9818 446 9828 478
+rect 10000 446 10010 478
+rect 10060 446 10070 478
+rect 10242 446 10326 478
+rect 9122 290 9154 300
+rect 9398 290 9430 300
+rect 9554 294 9606 446
+rect 9818 294 9870 446
+rect 10125 417 10134 446
+rect 10174 417 10183 446
+rect 10125 416 10183 417
+rect 10345 373 10403 374
+rect 10345 333 10354 373
+rect 10394 333 10403 373
+rect 10345 332 10403 333
+rect 10358 330 10390 332
+rect 9109 289 9122 290
+rect 9154 289 9167 290
+rect 9109 249 9118 289
+rect 9158 249 9167 289
+rect 9109 248 9122 249
+rect 9020 208 9052 218
+rect 9154 248 9167 249
+rect 9247 205 9305 206
+rect 9247 165 9256 205
+rect 9296 165 9305 205
+rect 9247 164 9305 165
+rect 9122 148 9154 158
+rect 9248 112 9304 164
+rect 9248 80 9260 112
+rect 9292 80 9304 112
+rect 9498 262 9508 294
+rect 9680 262 9690 294
+rect 9728 262 9828 294
+rect 10000 262 10010 294
+rect 9551 249 9560 262
+rect 9600 249 9609 262
+rect 9551 248 9609 249
+rect 9728 206 9780 262
+rect 9728 174 9738 206
+rect 9770 174 9780 206
+rect 9398 44 9430 158
+rect 10358 148 10390 158
+rect 10488 148 10520 158
+rect 11064 630 11096 712
+rect 11064 148 11096 158
+rect 10573 121 10631 144
+rect 9498 86 9508 118
+rect 9680 86 9690 118
+rect 9498 44 9690 86
+rect 9818 86 9828 118
+rect 10000 86 10010 118
+rect 9818 44 10010 86
+rect 10573 81 10582 121
+rect 10622 81 10631 121
+rect 10573 80 10586 81
+rect 10618 80 10631 81
+rect 10914 112 10974 144
+rect 10914 80 10928 112
+rect 10960 80 10974 112
 rect 0 16 11520 44
 rect 0 -16 32 16
 rect 64 -16 128 16
@@ -1600,48 +1576,43 @@ rect 7502 249 7506 289
 rect 8018 249 8022 289
 rect 8022 249 8054 289
 rect 8054 249 8058 289
-rect 8866 501 8906 541
-rect 8778 417 8782 457
-rect 8782 417 8814 457
-rect 8814 417 8818 457
+rect 8752 501 8792 541
+rect 8664 417 8668 457
+rect 8668 417 8700 457
+rect 8700 417 8704 457
 rect 8560 333 8564 373
 rect 8564 333 8596 373
 rect 8596 333 8600 373
 rect 8396 249 8400 289
 rect 8400 249 8432 289
 rect 8432 249 8436 289
-rect 8674 285 8714 289
-rect 8674 253 8678 285
-rect 8678 253 8710 285
-rect 8710 253 8714 285
-rect 8674 249 8714 253
-rect 9042 333 9082 373
-rect 8954 249 8958 289
-rect 8958 249 8990 289
-rect 8990 249 8994 289
-rect 10248 446 10288 457
-rect 10248 417 10288 446
-rect 10468 333 10508 373
-rect 9232 249 9236 289
-rect 9236 249 9268 289
-rect 9268 249 9272 289
-rect 9370 165 9410 205
-rect 9674 262 9714 289
-rect 9674 249 9714 262
-rect 10696 112 10736 121
-rect 10696 81 10700 112
-rect 10700 81 10732 112
-rect 10732 81 10736 112
+rect 8928 333 8968 373
+rect 8840 249 8844 289
+rect 8844 249 8876 289
+rect 8876 249 8880 289
+rect 10134 446 10174 457
+rect 10134 417 10174 446
+rect 10354 333 10394 373
+rect 9118 249 9122 289
+rect 9122 249 9154 289
+rect 9154 249 9158 289
+rect 9256 165 9296 205
+rect 9560 262 9600 289
+rect 9560 249 9600 262
+rect 10582 112 10622 121
+rect 10582 81 10586 112
+rect 10586 81 10618 112
+rect 10618 81 10622 112
 << metal2 >>
 rect 2742 541 2782 542
 rect 3259 541 3317 542
-rect 8857 541 8915 542
+rect 8743 541 8801 542
 rect 2733 501 3268 541
-rect 3308 501 8866 541
-rect 8906 501 8915 541
+rect 3308 501 8752 541
+rect 8792 501 8801 541
 rect 2742 206 2782 501
 rect 3259 500 3317 501
-rect 8857 500 8915 501
+rect 8743 500 8801 501
 rect 3975 457 4033 458
 rect 5741 457 5799 458
 rect 3975 417 3984 457
@@ -1649,26 +1620,26 @@ rect 4024 417 5750 457
 rect 5790 417 5799 457
 rect 3975 416 4033 417
 rect 5741 416 5799 417
-rect 8769 457 8827 458
-rect 10239 457 10297 458
-rect 8769 417 8778 457
-rect 8818 417 10248 457
-rect 10288 417 10297 457
-rect 8769 416 8827 417
-rect 10239 416 10297 417
+rect 8655 457 8713 458
+rect 10125 457 10183 458
+rect 8655 417 8664 457
+rect 8704 417 10134 457
+rect 10174 417 10183 457
+rect 8655 416 8713 417
+rect 10125 416 10183 417
 rect 5041 373 5099 374
 rect 8551 373 8609 374
-rect 9033 373 9091 374
-rect 10459 373 10517 374
+rect 8919 373 8977 374
+rect 10345 373 10403 374
 rect 5041 333 5050 373
 rect 5090 333 8560 373
-rect 8600 333 9042 373
-rect 9082 333 10468 373
-rect 10508 333 10517 373
+rect 8600 333 8928 373
+rect 8968 333 10354 373
+rect 10394 333 10403 373
 rect 5041 332 5099 333
 rect 8551 332 8609 333
-rect 9033 332 9091 333
-rect 10459 332 10517 333
+rect 8919 332 8977 333
+rect 10345 332 10403 333
 rect 4511 289 4569 290
 rect 5633 289 5691 290
 rect 4511 249 4520 289
@@ -1679,27 +1650,24 @@ rect 5633 248 5691 249
 rect 7457 289 7515 290
 rect 8009 289 8067 290
 rect 8387 289 8445 290
-rect 8665 289 8723 290
 rect 7457 249 7466 289
 rect 7506 249 8018 289
 rect 8058 249 8396 289
-rect 8436 249 8674 289
-rect 8714 249 8723 289
+rect 8436 249 8445 289
 rect 7457 248 7515 249
 rect 8009 248 8067 249
 rect 8387 248 8445 249
-rect 8665 248 8723 249
-rect 8945 289 9003 290
-rect 9223 289 9281 290
-rect 8945 249 8954 289
-rect 8994 249 9232 289
-rect 9272 249 9281 289
-rect 8945 248 9003 249
-rect 9223 248 9281 249
-rect 9665 289 9723 290
-rect 9665 249 9674 289
-rect 9714 249 9723 289
-rect 9665 248 9723 249
+rect 8831 289 8889 290
+rect 9109 289 9167 290
+rect 8831 249 8840 289
+rect 8880 249 9118 289
+rect 9158 249 9167 289
+rect 8831 248 8889 249
+rect 9109 248 9167 249
+rect 9551 289 9609 290
+rect 9551 249 9560 289
+rect 9600 249 9609 289
+rect 9551 248 9609 249
 rect 2733 205 2791 206
 rect 2733 165 2742 205
 rect 2782 165 2791 205
@@ -1715,18 +1683,18 @@ rect 3259 164 3317 165
 rect 3975 164 4033 165
 rect 4271 164 4329 165
 rect 5741 205 5799 206
-rect 9361 205 9419 206
+rect 9247 205 9305 206
 rect 5741 165 5750 205
-rect 5790 165 9370 205
-rect 9410 165 9419 205
+rect 5790 165 9256 205
+rect 9296 165 9305 205
 rect 5741 164 5799 165
-rect 9361 164 9419 165
-rect 9674 121 9714 248
-rect 10687 121 10745 122
-rect 9665 81 10696 121
-rect 10736 81 10745 121
-rect 9674 80 9714 81
-rect 10687 80 10745 81
+rect 9247 164 9305 165
+rect 9560 121 9600 248
+rect 10573 121 10631 122
+rect 9551 81 10582 121
+rect 10622 81 10631 121
+rect 9560 80 9600 81
+rect 10573 80 10631 81
 << labels >>
 flabel metal1 0 712 11520 800 0 FreeSans 160 0 0 0 VDD
 port 4 nsew power bidirectional abutment
@@ -1736,7 +1704,7 @@ flabel metal1 6018 80 6078 144 0 FreeSans 160 0 0 0 IREF
 port 1 nsew signal input
 flabel metal1 7364 636 7422 668 0 FreeSans 160 0 0 0 VBN
 port 2 nsew signal input
-flabel metal1 11010 80 11070 144 0 FreeSans 160 0 0 0 VBP
+flabel metal1 10914 80 10974 144 0 FreeSans 160 0 0 0 VBP
 port 3 nsew signal input
 << properties >>
 string FIXED_BBOX 0 0 11520 756

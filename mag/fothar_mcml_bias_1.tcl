@@ -217,11 +217,9 @@ draw::via $qt_start $track3
 draw::via [draw::middle $tail c4] $track3
 
 # LOAD REPLICA
-# QU and QL copy a gate's stacked input pair, and QC its cross-coupled
-# device that conducts on the low side.
+# QU and QL copy a gate's stacked input pair.
 set replica [draw::strip n [expr {[dict get $tail end] + 0.21}] [expr {$nmos_top - 2.0}] 2.0 \
     {{c QT} {g 0.13} {s} {g 0.13} {c VR}}]
-set qc [draw::narrow n [expr {[lindex [dict get $replica c1] 0] - 0.07}] $track3 0.15 {{c VR} {g 0.13} {c QT}}]
 draw::column $replica c0 $column_bottom $column_top
 draw::column $replica c1 $column_bottom $column_top
 
@@ -232,19 +230,14 @@ draw::rect poly $ql_left [expr {$nmos_top + 0.07}] $qu_right [expr {$nmos_bar + 
 set x [expr {($ql_left + $qu_right) / 2.0}]
 draw::slimcontact $x $nmos_bar
 draw::rect metal1 [expr {$x - 0.13}] [expr {$nmos_bar - 0.08}] [expr {$x + 0.13}] 3.60
-set x [draw::middle $qc g0]
-draw::gatepad $qc g0 [expr {$track3 + 0.075}] $x $nmos_bar
-draw::rect metal1 [expr {$x - 0.13}] [expr {$nmos_bar - 0.08}] [expr {$x + 0.13}] 3.60
 
-draw::via [draw::middle $replica c0] $track3
-set qt_end [draw::middle $qc c1]
-draw::rect metal1 [expr {$qt_end - 0.145}] [expr {$track3 - 0.225}] [expr {$qt_end + 0.145}] [expr {$track3 + 0.105}]
+set qt_end [draw::middle $replica c0]
 draw::via $qt_end $track3
 wire $track3 $qt_start $qt_end
 draw::via [draw::middle $replica c1] $track4
 
 # LOAD AMPLIFIER INPUT PAIR
-set pair [draw::strip n [expr {[dict get $qc end] + 0.22}] [expr {$nmos_top - 2.0}] 2.0 \
+set pair [draw::strip n [expr {[dict get $replica end] + 0.22}] [expr {$nmos_top - 2.0}] 2.0 \
     {{c OM1} {g 0.5} {c OS} {g 0.5} {c OM2}}]
 foreach key {c0 c1 c2} {
     draw::column $pair $key $column_bottom $column_top

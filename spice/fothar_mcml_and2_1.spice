@@ -5,10 +5,6 @@ XPN Y_N VBP VDD VDD sg13_lv_pmos w=1u l=0.13u
 XDY Y Y VDD VDD sg13_lv_pmos w=2u l=0.2u
 XDN Y_N Y_N VDD VDD sg13_lv_pmos w=2u l=0.2u
 
-* CROSS-COUPLED PAIR
-XCY Y Y_N T VSS sg13_lv_nmos w=0.15u l=0.13u
-XCN Y_N Y T VSS sg13_lv_nmos w=0.15u l=0.13u
-
 * UPPER PAIR
 XUA Y_N A S1 VSS sg13_lv_nmos w=2u l=0.13u
 XUAN Y A_N S1 VSS sg13_lv_nmos w=2u l=0.13u

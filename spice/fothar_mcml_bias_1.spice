@@ -19,7 +19,6 @@ XRT RC VBO VSS VSS sg13_lv_nmos w=1.6u l=1u m=2
 * LOAD REPLICA
 XQP VR VBP VDD VDD sg13_lv_pmos w=1u l=0.13u
 XQD VR VR VDD VDD sg13_lv_pmos w=2u l=0.2u
-XQC VR VDD QT VSS sg13_lv_nmos w=0.15u l=0.13u
 XQU VR VDD QS1 VSS sg13_lv_nmos w=2u l=0.13u
 XQL QS1 VDD QT VSS sg13_lv_nmos w=2u l=0.13u
 XQT QT VBN VSS VSS sg13_lv_nmos w=2u l=1u m=4
