@@ -1,10 +1,17 @@
-* bias: one AND2 fed by the bias cell, each on its own supply
-
+* bias: one AND2 fed by the bias cell, each on its own supply, IREF from a bandgap over rppd
 
 vdd VDD 0 {vdd}
 vbias VDD_BIAS 0 {vdd}
-iref IREF 0 10u
 xbias IREF VBN VBP VDD_BIAS 0 fothar_mcml_bias_1
+
+* REFERENCE
+* The chip's reference block forces 0.6 V from its bandgap across an rppd
+* resistor of 60 kOhm and mirrors that current into IREF, so IREF times the
+* cell's own rppd holds at every resistor corner.
+vbandgap BANDGAP 0 0.6
+xreference BANDGAP SENSE 0 rppd w=0.5u l=116.5u
+vsense SENSE 0 0
+fref IREF 0 vsense 1
 
 va A 0 {vdd}
 van A_N 0 {vdd - 0.5}
@@ -15,12 +22,13 @@ xgate A A_N B B_N Y Y_N VBN VBP VDD 0 fothar_mcml_and2_1
 .control
 * OUTPUT HIGH
 op
+let iref_ua = i(vsense) * 1e6
 let tail_ua = -i(vdd) * 1e6
-let supply_ua = -i(vbias) * 1e6 - 10
+let supply_ua = -i(vbias) * 1e6 - iref_ua
 let swing_v = v(y) - v(y_n)
 let low = v(b_n)
 let high = v(b)
-print tail_ua supply_ua swing_v
+print iref_ua tail_ua supply_ua swing_v
 
 * OUTPUT LOW
 alter vb dc = $&low

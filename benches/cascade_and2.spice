@@ -1,8 +1,14 @@
 * cascade_and2: ten AND2 gates in a chain through B, {cload} fF on each output, one bias cell
 .param cload=20
 vdd VDD 0 {vdd}
-iref IREF 0 10u
 xbias IREF VBN VBP VDD 0 fothar_mcml_bias_1
+
+* REFERENCE
+* IREF is a bandgap voltage over rppd, made as in the bias bench.
+vbandgap BANDGAP 0 0.6
+xreference BANDGAP SENSE 0 rppd w=0.5u l=116.5u
+vsense SENSE 0 0
+fref IREF 0 vsense 1
 
 * STIMULUS
 vhigh AH 0 {vdd}

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below are the project's own: the first plan's review (R1 to R12), the second review of the plan (S1 to S4), what the first cells showed while they were designed and drawn (D1 to D10), and the review of the landed AND2's speed (D11 and D12). Each names the run or test that covers it, or the issue of the later cell that will.
+The findings below are the project's own: the first plan's review (R1 to R12), the second review of the plan (S1 to S4), what the first cells showed while they were designed and drawn (D1 to D10), the review of the landed AND2's speed (D11 and D12), and the review of the bias cell at the resistor corners, in its box and under load (D13 to D16). Each names the run or test that covers it, or the issue of the later cell that will.
 
 Severity: high means a binding row or a cell's function fails without the fix; medium means a margin or a figure of the datasheet; low means a corner case of a row or of a neighbour.
 
@@ -26,7 +26,7 @@ First plan
      - The swing after ten gates cannot stay at 95% in 30 of 30 mismatch samples at the area goal, because the PMOS triode load is near saturation.
      - high
      - keep_pct is judged at nominal and the mismatch row bounds swing_last_v at 0.40 V. We also found the load itself to be the main lever (D1) and added a diode load; tail, load and lower pair were sized by the 30-sample run.
-     - cascade_and2 with 30 samples on the schematics (least 0.430 V) and cascade_and2_swing_mc after extraction in signoff run (least 0.485 V).
+     - cascade_and2 with 30 samples on the schematics (least 0.440 V) and cascade_and2_swing_mc after extraction in signoff run (least 0.422 V).
    * - R3
      - The DICE flip-flop's transparent slave captures a glitch of the master node that feeds it at the clock edge.
      - high
@@ -133,7 +133,7 @@ First cells
    * - D2
      - A simple tail mirror made the tails and the swing follow VDD (swing 0.469 to 0.546 V), because the tail sees T and the diode sees VBN.
      - high
-     - VREF is made by a cascoded copy of the reference mirror through the resistor, so the swing no longer follows the tail current; the tail ratio carries a 2% trim to centre 45 to 55 uA.
+     - VREF is made by a cascoded copy of the reference mirror through the resistor, so the swing no longer follows the tail current; the tail ratio carries a trim to centre 45 to 55 uA (3% since D14).
      - bias on the schematics: tail 45.8 to 54.1 uA, swing 0.510 to 0.530 V.
    * - D3
      - A regulated tail mirror (an amplifier holding a fifth-size replica stack at the output level) oscillated, and caps of up to 1 pF on VBN did not settle it.
@@ -164,7 +164,7 @@ First cells
      - With one gate on the bias cell, the load replica loop rang (VBP 0.25 V peak to peak).
      - high
      - 0.1 pF from VBP to VDD inside the bias cell.
-     - study_bias_step on the schematics at every corner with 1 and 32 gates: below 1 uV peak to peak after settling.
+     - study_bias_step on the schematics at every corner with 1 and 32 gates: below 1 uV peak to peak after settling; study_fanout for the present cell (D15).
    * - D9
      - Magic writes rppd without EXTBlock, so the bias cell's resistor was no device and its LVS failed.
      - high
@@ -173,8 +173,8 @@ First cells
    * - D10
      - The bias cell's wide PMOS wells make the kit derive nBuLay, which failed NBL.b against rows above and below; the nBuLay:block drawn over the cell reaches 1.03 um into the row above, and two bias cells 0.96 to 1.44 um apart still fail NBLB.b.
      - low
-     - nBuLay:block over the cell; bias cells are placed abutted or further apart, a rule for the routed block.
-     - abutment of fothar_mcml_bias_1; the placement rule waits for the routed block.
+     - Superseded by D14: the cell was redrawn with no nBuLay derived and no nBuLay:block.
+     - abutment of fothar_mcml_bias_1.
    * - D11
      - The missed cascade_and2_delay row was put down to the locked tail current and swing. The load sweep says otherwise: 137, 234 and 332 ps per stage at 0, 10 and 20 fF (tt, schematic), a slope of 0.94 times 0.52 V / 50 uA, so the gate's own 14 fF of load and its RC response were the levers. The minimum cross-coupled pair alone cost 16% of the delay at 20 fF.
      - high
@@ -185,3 +185,23 @@ First cells
      - high
      - Not drawn: the AND2 keeps 2 um pairs beside the full-height tail and its loads in a column of their own. The floorplan needs the 4 x 2/1 tail refolded into 1.33 um fingers under the loads, with the bias cell's unit redrawn to match; open in signoff/pending as review:and2_floorplan.
      - study_speed_narrow at ss and ff, 125 C.
+   * - D13
+     - Every run used the typical rppd. With a fixed IREF, the 20 uA through the cell's rppd drops 10% more or less with the sheet resistance, and after extraction the swing was 0.466 V at ff, 125 C and 0.575 V at ss, 125 C, against the 0.48 to 0.55 V row.
+     - high
+     - IREF is the chip's bandgap voltage over an rppd resistor, so IREF times the cell's rppd does not move with the corner; the bias and cascade benches and signoff's fixture make IREF that way. The swing is 0.492 to 0.535 V after extraction. The tail now follows the sheet resistance, 42.3 to 59.4 uA, and bias_tail stays open with those values. The replica is half a gate, or the cell draws 127 uA at ff, -40 C against 120 uA; the resistor is 49 um to recentre the swing. The 30-sample least swing after extraction fell from 0.471 to 0.422 V, against 0.40 V; on the schematics the half replica costs 6 mV of it (0.446 to 0.440 V).
+     - bias and cascade_and2 rows in signoff run, ss on the wcs and ff on the bcs resistor; the lock check of the copied limits file.
+   * - D14
+     - The bias cell's N-well spanned nearly the full row height, so the kit derived nBuLay under it. The nBuLay:block drawn against that reached 1.03 um into the row above and 0.24 um past the sides, and two bias cells 0.96 to 1.44 um apart failed NBLB.b.
+     - medium
+     - Redrawn with the template's well outline: every PMOS in the upper band, the reference mirror and the capacitor as fingers on poly bars below them, the N-well at most 2.78 um tall. No nBuLay is derived in the cell and none is drawn, so the NBLB rules have nothing to judge, and every layer stays within the kit's overhang. The cell is 3.4 um wider.
+     - drc, lvs, lef and abutment of fothar_mcml_bias_1 in signoff run. A one-off probe, not kept, also ran the kit's KLayout deck on two bias cells 0, 0.48, 0.96 and 1.44 um apart with sg13g2_fill_1 between and a row of kit cells above: no violation.
+   * - D15
+     - Nothing said how many gates one bias cell can feed; study_bias_step stopped at 32 gates on ideal wires.
+     - medium
+     - study_fanout feeds rows of 1 to 512 AND2 gates through Metal2 of the least width, kicks the far tail and switches every gate at 500 MHz. VBN settles without ringing at every N, and switching moves the far tail by the same 2 to 3.7 uA from 32 gates on. At tt the far tail stays in 45 to 55 uA up to 512 gates; at ss and ff it misses that row at rest (D13), so the fan-out is not what limits. The block flow places one bias cell per 512 gates at most.
+     - study_fanout on the schematics at tt, ss and ff with 1, 32, 128 and 512 gates, with 2048 gates, with LibreLane's Metal2 fit and with 500 periods of switching (doc/design.md, Fan-out). Its one-gate tail at rest equals the bias bench's at every corner, and its kick decay at 32 gates (18.5 ns) matches an AC run (19.3 ns).
+   * - D16
+     - Under signoff's ngspice set-up for the kit, an m on a cell instance replaces the m of the kit devices inside it: an AND2 instance with m = 1 on fixed bias drew 29.5 uA against 110.8 uA without m, because its 4-finger tail became one finger. A deck that scales gates with m would read a quarter of the tail.
+     - medium
+     - No deck puts m on a cell instance. A lumped group of gates is one instance whose pin currents are copied by controlled sources, as in study_fanout. The characteriser and the block's benches must do the same.
+     - A throwaway deck, not kept, with m and without; the one-gate row of study_fanout, whose tail at rest equals the bias bench's.

@@ -1,15 +1,17 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797737157
+timestamp 1797739421
 << checkpaint >>
-rect -2048 -2044 13568 2834
+rect -2048 -1322 14240 2834
+rect -2000 -1650 14240 -1322
+rect -2000 -2044 14192 -1650
 << nwell >>
-rect -48 678 11568 834
-rect 4098 224 4758 678
-rect 4978 82 6842 678
-rect 9190 370 11172 678
-rect 10282 82 11172 370
+rect -48 678 12240 834
+rect 4134 340 7854 678
+rect 9650 370 12240 678
+rect 10752 350 12240 370
+rect 10752 278 11880 350
 << nmos >>
 rect 2948 284 3148 604
 rect 3224 284 3250 604
@@ -17,31 +19,32 @@ rect 3326 284 3352 604
 rect 3428 284 3628 604
 rect 3704 284 3904 604
 rect 3940 284 3966 604
-rect 6972 204 7172 604
-rect 7248 204 7448 604
-rect 7524 204 7724 604
-rect 7800 204 8000 604
-rect 8076 204 8276 604
-rect 8454 204 8480 604
-rect 8516 204 8542 604
-rect 8722 204 8822 604
-rect 8898 204 8998 604
-rect 9176 144 9376 304
-rect 4234 96 4834 136
-rect 9494 140 9694 240
-rect 9814 140 10014 240
+rect 7984 204 8184 604
+rect 8260 204 8460 604
+rect 8536 204 8736 604
+rect 8914 404 8940 604
+rect 8976 404 9002 604
+rect 9182 204 9282 604
+rect 9358 204 9458 604
+rect 9636 144 9836 304
+rect 4270 96 4870 136
+rect 9954 140 10154 240
+rect 10274 140 10474 240
 << pmos >>
-rect 4228 286 4628 386
-rect 5108 144 5148 544
-rect 5224 144 5624 544
-rect 5808 144 6208 544
-rect 6312 144 6712 659
-rect 9252 500 9452 600
-rect 9494 500 9694 600
-rect 9814 500 10014 600
-rect 10056 500 10256 600
-rect 10412 144 10438 344
-rect 10542 144 11042 644
+rect 4264 560 4664 660
+rect 4842 460 5242 660
+rect 5318 460 5718 660
+rect 5794 460 6194 660
+rect 6270 460 6670 660
+rect 6848 402 7248 660
+rect 7324 402 7724 660
+rect 9712 500 9912 600
+rect 9954 500 10154 600
+rect 10274 500 10474 600
+rect 10516 500 10716 600
+rect 10950 340 11750 660
+rect 11854 560 11880 660
+rect 12058 460 12098 660
 << ndiff >>
 rect 2880 590 2948 604
 rect 2880 298 2894 590
@@ -67,167 +70,176 @@ rect 3904 284 3940 604
 rect 3966 590 4034 604
 rect 3966 298 3988 590
 rect 4020 298 4034 590
+rect 7916 590 7984 604
 rect 3966 284 4034 298
-rect 4160 136 4220 146
-rect 4848 136 4908 146
-rect 6904 590 6972 604
-rect 6904 218 6918 590
-rect 6950 218 6972 590
-rect 6904 204 6972 218
-rect 7172 590 7248 604
-rect 7172 218 7194 590
-rect 7226 218 7248 590
-rect 7172 204 7248 218
-rect 7448 590 7524 604
-rect 7448 218 7470 590
-rect 7502 218 7524 590
-rect 7448 204 7524 218
-rect 7724 590 7800 604
-rect 7724 218 7746 590
-rect 7778 218 7800 590
-rect 7724 204 7800 218
-rect 8000 590 8076 604
-rect 8000 218 8022 590
-rect 8054 218 8076 590
-rect 8000 204 8076 218
-rect 8276 590 8344 604
-rect 8276 218 8298 590
-rect 8330 218 8344 590
-rect 8276 204 8344 218
-rect 8386 590 8454 604
-rect 8386 218 8400 590
-rect 8432 218 8454 590
-rect 8386 204 8454 218
-rect 8480 204 8516 604
-rect 8542 590 8610 604
-rect 8542 218 8564 590
-rect 8596 218 8610 590
-rect 8542 204 8610 218
-rect 8654 590 8722 604
-rect 8654 218 8668 590
-rect 8700 218 8722 590
-rect 8654 204 8722 218
-rect 8822 590 8898 604
-rect 8822 218 8844 590
-rect 8876 218 8898 590
-rect 8822 204 8898 218
-rect 8998 590 9066 604
-rect 8998 218 9020 590
-rect 9052 218 9066 590
-rect 8998 204 9066 218
-rect 9108 290 9176 304
-rect 9108 158 9122 290
-rect 9154 158 9176 290
-rect 9108 144 9176 158
-rect 9376 290 9444 304
-rect 9376 158 9398 290
-rect 9430 158 9444 290
-rect 9494 294 9694 308
-rect 9494 262 9508 294
-rect 9680 262 9694 294
-rect 9494 240 9694 262
-rect 9814 294 10014 308
-rect 9814 262 9828 294
-rect 10000 262 10014 294
-rect 9814 240 10014 262
-rect 9376 144 9444 158
-rect 4160 132 4234 136
-rect 4160 100 4174 132
-rect 4206 100 4234 132
-rect 4160 96 4234 100
-rect 4834 132 4908 136
-rect 4834 100 4862 132
-rect 4894 100 4908 132
-rect 4834 96 4908 100
-rect 4160 86 4220 96
-rect 4848 86 4908 96
-rect 9494 118 9694 140
-rect 9494 86 9508 118
-rect 9680 86 9694 118
-rect 9494 72 9694 86
-rect 9814 118 10014 140
-rect 9814 86 9828 118
-rect 10000 86 10014 118
-rect 9814 72 10014 86
+rect 7916 218 7930 590
+rect 7962 218 7984 590
+rect 7916 204 7984 218
+rect 8184 590 8260 604
+rect 8184 218 8206 590
+rect 8238 218 8260 590
+rect 8184 204 8260 218
+rect 8460 590 8536 604
+rect 8460 218 8482 590
+rect 8514 218 8536 590
+rect 8460 204 8536 218
+rect 8736 590 8804 604
+rect 8736 218 8758 590
+rect 8790 218 8804 590
+rect 8846 590 8914 604
+rect 8846 418 8860 590
+rect 8892 418 8914 590
+rect 8846 404 8914 418
+rect 8940 404 8976 604
+rect 9002 590 9070 604
+rect 9002 418 9024 590
+rect 9056 418 9070 590
+rect 9002 404 9070 418
+rect 9114 590 9182 604
+rect 8736 204 8804 218
+rect 9114 218 9128 590
+rect 9160 218 9182 590
+rect 9114 204 9182 218
+rect 9282 590 9358 604
+rect 9282 218 9304 590
+rect 9336 218 9358 590
+rect 9282 204 9358 218
+rect 9458 590 9526 604
+rect 9458 218 9480 590
+rect 9512 218 9526 590
+rect 9458 204 9526 218
+rect 9568 290 9636 304
+rect 4196 136 4256 146
+rect 9568 158 9582 290
+rect 9614 158 9636 290
+rect 4884 136 4944 146
+rect 9568 144 9636 158
+rect 9836 290 9904 304
+rect 9836 158 9858 290
+rect 9890 158 9904 290
+rect 9954 294 10154 308
+rect 9954 262 9968 294
+rect 10140 262 10154 294
+rect 9954 240 10154 262
+rect 10274 294 10474 308
+rect 10274 262 10288 294
+rect 10460 262 10474 294
+rect 10274 240 10474 262
+rect 9836 144 9904 158
+rect 4196 132 4270 136
+rect 4196 100 4210 132
+rect 4242 100 4270 132
+rect 4196 96 4270 100
+rect 4870 132 4944 136
+rect 4870 100 4898 132
+rect 4930 100 4944 132
+rect 4870 96 4944 100
+rect 4196 86 4256 96
+rect 4884 86 4944 96
+rect 9954 118 10154 140
+rect 9954 86 9968 118
+rect 10140 86 10154 118
+rect 9954 72 10154 86
+rect 10274 118 10474 140
+rect 10274 86 10288 118
+rect 10460 86 10474 118
+rect 10274 72 10474 86
 << pdiff >>
-rect 6244 645 6312 659
-rect 6244 544 6258 645
-rect 5040 530 5108 544
-rect 4160 372 4228 386
-rect 4160 300 4174 372
-rect 4206 300 4228 372
-rect 4160 286 4228 300
-rect 4628 372 4696 386
-rect 4628 300 4650 372
-rect 4682 300 4696 372
-rect 4628 286 4696 300
-rect 5040 158 5054 530
-rect 5086 158 5108 530
-rect 5040 144 5108 158
-rect 5148 530 5224 544
-rect 5148 158 5170 530
-rect 5202 158 5224 530
-rect 5148 144 5224 158
-rect 5624 530 5692 544
-rect 5624 158 5646 530
-rect 5678 158 5692 530
-rect 5624 144 5692 158
-rect 5740 530 5808 544
-rect 5740 158 5754 530
-rect 5786 158 5808 530
-rect 5740 144 5808 158
-rect 6208 158 6258 544
-rect 6290 158 6312 645
-rect 6208 144 6312 158
-rect 6712 645 6780 659
-rect 6712 158 6734 645
-rect 6766 158 6780 645
-rect 9252 654 9452 668
-rect 9252 622 9266 654
-rect 9438 622 9452 654
-rect 9252 600 9452 622
-rect 9494 654 9694 668
-rect 9494 622 9508 654
-rect 9680 622 9694 654
-rect 9494 600 9694 622
-rect 9814 654 10014 668
-rect 9814 622 9828 654
-rect 10000 622 10014 654
-rect 9814 600 10014 622
-rect 10056 654 10256 668
-rect 10056 622 10070 654
-rect 10242 622 10256 654
-rect 10056 600 10256 622
-rect 10474 630 10542 644
-rect 9252 478 9452 500
-rect 9252 446 9266 478
-rect 9438 446 9452 478
-rect 9252 432 9452 446
-rect 9494 478 9694 500
-rect 9494 446 9508 478
-rect 9680 446 9694 478
-rect 9494 432 9694 446
-rect 9814 478 10014 500
-rect 9814 446 9828 478
-rect 10000 446 10014 478
-rect 9814 432 10014 446
-rect 10056 478 10256 500
-rect 10056 446 10070 478
-rect 10242 446 10256 478
-rect 10056 432 10256 446
-rect 10474 344 10488 630
-rect 10344 330 10412 344
-rect 6712 144 6780 158
-rect 10344 158 10358 330
-rect 10390 158 10412 330
-rect 10344 144 10412 158
-rect 10438 158 10488 344
-rect 10520 158 10542 630
-rect 10438 144 10542 158
-rect 11042 630 11110 644
-rect 11042 158 11064 630
-rect 11096 158 11110 630
-rect 11042 144 11110 158
+rect 4196 646 4264 660
+rect 4196 574 4210 646
+rect 4242 574 4264 646
+rect 4196 560 4264 574
+rect 4664 646 4732 660
+rect 4664 574 4686 646
+rect 4718 574 4732 646
+rect 4664 560 4732 574
+rect 4774 646 4842 660
+rect 4774 474 4788 646
+rect 4820 474 4842 646
+rect 4774 460 4842 474
+rect 5242 646 5318 660
+rect 5242 474 5264 646
+rect 5296 474 5318 646
+rect 5242 460 5318 474
+rect 5718 646 5794 660
+rect 5718 474 5740 646
+rect 5772 474 5794 646
+rect 5718 460 5794 474
+rect 6194 646 6270 660
+rect 6194 474 6216 646
+rect 6248 474 6270 646
+rect 6194 460 6270 474
+rect 6670 646 6738 660
+rect 6670 474 6692 646
+rect 6724 474 6738 646
+rect 6670 460 6738 474
+rect 6780 646 6848 660
+rect 6780 416 6794 646
+rect 6826 416 6848 646
+rect 6780 402 6848 416
+rect 7248 646 7324 660
+rect 7248 416 7270 646
+rect 7302 416 7324 646
+rect 7248 402 7324 416
+rect 7724 646 7792 660
+rect 7724 416 7746 646
+rect 7778 416 7792 646
+rect 9712 654 9912 668
+rect 9712 622 9726 654
+rect 9898 622 9912 654
+rect 7724 402 7792 416
+rect 9712 600 9912 622
+rect 9954 654 10154 668
+rect 9954 622 9968 654
+rect 10140 622 10154 654
+rect 9954 600 10154 622
+rect 10274 654 10474 668
+rect 10274 622 10288 654
+rect 10460 622 10474 654
+rect 10274 600 10474 622
+rect 10516 654 10716 668
+rect 12130 660 12166 684
+rect 10516 622 10530 654
+rect 10702 622 10716 654
+rect 10516 600 10716 622
+rect 10882 646 10950 660
+rect 9712 478 9912 500
+rect 9712 446 9726 478
+rect 9898 446 9912 478
+rect 9712 432 9912 446
+rect 9954 478 10154 500
+rect 9954 446 9968 478
+rect 10140 446 10154 478
+rect 9954 432 10154 446
+rect 10274 478 10474 500
+rect 10274 446 10288 478
+rect 10460 446 10474 478
+rect 10274 432 10474 446
+rect 10516 478 10716 500
+rect 10516 446 10530 478
+rect 10702 446 10716 478
+rect 10516 432 10716 446
+rect 10882 354 10896 646
+rect 10928 354 10950 646
+rect 10882 340 10950 354
+rect 11750 646 11854 660
+rect 11750 354 11772 646
+rect 11804 560 11854 646
+rect 11880 646 11948 660
+rect 11880 574 11902 646
+rect 11934 574 11948 646
+rect 11880 560 11948 574
+rect 11990 646 12058 660
+rect 11804 354 11818 560
+rect 11750 340 11818 354
+rect 11990 474 12004 646
+rect 12036 474 12058 646
+rect 11990 460 12058 474
+rect 12098 646 12166 660
+rect 12098 474 12120 646
+rect 12152 474 12166 646
+rect 12098 460 12166 474
+rect 12130 436 12166 460
 << ndiffc >>
 rect 2894 298 2926 590
 rect 3170 298 3202 590
@@ -235,47 +247,49 @@ rect 3272 298 3304 590
 rect 3374 298 3406 590
 rect 3650 298 3682 590
 rect 3988 298 4020 590
-rect 6918 218 6950 590
-rect 7194 218 7226 590
-rect 7470 218 7502 590
-rect 7746 218 7778 590
-rect 8022 218 8054 590
-rect 8298 218 8330 590
-rect 8400 218 8432 590
-rect 8564 218 8596 590
-rect 8668 218 8700 590
-rect 8844 218 8876 590
-rect 9020 218 9052 590
-rect 9122 158 9154 290
-rect 9398 158 9430 290
-rect 9508 262 9680 294
-rect 9828 262 10000 294
-rect 4174 100 4206 132
-rect 4862 100 4894 132
-rect 9508 86 9680 118
-rect 9828 86 10000 118
+rect 7930 218 7962 590
+rect 8206 218 8238 590
+rect 8482 218 8514 590
+rect 8758 218 8790 590
+rect 8860 418 8892 590
+rect 9024 418 9056 590
+rect 9128 218 9160 590
+rect 9304 218 9336 590
+rect 9480 218 9512 590
+rect 9582 158 9614 290
+rect 9858 158 9890 290
+rect 9968 262 10140 294
+rect 10288 262 10460 294
+rect 4210 100 4242 132
+rect 4898 100 4930 132
+rect 9968 86 10140 118
+rect 10288 86 10460 118
 << pdiffc >>
-rect 4174 300 4206 372
-rect 4650 300 4682 372
-rect 5054 158 5086 530
-rect 5170 158 5202 530
-rect 5646 158 5678 530
-rect 5754 158 5786 530
-rect 6258 158 6290 645
-rect 6734 158 6766 645
-rect 9266 622 9438 654
-rect 9508 622 9680 654
-rect 9828 622 10000 654
-rect 10070 622 10242 654
-rect 9266 446 9438 478
-rect 9508 446 9680 478
-rect 9828 446 10000 478
-rect 10070 446 10242 478
-rect 10358 158 10390 330
-rect 10488 158 10520 630
-rect 11064 158 11096 630
+rect 4210 574 4242 646
+rect 4686 574 4718 646
+rect 4788 474 4820 646
+rect 5264 474 5296 646
+rect 5740 474 5772 646
+rect 6216 474 6248 646
+rect 6692 474 6724 646
+rect 6794 416 6826 646
+rect 7270 416 7302 646
+rect 7746 416 7778 646
+rect 9726 622 9898 654
+rect 9968 622 10140 654
+rect 10288 622 10460 654
+rect 10530 622 10702 654
+rect 9726 446 9898 478
+rect 9968 446 10140 478
+rect 10288 446 10460 478
+rect 10530 446 10702 478
+rect 10896 354 10928 646
+rect 11772 354 11804 646
+rect 11902 574 11934 646
+rect 12004 474 12036 646
+rect 12120 474 12152 646
 << psubdiff >>
-rect 0 16 11520 30
+rect 0 16 12192 30
 rect 0 -16 32 16
 rect 64 -16 128 16
 rect 160 -16 224 16
@@ -396,10 +410,17 @@ rect 11104 -16 11168 16
 rect 11200 -16 11264 16
 rect 11296 -16 11360 16
 rect 11392 -16 11456 16
-rect 11488 -16 11520 16
-rect 0 -30 11520 -16
+rect 11488 -16 11552 16
+rect 11584 -16 11648 16
+rect 11680 -16 11744 16
+rect 11776 -16 11840 16
+rect 11872 -16 11936 16
+rect 11968 -16 12032 16
+rect 12064 -16 12128 16
+rect 12160 -16 12192 16
+rect 0 -30 12192 -16
 << nsubdiff >>
-rect 0 772 11520 786
+rect 0 772 12192 786
 rect 0 740 32 772
 rect 64 740 128 772
 rect 160 740 224 772
@@ -520,8 +541,15 @@ rect 11104 740 11168 772
 rect 11200 740 11264 772
 rect 11296 740 11360 772
 rect 11392 740 11456 772
-rect 11488 740 11520 772
-rect 0 726 11520 740
+rect 11488 740 11552 772
+rect 11584 740 11648 772
+rect 11680 740 11744 772
+rect 11776 740 11840 772
+rect 11872 740 11936 772
+rect 11968 740 12032 772
+rect 12064 740 12128 772
+rect 12160 740 12192 772
+rect 0 726 12192 740
 << psubdiffcont >>
 rect 32 -16 64 16
 rect 128 -16 160 16
@@ -643,6 +671,13 @@ rect 11168 -16 11200 16
 rect 11264 -16 11296 16
 rect 11360 -16 11392 16
 rect 11456 -16 11488 16
+rect 11552 -16 11584 16
+rect 11648 -16 11680 16
+rect 11744 -16 11776 16
+rect 11840 -16 11872 16
+rect 11936 -16 11968 16
+rect 12032 -16 12064 16
+rect 12128 -16 12160 16
 << nsubdiffcont >>
 rect 32 740 64 772
 rect 128 740 160 772
@@ -764,16 +799,23 @@ rect 11168 740 11200 772
 rect 11264 740 11296 772
 rect 11360 740 11392 772
 rect 11456 740 11488 772
+rect 11552 740 11584 772
+rect 11648 740 11680 772
+rect 11744 740 11776 772
+rect 11840 740 11872 772
+rect 11936 740 11968 772
+rect 12032 740 12064 772
+rect 12128 740 12160 772
 << poly >>
 rect 3018 668 3078 682
 rect 120 608 206 642
 rect 120 576 134 608
 rect 166 576 206 608
 rect 120 542 206 576
-rect 2706 608 2792 642
+rect 2656 608 2742 642
 rect 3018 640 3032 668
-rect 2706 576 2746 608
-rect 2778 576 2792 608
+rect 2656 576 2696 608
+rect 2728 576 2742 608
 rect 2948 636 3032 640
 rect 3064 640 3078 668
 rect 3498 668 3558 682
@@ -790,32 +832,80 @@ rect 3544 636 3628 640
 rect 3428 604 3628 636
 rect 3704 636 3788 640
 rect 3820 640 3834 668
-rect 6312 659 6712 695
-rect 7042 668 7102 682
+rect 4264 660 4664 696
+rect 4842 660 5242 696
+rect 5318 660 5718 696
+rect 5794 660 6194 696
+rect 6270 660 6670 696
+rect 6848 660 7248 696
+rect 7324 660 7724 696
+rect 8054 668 8114 682
 rect 3820 636 3904 640
 rect 3704 604 3904 636
 rect 3940 604 3966 640
-rect 2706 542 2792 576
+rect 2656 542 2742 576
 rect 120 472 206 506
 rect 120 440 134 472
 rect 166 440 206 472
 rect 120 406 206 440
-rect 2706 472 2792 506
-rect 2706 440 2746 472
-rect 2778 440 2792 472
-rect 2706 406 2792 440
+rect 2656 472 2742 506
+rect 2656 440 2696 472
+rect 2728 440 2742 472
+rect 2656 406 2742 440
 rect 120 336 206 370
 rect 120 304 134 336
 rect 166 304 206 336
 rect 120 270 206 304
-rect 2706 336 2792 370
-rect 2706 304 2746 336
-rect 2778 304 2792 336
-rect 2706 270 2792 304
-rect 5108 544 5148 580
-rect 5224 544 5624 580
-rect 5808 544 6208 580
-rect 4228 386 4628 422
+rect 2656 336 2742 370
+rect 2656 304 2696 336
+rect 2728 304 2742 336
+rect 2656 270 2742 304
+rect 4264 388 4664 560
+rect 4842 388 5242 460
+rect 5318 388 5718 460
+rect 5794 388 6194 460
+rect 6270 388 6670 460
+rect 8054 640 8068 668
+rect 7984 636 8068 640
+rect 8100 640 8114 668
+rect 8330 668 8390 682
+rect 8330 640 8344 668
+rect 8100 636 8184 640
+rect 7984 604 8184 636
+rect 8260 636 8344 640
+rect 8376 640 8390 668
+rect 8606 668 8666 682
+rect 8606 640 8620 668
+rect 8376 636 8460 640
+rect 8260 604 8460 636
+rect 8536 636 8620 640
+rect 8652 640 8666 668
+rect 8914 668 9002 682
+rect 8652 636 8736 640
+rect 8536 604 8736 636
+rect 8914 636 8942 668
+rect 8974 636 9002 668
+rect 9202 668 9262 682
+rect 9202 640 9216 668
+rect 8914 618 9002 636
+rect 8914 604 8940 618
+rect 8976 604 9002 618
+rect 9182 636 9216 640
+rect 9248 640 9262 668
+rect 9378 668 9438 682
+rect 9378 640 9392 668
+rect 9248 636 9282 640
+rect 9182 604 9282 636
+rect 9358 636 9392 640
+rect 9424 640 9438 668
+rect 9424 636 9458 640
+rect 9358 604 9458 636
+rect 6848 388 7248 402
+rect 7324 388 7724 402
+rect 4264 374 7724 388
+rect 4264 342 5264 374
+rect 5296 342 7724 374
+rect 4264 328 7724 342
 rect 2948 248 3148 284
 rect 3224 266 3250 284
 rect 3326 266 3352 284
@@ -824,7 +914,7 @@ rect 120 200 206 234
 rect 120 168 134 200
 rect 166 168 206 200
 rect 120 134 206 168
-rect 2706 200 2792 234
+rect 2656 200 2742 234
 rect 3224 220 3272 252
 rect 3304 220 3352 252
 rect 3428 248 3628 284
@@ -834,166 +924,98 @@ rect 3940 252 4034 266
 rect 3224 206 3352 220
 rect 3940 220 3988 252
 rect 4020 220 4034 252
-rect 4228 254 4628 286
-rect 4228 250 4524 254
 rect 3940 206 4034 220
-rect 4510 222 4524 250
-rect 4556 250 4628 254
-rect 4556 222 4570 250
-rect 2706 168 2746 200
-rect 2778 168 2792 200
-rect 4270 200 4330 214
-rect 4510 208 4570 222
-rect 4270 172 4284 200
-rect 2706 134 2792 168
-rect 4234 168 4284 172
-rect 4316 172 4330 200
-rect 4316 168 4834 172
-rect 4234 136 4834 168
-rect 7042 640 7056 668
-rect 6972 636 7056 640
-rect 7088 640 7102 668
-rect 7318 668 7378 682
-rect 7318 640 7332 668
-rect 7088 636 7172 640
-rect 6972 604 7172 636
-rect 7248 636 7332 640
-rect 7364 640 7378 668
-rect 7594 668 7654 682
-rect 7594 640 7608 668
-rect 7364 636 7448 640
-rect 7248 604 7448 636
-rect 7524 636 7608 640
-rect 7640 640 7654 668
-rect 7870 668 7930 682
-rect 7870 640 7884 668
-rect 7640 636 7724 640
-rect 7524 604 7724 636
-rect 7800 636 7884 640
-rect 7916 640 7930 668
-rect 8146 668 8206 682
-rect 8146 640 8160 668
-rect 7916 636 8000 640
-rect 7800 604 8000 636
-rect 8076 636 8160 640
-rect 8192 640 8206 668
-rect 8454 668 8542 682
-rect 8192 636 8276 640
-rect 8076 604 8276 636
-rect 8454 636 8482 668
-rect 8514 636 8542 668
-rect 8742 668 8802 682
-rect 8742 640 8756 668
-rect 8454 618 8542 636
-rect 8454 604 8480 618
-rect 8516 604 8542 618
-rect 8722 636 8756 640
-rect 8788 640 8802 668
-rect 8918 668 8978 682
-rect 8918 640 8932 668
-rect 8788 636 8822 640
-rect 8722 604 8822 636
-rect 8898 636 8932 640
-rect 8964 640 8978 668
-rect 8964 636 8998 640
-rect 8898 604 8998 636
-rect 10542 644 11042 680
-rect 9178 566 9252 600
-rect 9178 534 9192 566
-rect 9224 534 9252 566
-rect 9178 500 9252 534
-rect 9452 500 9494 600
-rect 9694 500 9730 600
-rect 9778 500 9814 600
-rect 10014 500 10056 600
-rect 10256 566 10330 600
-rect 10256 534 10284 566
-rect 10316 534 10330 566
-rect 10256 500 10330 534
-rect 10412 344 10438 380
-rect 9176 304 9376 340
-rect 6972 168 7172 204
-rect 7248 168 7448 204
-rect 7524 168 7724 204
-rect 7800 168 8000 204
-rect 8076 168 8276 204
-rect 8454 168 8480 204
-rect 8516 168 8542 204
-rect 8722 168 8822 204
-rect 8898 168 8998 204
-rect 5108 126 5148 144
-rect 5224 126 5624 144
-rect 5808 126 6208 144
-rect 6312 126 6712 144
-rect 4234 60 4834 96
-rect 5098 112 5158 126
-rect 5098 80 5112 112
-rect 5144 80 5158 112
-rect 5098 66 5158 80
-rect 5224 112 6712 126
-rect 5224 80 5646 112
-rect 5678 80 6032 112
-rect 6064 80 6712 112
-rect 9176 112 9376 144
-rect 9458 140 9494 240
-rect 9694 206 9814 240
-rect 9694 174 9738 206
-rect 9770 174 9814 206
-rect 9694 140 9814 174
-rect 10014 140 10050 240
-rect 9176 108 9260 112
-rect 5224 66 6712 80
-rect 9246 80 9260 108
-rect 9292 108 9376 112
-rect 9292 80 9306 108
-rect 9246 66 9306 80
-rect 10412 126 10438 144
-rect 10542 126 11042 144
-rect 10412 112 11042 126
-rect 10412 80 10586 112
-rect 10618 80 10928 112
-rect 10960 80 11042 112
-rect 10412 66 11042 80
+rect 2656 168 2696 200
+rect 2728 168 2742 200
+rect 4306 200 4366 214
+rect 8914 368 8940 404
+rect 8976 368 9002 404
+rect 10950 660 11750 696
+rect 11854 660 11880 696
+rect 12058 660 12098 696
+rect 9638 566 9712 600
+rect 9638 534 9652 566
+rect 9684 534 9712 566
+rect 9638 500 9712 534
+rect 9912 500 9954 600
+rect 10154 500 10190 600
+rect 10238 500 10274 600
+rect 10474 500 10516 600
+rect 10716 566 10790 600
+rect 10716 534 10744 566
+rect 10776 534 10790 566
+rect 10716 500 10790 534
+rect 9636 304 9836 340
+rect 10950 326 11750 340
+rect 11854 326 11880 560
+rect 12058 426 12098 460
+rect 12048 412 12108 426
+rect 12048 380 12062 412
+rect 12094 380 12108 412
+rect 12048 366 12108 380
+rect 10950 312 11880 326
+rect 4306 172 4320 200
+rect 2656 134 2742 168
+rect 4270 168 4320 172
+rect 4352 172 4366 200
+rect 4352 168 4870 172
+rect 7984 168 8184 204
+rect 8260 168 8460 204
+rect 8536 168 8736 204
+rect 9182 168 9282 204
+rect 9358 168 9458 204
+rect 4270 136 4870 168
+rect 10950 280 11312 312
+rect 11344 280 11880 312
+rect 10950 266 11880 280
+rect 9636 112 9836 144
+rect 9918 140 9954 240
+rect 10154 206 10274 240
+rect 10154 174 10198 206
+rect 10230 174 10274 206
+rect 10154 140 10274 174
+rect 10474 140 10510 240
+rect 9636 108 9720 112
+rect 4270 60 4870 96
+rect 9706 80 9720 108
+rect 9752 108 9836 112
+rect 9752 80 9766 108
+rect 9706 66 9766 80
 << polycont >>
 rect 134 576 166 608
-rect 2746 576 2778 608
+rect 2696 576 2728 608
 rect 3032 636 3064 668
 rect 3512 636 3544 668
 rect 3788 636 3820 668
 rect 134 440 166 472
-rect 2746 440 2778 472
+rect 2696 440 2728 472
 rect 134 304 166 336
-rect 2746 304 2778 336
+rect 2696 304 2728 336
+rect 8068 636 8100 668
+rect 8344 636 8376 668
+rect 8620 636 8652 668
+rect 8942 636 8974 668
+rect 9216 636 9248 668
+rect 9392 636 9424 668
+rect 5264 342 5296 374
 rect 134 168 166 200
 rect 3272 220 3304 252
 rect 3988 220 4020 252
-rect 4524 222 4556 254
-rect 2746 168 2778 200
-rect 4284 168 4316 200
-rect 7056 636 7088 668
-rect 7332 636 7364 668
-rect 7608 636 7640 668
-rect 7884 636 7916 668
-rect 8160 636 8192 668
-rect 8482 636 8514 668
-rect 8756 636 8788 668
-rect 8932 636 8964 668
-rect 9192 534 9224 566
-rect 10284 534 10316 566
-rect 5112 80 5144 112
-rect 5646 80 5678 112
-rect 6032 80 6064 112
-rect 9738 174 9770 206
-rect 9260 80 9292 112
-rect 10586 80 10618 112
-rect 10928 80 10960 112
+rect 2696 168 2728 200
+rect 9652 534 9684 566
+rect 10744 534 10776 566
+rect 12062 380 12094 412
+rect 4320 168 4352 200
+rect 11312 280 11344 312
+rect 10198 174 10230 206
+rect 9720 80 9752 112
 << ppolyres >>
-rect 206 542 2706 642
-rect 206 406 2706 506
-rect 206 270 2706 370
-rect 206 134 2706 234
+rect 206 542 2656 642
+rect 206 406 2656 506
+rect 206 270 2656 370
+rect 206 134 2656 234
 << metal1 >>
-rect 0 772 11520 800
+rect 0 772 12192 800
 rect 0 740 32 772
 rect 64 740 128 772
 rect 160 740 224 772
@@ -1114,35 +1136,42 @@ rect 11104 740 11168 772
 rect 11200 740 11264 772
 rect 11296 740 11360 772
 rect 11392 740 11456 772
-rect 11488 740 11520 772
-rect 0 712 11520 740
-rect 2736 608 2788 712
+rect 11488 740 11552 772
+rect 11584 740 11648 772
+rect 11680 740 11744 772
+rect 11776 740 11840 772
+rect 11872 740 11936 772
+rect 11968 740 12032 772
+rect 12064 740 12128 772
+rect 12160 740 12192 772
+rect 0 712 12192 740
+rect 2686 608 2738 712
 rect 3022 636 3032 668
 rect 3064 636 3512 668
 rect 3544 636 3788 668
 rect 3820 636 4020 668
 rect 124 576 134 608
 rect 166 576 176 608
-rect 2736 576 2746 608
-rect 2778 576 2788 608
+rect 2686 576 2696 608
+rect 2728 576 2738 608
 rect 2894 590 2926 600
 rect 124 472 176 576
 rect 124 440 134 472
 rect 166 440 176 472
-rect 2736 440 2746 472
-rect 2778 440 2788 472
-rect 2736 336 2788 440
+rect 2686 440 2696 472
+rect 2728 440 2738 472
+rect 2686 336 2738 440
 rect 124 304 134 336
 rect 166 304 176 336
-rect 2736 304 2746 336
-rect 2778 304 2788 336
+rect 2686 304 2696 336
+rect 2728 304 2738 336
 rect 124 200 176 304
 rect 124 168 134 200
 rect 166 168 176 200
-rect 2733 205 2791 229
-rect 2733 165 2742 205
-rect 2782 165 2791 205
-rect 2733 164 2791 165
+rect 2683 205 2741 229
+rect 2683 165 2692 205
+rect 2732 165 2741 205
+rect 2683 164 2741 165
 rect 2894 44 2926 298
 rect 3170 590 3202 600
 rect 3272 590 3304 600
@@ -1167,6 +1196,7 @@ rect 3170 88 3406 120
 rect 3650 590 3682 600
 rect 3988 590 4020 636
 rect 3975 457 3988 458
+rect 4210 646 4242 656
 rect 4020 457 4033 458
 rect 3975 417 3984 457
 rect 4024 417 4033 457
@@ -1174,7 +1204,6 @@ rect 3975 416 3988 417
 rect 3650 44 3682 298
 rect 4020 416 4033 417
 rect 3988 288 4020 298
-rect 4174 372 4206 382
 rect 3978 220 3988 252
 rect 4020 220 4030 252
 rect 3978 206 4030 220
@@ -1182,237 +1211,208 @@ rect 3975 205 4033 206
 rect 3975 165 3984 205
 rect 4024 165 4033 205
 rect 3975 164 4033 165
-rect 4174 200 4206 300
-rect 4650 372 4682 712
-rect 5054 530 5086 540
-rect 5041 373 5054 374
-rect 5170 530 5202 712
-rect 6258 645 6290 712
-rect 8472 668 8524 712
-rect 5086 373 5099 374
-rect 5041 333 5050 373
-rect 5090 333 5099 373
-rect 5041 332 5054 333
-rect 4650 290 4682 300
-rect 4511 289 4569 290
-rect 4511 249 4520 289
-rect 4560 249 4569 289
-rect 4511 248 4524 249
-rect 4514 222 4524 248
-rect 4556 248 4569 249
-rect 4556 222 4566 248
-rect 4271 205 4329 206
-rect 4271 200 4280 205
-rect 4174 168 4280 200
-rect 4174 132 4206 168
-rect 4271 165 4280 168
-rect 4320 165 4329 205
-rect 4271 164 4329 165
-rect 5086 332 5099 333
-rect 4164 100 4174 132
-rect 4206 100 4216 132
-rect 4852 100 4862 132
-rect 4894 100 4904 132
-rect 5054 112 5086 158
-rect 5646 530 5678 540
-rect 5633 289 5646 290
-rect 5754 530 5786 540
-rect 5741 457 5754 458
-rect 5786 457 5799 458
-rect 5741 417 5750 457
-rect 5790 417 5799 457
-rect 5741 416 5754 417
-rect 5678 289 5691 290
-rect 5633 249 5642 289
-rect 5682 249 5691 289
-rect 5633 248 5646 249
-rect 5170 148 5202 158
-rect 5678 248 5691 249
-rect 5741 205 5754 206
-rect 5786 416 5799 417
-rect 5786 205 5799 206
-rect 5741 165 5750 205
-rect 5790 165 5799 205
-rect 5741 164 5754 165
-rect 5646 112 5678 158
-rect 5786 164 5799 165
-rect 5754 148 5786 158
-rect 6258 148 6290 158
-rect 6734 645 6766 655
-rect 6918 636 7056 668
-rect 7088 636 7332 668
-rect 7364 636 7608 668
-rect 7640 636 7884 668
-rect 7916 636 8160 668
-rect 8192 636 8202 668
-rect 8472 636 8482 668
-rect 8514 636 8524 668
-rect 8744 636 8756 668
-rect 8788 636 8800 668
-rect 6918 600 6950 636
-rect 6766 590 6950 600
-rect 6766 552 6918 590
-rect 6918 208 6950 218
-rect 7194 590 7226 600
-rect 7470 590 7502 600
-rect 7457 289 7470 290
-rect 7746 590 7778 600
-rect 7502 289 7515 290
-rect 7457 249 7466 289
-rect 7506 249 7515 289
-rect 7457 248 7470 249
-rect 6734 148 6766 158
-rect 6018 112 6078 144
-rect 4862 44 4894 100
-rect 5054 80 5112 112
-rect 5144 80 5154 112
-rect 5636 80 5646 112
-rect 5678 80 5688 112
-rect 6018 80 6032 112
-rect 6064 80 6078 112
-rect 7194 44 7226 218
-rect 7502 248 7515 249
-rect 7470 208 7502 218
-rect 8022 590 8054 600
-rect 8009 289 8022 290
-rect 8298 590 8330 600
-rect 8054 289 8067 290
-rect 8009 249 8018 289
-rect 8058 249 8067 289
-rect 8009 248 8022 249
-rect 7746 44 7778 218
-rect 8054 248 8067 249
-rect 8022 208 8054 218
-rect 8400 590 8432 600
-rect 8387 289 8400 290
-rect 8564 590 8596 600
-rect 8551 373 8564 374
-rect 8668 590 8700 600
-rect 8655 457 8668 458
-rect 8744 542 8800 636
-rect 8920 636 8932 668
-rect 8964 636 8976 668
-rect 8844 590 8876 600
-rect 8743 541 8801 542
-rect 8743 501 8752 541
-rect 8792 501 8801 541
-rect 8743 500 8801 501
-rect 8700 457 8713 458
-rect 8655 417 8664 457
-rect 8704 417 8713 457
-rect 8655 416 8668 417
-rect 8596 373 8609 374
-rect 8551 333 8560 373
-rect 8600 333 8609 373
-rect 8551 332 8564 333
-rect 8432 289 8445 290
-rect 8387 249 8396 289
-rect 8436 249 8445 289
-rect 8387 248 8400 249
-rect 8298 44 8330 218
-rect 8432 248 8445 249
-rect 8400 208 8432 218
-rect 8596 332 8609 333
-rect 8564 208 8596 218
-rect 8700 416 8713 417
-rect 8831 289 8844 290
-rect 8920 374 8976 636
-rect 9256 654 9448 712
-rect 9256 622 9266 654
-rect 9438 622 9448 654
-rect 9498 654 9690 712
-rect 9498 622 9508 654
-rect 9680 622 9690 654
-rect 9818 654 10010 712
-rect 9818 622 9828 654
-rect 10000 622 10010 654
-rect 10060 654 10252 712
-rect 10060 622 10070 654
-rect 10242 622 10252 654
-rect 10488 630 10520 712
-rect 9020 590 9052 600
-rect 8919 373 8977 374
-rect 8919 333 8928 373
-rect 8968 333 8977 373
-rect 8919 332 8977 333
-rect 8876 289 8889 290
-rect 8831 249 8840 289
-rect 8880 249 8889 289
-rect 8831 248 8844 249
-rect 8668 208 8700 218
-rect 8876 248 8889 249
-rect 8844 208 8876 218
-rect 9052 534 9192 566
-rect 9224 534 9234 566
-rect 9182 478 9234 534
-rect 10274 534 10284 566
-rect 10316 534 10326 566
-rect 10274 478 10326 534
-rect 9182 446 9266 478
-rect 9438 446 9448 478
-rect 9498 446 9508 478
-rect 9680 446 9690 478
-rect 9818 446 9828 478
-rect 10000 446 10010 478
-rect 10060 446 10070 478
-rect 10242 446 10326 478
-rect 9122 290 9154 300
-rect 9398 290 9430 300
-rect 9554 294 9606 446
-rect 9818 294 9870 446
-rect 10125 417 10134 446
-rect 10174 417 10183 446
-rect 10125 416 10183 417
-rect 10345 373 10403 374
-rect 10345 333 10354 373
-rect 10394 333 10403 373
-rect 10345 332 10403 333
-rect 10358 330 10390 332
-rect 9109 289 9122 290
-rect 9154 289 9167 290
-rect 9109 249 9118 289
-rect 9158 249 9167 289
-rect 9109 248 9122 249
-rect 9020 208 9052 218
-rect 9154 248 9167 249
-rect 9247 205 9305 206
-rect 9247 165 9256 205
-rect 9296 165 9305 205
-rect 9247 164 9305 165
-rect 9122 148 9154 158
-rect 9248 112 9304 164
-rect 9248 80 9260 112
-rect 9292 80 9304 112
-rect 9498 262 9508 294
-rect 9680 262 9690 294
-rect 9728 262 9828 294
-rect 10000 262 10010 294
-rect 9551 249 9560 262
-rect 9600 249 9609 262
-rect 9551 248 9609 249
-rect 9728 206 9780 262
-rect 9728 174 9738 206
-rect 9770 174 9780 206
-rect 9398 44 9430 158
-rect 10358 148 10390 158
-rect 10488 148 10520 158
-rect 11064 630 11096 712
-rect 11064 148 11096 158
-rect 10573 121 10631 144
-rect 9498 86 9508 118
-rect 9680 86 9690 118
-rect 9498 44 9690 86
-rect 9818 86 9828 118
-rect 10000 86 10010 118
-rect 9818 44 10010 86
-rect 10573 81 10582 121
-rect 10622 81 10631 121
-rect 10573 80 10586 81
-rect 10618 80 10631 81
-rect 10914 112 10974 144
-rect 10914 80 10928 112
-rect 10960 80 10974 112
-rect 0 16 11520 44
+rect 4210 200 4242 574
+rect 4686 646 4718 712
+rect 4686 564 4718 574
+rect 4788 646 4820 712
+rect 4788 464 4820 474
+rect 5264 646 5296 656
+rect 5264 390 5296 474
+rect 5740 646 5772 712
+rect 5740 464 5772 474
+rect 6216 646 6248 656
+rect 6216 458 6248 474
+rect 6692 646 6724 712
+rect 6692 464 6724 474
+rect 6794 646 6826 656
+rect 6203 457 6261 458
+rect 6203 417 6212 457
+rect 6252 417 6261 457
+rect 6203 416 6261 417
+rect 5250 374 5310 390
+rect 5250 342 5264 374
+rect 5296 342 5310 374
+rect 5250 326 5310 342
+rect 6216 206 6248 416
+rect 6794 276 6826 416
+rect 7270 646 7302 712
+rect 8932 668 8984 712
+rect 7270 406 7302 416
+rect 7746 646 7778 656
+rect 7746 276 7778 416
+rect 7930 636 8068 668
+rect 8100 636 8344 668
+rect 8376 636 8620 668
+rect 8652 636 8662 668
+rect 8932 636 8942 668
+rect 8974 636 8984 668
+rect 9204 636 9216 668
+rect 9248 636 9260 668
+rect 7930 590 7962 636
+rect 6794 244 7930 276
+rect 7930 208 7962 218
+rect 8206 590 8238 600
+rect 8482 590 8514 600
+rect 8469 289 8482 290
+rect 8758 590 8790 600
+rect 8514 289 8527 290
+rect 8469 249 8478 289
+rect 8518 249 8527 289
+rect 8469 248 8482 249
+rect 4307 205 4365 206
+rect 4307 200 4316 205
+rect 4210 168 4316 200
+rect 4210 132 4242 168
+rect 4307 165 4316 168
+rect 4356 165 4365 205
+rect 4307 164 4365 165
+rect 6203 205 6261 206
+rect 6203 165 6212 205
+rect 6252 165 6261 205
+rect 6203 164 6261 165
+rect 4200 100 4210 132
+rect 4242 100 4252 132
+rect 4888 100 4898 132
+rect 4930 100 4940 132
+rect 4898 44 4930 100
+rect 8206 44 8238 218
+rect 8514 248 8527 249
+rect 8482 208 8514 218
+rect 8860 590 8892 600
+rect 8860 290 8892 418
+rect 9024 590 9056 600
+rect 9128 590 9160 600
+rect 9024 374 9056 418
+rect 9115 457 9128 458
+rect 9204 542 9260 636
+rect 9380 636 9392 668
+rect 9424 636 9436 668
+rect 9304 590 9336 600
+rect 9203 541 9261 542
+rect 9203 501 9212 541
+rect 9252 501 9261 541
+rect 9203 500 9261 501
+rect 9160 457 9173 458
+rect 9115 417 9124 457
+rect 9164 417 9173 457
+rect 9115 416 9128 417
+rect 9011 373 9069 374
+rect 9011 333 9020 373
+rect 9060 333 9069 373
+rect 9011 332 9069 333
+rect 8847 289 8905 290
+rect 8847 249 8856 289
+rect 8896 249 8905 289
+rect 8847 248 8905 249
+rect 8758 44 8790 218
+rect 9160 416 9173 417
+rect 9291 289 9304 290
+rect 9380 374 9436 636
+rect 9716 654 9908 712
+rect 9716 622 9726 654
+rect 9898 622 9908 654
+rect 9958 654 10150 712
+rect 9958 622 9968 654
+rect 10140 622 10150 654
+rect 10278 654 10470 712
+rect 10278 622 10288 654
+rect 10460 622 10470 654
+rect 10520 654 10712 712
+rect 10520 622 10530 654
+rect 10702 622 10712 654
+rect 10896 646 10928 712
+rect 9480 590 9512 600
+rect 9379 373 9437 374
+rect 9379 333 9388 373
+rect 9428 333 9437 373
+rect 9379 332 9437 333
+rect 9336 289 9349 290
+rect 9291 249 9300 289
+rect 9340 249 9349 289
+rect 9291 248 9304 249
+rect 9128 208 9160 218
+rect 9336 248 9349 249
+rect 9304 208 9336 218
+rect 9512 534 9652 566
+rect 9684 534 9694 566
+rect 9642 478 9694 534
+rect 10734 534 10744 566
+rect 10776 534 10786 566
+rect 10734 478 10786 534
+rect 9642 446 9726 478
+rect 9898 446 9908 478
+rect 9958 446 9968 478
+rect 10140 446 10150 478
+rect 10278 446 10288 478
+rect 10460 446 10470 478
+rect 10520 446 10530 478
+rect 10702 446 10786 478
+rect 9582 290 9614 300
+rect 9858 290 9890 300
+rect 10014 294 10066 446
+rect 10278 294 10330 446
+rect 10585 417 10594 446
+rect 10634 417 10643 446
+rect 10585 416 10643 417
+rect 10896 344 10928 354
+rect 11772 646 11804 712
+rect 11902 646 11934 656
+rect 12004 646 12036 656
+rect 11934 600 12004 632
+rect 11902 564 11934 574
+rect 12004 427 12036 474
+rect 12120 646 12152 712
+rect 12120 464 12152 474
+rect 12004 412 12108 427
+rect 12004 380 12062 412
+rect 12094 380 12108 412
+rect 12004 374 12108 380
+rect 11772 344 11804 354
+rect 11991 373 12108 374
+rect 11991 333 12000 373
+rect 12040 365 12108 373
+rect 12040 333 12049 365
+rect 11991 332 12049 333
+rect 11298 312 11358 328
+rect 9569 289 9582 290
+rect 9614 289 9627 290
+rect 9569 249 9578 289
+rect 9618 249 9627 289
+rect 9569 248 9582 249
+rect 9480 208 9512 218
+rect 9614 248 9627 249
+rect 9707 205 9765 206
+rect 9707 165 9716 205
+rect 9756 165 9765 205
+rect 9707 164 9765 165
+rect 9582 148 9614 158
+rect 9708 112 9764 164
+rect 9708 80 9720 112
+rect 9752 80 9764 112
+rect 9958 262 9968 294
+rect 10140 262 10150 294
+rect 10188 262 10288 294
+rect 10460 262 10470 294
+rect 11298 280 11312 312
+rect 11344 280 11358 312
+rect 10011 249 10020 262
+rect 10060 249 10069 262
+rect 10011 248 10069 249
+rect 10188 206 10240 262
+rect 10188 174 10198 206
+rect 10230 174 10240 206
+rect 9858 44 9890 158
+rect 11298 121 11358 280
+rect 9958 86 9968 118
+rect 10140 86 10150 118
+rect 9958 44 10150 86
+rect 10278 86 10288 118
+rect 10460 86 10470 118
+rect 10278 44 10470 86
+rect 11298 81 11308 121
+rect 11348 81 11358 121
+rect 11298 80 11358 81
+rect 0 16 12192 44
 rect 0 -16 32 16
 rect 64 -16 128 16
 rect 160 -16 224 16
@@ -1533,14 +1533,21 @@ rect 11104 -16 11168 16
 rect 11200 -16 11264 16
 rect 11296 -16 11360 16
 rect 11392 -16 11456 16
-rect 11488 -16 11520 16
-rect 0 -44 11520 -16
+rect 11488 -16 11552 16
+rect 11584 -16 11648 16
+rect 11680 -16 11744 16
+rect 11776 -16 11840 16
+rect 11872 -16 11936 16
+rect 11968 -16 12032 16
+rect 12064 -16 12128 16
+rect 12160 -16 12192 16
+rect 0 -44 12192 -16
 << via1 >>
-rect 2742 200 2782 205
-rect 2742 168 2746 200
-rect 2746 168 2778 200
-rect 2778 168 2782 200
-rect 2742 165 2782 168
+rect 2692 200 2732 205
+rect 2692 168 2696 200
+rect 2696 168 2728 200
+rect 2728 168 2732 200
+rect 2692 165 2732 168
 rect 3268 501 3272 541
 rect 3272 501 3304 541
 rect 3304 501 3308 541
@@ -1549,168 +1556,130 @@ rect 3984 417 3988 457
 rect 3988 417 4020 457
 rect 4020 417 4024 457
 rect 3984 165 4024 205
-rect 5050 333 5054 373
-rect 5054 333 5086 373
-rect 5086 333 5090 373
-rect 4520 254 4560 289
-rect 4520 249 4524 254
-rect 4524 249 4556 254
-rect 4556 249 4560 254
-rect 4280 200 4320 205
-rect 4280 168 4284 200
-rect 4284 168 4316 200
+rect 6212 417 6252 457
+rect 8478 249 8482 289
+rect 8482 249 8514 289
+rect 8514 249 8518 289
+rect 4316 200 4356 205
 rect 4316 168 4320 200
-rect 4280 165 4320 168
-rect 5750 417 5754 457
-rect 5754 417 5786 457
-rect 5786 417 5790 457
-rect 5642 249 5646 289
-rect 5646 249 5678 289
-rect 5678 249 5682 289
-rect 5750 165 5754 205
-rect 5754 165 5786 205
-rect 5786 165 5790 205
-rect 7466 249 7470 289
-rect 7470 249 7502 289
-rect 7502 249 7506 289
-rect 8018 249 8022 289
-rect 8022 249 8054 289
-rect 8054 249 8058 289
-rect 8752 501 8792 541
-rect 8664 417 8668 457
-rect 8668 417 8700 457
-rect 8700 417 8704 457
-rect 8560 333 8564 373
-rect 8564 333 8596 373
-rect 8596 333 8600 373
-rect 8396 249 8400 289
-rect 8400 249 8432 289
-rect 8432 249 8436 289
-rect 8928 333 8968 373
-rect 8840 249 8844 289
-rect 8844 249 8876 289
-rect 8876 249 8880 289
-rect 10134 446 10174 457
-rect 10134 417 10174 446
-rect 10354 333 10394 373
-rect 9118 249 9122 289
-rect 9122 249 9154 289
-rect 9154 249 9158 289
-rect 9256 165 9296 205
-rect 9560 262 9600 289
-rect 9560 249 9600 262
-rect 10582 112 10622 121
-rect 10582 81 10586 112
-rect 10586 81 10618 112
-rect 10618 81 10622 112
+rect 4320 168 4352 200
+rect 4352 168 4356 200
+rect 4316 165 4356 168
+rect 6212 165 6252 205
+rect 9212 501 9252 541
+rect 9124 417 9128 457
+rect 9128 417 9160 457
+rect 9160 417 9164 457
+rect 9020 333 9060 373
+rect 8856 249 8896 289
+rect 9388 333 9428 373
+rect 9300 249 9304 289
+rect 9304 249 9336 289
+rect 9336 249 9340 289
+rect 10594 446 10634 457
+rect 10594 417 10634 446
+rect 12000 333 12040 373
+rect 9578 249 9582 289
+rect 9582 249 9614 289
+rect 9614 249 9618 289
+rect 9716 165 9756 205
+rect 10020 262 10060 289
+rect 10020 249 10060 262
+rect 11308 81 11348 121
 << metal2 >>
-rect 2742 541 2782 542
+rect 2692 541 2732 542
 rect 3259 541 3317 542
-rect 8743 541 8801 542
-rect 2733 501 3268 541
-rect 3308 501 8752 541
-rect 8792 501 8801 541
-rect 2742 206 2782 501
+rect 9203 541 9261 542
+rect 2683 501 3268 541
+rect 3308 501 9212 541
+rect 9252 501 9261 541
+rect 2692 206 2732 501
 rect 3259 500 3317 501
-rect 8743 500 8801 501
+rect 9203 500 9261 501
 rect 3975 457 4033 458
-rect 5741 457 5799 458
+rect 6203 457 6261 458
 rect 3975 417 3984 457
-rect 4024 417 5750 457
-rect 5790 417 5799 457
+rect 4024 417 6212 457
+rect 6252 417 6261 457
 rect 3975 416 4033 417
-rect 5741 416 5799 417
-rect 8655 457 8713 458
-rect 10125 457 10183 458
-rect 8655 417 8664 457
-rect 8704 417 10134 457
-rect 10174 417 10183 457
-rect 8655 416 8713 417
-rect 10125 416 10183 417
-rect 5041 373 5099 374
-rect 8551 373 8609 374
-rect 8919 373 8977 374
-rect 10345 373 10403 374
-rect 5041 333 5050 373
-rect 5090 333 8560 373
-rect 8600 333 8928 373
-rect 8968 333 10354 373
-rect 10394 333 10403 373
-rect 5041 332 5099 333
-rect 8551 332 8609 333
-rect 8919 332 8977 333
-rect 10345 332 10403 333
-rect 4511 289 4569 290
-rect 5633 289 5691 290
-rect 4511 249 4520 289
-rect 4560 249 5642 289
-rect 5682 249 5691 289
-rect 4511 248 4569 249
-rect 5633 248 5691 249
-rect 7457 289 7515 290
-rect 8009 289 8067 290
-rect 8387 289 8445 290
-rect 7457 249 7466 289
-rect 7506 249 8018 289
-rect 8058 249 8396 289
-rect 8436 249 8445 289
-rect 7457 248 7515 249
-rect 8009 248 8067 249
-rect 8387 248 8445 249
-rect 8831 289 8889 290
-rect 9109 289 9167 290
-rect 8831 249 8840 289
-rect 8880 249 9118 289
-rect 9158 249 9167 289
-rect 8831 248 8889 249
-rect 9109 248 9167 249
-rect 9551 289 9609 290
-rect 9551 249 9560 289
-rect 9600 249 9609 289
-rect 9551 248 9609 249
-rect 2733 205 2791 206
-rect 2733 165 2742 205
-rect 2782 165 2791 205
-rect 2733 164 2791 165
+rect 6203 416 6261 417
+rect 9115 457 9173 458
+rect 10585 457 10643 458
+rect 9115 417 9124 457
+rect 9164 417 10594 457
+rect 10634 417 10643 457
+rect 9115 416 9173 417
+rect 10585 416 10643 417
+rect 9011 373 9069 374
+rect 9379 373 9437 374
+rect 11991 373 12049 374
+rect 9011 333 9020 373
+rect 9060 333 9388 373
+rect 9428 333 12000 373
+rect 12040 333 12049 373
+rect 9011 332 9069 333
+rect 9379 332 9437 333
+rect 11991 332 12049 333
+rect 8469 289 8527 290
+rect 8847 289 8905 290
+rect 8469 249 8478 289
+rect 8518 249 8856 289
+rect 8896 249 8905 289
+rect 8469 248 8527 249
+rect 8847 248 8905 249
+rect 9291 289 9349 290
+rect 9569 289 9627 290
+rect 9291 249 9300 289
+rect 9340 249 9578 289
+rect 9618 249 9627 289
+rect 9291 248 9349 249
+rect 9569 248 9627 249
+rect 10011 289 10069 290
+rect 10011 249 10020 289
+rect 10060 249 10069 289
+rect 10011 248 10069 249
+rect 2683 205 2741 206
+rect 2683 165 2692 205
+rect 2732 165 2741 205
+rect 2683 164 2741 165
 rect 3259 205 3317 206
 rect 3975 205 4033 206
-rect 4271 205 4329 206
+rect 4307 205 4365 206
 rect 3259 165 3268 205
 rect 3308 165 3984 205
-rect 4024 165 4280 205
-rect 4320 165 4329 205
+rect 4024 165 4316 205
+rect 4356 165 4365 205
 rect 3259 164 3317 165
 rect 3975 164 4033 165
-rect 4271 164 4329 165
-rect 5741 205 5799 206
-rect 9247 205 9305 206
-rect 5741 165 5750 205
-rect 5790 165 9256 205
-rect 9296 165 9305 205
-rect 5741 164 5799 165
-rect 9247 164 9305 165
-rect 9560 121 9600 248
-rect 10573 121 10631 122
-rect 9551 81 10582 121
-rect 10622 81 10631 121
-rect 9560 80 9600 81
-rect 10573 80 10631 81
+rect 4307 164 4365 165
+rect 6203 205 6261 206
+rect 9707 205 9765 206
+rect 6203 165 6212 205
+rect 6252 165 9716 205
+rect 9756 165 9765 205
+rect 6203 164 6261 165
+rect 9707 164 9765 165
+rect 10020 121 10060 248
+rect 11299 121 11357 122
+rect 10011 81 11308 121
+rect 11348 81 11357 121
+rect 10020 80 10060 81
+rect 11299 80 11357 81
 << labels >>
-flabel metal1 0 712 11520 800 0 FreeSans 160 0 0 0 VDD
+flabel metal1 0 712 12192 800 0 FreeSans 160 0 0 0 VDD
 port 4 nsew power bidirectional abutment
-flabel metal1 0 -44 11520 44 0 FreeSans 160 0 0 0 VSS
+flabel metal1 0 -44 12192 44 0 FreeSans 160 0 0 0 VSS
 port 5 nsew ground bidirectional abutment
-flabel metal1 6018 80 6078 144 0 FreeSans 160 0 0 0 IREF
+flabel metal1 5250 326 5310 390 0 FreeSans 160 0 0 0 IREF
 port 1 nsew signal input
-flabel metal1 7364 636 7422 668 0 FreeSans 160 0 0 0 VBN
+flabel metal1 8322 636 8344 668 0 FreeSans 160 0 0 0 VBN
 port 2 nsew signal input
-flabel metal1 10914 80 10974 144 0 FreeSans 160 0 0 0 VBP
+flabel metal1 11298 264 11358 328 0 FreeSans 160 0 0 0 VBP
 port 3 nsew signal input
 << properties >>
-string FIXED_BBOX 0 0 11520 756
+string FIXED_BBOX 0 0 12192 756
 string generated_by mag/fothar_mcml_bias_1.tcl
 string LEFclass CORE
 string LEFsite CoreSite
 string LEFsymmetry X Y
-string MASKHINTS_DEEPNBLK -48 120 11568 962
 << end >>

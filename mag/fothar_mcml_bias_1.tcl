@@ -1,19 +1,18 @@
 source ../tcl/draw.tcl
 
-set width 57.60
+set width 60.96
 draw::begin fothar_mcml_bias_1 $width
 draw::frame $width 3.39 4 5
 
 # Full-height NMOS rows take their gates above the channel and PMOS rows
 # below it, so that every source column runs straight to its rail. Bars of
 # Metal1 longer than 1 um keep 0.22 from a rail (M1.e), hence 3.34 and 0.44.
+# The amplifier tail, low in the row, takes its gate below at tail_bar.
 set nmos_top 3.02
 set nmos_bar 3.26
 set column_top 3.00
 set bar_top 3.34
-set pmos_bottom 0.72
-set pmos_bar 0.48
-set deep_well 0.41
+set tail_bar 0.48
 
 # Metal2 tracks
 set track1 0.505
@@ -57,17 +56,26 @@ proc row {x places key} {
     draw::rect metal1 [expr {$x + 0.02}] $bottom [expr {$x + 0.98}] $top
 }
 
+# Poly from each gate of a PMOS row down to a bar at y.
+proc gates_to_bar {places y} {
+    dict for {key span} $places {
+        if {[string match g* $key]} {
+            draw::rect poly [lindex $span 0] $y [lindex $span 1] 3.0
+        }
+    }
+}
+
 # The routing grid's x nearest to x.
 proc on_grid {x} {
     return [expr {round($x / 0.48) * 0.48}]
 }
 
 # REFERENCE RESISTOR
-# Four rows of 12.5 um in series fill the height between the ties: a body
+# Four rows of 12.25 um in series fill the height between the ties: a body
 # keeps 0.4 from any diffusion, and the rows may sit a poly space apart.
 set heads {}
 foreach row {0 1 2 3} {
-    lappend heads [draw::resistor 1.03 [expr {0.67 + 0.68 * $row}] 12.5]
+    lappend heads [draw::resistor 1.03 [expr {0.67 + 0.68 * $row}] 12.25]
 }
 lassign [lindex $heads 0] left y0 right
 lassign [lindex $heads 1] left y1
@@ -127,101 +135,95 @@ draw::via [draw::middle $sink c2] $track6
 set vbo_start [draw::middle $sink c5]
 draw::via $vbo_start $track5
 
-# CASCODE BIAS
-# P4 feeds NC, which sets VCAS; P4 sits over NC in its own patch of N-well.
-set cascode 20.80
-set nc [draw::narrow n $cascode 0.58 0.2 {{c VCAS} {g 3} {c VSS}}]
-set p4 [draw::strip p $cascode 1.43 0.5 {{c VCAS} {g 2} {c VDD}}]
-draw::rect nwell [expr {$cascode - 0.31}] 1.12 [expr {[dict get $p4 end] + 0.31}] 3.39
-
-lassign [dict get $nc c1] vss_left vss_right
-draw::rect metal1 [expr {$vss_left - 0.05}] 0.50 [expr {$vss_right + 0.05}] 0.66
-draw::rect metal1 $vss_left 0 $vss_right 0.66
-
-# NC diode and the VCAS via
-set x [expr {[lindex [dict get $nc g0] 0] + 0.33}]
-draw::gatepad $nc g0 0.68 $x 0.92
-lassign [dict get $nc c0] vcas_left vcas_right
-draw::rect metal1 [expr {$vcas_left - 0.05}] 0.50 [expr {$vcas_right + 0.05}] 0.66
-draw::rect metal1 $vcas_left 0.50 $vcas_right 1.91
-draw::rect metal1 $vcas_left 0.84 [expr {$x + 0.13}] 1.00
-draw::via $x $track2
-wire $track2 $vcas_start $x
-
-to_vdd $p4 c1 1.45
-set iref_start [expr {[lindex [dict get $p4 g0] 1] - 0.44}]
-draw::gatepad $p4 g0 1.43 $iref_start 1.19
-draw::via $iref_start $track3
-
 # REFERENCE MIRROR
-set mirror 25.20
-set reference [draw::strip p $mirror $pmos_bottom 2.0 {{c VR} {g 0.2} {c VDD} {g 2} {c IREF}}]
-draw::column $reference c0 0.40 2.70
-to_vdd $reference c1 0.74
-draw::column $reference c2 0.40 2.70
+# Every PMOS sits in the upper band of the template, with its diffusion ending
+# 3.30 up, so the N-well stays under 3 um tall and the kit derives no nBuLay.
+# P4, P1 and P3, and P2 are three strips of fingers on one IREF poly bar.
+set mirror 20.98
+set pmos_top 3.30
+set mirror_bar 1.79
+set p4 [draw::strip p $mirror [expr {$pmos_top - 0.5}] 0.5 {{c VCAS} {g 2} {c VDD}}]
+set pa [draw::strip p [expr {[dict get $p4 end] + 0.21}] [expr {$pmos_top - 1.0}] 1.0 \
+    {{c VDD} {g 2} {c IREF} {g 2} {c VDD} {g 2} {c VBO} {g 2} {c VDD}}]
+set p2 [draw::strip p [expr {[dict get $pa end] + 0.21}] [expr {$pmos_top - 1.29}] 1.29 \
+    {{c VBN} {g 2} {c VDD} {g 2} {c VBN}}]
+set mirror_end [dict get $p2 end]
+draw::rect nwell [expr {$mirror - 0.31}] [expr {$pmos_top - 1.29 - 0.31}] [expr {$mirror_end + 0.31}] 3.39
 
-# QD diode
-draw::gatepad $reference g0 $pmos_bottom [draw::middle $reference g0] $pmos_bar
-draw::rect metal1 [lindex [dict get $reference c0] 0] 0.40 [expr {[draw::middle $reference g0] + 0.13}] 0.56
-set vr_start [draw::middle $reference c0]
-draw::via $vr_start $track4
+to_vdd $p4 c1 [expr {$pmos_top - 0.48}]
+foreach key {c0 c2 c4} {
+    to_vdd $pa $key [expr {$pmos_top - 0.98}]
+}
+to_vdd $p2 c1 [expr {$pmos_top - 1.27}]
 
-# P2 is wider than P3; the diffusion between them starts wide only a poly
-# space past P3's end cap.
-set p3 [draw::strip p [expr {[dict get $reference end] + 0.24}] $pmos_bottom 2.0 {{c VBO} {g 2} {s}}]
-set p2 [draw::strip p [dict get $p3 end] $pmos_bottom 2.575 {{c VDD} {g 2} {c VBN}}]
-draw::rect nwell [expr {$mirror - 0.31}] $deep_well [expr {[dict get $p2 end] + 0.31}] 3.39
-draw::column $p3 c0 0.74 2.70
-to_vdd $p2 c0 0.74
-draw::column $p2 c1 0.74 3.275
+# IREF bar and pin
+foreach places [list $p4 $pa $p2] {
+    gates_to_bar $places $mirror_bar
+}
+draw::rect poly [lindex [dict get $p4 g0] 0] [expr {$mirror_bar - 0.15}] \
+    [lindex [dict get $p2 g1] 1] [expr {$mirror_bar + 0.15}]
+set x [draw::middle $pa c1]
+draw::slimcontact $x $mirror_bar
+draw::column $pa c1 [expr {$mirror_bar - 0.08}] [expr {$pmos_top - 0.02}]
+draw::rect metal1 [expr {$x - 0.15}] [expr {$mirror_bar - 0.16}] [expr {$x + 0.15}] [expr {$mirror_bar + 0.16}]
+draw::pin IREF metal1 [expr {$x - 0.15}] [expr {$mirror_bar - 0.16}] [expr {$x + 0.15}] [expr {$mirror_bar + 0.16}] 1
 
-# IREF poly bar
-draw::rect poly [lindex [dict get $reference g1] 0] [expr {$pmos_bar - 0.15}] \
-    [lindex [dict get $p2 g0] 1] [expr {$pmos_bar + 0.15}]
-draw::slimcontact [draw::middle $reference c2] $pmos_bar
-draw::via [draw::middle $reference c2] $track3
-wire $track3 $iref_start [draw::middle $reference c2]
-set x [on_grid [draw::middle $p3 g0]]
-draw::slimcontact $x $pmos_bar
-draw::rect metal1 [expr {$x - 0.15}] 0.40 [expr {$x + 0.15}] 0.72
-draw::pin IREF metal1 [expr {$x - 0.15}] 0.40 [expr {$x + 0.15}] 0.72 1
-
-set vbo_end [draw::middle $p3 c0]
+# VBO to the sink and the amplifier tail
+set vbo_end [draw::middle $pa c3]
+draw::column $pa c3 [expr {$track2 - 0.105}] [expr {$pmos_top - 0.02}]
 draw::via $vbo_end $track5
 draw::via $vbo_end $track2
 wire $track5 $vbo_start $vbo_end
 
+# CASCODE BIAS
+# NC lies under P4, so one Metal1 column joins their VCAS drains.
+set nc [draw::narrow n $mirror 0.58 0.2 {{c VCAS} {g 3} {c VSS}}]
+lassign [dict get $nc c1] vss_left vss_right
+draw::rect metal1 [expr {$vss_left - 0.05}] 0.50 [expr {$vss_right + 0.05}] 0.66
+draw::rect metal1 $vss_left 0 $vss_right 0.66
+
+set x [expr {[lindex [dict get $nc g0] 0] + 0.33}]
+draw::gatepad $nc g0 0.68 $x 0.92
+lassign [dict get $nc c0] vcas_left vcas_right
+draw::rect metal1 [expr {$vcas_left - 0.05}] 0.50 [expr {$vcas_right + 0.05}] 0.66
+draw::rect metal1 $vcas_left 0.50 $vcas_right [expr {$pmos_top - 0.02}]
+draw::rect metal1 $vcas_left 0.84 [expr {$x + 0.13}] 1.00
+draw::via $x $track2
+wire $track2 $vcas_start $x
+
 # VBN AND REPLICA TAIL
-set tail [draw::strip n [expr {[dict get $p2 end] + 0.62}] [expr {$nmos_top - 2.0}] 2.0 \
-    {{c VBN} {g 1} {c VSS} {g 1} {c QT} {g 1} {c VSS} {g 1} {c QT} {g 1} {c VSS}}]
+# The replica is half a gate: two tail fingers and half-width devices.
+set tail [draw::strip n [expr {$mirror_end + 0.62}] [expr {$nmos_top - 2.0}] 2.0 \
+    {{c VBN} {g 1} {c VSS} {g 1} {c QT} {g 1} {c VSS}}]
 set column_bottom [expr {$nmos_top - 2.0 + 0.02}]
 draw::column $tail c0 $column_bottom $bar_top
-foreach key {c1 c3 c5} {
+foreach key {c1 c3} {
     to_vss $tail $key $column_top
 }
 draw::column $tail c2 $column_bottom $column_top
-draw::column $tail c4 $column_bottom $column_top
-foreach key {g0 g1 g2 g3 g4} {
+foreach key {g0 g1 g2} {
     draw::gatepad $tail $key $nmos_top [draw::middle $tail $key] $nmos_bar
 }
 draw::rect metal1 [lindex [dict get $tail c0] 0] [expr {$bar_top - 0.16}] \
-    [expr {[draw::middle $tail g4] + 0.13}] $bar_top
+    [expr {[draw::middle $tail g2] + 0.13}] $bar_top
 set x [on_grid [draw::middle $tail g1]]
 draw::pin VBN metal1 [expr {$x - 0.15}] [expr {$bar_top - 0.30}] [expr {$x + 0.15}] $bar_top 2
 
-# P2 drain to N2
-draw::rect metal1 [lindex [dict get $p2 c1] 0] 2.76 [lindex [dict get $tail c0] 1] $column_top
+# P2 drains to N2
+set vbn_low 1.22
+draw::column $p2 c0 $vbn_low [expr {$pmos_top - 0.02}]
+draw::column $p2 c2 $vbn_low [expr {$pmos_top - 0.02}]
+draw::rect metal1 [lindex [dict get $p2 c0] 0] $vbn_low [lindex [dict get $tail c0] 1] [expr {$vbn_low + 0.16}]
 
 set qt_start [draw::middle $tail c2]
 draw::via $qt_start $track3
-draw::via [draw::middle $tail c4] $track3
 
 # LOAD REPLICA
 # QU and QL copy a gate's stacked input pair.
-set replica [draw::strip n [expr {[dict get $tail end] + 0.21}] [expr {$nmos_top - 2.0}] 2.0 \
+set replica [draw::strip n [expr {[dict get $tail end] + 0.21}] [expr {$nmos_top - 1.0}] 1.0 \
     {{c QT} {g 0.13} {s} {g 0.13} {c VR}}]
-draw::column $replica c0 $column_bottom $column_top
-draw::column $replica c1 $column_bottom $column_top
+draw::column $replica c0 [expr {$track3 - 0.105}] $column_top
+draw::column $replica c1 [expr {$track4 - 0.105}] $column_top
 
 # Gates on VDD
 lassign [dict get $replica g0] ql_left
@@ -234,7 +236,8 @@ draw::rect metal1 [expr {$x - 0.13}] [expr {$nmos_bar - 0.08}] [expr {$x + 0.13}
 set qt_end [draw::middle $replica c0]
 draw::via $qt_end $track3
 wire $track3 $qt_start $qt_end
-draw::via [draw::middle $replica c1] $track4
+set vr_start [draw::middle $replica c1]
+draw::via $vr_start $track4
 
 # LOAD AMPLIFIER INPUT PAIR
 set pair [draw::strip n [expr {[dict get $replica end] + 0.22}] [expr {$nmos_top - 2.0}] 2.0 \
@@ -307,8 +310,8 @@ draw::rect metal1 [expr {$loads + 2.38}] 1.31 [expr {$loads + 2.83}] 1.47
 # Amplifier tail
 draw::column $ot c0 0.74 1.50
 to_vss $ot c1 1.50
-draw::gatepad $ot g0 0.72 [draw::middle $ot g0] $pmos_bar
-gate_via $ot g0 $pmos_bar $track2
+draw::gatepad $ot g0 0.72 [draw::middle $ot g0] $tail_bar
+gate_via $ot g0 $tail_bar $track2
 wire $track2 $vbo_end [draw::middle $ot g0]
 draw::via [draw::middle $ot c0] $track3
 wire $track3 $os_start [draw::middle $ot c0]
@@ -318,36 +321,43 @@ draw::via $vbp_start $track3
 riser $vbp_start $track1 $track3
 
 # VBP LOAD AND COMPENSATION
-# XCP is the 0.1 pF on VBP. Its gate and QP's share one poly bar underneath.
-set x [expr {$loads + 5.46}]
-set qp [draw::strip p $x $pmos_bottom 1.0 {{c VR} {g 0.13} {s}}]
-set xcp [draw::strip p [dict get $qp end] $pmos_bottom 2.5 {{c VDD} {g 2.5} {c VDD}}]
-draw::rect nwell [expr {$x - 0.31}] $deep_well [expr {[dict get $xcp end] + 0.31}] 3.39
-draw::column $qp c0 0.74 1.70
-to_vdd $xcp c0 0.74
-to_vdd $xcp c1 0.74
-draw::rect poly [lindex [dict get $qp g0] 0] [expr {$pmos_bar - 0.15}] \
-    [lindex [dict get $xcp g0] 1] [expr {$pmos_bar + 0.15}]
-set x [expr {[lindex [dict get $xcp g0] 0] + 0.30}]
-draw::slimcontact $x $pmos_bar
-draw::rect metal1 [expr {$x - 0.145}] 0.40 [expr {$x + 0.145}] 0.72
-draw::via $x $track1
-wire $track1 $vbp_start $x
-set x [on_grid [expr {[lindex [dict get $xcp g0] 1] - 0.60}]]
-draw::slimcontact $x $pmos_bar
-draw::rect metal1 [expr {$x - 0.15}] 0.40 [expr {$x + 0.15}] 0.72
-draw::pin VBP metal1 [expr {$x - 0.15}] 0.40 [expr {$x + 0.15}] 0.72 3
+# XCP is the 0.1 pF on VBP, and QP and QD are the replica's loads. QP's
+# source is XCP's last contact, and their gates share one poly bar underneath.
+# QD's VDD contact ends 0.13 from the edge, squared, as in the AND2. The well
+# joins the amplifier's, so no notch is left between them.
+set x [expr {$width - 0.13 - 6.42}]
+set xcp [draw::strip p $x [expr {$pmos_top - 1.6}] 1.6 {{c VDD} {g 4} {c VDD}}]
+set qp [draw::strip p [dict get $xcp end] [expr {$pmos_top - 0.5}] 0.5 {{s} {g 0.13} {c VR}}]
+set qd [draw::strip p [expr {[dict get $qp end] + 0.21}] [expr {$pmos_top - 1.0}] 1.0 {{c VR} {g 0.2} {c VDD}}]
+lassign [dict get $qd c1] left right
+draw::rect pdiff [expr {$left + 0.05}] 2.18 [expr {$right + 0.07}] 3.42
+draw::rect nwell [expr {$loads + 5.20}] [expr {$pmos_top - 1.6 - 0.31}] [expr {[dict get $xcp end] + 0.31}] 3.39
+draw::rect nwell [dict get $xcp end] 1.75 [expr {$width + 0.24}] 3.39
+to_vdd $xcp c0 [expr {$pmos_top - 1.58}]
+to_vdd $xcp c1 [expr {$pmos_top - 1.58}]
+to_vdd $qd c1 [expr {$pmos_top - 0.98}]
 
-set vr_end [draw::middle $qp c0]
+# VR node
+set vr_end [draw::middle $qd c0]
+lassign [draw::gatecontact [dict get $qd g0] [expr {$pmos_top - 1.0}] -1] x y
+draw::column $qd c0 [expr {$track4 - 0.105}] [expr {$pmos_top - 0.02}]
+draw::rect metal1 [lindex [dict get $qd c0] 0] [expr {$y - 0.155}] [expr {$x + 0.15}] [expr {$y + 0.155}]
+draw::column $qp c0 [expr {$pmos_top - 0.48}] [expr {$pmos_top - 0.02}]
+draw::rect metal1 [lindex [dict get $qp c0] 0] [expr {$pmos_top - 0.30}] \
+    [lindex [dict get $qd c0] 1] [expr {$pmos_top - 0.14}]
 draw::via $vr_end $track4
 wire $track4 $vr_start $vr_end
 
-# DERIVED BURIED LAYER
-# The wide PMOS wells make the kit derive nBuLay, which rows above and below,
-# at any offset, bring within NBL.b; nBuLay:block keeps it out of this cell.
-# The block reaches 4.81, the most a kit or AND2 row above derives, and 0.24
-# past the sides, so that blocks of bias cells up to a site apart merge. Magic
-# writes it only as a mask hint, given as separate numbers, not as a list.
-property MASKHINTS_DEEPNBLK -0.24 0.6 [expr {$width + 0.24}] 4.81
+# VBP bar, via and pin
+set compensation_bar [expr {$pmos_top - 1.6 - 0.22}]
+gates_to_bar $qp $compensation_bar
+draw::rect poly [lindex [dict get $xcp g0] 0] [expr {$compensation_bar - 0.15}] \
+    [lindex [dict get $qp g0] 1] [expr {$compensation_bar + 0.15}]
+set x [on_grid [draw::middle $xcp g0]]
+draw::slimcontact $x $compensation_bar
+draw::rect metal1 [expr {$x - 0.15}] [expr {$track1 - 0.105}] [expr {$x + 0.15}] [expr {$compensation_bar + 0.16}]
+draw::via $x $track1
+wire $track1 $vbp_start $x
+draw::pin VBP metal1 [expr {$x - 0.15}] [expr {$compensation_bar - 0.16}] [expr {$x + 0.15}] [expr {$compensation_bar + 0.16}] 3
 
 draw::finish fothar_mcml_bias_1

@@ -1,8 +1,8 @@
 .subckt fothar_mcml_bias_1 IREF VBN VBP VDD VSS
 * REFERENCE MIRROR
-XP1 IREF IREF VDD VDD sg13_lv_pmos w=2u l=2u
-XP2 VBN IREF VDD VDD sg13_lv_pmos w=2.575u l=2u
-XP3 VBO IREF VDD VDD sg13_lv_pmos w=2u l=2u
+XP1 IREF IREF VDD VDD sg13_lv_pmos w=1u l=2u m=2
+XP2 VBN IREF VDD VDD sg13_lv_pmos w=1.29u l=2u m=2
+XP3 VBO IREF VDD VDD sg13_lv_pmos w=1u l=2u m=2
 XP4 VCAS IREF VDD VDD sg13_lv_pmos w=0.5u l=2u
 XN2 VBN VBN VSS VSS sg13_lv_nmos w=2u l=1u
 XN3C VBO VCAS N3D VSS sg13_lv_nmos w=1.6u l=0.13u
@@ -12,16 +12,17 @@ XNC VCAS VCAS VSS VSS sg13_lv_nmos w=0.2u l=3u
 * RESISTOR REFERENCE
 * A cascoded copy of the VBO mirror sinks 20 uA at the same drain voltage as
 * its input, so VREF = VDD - 20 uA * R whatever VDD and VREF are.
-XRR VDD VREF VSS rppd w=0.5u l=50u
+XRR VDD VREF VSS rppd w=0.5u l=49u
 XRC VREF VCAS RC VSS sg13_lv_nmos w=1.6u l=0.13u m=2
 XRT RC VBO VSS VSS sg13_lv_nmos w=1.6u l=1u m=2
 
 * LOAD REPLICA
-XQP VR VBP VDD VDD sg13_lv_pmos w=1u l=0.13u
-XQD VR VR VDD VDD sg13_lv_pmos w=2u l=0.2u
-XQU VR VDD QS1 VSS sg13_lv_nmos w=2u l=0.13u
-XQL QS1 VDD QT VSS sg13_lv_nmos w=2u l=0.13u
-XQT QT VBN VSS VSS sg13_lv_nmos w=2u l=1u m=4
+* Half a gate: two tail fingers and half-width loads and pair.
+XQP VR VBP VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XQD VR VR VDD VDD sg13_lv_pmos w=1u l=0.2u
+XQU VR VDD QS1 VSS sg13_lv_nmos w=1u l=0.13u
+XQL QS1 VDD QT VSS sg13_lv_nmos w=1u l=0.13u
+XQT QT VBN VSS VSS sg13_lv_nmos w=2u l=1u m=2
 
 * LOAD AMPLIFIER
 XOA OM1 VREF OS VSS sg13_lv_nmos w=2u l=0.5u
@@ -36,5 +37,5 @@ XOH VBP NM VSS VSS sg13_lv_nmos w=1u l=0.5u
 
 * COMPENSATION
 * The loop is unstable with one gate on VBP; 0.1 pF to VDD makes VBP its dominant pole.
-XCP VDD VBP VDD VDD sg13_lv_pmos w=2.5u l=2.5u
+XCP VDD VBP VDD VDD sg13_lv_pmos w=1.6u l=4u
 .ends

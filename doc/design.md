@@ -11,10 +11,10 @@ We keep the kit's core supply and the MCML report's level scheme (section 5.7): 
 | supply | 1.2 V, 1.08 V at ss, 1.32 V at ff |
 | MCML high level | VDD |
 | MCML low level | VDD less the swing |
-| swing | 0.466 to 0.575 V over every corner at -40 and 125 C, 0.52 to 0.53 V at tt |
-| tail current | 50 uA nominal, 45.4 to 53.9 uA over every corner at -40 and 125 C |
-| bias cell current | 99 to 114 uA, IREF excluded |
-| reference | IREF, 10 uA sunk by the chip's bias block |
+| swing | 0.492 to 0.535 V over every corner at -40 and 125 C, 0.505 to 0.516 V at tt |
+| tail current | 50 uA nominal, 42.3 to 59.4 uA over every corner at -40 and 125 C |
+| bias cell current | 70 to 98 uA, IREF excluded |
+| reference | IREF, sunk by the chip's reference block as a bandgap voltage over an rppd resistor, 10 uA at the typical sheet resistance |
 
 The swing, tail and bias current figures are the bias rows of `signoff run signoff/fothar.toml`, on the extracted AND2 and bias cell (table under After extraction).
 
@@ -35,20 +35,28 @@ Each load is a triode PMOS on VBP with a diode-connected PMOS beside it. The tri
 
 ## Bias cell
 
-The reference current is sunk from IREF through a diode-connected PMOS. Its mirror feeds the VBN diode, a unit of the tail device, at 12.5 uA; the ratio carries a 2% trim that centres the tail range. A cascoded copy of the same mirror sinks 20 uA through a 50 um rppd resistor, so VREF sits at VDD less 0.51 V whatever the supply. A replica half circuit (loads, upper and lower device on at VDD, full tail) and a symmetrical OTA set VBP so that the replica's output reaches VREF. The OTA has a push-pull output stage, because the weakest corner needs VBP near ground, below the reach of a five-transistor OTA. VBP has 0.1 pF to VDD, which makes it the dominant pole of that loop.
+The reference current is sunk from IREF through a diode-connected PMOS. Its mirror feeds the VBN diode, a unit of the tail device, at 12.9 uA; the ratio carries a 3% trim that centres the tail range. A cascoded copy of the same mirror sinks 20 uA through a 49 um rppd resistor, so VREF sits at VDD less 0.51 V whatever the supply. A replica of half a gate (half-width loads, upper and lower device on at VDD, two of the four tail fingers) and a symmetrical OTA set VBP so that the replica's output reaches VREF. The OTA has a push-pull output stage, because the weakest corner needs VBP near ground, below the reach of a five-transistor OTA. VBP has 0.1 pF to VDD, which makes it the dominant pole of that loop.
 
 | device | role | W / L (um) |
 |---|---|---|
-| XP1, XP3 | reference diode and mirror | 2 / 2 |
-| XP2 | VBN branch, 1.25 x 1.02 of the reference | 2.575 / 2 |
+| XP1, XP3 | reference diode and mirror | 2 x 1 / 2 |
+| XP2 | VBN branch, 1.25 x 1.03 of the reference | 2 x 1.29 / 2 |
 | XP4, XNC | cascode bias | 0.5 / 2, 0.2 / 3 |
 | XN2 | VBN diode, one tail unit | 2 / 1 |
 | XN3, XN3C, XRT, XRC | cascoded 20 uA sink | 1.6 / 1, 1.6 / 0.13 |
-| XRR | reference resistor, rppd | 0.5 / 50 |
-| XQP, XQD, XQU, XQL, XQT | replica half circuit | as the AND2 |
+| XRR | reference resistor, rppd | 0.5 / 49 |
+| XQP, XQD, XQU, XQL, XQT | replica of half a gate | half the AND2's widths, 2 x 2 / 1 tail |
 | XOA, XOB | OTA input pair | 2 / 0.5 |
 | XOC to XOH | OTA mirrors | 1 / 0.5 |
-| XCP | VBP capacitor, about 0.1 pF | 2.5 / 2.5 |
+| XCP | VBP capacitor, about 0.1 pF | 1.6 / 4 |
+
+### Reference current
+
+The cell's rppd sets the swing, so IREF must follow the same sheet resistance, which spans 234 to 286 ohm/sq over the kit's resistor corners. The chip's reference block forces its bandgap voltage across an rppd resistor and mirrors that current into IREF. IREF times the cell's own rppd then does not depend on the resistor corner, and the swing holds at every corner. The bias bench, the cascade bench and signoff's fixture for the MCML cells all make IREF this way: 0.6 V across an rppd of 0.5 by 116.5 um (60 kohm, 10 uA at 260 ohm/sq), whose current a current-controlled source copies into IREF. This is the cell's input as the datasheet must state it.
+
+The tail current is a fixed multiple of IREF, so it now follows the sheet resistance: 9% below tt at the wcs resistor and 11% above at bcs. With the mirror's own loss of headroom at ss, -40 C, the tail spans 42.3 to 59.4 uA after extraction and misses the bias_tail row at ss and ff, where it stays open in signoff/pending. We keep the swing and let the tail move, because the swing decides whether the next gate steers fully while the tail only sets the speed. A reference inside the cell that held both would need a bandgap of its own.
+
+The replica was a full gate. With IREF 13% above typical at ff, -40 C, the cell drew 127 uA against the 120 uA row (bias on the schematics), so the replica is now half a gate. Its narrower devices move the swing by -31 to +3 mV on the schematics, most at ss, -40 C. With the resistor shortened from 50 to 49 um, the extracted swing keeps 12 and 15 mV from the two ends of the row.
 
 We also tried a regulated tail mirror, an amplifier holding a fifth-size replica of the stack at the output level. It removed the tail's supply dependence but oscillated, so the simple tail mirror stays (doc/design_review.rst, D3).
 
@@ -99,7 +107,7 @@ Only the landed design keeps the cross-coupled pair. Own load is the delay with 
 - Lighter loads are faster but fail the 30-sample row. The 2 / 0.2 diode is what holds the swing under mismatch.
 - Peaking the diode through a PMOS gate resistor gains 1% and overshoots, so that the swing reads 0.67 V at ss. A resistor large enough for real peaking, about 20 kohm, is some 15 squares of rhigh or 75 of rppd for each output, too large for the cell.
 - Pairs narrower than 2 um cut the own load to 9 to 10 fF, but steer less completely: 1.6 to 2.2% off-branch current at ff, 125 C, against 1%.
-- At ss every design is 11 to 17% slower than at tt; the wcs resistor raises the swing there to 0.57 V, 10% above tt (bias rows below). At ff the bcs resistor lowers it to 0.46 V and raises the off-branch current.
+- At ss every design is 11 to 17% slower than at tt. The study's IREF is a fixed 10 uA, so the wcs resistor raises the swing there to 0.57 V, 10% above tt, and at ff the bcs resistor lowers it to 0.46 V and raises the off-branch current. The bandgap reference (Reference current, above) has since removed both.
 
 We take the uncrossed design: the landed loads and pairs without the cross-coupled pair. No design of the study reaches 250 ps at every corner while it keeps the 30-sample swing and the off-branch limit, so cascade_and2_delay stays open with its measured value.
 
@@ -107,7 +115,7 @@ The delay measure of the study chain agrees with the cascade_and2 bench, a deck 
 
 ### Mismatch
 
-`signoff sim signoff/fothar.toml cascade_and2 --schematic --corner tt --samples 30` gives a least swing at the tenth gate of 0.435 V, against the 0.40 V row, and 0.574 V at most. The tail (8 um2 of gate), the diode loads and the lower pair were sized by this run; the lean and small rows of the speed study show what lighter loads give.
+`signoff sim signoff/fothar.toml cascade_and2 --schematic --corner tt --samples 30` gives a least swing at the tenth gate of 0.440 V, against the 0.40 V row, and 0.566 V at most. The same run with the bias cell's full replica, on a copy of the schematic, gives 0.446 V. The tail (8 um2 of gate), the diode loads and the lower pair were sized by this run; the lean and small rows of the speed study show what lighter loads give.
 
 ### After extraction
 
@@ -115,14 +123,14 @@ The delay measure of the study chain agrees with the cascade_and2 bench, a deck 
 
 | corner | temperature | tail (uA) | bias current (uA) | swing (V) | delay per stage (ps) | swing at the tenth (V) | kept (%) |
 |---|---|---|---|---|---|---|---|
-| tt | -40 | 49.5 | 107.0 | 0.529 | 307 | 0.530 | 100.3 |
-| tt | 125 | 50.8 | 106.8 | 0.522 | 311 | 0.522 | 100.0 |
-| ss | -40 | 45.4 | 98.8 | 0.568 | 346 | 0.570 | 100.1 |
-| ss | 125 | 47.1 | 100.5 | 0.575 | 355 | 0.575 | 99.9 |
-| ff | -40 | 53.4 | 114.1 | 0.489 | 273 | 0.490 | 100.3 |
-| ff | 125 | 53.9 | 111.5 | 0.466 | 273 | 0.465 | 99.6 |
+| tt | -40 | 50.2 | 84.0 | 0.516 | 297 | 0.519 | 100.4 |
+| tt | 125 | 50.3 | 80.6 | 0.505 | 307 | 0.505 | 100.0 |
+| ss | -40 | 42.3 | 72.0 | 0.492 | 326 | 0.497 | 101.8 |
+| ss | 125 | 43.0 | 70.5 | 0.506 | 350 | 0.506 | 100.0 |
+| ff | -40 | 59.4 | 97.6 | 0.535 | 266 | 0.535 | 99.9 |
+| ff | 125 | 58.4 | 92.1 | 0.506 | 268 | 0.507 | 99.9 |
 
-The swing follows the resistor corner and misses the bias_swing row at ss and at ff, 125 C: IREF is fixed, so the 20 uA through the rppd reference drops 10% more or less with its sheet resistance. The 30 mismatch samples give a least swing at the tenth gate of 0.471 V.
+The swing holds at every resistor corner; the tail follows IREF and misses bias_tail at ss and ff (Reference current, above). The 30 mismatch samples give a least swing at the tenth gate of 0.422 V, where the layout before this change gave 0.471 V. On the schematics the half replica costs 6 mV of it (Mismatch, above); we have not traced the rest of the drop after extraction.
 
 `signoff sim signoff/fothar.toml cascade_and2 --corner tt,ss,ff --at cload=0,10,20 --samples 0` repeats the load sweep on the extracted cells, each corner at its own temperature.
 
@@ -132,11 +140,40 @@ The swing follows the resistor corner and misses the bias_swing row at ss and at
 | 10 | 218 | 253 | 196 | 270 | 310 | 251 |
 | 20 | 305 | 355 | 273 | 370 | 425 | 343 |
 
-The landed columns are the same command on the landed layout, checked out with this bench and the present corners. Extraction adds 20 to 30 ps per stage at 20 fF to the schematic figures, from 13.5 fF of wiring in the AND2. The drawn cell misses 300 ps at ss, where the wcs resistor's swing of 0.575 V is 10% above the tt swing and the delay follows it, and at tt by 5 to 11 ps.
+The sweep was run with a fixed IREF of 10 uA, before the reference changed. The landed columns are the same command on the landed layout, checked out with this bench and the present corners. Extraction adds 20 to 30 ps per stage at 20 fF to the schematic figures, from 13.5 fF of wiring in the AND2. In that run the drawn cell missed 300 ps at ss, where the wcs resistor's swing of 0.575 V was 10% above the tt swing, and at tt by 5 to 11 ps. With the bandgap reference the ss swing is back at the tt value, but the tail is 15% lower, so ss still takes 326 to 350 ps (table above).
 
 ### Loop settling
 
-`signoff sim signoff/fothar.toml study_bias_step --schematic --at gates=1,32` powers the bias cell up with one gate, or with the load of 32, and kicks a tail with 20 uA for 1 ns. At every corner VBN and VBP settle with no ringing left (below 1 uV peak to peak 1 us after the kick).
+`signoff sim signoff/fothar.toml study_bias_step --schematic --at gates=1,32` powers the bias cell up with one gate, or with the load of 32, and kicks a tail with 20 uA for 1 ns. On the bias cell with the full replica and a fixed IREF, VBN and VBP settled at every corner with no ringing left (below 1 uV peak to peak 1 us after the kick). The fan-out study below repeats the kick on the present cell.
+
+### Fan-out
+
+`signoff sim signoff/fothar.toml study_fanout --schematic --corner tt,ss,ff --at gates=1,32,128,512 --samples 0` feeds a row of N AND2 gates from one bias cell and reads the gate at the far end. VBN and VBP run the length of the row, N times 13.44 um, as Metal2 of the least width with the figures of the kit's technology LEF (0.103 ohm/sq, 18.1 aF/um2 and 44.7 aF/um per edge, so 0.515 ohm and 93 aF per um), in eight lumped segments. VDD and VSS are ideal. The gates of a segment are one AND2 whose VBN and VBP pin currents are copied by controlled sources, because an m on a cell instance does not work under signoff (D16 in the review). The far gate's tail node takes 20 uA for 1 ns at 20 ns; from 120 ns every gate switches B at 500 MHz with 10 fF on each output, for 8 periods. The tail while switching is the channel current of the far gate's tail device, because its VSS lead also carries the junction charge of each edge.
+
+| corner | gates | tail at rest (uA) | tail while switching, least and greatest (uA) | VBN ripple (mV) | VBN mean shift (mV) | VBN kick peak (mV) | VBN ring (%) | VBP ring (%) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 50.53 | 48.42, 51.41 | 3.5 | 0.01 | -1.77 | 0 | 57 |
+| tt | 32 | 50.52 | 47.63, 51.83 | 6.1 | 0.22 | -0.17 | 0.01 | 5.2 |
+| tt | 128 | 50.52 | 47.68, 51.82 | 5.9 | 0.29 | -0.12 | 0 | 1.8 |
+| tt | 512 | 50.50 | 47.67, 51.80 | 5.9 | 0.31 | -0.05 | 0 | 0 |
+| ss | 1 | 43.02 | 41.42, 43.93 | 3.9 | 0.04 | -2.87 | 0 | 46 |
+| ss | 32 | 43.02 | 40.91, 44.32 | 6.7 | 0.44 | -0.23 | 0 | 5.6 |
+| ss | 128 | 43.02 | 40.95, 44.31 | 6.5 | 0.54 | -0.17 | 0 | 2.4 |
+| ss | 512 | 43.01 | 40.94, 44.32 | 6.5 | 0.57 | -0.08 | 0.02 | 0 |
+| ff | 1 | 59.45 | 56.86, 60.54 | 3.5 | 0.00 | -1.47 | 0 | 62 |
+| ff | 32 | 59.45 | 55.78, 61.05 | 5.9 | 0.15 | -0.15 | 0.04 | 6.0 |
+| ff | 128 | 59.44 | 55.83, 61.03 | 5.8 | 0.21 | -0.10 | 0 | 1.7 |
+| ff | 512 | 59.40 | 55.81, 60.99 | 5.8 | 0.23 | -0.04 | 0 | 0.03 |
+
+The ring is the swing against the kick's rebound that follows the rebound, because the kick's two edges leave a dip and a rebound even on a plain RC net.
+
+- VBN does not ring at any N. 50 ns after the kick it is within 1.3 uV of rest. VBP rings with one gate and is damped from 32 gates on by the gates' own load.
+- Each edge pulls the far tail down by 2 to 3.7 uA and VBN with it. The dip grows from one gate to 32 and then stays, because once the gates make up most of the VBN capacitance, each edge moves VBN by a gate's coupling over its own pin capacitance.
+- The wire does not limit the fan-out. With 2048 gates (`--at gates=2048`) and with LibreLane's Metal2 fit (`--at gates=512 --at metal2_ohm_per_um=2.53519 --at metal2_af_per_um=169.121`, five times the resistance) the far tail's figures move by at most 0.32 uA from the 512-gate rows, and VBN still does not ring.
+- 500 periods of switching at 512 gates (`--at gates=512 --at cycles=500`) shift VBN by 1.4 mV at ss and move the far tail's range to 41.19 to 44.57 uA; tt and ff move by less than 0.2 uA.
+- The kick decays with 18.5 ns at 32 gates, tt. An AC run gives the VBN diode 8.14 kohm, and 32 tail gates of 71.2 fF, 40 fF of wire and 49 fF in the cell make 19.3 ns with it. At 512 gates the same figures give about 0.3 us, the time the bias nets take to recover from a disturbance.
+
+At tt the far tail stays within the 45 to 55 uA of the bias_tail row at every N up to 512, the largest of the table, and VBN settles without ringing. At ss and ff the tail misses that row at rest, with one gate already (Reference current), so no N meets it there and the fan-out is not what limits it. The block flow places one bias cell per 512 gates at most.
 
 ## Layout
 
@@ -153,13 +190,15 @@ Every layout is drawn by a Magic Tcl script (mag/CELL.tcl) that places boxes thr
 | cell | width (um) | area (um2) | wiring (fF) |
 |---|---|---|---|
 | fothar_mcml_and2_1 | 13.44 | 50.8 | 13.5 |
-| fothar_mcml_bias_1 | 57.60 | 217.7 | 47.8 |
+| fothar_mcml_bias_1 | 60.96 | 230.4 | 43.6 |
 | fothar_fill_1 | 0.48 | 1.8 | 0.06 |
 | sg13g2_and2_1 plus sg13g2_nand2_1 | | 16.3 | |
 
 Areas and wiring are signoff's lvs and pex figures. The landed AND2 was 14.88 um wide with 14.9 fF of wiring; taking out the cross-coupled pair saved two sites. It still misses its 30 um2 goal: the tail (4 x 2 / 1) and the five 2 um pair devices take the full row height, so the PMOS loads stand in a column of their own beside them. Loads above the NMOS tree, as in the kit's cells, leave the tree 1.25 um of height, and pairs that narrow miss the off-branch limit (study_speed_narrow), so that floorplan waits for a tail refolded into 1.33 um fingers with a matching unit in the bias cell. Its pins are on Metal1, with A and A_N, B_N and B, and Y and Y_N side by side.
 
-The bias cell is as wide as its parts: the 50 um rppd resistor is four series rows of 12.5 um, and the mirror, capacitor and replica devices take the full height. Magic writes rppd without the EXTBlock layer that marks it as a resistor, so `make` adds EXTBlock around each resistor's body and heads (klayout/extblock.py) and signoff judges the GDS that `make` writes. The bias cell's PMOS wells are wide enough that the kit derives nBuLay under them, which failed NBL.b against rows above and below; nBuLay:block is drawn over the cell, reaching 0.24 um past its sides and 1.03 um into the row above. Two bias cells 0.96 to 1.44 um apart would still fail NBLB.b, so bias cells are placed abutted or further apart.
+The bias cell is as wide as its parts: the 49 um rppd resistor is four series rows of 12.25 um, and the NMOS mirrors, replica and OTA pair take the full height. Magic writes rppd without the EXTBlock layer that marks it as a resistor, so `make` adds EXTBlock around each resistor's body and heads (klayout/extblock.py) and signoff judges the GDS that `make` writes.
+
+The bias cell keeps the template's well outline. Every PMOS sits in the upper band with its diffusion ending 3.30 um up: the reference mirror as three strips of 2 um fingers on one IREF poly bar, the replica loads and the VBP capacitor as strips on one VBP bar. The N-well reaches down to 1.39 um at the lowest, under the capacitor, so no part of it is more than 3 um tall and the kit derives no nBuLay in the cell. No nBuLay:block is drawn, and every layer stays within the kit's own overhang past the cell's box (N-well 0.24 um at the sides and 0.39 um above, pSD 0.18 um below and 0.05 um at the sides, where the kit's reaches 0.07 um). The redraw cost 3.4 um of width.
 
 ## Rules for cells not built yet
 
