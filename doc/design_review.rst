@@ -36,7 +36,7 @@ First plan
      - A least swing of 0.45 V breaks the 1% off-branch limit at ff, 125 C.
      - high
      - Least swing 0.48 V (bias_swing); a longer lower-pair channel was allowed but not needed: the drawn lower pair gives 0.58% at 0.45 V and 0.21% at 0.50 V at ff, 125 C.
-     - study_offratio on the schematics at ss and ff, 125 C, swings 0.45, 0.475 and 0.5 V (doc/design.md, Off-branch current); offratio_and2 after extraction is not built yet (pending).
+     - study_offratio on the schematics at ss and ff, 125 C, swings 0.45, 0.475 and 0.5 V (design notes, Off-branch current); offratio_and2 after extraction is not built yet (pending).
    * - R5
      - Characterisation and qcrit run counts overrun the CI budget.
      - medium
@@ -46,7 +46,7 @@ First plan
      - 250 ps per stage at 20 fF has no margin at ss, -40 C.
      - high
      - The tail current is held at 45 to 55 uA by the bias cell (45.8 uA at ss, -40 C, 1.08 V). The delay is still missed at every corner (D4).
-     - bias_tail in signoff run (45.8 uA at ss, -40 C); cascade_and2 on the schematics and after extraction (doc/design.md).
+     - bias_tail in signoff run (45.8 uA at ss, -40 C); cascade_and2 on the schematics and after extraction (design notes, After extraction).
    * - R7
      - The spike ratio of 5 fails at ss, where the kit chain's current falls.
      - medium
@@ -81,7 +81,7 @@ First plan
 Second review of the plan
 -------------------------
 
-These cases were found by reading the plan. The parts are not built yet, so each is a rule of its cell in doc/design.md and a row of signoff/pending.
+These cases were found by reading the plan. The parts are not built yet, so each is a rule of its cell in the design notes and a row of signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -178,8 +178,8 @@ First cells
    * - D11
      - The missed cascade_and2_delay row was put down to the locked tail current and swing. The load sweep says otherwise: 137, 234 and 332 ps per stage at 0, 10 and 20 fF (tt, schematic), a slope of 0.94 times 0.52 V / 50 uA, so the gate's own 14 fF of load and its RC response were the levers. The minimum cross-coupled pair alone cost 16% of the delay at 20 fF.
      - high
-     - Speed study of eight designs (doc/design.md). The cross-coupled pair is taken out of the AND2 and of the bias cell's replica: 278, 326 and 250 ps at 20 fF (tt, ss, ff, schematic), least mismatch swing unchanged at 0.422 V, off-branch ratio at ff, 125 C up from 0.38% to 0.71%. Lighter loads fail the 30-sample row and a peaking load gains 1%, so no design of the study reaches 250 ps; the row stays open with its measured value.
-     - benches/study_speed_*.spice with the commands in doc/design.md; cascade_and2 load sweep after extraction.
+     - Speed study of eight designs (design notes, Speed study). The cross-coupled pair is taken out of the AND2 and of the bias cell's replica: 278, 326 and 250 ps at 20 fF (tt, ss, ff, schematic), least mismatch swing unchanged at 0.422 V, off-branch ratio at ff, 125 C up from 0.38% to 0.71%. Lighter loads fail the 30-sample row and a peaking load gains 1%, so no design of the study reaches 250 ps; the row stays open with its measured value.
+     - benches/study_speed_*.spice with the commands in the design notes, Speed study; cascade_and2 load sweep after extraction.
    * - D12
      - Loads above the NMOS tree, the floorplan that the XOR2 and flip-flop are to reuse, leave the tree 1.25 um of height. With 1.25 um pairs the off-branch ratio at ff, 125 C is 2.2%, against 1%, because a narrow lower pair steers less completely at the ff corner's 0.446 V swing.
      - high
@@ -199,7 +199,7 @@ First cells
      - Nothing said how many gates one bias cell can feed; study_bias_step stopped at 32 gates on ideal wires.
      - medium
      - study_fanout feeds rows of 1 to 512 AND2 gates through Metal2 of the least width, kicks the far tail and switches every gate at 500 MHz. VBN settles without ringing at every N, and switching moves the far tail by the same 2 to 3.7 uA from 32 gates on. At tt the far tail stays in 45 to 55 uA up to 512 gates; at ss and ff it misses that row at rest (D13), so the fan-out is not what limits. The block flow places one bias cell per 512 gates at most.
-     - study_fanout on the schematics at tt, ss and ff with 1, 32, 128 and 512 gates, with 2048 gates, with LibreLane's Metal2 fit and with 500 periods of switching (doc/design.md, Fan-out). Its one-gate tail at rest equals the bias bench's at every corner, and its kick decay at 32 gates (18.5 ns) matches an AC run (19.3 ns).
+     - study_fanout on the schematics at tt, ss and ff with 1, 32, 128 and 512 gates, with 2048 gates, with LibreLane's Metal2 fit and with 500 periods of switching (design notes, Fan-out). Its one-gate tail at rest equals the bias bench's at every corner, and its kick decay at 32 gates (18.5 ns) matches an AC run (19.3 ns).
    * - D16
      - Under signoff's ngspice set-up for the kit, an m on a cell instance replaces the m of the kit devices inside it: an AND2 instance with m = 1 on fixed bias drew 29.5 uA against 110.8 uA without m, because its 4-finger tail became one finger. A deck that scales gates with m would read a quarter of the tail.
      - medium

@@ -1,6 +1,6 @@
 # Fothar design notes
 
-Fothar's MCML cells steer a constant tail current between two PMOS loads, so their supply current stays flat; the DICE cells store each bit on four interlocked nodes. This note records the decisions behind the first two MCML cells, fothar_mcml_and2_1 and fothar_mcml_bias_1, the runs that back them, and the rules that cells not built yet must follow. The review findings and their status are in doc/design_review.rst.
+Fothar's MCML cells steer a constant tail current between two PMOS loads, so their supply current stays flat; the DICE cells store each bit on four interlocked nodes. This note records the decisions behind the first two MCML cells, fothar_mcml_and2_1 and fothar_mcml_bias_1, the runs that back them, and the rules that cells not built yet must follow. The review findings and their status are in the design review.
 
 ## Supply and signal levels
 
@@ -58,7 +58,7 @@ The tail current is a fixed multiple of IREF, so it now follows the sheet resist
 
 The replica was a full gate. With IREF 13% above typical at ff, -40 C, the cell drew 127 uA against the 120 uA row (bias on the schematics), so the replica is now half a gate. Its narrower devices move the swing by -31 to +3 mV on the schematics, most at ss, -40 C. With the resistor shortened from 50 to 49 um, the extracted swing keeps 12 and 15 mV from the two ends of the row.
 
-We also tried a regulated tail mirror, an amplifier holding a fifth-size replica of the stack at the output level. It removed the tail's supply dependence but oscillated, so the simple tail mirror stays (doc/design_review.rst, D3).
+We also tried a regulated tail mirror, an amplifier holding a fifth-size replica of the stack at the output level. It removed the tail's supply dependence but oscillated, so the simple tail mirror stays (design review, D3).
 
 ## Study
 
@@ -202,7 +202,7 @@ The bias cell keeps the template's well outline. Every PMOS sits in the upper ba
 
 ## Rules for cells not built yet
 
-These rules come from the second review of the plan (doc/design_review.rst, S1 to S4); each is a row of signoff/pending until its cell is built.
+These rules come from the second review of the plan (design review, S1 to S4); each is a row of signoff/pending until its cell is built.
 
 - DICE cells make their clock complement inside the cell with separate local inverters for the two write paths of each node pair, their drains spaced as a sensitive pair; the qcrit bench strikes every internal clock node with D opposite to the stored bit.
 - The hardened MCML flip-flop's bench strikes VBN and VBP with 100 fC, with the fewest and the most gates on the bias cell; the bias nets get capacitance or drive until the stored bit survives.
