@@ -66,7 +66,7 @@ The supply decision was made on the schematics, before layout; each table names 
 
 ### Off-branch current
 
-`signoff sim signoff/fothar.toml study_offratio --schematic --corner ss,ff --at temp=125 --at swing=0.45,0.475,0.5` gives the current of the lower pair's off device over the tail current, with the AND2 fed by the bias cell.
+`signoff sim signoff/fothar.toml study_offratio --schematic --corner ss,ff --at temp=125 --at swing=0.45,0.475,0.5` gives the current of the lower pair's off device over the tail current, with the AND2 fed by the bias cell. The table was made with the bias cell's full replica and a fixed IREF of 10 uA, before the reference changed; the input swing is set by the bench, so the reference enters only through the tail current.
 
 | input swing (V) | ss, 125 C | ff, 125 C |
 |---|---|---|
