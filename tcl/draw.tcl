@@ -80,62 +80,55 @@ proc draw::layers {kind} {
     return {pdiff pdiffc pmos}
 }
 
-# A row of devices on one strip of diffusion w wide from y, running right
-# from x, with the gates upright.
-proc draw::strip {kind x y w items} {
+# A box given along and across a device line; a turned line swaps the axes.
+proc draw::oriented {layer along1 across1 along2 across2 turned} {
+    if {$turned} {
+        rect $layer $across1 $along1 $across2 $along2
+    } else {
+        rect $layer $along1 $across1 $along2 $across2
+    }
+}
+
+# A line of devices on one strip of diffusion w wide from across, running
+# from along, with the gates across the strip.
+proc draw::devices {kind along across w items turned} {
     variable contact
     variable diff_cont
     variable gate_cont
     variable endcap
     lassign [layers $kind] diff cont gate
-    set places [walk $x $items $gate_cont]
+    set top [expr {$across + $w}]
+    set places [walk $along $items $gate_cont]
     foreach place $places {
         lassign $place type from to cut
         switch -- $type {
             c {
-                rect $diff $from $y $to [expr {$y + $w}]
-                rect $cont $cut [expr {$y + $diff_cont}] [expr {$cut + $contact}] [expr {$y + $w - $diff_cont}]
+                oriented $diff $from $across $to $top $turned
+                oriented $cont $cut [expr {$across + $diff_cont}] [expr {$cut + $contact}] [expr {$top - $diff_cont}] $turned
             }
             s {
-                rect $diff $from $y $to [expr {$y + $w}]
+                oriented $diff $from $across $to $top $turned
             }
             g {
-                rect $gate $from $y $to [expr {$y + $w}]
-                rect poly $from [expr {$y - $endcap}] $to $y
-                rect poly $from [expr {$y + $w}] $to [expr {$y + $w + $endcap}]
+                oriented $gate $from $across $to $top $turned
+                oriented poly $from [expr {$across - $endcap}] $to $across $turned
+                oriented poly $from $top $to [expr {$top + $endcap}] $turned
             }
         }
     }
     return [named $places]
 }
 
+# A row of devices on one strip of diffusion w wide from y, running right
+# from x, with the gates upright.
+proc draw::strip {kind x y w items} {
+    return [devices $kind $x $y $w $items 0]
+}
+
 # A column of devices on one strip of diffusion w wide from x, running up
 # from y: draw::strip turned a quarter, with the gates lying across it.
 proc draw::stack {kind x y w items} {
-    variable contact
-    variable diff_cont
-    variable gate_cont
-    variable endcap
-    lassign [layers $kind] diff cont gate
-    set places [walk $y $items $gate_cont]
-    foreach place $places {
-        lassign $place type from to cut
-        switch -- $type {
-            c {
-                rect $diff $x $from [expr {$x + $w}] $to
-                rect $cont [expr {$x + $diff_cont}] $cut [expr {$x + $w - $diff_cont}] [expr {$cut + $contact}]
-            }
-            s {
-                rect $diff $x $from [expr {$x + $w}] $to
-            }
-            g {
-                rect $gate $x $from [expr {$x + $w}] $to
-                rect poly [expr {$x - $endcap}] $from $x $to
-                rect poly [expr {$x + $w}] $from [expr {$x + $w + $endcap}] $to
-            }
-        }
-    }
-    return [named $places]
+    return [devices $kind $y $x $w $items 1]
 }
 
 # A narrow device row: diffusion w wide under the gates and 0.30 wide at
