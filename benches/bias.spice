@@ -5,13 +5,7 @@ vbias VDD_BIAS 0 {vdd}
 xbias IREF VBN VBP VDD_BIAS 0 fothar_mcml_bias_1
 
 * REFERENCE
-* The chip's reference block forces 0.6 V from its bandgap across an rppd
-* resistor of 60 kOhm and mirrors that current into IREF, so IREF times the
-* cell's own rppd holds at every resistor corner.
-vbandgap BANDGAP 0 0.6
-xreference BANDGAP SENSE 0 rppd w=0.5u l=116.5u
-vsense SENSE 0 0
-fref IREF 0 vsense 1
+.include reference.inc
 
 va A 0 {vdd}
 van A_N 0 {vdd - 0.5}

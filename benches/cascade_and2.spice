@@ -4,11 +4,7 @@ vdd VDD 0 {vdd}
 xbias IREF VBN VBP VDD 0 fothar_mcml_bias_1
 
 * REFERENCE
-* IREF is a bandgap voltage over rppd, made as in the bias bench.
-vbandgap BANDGAP 0 0.6
-xreference BANDGAP SENSE 0 rppd w=0.5u l=116.5u
-vsense SENSE 0 0
-fref IREF 0 vsense 1
+.include reference.inc
 
 * STIMULUS
 vhigh AH 0 {vdd}

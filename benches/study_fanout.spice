@@ -4,13 +4,7 @@ vdd VDD 0 {vdd}
 xbias IREF VBN VBP VDD 0 fothar_mcml_bias_1
 
 * REFERENCE
-* The chip's reference block forces 0.6 V from its bandgap across an rppd
-* resistor of 60 kOhm and mirrors that current into IREF, so IREF times the
-* cell's own rppd holds at every resistor corner.
-vbandgap BANDGAP 0 0.6
-xreference BANDGAP SENSE 0 rppd w=0.5u l=116.5u
-vsense SENSE 0 0
-fref IREF 0 vsense 1
+.include reference.inc
 
 * STIMULUS
 * Quiet until the kick at 20 ns, then 100 ns to settle, then switching from
