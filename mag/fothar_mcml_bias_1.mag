@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797739421
+timestamp 1797743141
 << checkpaint >>
 rect -2048 -1322 14240 2834
 rect -2000 -1650 14240 -1322
@@ -1673,9 +1673,9 @@ port 5 nsew ground bidirectional abutment
 flabel metal1 5250 326 5310 390 0 FreeSans 160 0 0 0 IREF
 port 1 nsew signal input
 flabel metal1 8322 636 8344 668 0 FreeSans 160 0 0 0 VBN
-port 2 nsew signal input
+port 2 nsew signal output
 flabel metal1 11298 264 11358 328 0 FreeSans 160 0 0 0 VBP
-port 3 nsew signal input
+port 3 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 12192 756
 string generated_by mag/fothar_mcml_bias_1.tcl

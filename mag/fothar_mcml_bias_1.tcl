@@ -207,7 +207,7 @@ foreach key {g0 g1 g2} {
 draw::rect metal1 [lindex [dict get $tail c0] 0] [expr {$bar_top - 0.16}] \
     [expr {[draw::middle $tail g2] + 0.13}] $bar_top
 set x [on_grid [draw::middle $tail g1]]
-draw::pin VBN metal1 [expr {$x - 0.15}] [expr {$bar_top - 0.30}] [expr {$x + 0.15}] $bar_top 2
+draw::pin VBN metal1 [expr {$x - 0.15}] [expr {$bar_top - 0.30}] [expr {$x + 0.15}] $bar_top 2 signal output
 
 # P2 drains to N2
 set vbn_low 1.22
@@ -358,6 +358,6 @@ draw::slimcontact $x $compensation_bar
 draw::rect metal1 [expr {$x - 0.15}] [expr {$track1 - 0.105}] [expr {$x + 0.15}] [expr {$compensation_bar + 0.16}]
 draw::via $x $track1
 wire $track1 $vbp_start $x
-draw::pin VBP metal1 [expr {$x - 0.15}] [expr {$compensation_bar - 0.16}] [expr {$x + 0.15}] [expr {$compensation_bar + 0.16}] 3
+draw::pin VBP metal1 [expr {$x - 0.15}] [expr {$compensation_bar - 0.16}] [expr {$x + 0.15}] [expr {$compensation_bar + 0.16}] 3 signal output
 
 draw::finish fothar_mcml_bias_1
