@@ -6,13 +6,16 @@ CONFIG = signoff/fothar.toml
 CELLS = $(patsubst mag/%.tcl,%,$(wildcard mag/fothar_*.tcl))
 GDS = $(CELLS:%=build/gds/%.gds)
 EXTRACTED = $(CELLS:%=build/extracted/%.spice)
+# One Liberty file for each corner of the specification, named as it names them.
+LIBERTY = $(patsubst lib/%,build/lib/%,$(shell sed -n 's/^lib = \["\(.*\)"\]$$/\1/p' signoff/fothar.limits.toml))
+CHARACTERISER = $(addprefix tcl/,characterise.tcl cells.tcl corners.tcl measures.tcl pool.tcl liberty.tcl)
 
 .PHONY: all views layouts release-views check test clean
 .DELETE_ON_ERROR:
 
 all: views
 
-views: $(GDS) build/lef/fothar.lef $(EXTRACTED)
+views: $(GDS) build/lef/fothar.lef $(EXTRACTED) $(LIBERTY) build/verilog/fothar.v
 
 # LAYOUT
 # Redraws the committed layouts from their scripts; `make` never does.
@@ -38,9 +41,19 @@ build/extracted/%.spice: build/gds/%.gds spice/%.spice $(CONFIG)
 	signoff extract $(CONFIG) $*
 	@test -s $@
 
+# CHARACTERISATION
+$(LIBERTY) &: $(EXTRACTED) build/lef/fothar.lef $(CHARACTERISER) benches/reference.inc signoff/fothar.limits.toml
+	tclsh tcl/characterise.tcl build/lib
+
+build/verilog/fothar.v: build/lib/fothar_typ_1p20V_25C.lib tcl/verilog.tcl tcl/liberty.tcl tcl/cells.tcl
+	tclsh tcl/verilog.tcl $< $@
+
 # COMMITTED VIEWS
-release-views: build/lef/fothar.lef
+release-views: build/lef/fothar.lef $(LIBERTY) build/verilog/fothar.v
 	cp build/lef/fothar.lef lef/fothar.lef
+	mkdir -p lib
+	cp $(LIBERTY) lib/
+	cp build/verilog/fothar.v verilog/fothar.v
 
 # CHECKS
 test:

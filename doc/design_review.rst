@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below are the project's own: the first plan's review (R1 to R12), the second review of the plan (S1 to S4), what the first cells showed while they were designed and drawn (D1 to D10), the review of the landed AND2's speed (D11 and D12), and the review of the bias cell at the resistor corners, in its box and under load (D13 to D16). Each names the run or test that covers it, or the issue of the later cell that will.
+The findings below are the project's own: the first plan's review (R1 to R12), the second review of the plan (S1 to S4), what the first cells showed while they were designed and drawn (D1 to D10), the review of the landed AND2's speed (D11 and D12), the review of the bias cell at the resistor corners, in its box and under load (D13 to D16), and what the first characterisation showed (D17 to D20). Each names the run or test that covers it, or the issue of the later cell that will.
 
 Severity: high means a binding row or a cell's function fails without the fix; medium means a margin or a figure of the datasheet; low means a corner case of a row or of a neighbour.
 
@@ -41,7 +41,7 @@ First plan
      - Characterisation and qcrit run counts overrun the CI budget.
      - medium
      - Constraint tables of one axis, bisection inside one ngspice process, all loads of a slew in one deck, qcrit at the corners only.
-     - Not built yet: the characteriser and the budget table's measured steps.
+     - The characteriser prints its deck count and wall time for each corner and in all; the budget table in the design notes (CI and budgets) holds the measured steps. Constraint tables come with the flip-flop.
    * - R6
      - 250 ps per stage at 20 fF has no margin at ss, -40 C.
      - high
@@ -66,12 +66,12 @@ First plan
      - MCML energy and leakage booked with the bias cell's current.
      - high
      - The fixture's bias cell and IREF have their own supply (configuration of fothar_mcml_and2_1), and the bias bench does the same.
-     - The bias bench (tail_ua is the gate's own supply current); arcs once the Liberty exists (pending).
+     - The bias bench (tail_ua is the gate's own supply current); the leakage and energy items of arcs in signoff run for fothar_mcml_and2_1; the characteriser's pins deck gives each state's leakage as 1.2 V times the bias bench's 50.514 uA tail at tt, 25 C.
    * - R11
      - Built views written into committed paths make rebuilt compare a file with itself.
      - high
-     - Every view is built under build/ and copied only by make release-views.
-     - Test build-clean (make on a clean clone leaves git status clean); rebuilt of lef/fothar.lef.
+     - Every view is built under build/ and copied only by make release-views. The fault swap_and2_inputs remakes only the AND2's GDS and extraction.
+     - Test build-clean (make on a clean clone leaves git status clean); rebuilt of lef/fothar.lef, lib/*.lib and verilog/fothar.v; the fault swap_and2_inputs, caught by arcs in signoff run.
    * - R12
      - The off-branch bench cannot probe an extracted device by name.
      - medium
@@ -205,3 +205,23 @@ First cells
      - medium
      - No deck puts m on a cell instance. A lumped group of gates is one instance whose pin currents are copied by controlled sources, as in study_fanout. The characteriser and the block's benches must do the same.
      - A throwaway deck, not kept, with m and without; the one-gate row of study_fanout, whose tail at rest equals the bias bench's.
+   * - D17
+     - The AND2's output levels in signoff/fothar.toml were VDD less 0.5 V and VDD. An MCML high sits a few mV under VDD (1.19993 V at tt), so every high output failed the logic check against a lowest 1 of VDD, and at ss the 0.492 V swing misses a highest 0 of VDD less 0.5 V.
+     - high
+     - The output levels are VDD less 0.45 V and VDD less 0.05 V, 10% of the swing inside each end. Inputs are still driven between VDD less 0.5 V and VDD.
+     - logic of fothar_mcml_and2_1 in signoff run, tt and ss, Liberty and Verilog.
+   * - D18
+     - The bias cell's LEF gave VBN and VBP as inputs, so its Liberty, which makes them outputs, disagreed with the LEF on both pins.
+     - medium
+     - The layout script labels VBN and VBP as output ports; the LEF was rebuilt.
+     - liberty pins items of fothar_mcml_bias_1 in signoff run; rebuilt of lef/fothar.lef.
+   * - D19
+     - Output slews measured against the configured output levels came out 23 to 30% short of signoff's, which takes each run's own swing; with the other output at the least load, delays differed from signoff's equal-load runs by up to 9.5% and slews by 7%.
+     - high
+     - The characteriser takes thresholds as shares of each run's own output swing and loads both outputs of a pair alike, as a differential pair does when it drives one input pair (design notes, Characterisation).
+     - delay and slew items of arcs in signoff run at tt, ss and ff: every item of fothar_mcml_and2_1 passes, the light-load ones among them.
+   * - D20
+     - A power tool sums the internal energy of both output pins, and each MCML edge moves both, so it counts an edge's energy twice. signoff's energy item of each output pin takes the whole supply energy of a rising and a falling edge (-3.162 fJ for Y and for Y_N from B at 20 ps and 1 fF, tt), so each pin must carry all of it.
+     - low
+     - The energy is written on both output pins, as signoff defines it. It is negative, a few fJ to 60 fJ, and the tails' static power (60.6 uW per gate at tt) outweighs it at any rate a block runs; the datasheet must say so.
+     - energy items of arcs in signoff run; review:datasheet_energy in signoff/pending until the datasheet exists.

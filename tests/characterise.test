@@ -1,0 +1,240 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root $::env(FOTHAR_ROOT)
+configure -tmpdir [file join $root build tests]
+file mkdir [temporaryDirectory]
+set cases [file join $root tests cases characterise]
+source [file join $root tcl characterise.tcl]
+source [file join $root tcl verilog.tcl]
+
+proc near {value expected share} {
+    return [expr {abs($value - $expected) <= $share * abs($expected)}]
+}
+
+# MEASURES
+test measures-good {name and value pairs} -body {
+    measures::read [file join $cases good.txt]
+} -result {l0_in_a 1.1666650000e-10 l0_middle_y 1.8949730000e-10}
+
+test measures-missing {a file that is not there fails} -body {
+    measures::read [file join $cases absent.txt]
+} -returnCodes error -match glob -result {no measures in *}
+
+test measures-garbled {a line without a value fails} -body {
+    measures::read [file join $cases garbled.txt]
+} -returnCodes error -match glob -result {*not a measure*}
+
+test measures-failed {a failed measure fails} -body {
+    measures::read [file join $cases failed.txt]
+} -returnCodes error -match glob -result {*measure l0_middle_y failed}
+
+test measures-absent {a measure that the deck did not print fails} -body {
+    measures::get [measures::read [file join $cases good.txt]] l0_middle_y_n
+} -returnCodes error -result {measure l0_middle_y_n is missing}
+
+test measures-twice {a measure given twice fails} -body {
+    measures::read [file join $cases twice.txt]
+} -returnCodes error -match glob -result {*measure l0_in_a given twice}
+
+# CORNERS
+test corners-read {corners in order, resistor typical by default} -body {
+    set corners [corners::read [file join $cases corners.toml]]
+    list [llength $corners] [dict get [lindex $corners 0] res] [dict get [lindex $corners 1] res] \
+        [dict get [lindex $corners 1] library] [dict get [lindex $corners 1] vdd]
+} -result {2 typ wcs test_slow 1.08}
+
+test corners-missing {a limits file that is not there fails} -body {
+    corners::read [file join $cases absent.toml]
+} -returnCodes error -match glob -result {no limits file *}
+
+test corners-garbled {a line in a corner that is not a key and value fails} -body {
+    corners::read [file join $cases garbled.toml]
+} -returnCodes error -match glob -result {*:3: not a key and value: process tt}
+
+test corners-incomplete {a corner without vdd fails} -body {
+    corners::read [file join $cases incomplete.toml]
+} -returnCodes error -match glob -result {*a corner has no vdd}
+
+# LIBERTY
+set slews {20e-12 60e-12}
+set loads {1e-15 5e-15 10e-15}
+set rows {}
+foreach slew_index {0 1} {
+    set row {}
+    foreach load_index {0 1 2} {
+        lappend row [expr {(10 * $slew_index + $load_index + 1) * 1e-12}]
+    }
+    lappend rows $row
+}
+set energy {{-3e-15 -3e-15 -3e-15} {-3e-15 -3e-15 -3e-15}}
+set cell [dict create name test_cell area 9.5 states {A 60e-6 !A 62e-6} pins [list \
+    [dict create name A direction input capacitance 2e-15] \
+    [dict create name Y direction output function A \
+        timing [list [dict create related A sense positive_unate \
+            cell_rise $rows rise_transition $rows cell_fall $rows fall_transition $rows]] \
+        power [list [dict create related A rise_power $energy fall_power $energy]]]]]
+set corner [dict create vdd 1.2 temp 25]
+
+proc library_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+test liberty-units {ns, pF, pJ and pW} -body {
+    set path [file join [temporaryDirectory] units.lib]
+    liberty::write $path test_units $corner $slews $loads [list $cell]
+    set text [library_text $path]
+    list [regexp {time_unit : "1ns";} $text] [regexp {capacitive_load_unit \(1,pf\);} $text] \
+        [regexp {leakage_power_unit : "1pW";} $text] [regexp {capacitance : 0.002;} $text] \
+        [regexp {value : 6e\+07;} $text] [regexp {cell_leakage_power : 6.1e\+07;} $text] \
+        [regexp {"-0.003, -0.003, -0.003"} $text]
+} -result {1 1 1 1 1 1 1}
+
+test liberty-index-order {rows by input slew, columns by load} -body {
+    set path [file join [temporaryDirectory] order.lib]
+    liberty::write $path test_order $corner $slews $loads [list $cell]
+    set library [liberty::read $path]
+    set text [library_text $path]
+    list [regexp {index_1 \("0.02, 0.06"\);} $text] [regexp {index_2 \("0.001, 0.005, 0.01"\);} $text] \
+        [dict get $library tables [list test_cell Y A cell_rise]]
+} -result {1 1 {{0.001 0.002 0.003} {0.011 0.012 0.013}}}
+
+test liberty-row-count {a table with a row too few fails} -body {
+    liberty::table cell_rise delay_template [lrange $rows 0 0] 1e9 $slews $loads ""
+} -returnCodes error -result {cell_rise has 1 rows for 2 slews}
+
+test liberty-names {one library name per file} -body {
+    set first [file join [temporaryDirectory] first.lib]
+    set second [file join [temporaryDirectory] second.lib]
+    liberty::write $first test_first $corner $slews $loads [list $cell]
+    liberty::write $second test_second $corner $slews $loads [list $cell]
+    list [regexp -all {library \(} [library_text $first]] [dict get [liberty::read $first] library] \
+        [regexp -all {library \(} [library_text $second]] [dict get [liberty::read $second] library]
+} -result {1 test_first 1 test_second}
+
+test liberty-second-library {a file with two libraries fails to read} -body {
+    set path [file join [temporaryDirectory] twice.lib]
+    liberty::write $path test_twice $corner $slews $loads [list $cell]
+    set text [library_text $path]
+    set handle [open $path w]
+    puts $handle $text$text
+    close $handle
+    liberty::read $path
+} -returnCodes error -match glob -result {*a second library}
+
+test liberty-missing {a Liberty file that is not there fails} -body {
+    liberty::read [file join $cases absent.lib]
+} -returnCodes error -match glob -result {no Liberty file *}
+
+# ARCS
+set and2 [dict get $cells::mcml fothar_mcml_and2_1]
+set edge [dict create r_start_y 0.7 r_end_y 1.2 r_first_y 2e-10 r_second_y 3e-10 \
+    r_middle_y 2.5e-10 r_in_a 1e-10]
+
+test timing-rise {delay from the pin's crossing, slew between the thresholds} -body {
+    lassign [characterise::timing $edge r Y rise A] delay slew
+    list [format %.3g $delay] [format %.3g $slew]
+} -result {1.5e-10 1e-10}
+
+test timing-swapped {an output that rose where the arc says fall fails} -body {
+    characterise::timing $edge r Y fall A
+} -returnCodes error -match glob -result {Y went from 0.7 V to 1.2 V*says fall}
+
+test timing-barely-rising {an output that ends just above its start is a rise} -body {
+    lindex [characterise::timing [dict replace $edge r_end_y 0.700001] r Y rise A] 0
+} -match glob -result {1.5*e-10}
+
+test timing-barely-falling {an output that ends just below its start is no rise} -body {
+    characterise::timing [dict replace $edge r_end_y 0.699999] r Y rise A
+} -returnCodes error -match glob -result {*says rise}
+
+test timing-order {thresholds crossed out of order fail} -body {
+    characterise::timing [dict replace $edge r_second_y 1.99e-10] r Y rise A
+} -returnCodes error -match glob -result {*out of order*}
+
+test slowest-later {a slower state given second replaces the first} -body {
+    set tables [characterise::slowest {} key {1e-10 5e-11 -1e-15}]
+    characterise::slowest $tables key {2e-10 6e-11 -2e-15}
+} -result {key {2e-10 6e-11 -2e-15}}
+
+test slowest-earlier {a faster state given second is dropped} -body {
+    set tables [characterise::slowest {} key {2e-10 6e-11 -2e-15}]
+    characterise::slowest $tables key {1e-10 5e-11 -1e-15}
+} -result {key {2e-10 6e-11 -2e-15}}
+
+test sense-and2 {the complement pins take the opposite sense} -body {
+    list [characterise::sense $and2 {A A_N} A Y] [characterise::sense $and2 {A A_N} A_N Y] \
+        [characterise::sense $and2 {B B_N} B Y_N] [characterise::sense $and2 {B B_N} B_N Y_N]
+} -result {positive_unate negative_unate negative_unate positive_unate}
+
+test event-unsensitised {a side state that holds the outputs fails} -body {
+    characterise::event $and2 {A A_N} rise {B 0}
+} -returnCodes error -match glob -result {A rise does not switch Y*}
+
+test positive-small {a capacitance just above zero stands} -body {
+    characterise::positive c VBN 1e-18
+} -result 1e-18
+
+test positive-negative {a capacitance just below zero fails} -body {
+    characterise::positive c VBN -1e-18
+} -returnCodes error -result {c VBN: capacitance -1e-18 is not positive}
+
+# CAPACITANCE AND LEAKAGE
+# A linear stand-in cell: pins of 2, 3, 4 and 1 fF, and 50 uA from VDD.
+set test_description [dict create ports {A A_N Y Y_N VBN VBP VDD VSS} pairs {{A A_N}} \
+    outputs {Y Y_N} bias {VBN VBP} logic {Y {$A} Y_N {!$A}} function {Y A Y_N !A} sensitise {A {{}}}]
+set test_corner [lindex [corners::read [file join $cases corners.toml]] 0]
+set characterise::root [temporaryDirectory]
+proc characterise::netlist {cell} {
+    return ".include [file join $::cases $cell.spice]"
+}
+proc characterise::fixture {} {
+    return "vfixture_vbn vbn 0 0.5\nvfixture_vbp vbp 0 0.3"
+}
+
+test hand-capacitance {charge over swing of 2 and 3 fF capacitors} -body {
+    set folder [characterise::capacitance_deck $test_corner fothar_test_load $test_description]
+    pool::run [list $folder] 1
+    set values [characterise::measured $folder]
+    set swing $cells::drive_swing
+    list [near [characterise::capacitance $values c0 A $swing] 2e-15 0.01] \
+        [near [characterise::capacitance $values c1 A $swing] 2e-15 0.01] \
+        [near [characterise::capacitance $values c0 A_N $swing] 3e-15 0.01]
+} -result {1 1 1}
+
+test hand-leakage {VDD times the tail current, and a bias pin's capacitance} -body {
+    set folder [characterise::pins_deck $test_corner [dict create fothar_test_load $test_description] {}]
+    pool::run [list $folder] 1
+    set values [characterise::measured $folder]
+    list [near [measures::get $values fothar_test_load_state0] [expr {1.2 * 50e-6}] 0.001] \
+        [near [measures::get $values fothar_test_load_state1] [expr {1.2 * 50e-6}] 0.001] \
+        [near [measures::get $values fothar_test_load_vbn_capacitance] 4e-15 0.01]
+} -result {1 1 1}
+
+test pool-failure {a deck that ngspice cannot read fails the pool} -body {
+    set folder [characterise::folder $test_corner broken]
+    characterise::write $folder "broken\n.include [file join $cases absent.spice]\n.end"
+    pool::run [list $folder] 1
+} -returnCodes error -match glob -result {ngspice failed in *broken}
+
+# VERILOG
+test verilog-expression {Tcl logic as Verilog} -body {
+    verilog::expression {!($A && $B)}
+} -result {~(A & B)}
+
+test verilog-delay {the middle entry of the table} -body {
+    set library [dict create tables [dict create {c Y A cell_rise} {{1 2 3} {4 5 6} {7 8 9}}]]
+    verilog::delay $library c Y A cell_rise
+} -result 5
+
+test verilog-no-table {an arc missing from the Liberty fails} -body {
+    verilog::delay [dict create tables {}] c Y A cell_rise
+} -returnCodes error -result {no cell_rise of c Y from A in the Liberty}
+
+foreach name {units.lib order.lib first.lib second.lib twice.lib build} {
+    file delete -force [file join [temporaryDirectory] $name]
+}
+cleanupTests

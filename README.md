@@ -6,10 +6,10 @@ Fothar is a standard-cell library for the IHP SG13G2 kit, for detector read-out 
 
 | command | what it does |
 |---|---|
-| `make` | builds every view under build/: GDS and LEF from mag/, and the extracted netlists from `signoff extract` |
+| `make` | builds every view under build/: GDS and LEF from mag/, the extracted netlists from `signoff extract`, Liberty at each corner from our characteriser, and Verilog from the typical Liberty |
 | `make check` | runs our tests (`tclsh tests/all.tcl`), then `signoff run signoff/fothar.toml`; fails when either fails |
 
-`make layouts` redraws the committed layouts mag/CELL.mag from their scripts mag/CELL.tcl, and `make release-views` copies built views to their committed places (lef/). Neither runs as part of `make` or `make check`.
+`make layouts` redraws the committed layouts mag/CELL.mag from their scripts mag/CELL.tcl, and `make release-views` copies built views to their committed places (lef/, lib/ and verilog/). Neither runs as part of `make` or `make check`.
 
 ## Tools
 
@@ -17,7 +17,7 @@ Fothar is a standard-cell library for the IHP SG13G2 kit, for detector read-out 
 |---|---|
 | Magic 8.3 | layout, GDS and LEF |
 | netgen | LVS, inside `signoff` |
-| ngspice | benches and characterisation |
+| ngspice | benches and characterisation (tcl/characterise.tcl) |
 | OpenSTA | Liberty checks; the `sta` that ships with OpenROAD serves here |
 | OpenROAD | the routed block |
 | KLayout | the kit's DRC deck, inside `signoff`; klayout/extblock.py adds the EXTBlock layer that Magic leaves off rppd resistors |

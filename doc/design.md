@@ -1,6 +1,6 @@
 # Fothar design notes
 
-Fothar's MCML cells steer a constant tail current between two PMOS loads, so their supply current stays flat; the DICE cells store each bit on four interlocked nodes. This note records the decisions behind the first two MCML cells, fothar_mcml_and2_1 and fothar_mcml_bias_1, the runs that back them, and the rules that cells not built yet must follow. The review findings and their status are in the design review.
+Fothar's MCML cells steer a constant tail current between two PMOS loads, so their supply current stays flat; the DICE cells store each bit on four interlocked nodes. This note records the decisions behind the first two MCML cells, fothar_mcml_and2_1 and fothar_mcml_bias_1, the runs that back them, their characterisation and CI budget, and the rules that cells not built yet must follow. The review findings and their status are in the design review.
 
 ## Supply and signal levels
 
@@ -199,6 +199,53 @@ Areas and wiring are signoff's lvs and pex figures. The landed AND2 was 14.88 um
 The bias cell is as wide as its parts: the 49 um rppd resistor is four series rows of 12.25 um, and the NMOS mirrors, replica and OTA pair take the full height. Magic writes rppd without the EXTBlock layer that marks it as a resistor, so `make` adds EXTBlock around each resistor's body and heads (klayout/extblock.py) and signoff judges the GDS that `make` writes.
 
 The bias cell keeps the template's well outline. Every PMOS sits in the upper band with its diffusion ending 3.30 um up: the reference mirror as three strips of 2 um fingers on one IREF poly bar, the replica loads and the VBP capacitor as strips on one VBP bar. The N-well reaches down to 1.39 um at the lowest, under the capacitor, so no part of it is more than 3 um tall and the kit derives no nBuLay in the cell. No nBuLay:block is drawn, and every layer stays within the kit's own overhang past the cell's box (N-well 0.24 um at the sides and 0.39 um above, pSD 0.18 um below and 0.05 um at the sides, where the kit's reaches 0.07 um). The redraw cost 3.4 um of width.
+
+## Characterisation
+
+tcl/characterise.tcl writes build/lib/CORNER.lib from ngspice runs on the netlists that `signoff extract` writes, and tcl/verilog.tcl writes build/verilog/fothar.v from the typical Liberty, each `specify` delay being the table's entry at 150 ps and 10 fF. `make` runs both; `make release-views` copies them to lib/ and verilog/. The characteriser reads the corners from the specification's `[[corner]]` tables and names each file and library after the corner's `lib` entry. Each deck runs in its own folder under build/characterise, one thread per ngspice run, as many at once as `nproc` gives.
+
+- Each MCML cell is fed by the bias cell and the reference block of signoff's fixture, on their own supply (design review, R10).
+- Differential inputs are driven as pairs between VDD less 0.5 V and VDD, the complement ramping at the same instant, on a straight ramp whose 20% to 80% time is the table's slew.
+- Both outputs carry the table's load, since a differential pair drives the two pins of one input pair. With the other output at 1 fF, delays differ by up to 9.5% and slews by up to 7%, more than signoff's 5%; signoff's own runs load both alike (D19).
+- Output thresholds are 50% for delay and 20% and 80% for slew, of each run's own output swing: from the level before the edge to the level at the end of the run, 2 ns plus 60 ps per fF after the edge.
+- Delay and slew tables are 5 by 5: input slews of 20, 60, 150, 350 and 800 ps, loads of 1, 5, 10, 20 and 40 fF. One deck for each input pair, edge and slew runs the five loads.
+- A_N and B_N carry arcs too, of the opposite sense to A and B: the same edge, timed from their own crossing. The output functions are written over both pins of each pair, such as "(A&!A_N)&(B&!B_N)" for Y.
+- Internal energy is written on each output pin, as signoff defines it: the supply energy of the edge beyond the supply power at the end of the run, less C VDD^2 for the rising output. It is negative, because the output swings 0.5 V and not VDD. A power tool counts each edge on both output pins (D20).
+- Leakage is VDD times the cell's own supply current in each legal state, that is the tail. The bias cell's leakage is its whole supply power, the reference mirror included.
+- Signal input capacitance is charge over swing, the mean over both edges and both states of the other pair, at 150 ps and 1 fF. VBN, VBP and IREF carry no signal, so theirs is the small-signal value at the operating point, from an AC run at 1 MHz through a copy of the fixture's voltage.
+
+The bias pins' capacitance and the bias cell's leakage are the figures that signoff does not simulate again. The test hand-leakage finds 4 fF on a 4 fF capacitor by the AC method and 60 uW on a 50 uA source, and the bias bench (`signoff sim signoff/fothar.toml bias`) gives the same bias cell leakage as the Liberty files:
+
+| corner | Liberty | bias bench, (supply_ua + iref_ua) x VDD |
+|---|---|---|
+| tt, 25 C | 110.99 uW | (82.372 + 10.121) uA x 1.2 V = 110.99 uW |
+| ss, 125 C | 85.87 uW | (70.494 + 9.018) uA x 1.08 V = 85.87 uW |
+| ff, -40 C | 143.74 uW | (97.55 + 11.346) uA x 1.32 V = 143.74 uW |
+
+The same bench's tail at tt, 25 C, 50.514 uA, times 1.2 V is the AND2's leakage in every state, 60.6 uW.
+
+### AND2 against the kit
+
+Typical Liberty, 60 ps input slew and 10 fF, ours at a grid point and the kit's sg13g2_and2_1 interpolated linearly in its own tables:
+
+| arc | fothar_mcml_and2_1 rise / fall (ps) | sg13g2_and2_1 rise / fall (ps) |
+|---|---|---|
+| A to Y | 115.2 / 166.5 | 111.2 / 97.0 |
+| B to Y | 141.1 / 224.4 | 115.1 / 103.5 |
+| static power | 60.6 uW | 138 pW |
+
+B is 22% slower than A on a rising output and 35% on a falling one, so the later of two signals belongs on A. The AND2's area is 50.8 um2 against the kit's 9.1.
+
+## CI and budgets
+
+The plan's budget table with the steps measured so far; "8 cores" and "2 cores" are wall times on this machine, the latter under `taskset -c 0,1`.
+
+| step | runs | CPU | 8 cores | 2 cores |
+|---|---|---|---|---|
+| characterisation, AND2 and bias cell, one corner | 22 decks: 20 of 5 transients, a capacitance deck of 8 and a pins deck | about 45 s | 7.4 s | |
+| characterisation, three corners | 66 decks | 2.2 min | 23 to 29 s | 71 s |
+
+The CI step times of the clean-clone run are in the closing note of each issue; the table grows with each characterised cell.
 
 ## Rules for cells not built yet
 
