@@ -8,7 +8,7 @@ GDS = $(CELLS:%=build/gds/%.gds)
 EXTRACTED = $(CELLS:%=build/extracted/%.spice)
 # One Liberty file for each corner of the specification, named as it names them.
 LIBERTY = $(patsubst lib/%,build/lib/%,$(shell sed -n 's/^lib = \["\(.*\)"\]$$/\1/p' signoff/fothar.limits.toml))
-CHARACTERISER = $(addprefix tcl/,characterise.tcl cells.tcl corners.tcl measures.tcl pool.tcl liberty.tcl)
+CHARACTERISER = $(addprefix tcl/,characterise.tcl cells.tcl corners.tcl files.tcl measures.tcl pool.tcl liberty.tcl)
 
 .PHONY: all views layouts release-views check test clean
 .DELETE_ON_ERROR:
@@ -45,7 +45,7 @@ build/extracted/%.spice: build/gds/%.gds spice/%.spice $(CONFIG)
 $(LIBERTY) &: $(EXTRACTED) build/lef/fothar.lef $(CHARACTERISER) benches/reference.inc signoff/fothar.limits.toml
 	tclsh tcl/characterise.tcl build/lib
 
-build/verilog/fothar.v: build/lib/fothar_typ_1p20V_25C.lib tcl/verilog.tcl tcl/liberty.tcl tcl/cells.tcl
+build/verilog/fothar.v: build/lib/fothar_typ_1p20V_25C.lib tcl/verilog.tcl tcl/files.tcl tcl/liberty.tcl tcl/cells.tcl
 	tclsh tcl/verilog.tcl $< $@
 
 # COMMITTED VIEWS

@@ -1,5 +1,5 @@
 set here [file dirname [file normalize [info script]]]
-foreach part {corners measures pool cells liberty} {
+foreach part {files corners measures pool cells liberty} {
     source [file join $here $part.tcl]
 }
 
@@ -236,8 +236,27 @@ proc characterise::event_runs {description} {
     return $runs
 }
 
-proc characterise::event_name {cell pair side_index dir slew_index} {
-    return $cell.[characterise::node [lindex $pair 0]].s$side_index.$dir.$slew_index
+# Every event of a cell: each pair under each side state that sensitises
+# it, each edge, each input slew, with the name of its deck.
+proc characterise::events {cell description} {
+    set events {}
+    foreach pair [dict get $description pairs] {
+        set side_index 0
+        foreach side [characterise::side_states $description $pair] {
+            foreach dir {rise fall} {
+                set transitions [characterise::event $description $pair $dir $side]
+                set slew_index 0
+                foreach slew $cells::slews {
+                    set name $cell.[characterise::node [lindex $pair 0]].s$side_index.$dir.$slew_index
+                    lappend events [dict create name $name pair $pair side $side dir $dir \
+                        transitions $transitions slew $slew slew_index $slew_index]
+                    incr slew_index
+                }
+            }
+            incr side_index
+        }
+    }
+    return $events
 }
 
 proc characterise::side_states {description pair} {
@@ -248,34 +267,24 @@ proc characterise::side_states {description pair} {
 proc characterise::mcml_decks {corner cell description} {
     set levels [characterise::levels $corner]
     set folders {}
-    foreach pair [dict get $description pairs] {
-        set side_index 0
-        foreach side [characterise::side_states $description $pair] {
-            foreach dir {rise fall} {
-                set transitions [characterise::event $description $pair $dir $side]
-                set slew_index 0
-                foreach slew $cells::slews {
-                    set name [characterise::event_name $cell $pair $side_index $dir $slew_index]
-                    set folder [characterise::folder $corner $name]
-                    set text [list [characterise::header $corner $name]]
-                    lappend text [characterise::netlist $cell] [characterise::instance $cell $description]
-                    lappend text "vvdd vdd 0 {vdd}" "vvss vss 0 0" [characterise::fixture]
-                    lappend text [characterise::inputs $description $levels $pair $dir $slew $side]
-                    foreach output [dict get $description outputs] {
-                        lappend text "c[characterise::node $output] [characterise::node $output] 0 1f"
-                    }
-                    lappend text .control
-                    foreach run [characterise::event_runs $description] {
-                        lassign $run prefix loads
-                        lappend text [characterise::run $prefix $pair $dir $transitions $levels $slew $loads]
-                    }
-                    lappend text .endc .end
-                    characterise::write $folder [join $text \n]
-                    lappend folders $folder
-                    incr slew_index
-                }
+    foreach event [characterise::events $cell $description] {
+        dict with event {
+            set folder [characterise::folder $corner $name]
+            set text [list [characterise::header $corner $name]]
+            lappend text [characterise::netlist $cell] [characterise::instance $cell $description]
+            lappend text "vvdd vdd 0 {vdd}" "vvss vss 0 0" [characterise::fixture]
+            lappend text [characterise::inputs $description $levels $pair $dir $slew $side]
+            foreach output [dict get $description outputs] {
+                lappend text "c[characterise::node $output] [characterise::node $output] 0 1f"
             }
-            incr side_index
+            lappend text .control
+            foreach run [characterise::event_runs $description] {
+                lassign $run prefix loads
+                lappend text [characterise::run $prefix $pair $dir $transitions $levels $slew $loads]
+            }
+            lappend text .endc .end
+            characterise::write $folder [join $text \n]
+            lappend folders $folder
         }
     }
     return $folders
@@ -389,22 +398,8 @@ proc characterise::pins_deck {corner mcml bias} {
     lappend text "vvss vss 0 0" [characterise::fixture]
     set control {}
     dict for {cell description} $mcml {
-        set nodes {}
-        foreach port [dict get $description ports] {
-            set node [characterise::node $port]
-            if {$port in [dict get $description bias]} {
-                set node ${cell}_$node
-                lappend text "e${node} ${node}_copy 0 [characterise::node $port] 0 1"
-                lappend text "vac_${node} $node ${node}_copy dc 0 ac 0"
-            } elseif {$port eq "VDD"} {
-                set node ${cell}_vdd
-                lappend text "vvdd_$cell $node 0 {vdd}"
-            } elseif {$port ne "VSS"} {
-                set node ${cell}_$node
-            }
-            lappend nodes $node
-        }
-        lappend text "x$cell [join $nodes] $cell" [characterise::netlist $cell]
+        lappend text {*}[characterise::probed $cell [dict get $description ports] [dict get $description bias]]
+        lappend text [characterise::netlist $cell]
         foreach pair [dict get $description pairs] {
             foreach pin $pair {
                 lappend text "v${cell}_[characterise::node $pin] ${cell}_[characterise::node $pin] 0 [dict get $levels high]"
@@ -429,22 +424,7 @@ proc characterise::pins_deck {corner mcml bias} {
         }
     }
     dict for {cell description} $bias {
-        set nodes {}
-        foreach port [dict get $description ports] {
-            set node [characterise::node $port]
-            if {$port in [dict get $description inputs]} {
-                set node ${cell}_$node
-                lappend text "e${node} ${node}_copy 0 [characterise::node $port] 0 1"
-                lappend text "vac_${node} $node ${node}_copy dc 0 ac 0"
-            } elseif {$port eq "VDD"} {
-                set node ${cell}_vdd
-                lappend text "vvdd_$cell $node 0 {vdd}"
-            } elseif {$port ne "VSS"} {
-                set node ${cell}_$node
-            }
-            lappend nodes $node
-        }
-        lappend text "x$cell [join $nodes] $cell"
+        lappend text {*}[characterise::probed $cell [dict get $description ports] [dict get $description inputs]]
         lappend control op
         set name ${cell}_supply
         lappend control "let $name = -[dict get $corner vdd] * i(vvdd_$cell)"
@@ -456,6 +436,29 @@ proc characterise::pins_deck {corner mcml bias} {
     lappend text .control {*}$control .endc .end
     characterise::write $folder [join $text \n]
     return $folder
+}
+
+# An instance of the cell on its own supply and on nodes of its own, each
+# probed port fed from a copy of the fixture's node through an AC source.
+proc characterise::probed {cell ports probed} {
+    set lines {}
+    set nodes {}
+    foreach port $ports {
+        set node [characterise::node $port]
+        if {$port in $probed} {
+            set node ${cell}_$node
+            lappend lines "e${node} ${node}_copy 0 [characterise::node $port] 0 1"
+            lappend lines "vac_${node} $node ${node}_copy dc 0 ac 0"
+        } elseif {$port eq "VDD"} {
+            set node ${cell}_vdd
+            lappend lines "vvdd_$cell $node 0 {vdd}"
+        } elseif {$port ne "VSS"} {
+            set node ${cell}_$node
+        }
+        lappend nodes $node
+    }
+    lappend lines "x$cell [join $nodes] $cell"
+    return $lines
 }
 
 proc characterise::ac_capacitance {node} {
@@ -530,32 +533,22 @@ proc characterise::mcml_cell {corner cell description area} {
     variable root
     set vdd [dict get $corner vdd]
     set tables [dict create]
-    foreach pair [dict get $description pairs] {
-        set side_index 0
-        foreach side [characterise::side_states $description $pair] {
-            foreach dir {rise fall} {
-                set transitions [characterise::event $description $pair $dir $side]
-                set slew_index 0
-                foreach slew $cells::slews {
-                    set name [characterise::event_name $cell $pair $side_index $dir $slew_index]
-                    set values [characterise::measured [file join $root build characterise [dict get $corner name] $name]]
-                    set load_index 0
-                    foreach run [characterise::event_runs $description] {
-                        lassign $run prefix loads
-                        set energy [characterise::energy $values $prefix $vdd $transitions $loads]
-                        dict for {output out_dir} $transitions {
-                            foreach pin $pair {
-                                lassign [characterise::timing $values $prefix $output $out_dir $pin] delay transition
-                                set key [list $output $pin $out_dir $slew_index $load_index]
-                                set tables [characterise::slowest $tables $key [list $delay $transition $energy]]
-                            }
-                        }
-                        incr load_index
+    foreach event [characterise::events $cell $description] {
+        dict with event {
+            set values [characterise::measured [file join $root build characterise [dict get $corner name] $name]]
+            set load_index 0
+            foreach run [characterise::event_runs $description] {
+                lassign $run prefix loads
+                set energy [characterise::energy $values $prefix $vdd $transitions $loads]
+                dict for {output out_dir} $transitions {
+                    foreach pin $pair {
+                        lassign [characterise::timing $values $prefix $output $out_dir $pin] delay transition
+                        set key [list $output $pin $out_dir $slew_index $load_index]
+                        set tables [characterise::slowest $tables $key [list $delay $transition $energy]]
                     }
-                    incr slew_index
                 }
+                incr load_index
             }
-            incr side_index
         }
     }
     set pins {}
@@ -692,12 +685,7 @@ proc characterise::bias_cell {corner cell description area} {
 
 # Cell areas from the built LEF.
 proc characterise::areas {path} {
-    if {![file readable $path]} {
-        error "no LEF $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [files::text $path LEF]
     set areas [dict create]
     set cell ""
     foreach line [split $text \n] {

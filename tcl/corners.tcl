@@ -4,12 +4,7 @@ namespace eval corners {}
 # file. Lines of other tables are passed over; a line inside a corner that is
 # not "key = value" fails.
 proc corners::read {path} {
-    if {![file readable $path]} {
-        error "no limits file $path"
-    }
-    set handle [open $path]
-    set lines [split [::read $handle] \n]
-    close $handle
+    set lines [split [files::text $path "limits file"] \n]
     set corners {}
     set inside 0
     set number 0

@@ -186,12 +186,7 @@ proc liberty::write {path library corner slews loads cells} {
 # Reads what liberty::write writes: the library's name, each cell's area
 # and each timing table, as a dict keyed by cell, pin, related pin and table.
 proc liberty::read {path} {
-    if {![file readable $path]} {
-        error "no Liberty file $path"
-    }
-    set handle [open $path]
-    set lines [split [::read $handle] \n]
-    close $handle
+    set lines [split [files::text $path "Liberty file"] \n]
     set result [dict create tables {} areas {} pins {}]
     set library ""
     set cell ""

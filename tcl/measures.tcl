@@ -4,12 +4,7 @@ namespace eval measures {}
 # measure as an empty value, which fails here like any line that is not a
 # name and a number.
 proc measures::read {path} {
-    if {![file readable $path]} {
-        error "no measures in $path"
-    }
-    set handle [open $path]
-    set text [::read $handle]
-    close $handle
+    set text [files::text $path "measures in"]
     set values [dict create]
     set number 0
     foreach line [split $text \n] {

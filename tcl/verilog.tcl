@@ -1,5 +1,5 @@
 set here [file dirname [file normalize [info script]]]
-foreach part {liberty cells} {
+foreach part {files liberty cells} {
     source [file join $here $part.tcl]
 }
 

@@ -77,10 +77,7 @@ set cell [dict create name test_cell area 9.5 states {A 60e-6 !A 62e-6} pins [li
 set corner [dict create vdd 1.2 temp 25]
 
 proc library_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
+    return [files::text $path "Liberty file"]
 }
 
 test liberty-units {ns, pF, pJ and pW} -body {
