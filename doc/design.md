@@ -243,9 +243,12 @@ The plan's budget table with the steps measured so far; "8 cores" and "2 cores" 
 | step | runs | CPU | 8 cores | 2 cores |
 |---|---|---|---|---|
 | characterisation, AND2 and bias cell, one corner | 22 decks: 20 of 5 transients, a capacitance deck of 8 and a pins deck | about 45 s | 7.4 s | |
-| characterisation, three corners | 66 decks | 2.2 min | 23 to 29 s | 71 s |
+| characterisation, three corners | 66 decks | 2.2 min | 23 to 33 s | 71 s |
+| `make views` on a clean clone: GDS, LEF and extraction of three cells, characterisation | | 2.5 min | 38 s | |
+| `make check`: our tests and `signoff run` | 38 tests; spec 182 s, arcs 36 s, faults 20 s of it | 26.6 min | 4.0 min | |
+| `.ci/run` in all | | 29.2 min | 4.6 min | |
 
-The CI step times of the clean-clone run are in the closing note of each issue; the table grows with each characterised cell.
+The rows below the first two are the clean-clone run of .ci/run at the commit that brought the characteriser, with an empty HOME. The table grows with each characterised cell.
 
 ## Rules for cells not built yet
 
