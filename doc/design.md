@@ -248,7 +248,7 @@ The plan's budget table with the steps measured so far; "8 cores" and "2 cores" 
 | `make check`: our tests and `signoff run` | 38 tests; spec 182 s, arcs 36 s, faults 20 s of it | 26.6 min | 4.0 min | |
 | `.ci/run` in all | | 29.2 min | 4.6 min | |
 
-The rows below the first two are the clean-clone run of .ci/run at the commit that brought the characteriser, with an empty HOME. The table grows with each characterised cell.
+The rows below the first two are the clean-clone run of .ci/run at ea2669d, with an empty HOME. The table grows with each characterised cell.
 
 ## Rules for cells not built yet
 
