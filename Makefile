@@ -8,6 +8,9 @@ GDS = $(CELLS:%=build/gds/%.gds)
 EXTRACTED = $(CELLS:%=build/extracted/%.spice)
 # One Liberty file for each corner of the specification, named as it names them.
 LIBERTY = $(patsubst lib/%,build/lib/%,$(shell sed -n 's/^lib = \["\(.*\)"\]$$/\1/p' signoff/fothar.limits.toml))
+ifneq ($(words $(LIBERTY)),$(shell grep -c '^lib *=' signoff/fothar.limits.toml))
+$(error signoff/fothar.limits.toml has a corner's lib in a form this Makefile does not read: lib = ["lib/NAME.lib"])
+endif
 CHARACTERISER = $(addprefix tcl/,characterise.tcl cells.tcl corners.tcl files.tcl measures.tcl pool.tcl liberty.tcl)
 
 .PHONY: all views layouts release-views check test clean
