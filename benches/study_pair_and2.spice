@@ -1,6 +1,6 @@
 * study_pair_and2: the chosen AND2, with the loads and low-impedance pair of its receivers at A and B, eleven in a chain through B with {cload} fF on each wire, or the first one's input swept slowly (sweep=1)
 .param cload=20 sweep=0
-.param place=2 through_a=0 pair_w=2.5 pair_l=0.13
+.param place=2 through_a=0 pair_w=3 pair_l=0.13 clamp_w=0.5
 .include study_pair.inc
 .include study_pair_and2.inc
 

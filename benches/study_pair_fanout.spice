@@ -1,6 +1,6 @@
 * study_pair_fanout: current-mode nets of more than one sink, {cload} fF on each wire: two receivers on one net (fanout=1), a fan-out cell of two or four outputs (fanout=2, 4), a clock net to eight flip-flops (fanout=8)
 .param cload=20 fanout=1 period=10n
-.param place=2 through_a=0 pair_w=2 pair_l=0.13
+.param place=2 through_a=0 pair_w=2 pair_l=0.13 clamp_w=0
 .include study_pair.inc
 
 * FAN-OUT CELLS

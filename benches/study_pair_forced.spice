@@ -1,18 +1,18 @@
-* study_pair_forced: the chosen AND2 in each input state, its input wires forced to {wire_on} V while they would carry the tail current and to {wire_off} V while not, as a voltage-mode check drives pins, its outputs into a receiver
-.param wire_on=0.489 wire_off=0.509
-.param place=2 through_a=0 pair_w=2.5 pair_l=0.13
+* study_pair_forced: the chosen AND2 in each input state, its input wires forced to VDD less {on_below} V while they would carry the tail current and to VDD less {off_below} V while not, as a voltage-mode check drives pins, its outputs into a receiver
+.param on_below=0.69 off_below=0.3
+.param place=2 through_a=0 pair_w=3 pair_l=0.13 clamp_w=0.5
 .include study_pair.inc
 .include study_pair_and2.inc
 
-va A 0 {wire_off}
-va_n A_N 0 {wire_on}
-vb B 0 {wire_off}
-vb_n B_N 0 {wire_on}
+va A 0 {vdd - off_below}
+va_n A_N 0 {vdd - on_below}
+vb B 0 {vdd - off_below}
+vb_n B_N 0 {vdd - on_below}
 xgate A A_N B B_N Y Y_N VBN VBP VDD 0 study_and2_receiving
 xreceiver Y Y_N R R_N VBP VDD 0 pair_receiver
 
-.csparam wire_on={wire_on}
-.csparam wire_off={wire_off}
+.csparam wire_on={vdd - on_below}
+.csparam wire_off={vdd - off_below}
 
 .control
 * EACH STATE, 2 A + B

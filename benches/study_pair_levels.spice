@@ -1,5 +1,5 @@
 * study_pair_levels: the chosen AND2 in each input state, its inputs drawn by tails as in a block, its outputs into a receiver
-.param place=2 through_a=0 pair_w=2.5 pair_l=0.13
+.param place=2 through_a=0 pair_w=3 pair_l=0.13 clamp_w=0.5
 .include study_pair.inc
 .include study_pair_and2.inc
 

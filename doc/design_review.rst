@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below are the project's own: the first plan's review (R1 to R12), the second review of the plan (S1 to S4), what the first cells showed while they were designed and drawn (D1 to D10), the review of the landed AND2's speed (D11 and D12), the review of the bias cell at the resistor corners, in its box and under load (D13 to D16), and what the first characterisation showed (D17 to D20). Each names the run or test that covers it, or the issue of the later cell that will.
+The findings below are the project's own: the first plan's review (R1 to R12), the second review of the plan (S1 to S4), what the first cells showed while they were designed and drawn (D1 to D10), the review of the landed AND2's speed (D11 and D12), the review of the bias cell at the resistor corners, in its box and under load (D13 to D16), what the first characterisation showed (D17 to D20), and the study of the report's low-impedance pair (D21 to D25, F4a to F4d, and P1 to P7 from one reading of the chosen design). Each names the run or test that covers it, or the issue of the later cell that will.
 
 Severity: high means a binding row or a cell's function fails without the fix; medium means a margin or a figure of the datasheet; low means a corner case of a row or of a neighbour.
 
@@ -225,3 +225,100 @@ First cells
      - low
      - The energy is written on both output pins, as signoff defines it. It is negative, a few fJ to 60 fJ, and the tails' static power (60.6 uW per gate at tt) outweighs it at any rate a block runs; the datasheet must say so.
      - energy items of arcs in signoff run; review:datasheet_energy in signoff/pending until the datasheet exists.
+
+Low-impedance pair
+------------------
+
+F4a to F4d carry the numbers of the findings they answer in the review of the speed study, the bias references and the characteriser. P1 to P7 are what one reader who had no part in the study found in the chosen design before the clamp was added (pair 2.5 um alone, commit 8e0c566), with decks of its own on the schematics that are not kept; we reran with our decks the cases that the clamp changes. Every run named here is a command of the design notes, Low-impedance pair, on the schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - D21
+     - The AND2 had no cross-coupled low-impedance pair, and signoff/pending did not say so. The pair that the first AND2 carried ran from the outputs to the tail, a positive-feedback pair, not the report's pair between the loads and the tree's drains (section 5.4, figures 11 and 12); the speed study took it for the report's pair and removed it (D11).
+     - high
+     - The report's pair was studied in both placements and chosen at the receiving gate's inputs, 3 / 0.13 um with a 0.5 / 0.13 um clamp. The design notes name the removed pair for what it was. review:and2_cross_pair stays in signoff/pending until a drawn gate carries the pair.
+     - study_pair_drawn, study_pair_cell, study_pair_input and study_pair_and2 at every corner and at -40 and 125 C.
+   * - F4a
+     - A weak pair latches instead of switching, because the device that must turn on is gated by the low load node. On nominal devices at ff, -40 C the hysteresis is 325 mV at 1 um, 185 mV at 1.5 um, 106 mV at 2 um and 53 mV at 2.5 um at the receiver, against the 100 mV bound, and 338, 199, 119 and 66 mV in the cell.
+     - high
+     - Sized by the slow sweep at every corner and temperature, not by gm R. Under mismatch no width holds the bound (P2), so the chosen receiver adds the clamp, which keeps every sample within 2.1 mV.
+     - study_pair_sweep_cell and study_pair_sweep_input with pair widths 1 to 4 um, nominal and 30 samples; study_pair_and2 with sweep=1.
+   * - F4b
+     - In the cell the pair doubles the delay and more than doubles its growth with load: 498 to 660 ps per stage through B at 20 fF against 243 to 320 ps as drawn, 16.8 to 27.0 ps per fF against 6.6 to 9.7, and up to 40 ps of skew from 10 fF of imbalance.
+     - high
+     - Placement (a) is rejected. The chosen receiver gives 263 to 335 ps at 20 fF, 2.6 to 3.4 ps per fF and at most 6 ps of skew; cascade_and2_delay stays open, because no design meets 250 ps at every corner.
+     - study_pair_cell and study_pair_input load sweeps (0 to 100 fF) and skew cases.
+   * - F4c
+     - At the receiver a net is current-mode, and a tail divides between the receivers on its net: two receivers keep 0.11 to 0.19 V, and 0.13 to 0.30 V one stage later, with the chosen receiver.
+     - high
+     - Fan-out of one on every MCML output (Liberty max_fanout 1), fan-out cells of two and four outputs with one tail each, and a block generator that writes them on every net of more sinks, the clock included. The fan-out cells keep 0.50 V or more, and a clock net to eight flip-flops keeps 0.50 V or more at every sink.
+     - study_pair_fanout with fanout=1, 2, 4 and 8. Not built yet: the fan-out cells (review:fanout_cells) and the block.
+   * - F4d
+     - The pair takes part of the stack. With the pair alone (2.5 um) the tail node at ss, 125 C falls to 0.204 V while the chain switches, under the tail's 0.249 V saturation voltage, and the tail to 39.7 uA. With the chosen receiver the pair and clamp take 0.11 to 0.22 V, the on-state tail node at ss falls from 0.274 to 0.249 V at -40 C and from 0.313 to 0.285 V at 125 C, and while switching at ss, 125 C it reaches 0.251 V and the tail 41.6 uA, against 42.1 uA as drawn.
+     - high
+     - The tail's budget is stated with the pair and clamp counted (design notes, The chosen AND2). bias_tail must be measured on a gate that carries them, once the constant tail reference is in; the tail's saturation voltage at ss, 125 C leaves no margin mid-edge (P1).
+     - study_pair_and2 at ss, 1.08 V, -40 and 125 C (tail budget and least tail while switching). Open: bias_tail (signoff/pending).
+   * - D22
+     - Without the clamp the voltage at a current-mode pin does not tell its state: the idle wire floats within 7 to 72 mV of the carrying wire and which is higher changes with temperature, and pins forced to fixed levels carry 2 to 118 uA and give wrong outputs at ss and ff. signoff's logic and arcs checks drive and read pins as voltages.
+     - high
+     - The clamp holds the idle wire 0.29 to 0.41 V below VDD and the carrying wire sits 0.61 to 0.71 V below it, so levels of VDD less 0.6 and 0.42 V read the outputs, and inputs forced to VDD less 0.69 and 0.3 V give every state right. signoff's own checks are not tried before a cell is drawn; the next repair configures them and keeps with 'tool:' reasons what they cannot time.
+     - study_pair_levels and study_pair_forced at every corner and at -40 and 125 C, with the clamp and, at commit 8e0c566, without it. Open: review:current_mode_models.
+   * - D23
+     - The clamp holds the idle wire high, so the lower pair's off device has a threshold's worth of drain voltage instead of tens of mV, and its drain-induced leakage doubles the off-branch ratio: 0.97% at ff, 125 C with a 2.5 um pair and 1.20% with 2 um, against the 1% limit.
+     - high
+     - A 3 um pair gives 0.83% and 4 um 0.68%. A longer lower pair or a longer clamp, tried on a copy of the decks, made it worse (2.6% with a 0.18 um lower pair). offratio_and2 after extraction must show the margin.
+     - study_pair_input with clamp_w=0.5 and pair widths 2 to 4 um at ff, 125 C. Open: offratio_and2 (signoff/pending).
+   * - D24
+     - The cross-coupled pair is slow for its size: a clamp alone as wide as the chosen pair and clamp together (3.5 um, a common-gate receiver) takes 59 to 64 ps less per stage at 20 fF. The pair lowers the growth with load from 3.1 to 4.5 to 2.6 to 3.3 ps per fF and makes up for its own delay only from about 100 fF.
+     - medium
+     - None in this study: the brief asks for the cross-coupled pair, and a study may size it but not drop it. Its cost stands in cascade_and2_delay.
+     - study_pair_input with pair_w=0 and clamp_w=3.5 against pair_w=3 and clamp_w=0.5, through B, 0 to 100 fF.
+   * - D25
+     - Under mismatch at ss, -40 C the swing at the tenth gate falls under the plan's 0.40 V: 0.391 V as drawn, 0.360 V with the chosen receiver and 0.355 V in the chosen AND2 with its ties. The specification judges the row at tt, 25 C only, where the chosen AND2 keeps 0.447 V.
+     - medium
+     - Not fixed here. The loads and the tail were sized for mismatch at tt; at ss, -40 C the tail runs at 41 uA on the present reference. Open as review:mismatch_swing_cold until the constant tail reference and the redrawn AND2 are measured there.
+     - study_pair_drawn, study_pair_input and study_pair_and2 with 30 samples at every corner and at -40 and 125 C.
+   * - P1
+     - The tail leaves saturation mid-edge at ss, 125 C: with the pair alone at 2.5 um its margin is -45 mV mid-edge, and with a constant tail reference (emulated) 5 mV on the on-state and -64 mV mid-edge; 300 ohm of wire takes the on-state margin to zero.
+     - high
+     - With the chosen receiver the mid-edge tail node at ss, 125 C sits at its saturation voltage (0.251 against 0.249 V). The budget at 125 C, mid-edge and with the wire's IR drop counted belongs to the constant tail reference: a wider tail or a lower drop across the pair and clamp.
+     - The reader's headroom deck at ss, -40 and 125 C, tail reference as now and constant, wire of 0 and 300 ohm (not kept); study_pair_and2 at ss.
+   * - P2
+     - Under mismatch the pair alone latches: at ff, -40 C 18 of 30 samples exceed 100 mV of hysteresis (worst 339 mV) at the receiver and 20 of 30 in the cell (worst 429 mV); at tt, -40 C 8 of 30 (worst 205 mV). A 3 um pair left 288 mV, and a pull-up bleed of 1 to 2 uA per wire, tried on a copy of the deck, 286 and 232 mV.
+     - high
+     - The clamp: every sample within 2.1 mV at every corner and temperature, with the chosen AND2 deck's samples within 2.1 mV.
+     - study_pair_sweep_input and study_pair_sweep_cell with 30 samples; study_pair_and2 with sweep=1 and 30 samples.
+   * - P3
+     - The reader read 0.563 V of swing at the first receiver at ff, -40 C, over the 0.55 V of bias_swing.
+     - low
+     - That figure is half the peak-to-peak of a transient, with the pair alone's overshoot in it; bias_swing is a DC figure, and the receiver's DC swing at ff, -40 C is 0.524 V. The clamp removes the overshoot: the chosen receiver's swing at the tenth gate is 0.486 to 0.525 V.
+     - study_pair_sweep_input (settled levels) and the load sweep of the chosen receiver.
+   * - P4
+     - The delay still depends on the wire: 2.3 to 2.8 ps per fF at ss with the pair alone, 28 ps more from 1.5 kohm of wire, and a true wire 80 fF longer than its complement adds 38 to 108 ps and splits rise from fall by up to 43 ps.
+     - medium
+     - The Liberty's load axis reaches 100 fF, and the block flow keeps the two wires of a pair within a stated length of each other or times each net on its longer wire.
+     - The reader's headroom deck with 80 fF of imbalance and 300 and 1500 ohm of wire (not kept); our skew cases cover 10 fF of imbalance only, and no deck of ours has wire resistance.
+   * - P5
+     - A clock net to eight flip-flops behind fan-out cells has 28 to 121 ps of skew under mismatch (tt and ff, -40 C), against under 1 ps on nominal devices.
+     - medium
+     - The clock uncertainty and the datasheet carry the mismatch skew of the clock tree. With the clamp the same samples spread the sinks over 28 to 130 ps, and the least sink swing falls to 0.35 V at tt, -40 C; the clock tree's fan-out cells need sizing for mismatch before the flip-flop's block uses them.
+     - study_pair_fanout with fanout=8 and 30 samples at tt and ff, -40 C, with the pair alone (the reader) and with the clamp (ours). Open: review:fanout_cells.
+   * - P6
+     - A net with two receivers fails (F4c), and nothing in the block flow would catch one: it passes DRC and LVS.
+     - medium
+     - max_fanout 1 on MCML outputs in Liberty, and the block's timing run checks max_fanout.
+     - Not built yet: the block (fothar:routed:run).
+   * - P7
+     - An open input pair leaves its receiver balanced and passes the balanced level on; an input pair tied with a CMOS low on A_N works but draws 163 to 405 uA through the pin.
+     - low
+     - fothar_mcml_tie_1 is a tail on the wire that must carry the current, and the block generator drives every MCML input pair, never from fothar_tie_1.
+     - The reader's pins deck at every corner (not kept); not built yet: the tie cell and the block.
+
+The reader's hunts that found nothing: power-up with supply ramps of 10 ns and 1 us and the reference arriving with the supply or 2 us later (every receiver valid, VBN and VBP settled), input pulses of 30 to 100 ps (absorbed by the first receiver), 3 ns with both wires of a pair carrying current (recovers), an unused output pair, and the fan-out cells at nominal. These ran on the pair alone, before the clamp; they have not been rerun with it.

@@ -20,7 +20,7 @@ The swing, tail and bias current figures are the bias rows of `signoff run signo
 
 ## AND2
 
-The AND2 is the report's symmetrised NAND2 (section 7.3.1, figure 24) with PMOS loads. The upper pair takes A, the lower pair B. The added device sits in series with the B_N device, its gate tied to VDD, so the B_N branch is as tall as the A.B branch. The report's cross-coupled pair is left out: the speed study below found that even at minimum size it cost 16% of the delay and gave nothing to the mismatch swing.
+The AND2 is the report's symmetrised NAND2 (section 7.3.1, figure 24) with PMOS loads. The upper pair takes A, the lower pair B. The added device sits in series with the B_N device, its gate tied to VDD, so the B_N branch is as tall as the A.B branch. The drawn AND2 has no cross-coupled low-impedance pair yet. The pair that the first AND2 carried ran from the outputs to the tail, a positive-feedback pair and not the report's, and the speed study below removed it. Where the report's pair sits and how it is sized is decided under Low-impedance pair, below.
 
 Each load is a triode PMOS on VBP with a diode-connected PMOS beside it. The triode load alone drops 0.5 V close to saturation, where a small current or threshold error moves the output level several times over; the diode makes the load steeper there.
 
@@ -74,7 +74,7 @@ The supply decision was made on the schematics, before layout; each table names 
 | 0.475 | 0.28% | 0.52% |
 | 0.50 | 0.16% | 0.32% |
 
-The plan's probe gave 0.58% at 0.5 V and about 1.6% at 0.45 V at ff, 125 C; ours is 1.8 times lower at 0.5 V, with the same slope of about 118 mV per decade. The drawn lower pair is wide, so the tail node sits higher and the off device sees less gate drive. Every case meets the 1% limit, so the lower pair keeps the minimum length. The landed AND2 with its cross-coupled pair gave about half these ratios; the speed study below weighs that against its delay.
+The plan's probe gave 0.58% at 0.5 V and about 1.6% at 0.45 V at ff, 125 C; ours is 1.8 times lower at 0.5 V, with the same slope of about 118 mV per decade. The drawn lower pair is wide, so the tail node sits higher and the off device sees less gate drive. Every case meets the 1% limit, so the lower pair keeps the minimum length. The landed AND2 with its pair from the outputs to the tail gave about half these ratios; the speed study below weighs that against its delay.
 
 ### Tail current
 
@@ -90,11 +90,11 @@ The landed AND2 took 332 ps per stage at 20 fF (tt, schematic) against the 250 p
 | `signoff sim signoff/fothar.toml study_speed_NAME --schematic --corner ss,ff --at temp=125` | off-branch ratio |
 | `signoff sim signoff/fothar.toml study_speed_NAME --schematic --corner tt --samples 30` | least swing at the tenth gate |
 
-Only the landed design keeps the cross-coupled pair. Own load is the delay with no load over the slope from 0 to 20 fF at tt.
+Only the landed design keeps the pair from the outputs to the tail (positive feedback), which is not the report's low-impedance pair. Own load is the delay with no load over the slope from 0 to 20 fF at tt.
 
 | design | triode, diode load (W / L, um) | pairs W (um) | delay at 0, 10, 20 fF, tt (ps) | own load (fF) | delay at 20 fF, ss and ff (ps) | least swing, 30 samples (V) | off-branch at 125 C, ss and ff (%) |
 |---|---|---|---|---|---|---|---|
-| landed, with cross-coupled pair | 1 / 0.13, 2 / 0.2 | 2 | 137, 234, 332 | 14.0 | 383, 308 | 0.423 | 0.022, 0.38 |
+| landed, with the pair to the tail | 1 / 0.13, 2 / 0.2 | 2 | 137, 234, 332 | 14.0 | 383, 308 | 0.423 | 0.022, 0.38 |
 | uncrossed (drawn) | 1 / 0.13, 2 / 0.2 | 2 | 109, 193, 278 | 13.0 | 326, 250 | 0.422 | 0.035, 0.71 |
 | lean | 1 / 0.13, none | 2 | 89, 170, 254 | 10.7 | 297, 230 | 0.300 | 0.035, 0.71 |
 | small | 1 / 0.13, 0.5 / 0.13 | 2 | 93, 176, 261 | 11.2 | 303, 234 | 0.345 | 0.034, 0.70 |
@@ -103,15 +103,15 @@ Only the landed design keeps the cross-coupled pair. Own load is the delay with 
 | longtriode | 1.5 / 0.25, 1 / 0.2 | 1.4 | 91, 180, 269 | 10.2 | 312, 244 | 0.400 | 0.083, 1.57 |
 | narrow | 1 / 0.13, 2 / 0.2 | 1.25 | 88, 180, 272 | 9.6 | 319, 246 | 0.478 | 0.12, 2.2 |
 
-- The cross-coupled pair costs 16% of the delay at 20 fF and adds nothing to the mismatch swing. Without it the off-branch ratio at ff, 125 C doubles but stays under 1%.
+- The pair to the tail costs 16% of the delay at 20 fF and adds nothing to the mismatch swing. Without it the off-branch ratio at ff, 125 C doubles but stays under 1%.
 - Lighter loads are faster but fail the 30-sample row. The 2 / 0.2 diode is what holds the swing under mismatch.
 - Peaking the diode through a PMOS gate resistor gains 1% and overshoots, so that the swing reads 0.67 V at ss. A resistor large enough for real peaking, about 20 kohm, is some 15 squares of rhigh or 75 of rppd for each output, too large for the cell.
 - Pairs narrower than 2 um cut the own load to 9 to 10 fF, but steer less completely: 1.6 to 2.2% off-branch current at ff, 125 C, against 1%.
 - At ss every design is 11 to 17% slower than at tt. The study's IREF is a fixed 10 uA, so the wcs resistor raises the swing there to 0.57 V, 10% above tt, and at ff the bcs resistor lowers it to 0.46 V and raises the off-branch current. The bandgap reference (Reference current, above) has since removed both.
 
-We take the uncrossed design: the landed loads and pairs without the cross-coupled pair. No design of the study reaches 250 ps at every corner while it keeps the 30-sample swing and the off-branch limit, so cascade_and2_delay stays open with its measured value.
+We take the uncrossed design: the landed loads and pairs without the pair to the tail. No design of the study reaches 250 ps at every corner while it keeps the 30-sample swing and the off-branch limit, so cascade_and2_delay stays open with its measured value.
 
-The delay measure of the study chain agrees with the cascade_and2 bench, a deck written apart: on the landed design the review's cascade_and2 run gave 332 ps at 20 fF, tt, and study_speed_landed gives 331.9 ps. The off-branch ratio divides by the tail device's current, which with m = 4 is the whole tail: 54.25 uA, equal to the sum of the lower and cross-coupled pairs' currents, printed once from a copy of the landed deck at ff, 125 C.
+The delay measure of the study chain agrees with the cascade_and2 bench, a deck written apart: on the landed design the review's cascade_and2 run gave 332 ps at 20 fF, tt, and study_speed_landed gives 331.9 ps. The off-branch ratio divides by the tail device's current, which with m = 4 is the whole tail: 54.25 uA, equal to the sum of the currents of the lower pair and the pair to the tail, printed once from a copy of the landed deck at ff, 125 C.
 
 ### Mismatch
 
@@ -175,6 +175,314 @@ The ring is the swing against the kick's rebound that follows the rebound, becau
 
 At tt the far tail stays within the 45 to 55 uA of the bias_tail row at every N up to 512, the largest of the table, and VBN settles without ringing. At ss and ff the tail misses that row at rest, with one gate already (Reference current), so no N meets it there and the fan-out is not what limits it. The block flow places one bias cell per 512 gates at most.
 
+## Low-impedance pair
+
+The MCML report's answer to wire delay and to the skew of unequal true and complement wires is a cross-coupled pair (section 5.4, figures 11 and 12): two NMOS devices in series between the loads and the tree's drains, each gated by the opposite load node. The node between the pair and the tree then has a small-signal impedance of about (1 - gm R) / gm, and the report puts the wire there. We compared, on the schematics, the drawn AND2 with two placements of that pair, several widths, and a clamp that the first reading of the chosen design called for:
+
+| design | devices at the wire (W / L, um) | what a wire between two gates joins |
+|---|---|---|
+| drawn | none | the loads of one gate to the next gate's tree (voltage mode) |
+| in the cell, placement (a) | pair 2 / 0.13 between the gate's own loads and tree | as drawn |
+| receiver, placement (b) | pair 2, 2.5 or 3 / 0.13, with the loads, at the receiving gate's inputs (the report's figure 25) | one gate's tree drains to the next gate's pair (current mode) |
+| receiver with clamp (chosen) | pair 3 / 0.13 and a clamp 0.5 / 0.13 beside each pair device, gated at VDD | as placement (b) |
+| clamp alone | clamp 3.5 / 0.13, no pair: a common-gate receiver | as placement (b) |
+
+The tree, loads and tail are the drawn AND2's in every design. For the receiver designs the bias cell is a copy of fothar_mcml_bias_1 whose half-gate replica carries a device of half the pair and clamp width, gated at VDD, because the on branch's pair device is gated by the high load node. Every run has the present bias cell and reference, so the tail follows rppd (Reference current).
+
+### Benches
+
+benches/study_pair.inc holds the receiver (loads, pair and clamp), the tree, the gate with the pair inside, the bias copy and one chain stage for each placement. `place` selects the placement, `pair_w` and `clamp_w` the widths. In placement (b) a stage is a tree, its two wires and the next gate's receiver, so that every design is timed between the same voltage nodes: the differential voltages at successive gates' tree inputs.
+
+| deck | what it prints |
+|---|---|
+| study_pair_drawn, study_pair_cell, study_pair_input (with study_pair_chain.inc) | ten gates through A (`through_a=1`) or B: delay per stage over stages 2 to 9, swing at the tenth (half its peak-to-peak differential), kept share, the off-branch ratio of gate 2, the voltage across each conducting device of gate 2 less its saturation voltage, and the sixth stage's rise and fall delay with `extra_true` and `extra_complement` fF more on its two wires |
+| study_pair_sweep_drawn, _cell, _input (with study_pair_sweep.inc) | the first gate's differential input swept from -0.5 to 0.5 V in 500 ns and back, the input at which the output crosses zero each way, and their difference (hysteresis) |
+| study_pair_fanout | placement (b) only: a net with two receivers (`fanout=1`), a fan-out cell of two or four outputs (`fanout=2`, `4`), a clock net to eight flip-flop clock inputs (`fanout=8`) |
+| study_pair_and2 | the chosen AND2 written out (study_pair_and2.inc) with its ties, eleven in a chain through B, the tail's budget, and the slow sweep (`sweep=1`) |
+| study_pair_levels, study_pair_forced | the chosen AND2's pins read and driven as a voltage-mode check would (What signoff can judge, below) |
+
+Every figure below was printed by these commands, each with `--schematic --corner tt,ss,ff --at temp=-40,125` added. DESIGN is drawn, cell or input; the receiver designs add `--at pair_w=W --at clamp_w=C` to the input decks (2, 2.5 or 3 and 0; 3 and 0.5; 0 and 3.5).
+
+| figures | command |
+|---|---|
+| load sweep, swing, off-branch ratio, headroom | `signoff sim signoff/fothar.toml study_pair_DESIGN --at cload=0,10,20,40,100 --at through_a=0,1 --samples 0` (the clamp alone through B only) |
+| pair width beside the clamp | `signoff sim signoff/fothar.toml study_pair_input --at cload=20 --at through_a=0 --at pair_w=2,2.5,4 --at clamp_w=0.5 --samples 0` |
+| skew | `signoff sim signoff/fothar.toml study_pair_DESIGN --at cload=10 --at extra_true=0,5,10 --at extra_complement=0,5,10 --samples 0` |
+| 30-sample swing | `signoff sim signoff/fothar.toml study_pair_DESIGN --at cload=20 --at through_a=0 --samples 30`, and `signoff sim signoff/fothar.toml study_pair_and2 --at sweep=0 --samples 30` |
+| hysteresis | `signoff sim signoff/fothar.toml study_pair_sweep_DESIGN --at through_a=0,1 --samples 0`, with `--at pair_w=1,1.5,2,2.5,3,4` for the cell and input decks without clamp; `--at through_a=0 --samples 30` for mismatch, and `signoff sim signoff/fothar.toml study_pair_and2 --at sweep=1 --samples 30` |
+| fan-out | `signoff sim signoff/fothar.toml study_pair_fanout --at fanout=1,2,4,8 --samples 0`, with `--at pair_w=2,2.5` and with `--at pair_w=3 --at clamp_w=0.5` |
+| chosen AND2 | `signoff sim signoff/fothar.toml study_pair_and2 --at sweep=0,1` |
+| pins | `signoff sim signoff/fothar.toml study_pair_levels` and `study_pair_forced` |
+
+### Delay against wire load
+
+Delay per stage in ps, through B / through A, with the load on each wire:
+
+| corner | load (fF) | drawn | in the cell, 2 um | receiver, 2 um | receiver, 2.5 um | receiver, 3 um | receiver with clamp (chosen) |
+|---|---|---|---|---|---|---|---|
+| tt, -40 C | 0 | 106 / 68 | 187 / 168 | 187 / 168 | 199 / 177 | 212 / 188 | 225 / 200 |
+| tt, -40 C | 10 | 187 / 137 | 349 / 302 | 209 / 195 | 221 / 205 | 233 / 216 | 250 / 228 |
+| tt, -40 C | 20 | 270 / 212 | 565 / 483 | 238 / 225 | 251 / 236 | 263 / 247 | 278 / 258 |
+| tt, -40 C | 40 | 436 / 365 | 1056 / 924 | 288 / 277 | 303 / 290 | 317 / 303 | 335 / 316 |
+| tt, -40 C | 100 | 932 / 822 | 2608 / 2393 | 410 / 400 | 428 / 418 | 447 / 435 | 484 / 466 |
+| tt, 125 C | 0 | 113 / 74 | 215 / 190 | 215 / 190 | 225 / 198 | 237 / 209 | 242 / 216 |
+| tt, 125 C | 10 | 197 / 146 | 395 / 340 | 223 / 209 | 234 / 219 | 247 / 230 | 270 / 248 |
+| tt, 125 C | 20 | 281 / 221 | 600 / 518 | 250 / 239 | 264 / 252 | 277 / 264 | 302 / 282 |
+| tt, 125 C | 40 | 450 / 373 | 1034 / 911 | 302 / 295 | 319 / 311 | 335 / 325 | 369 / 351 |
+| tt, 125 C | 100 | 956 / 829 | 2353 / 2141 | 431 / 434 | 456 / 456 | 479 / 476 | 547 / 533 |
+| ss, -40 C | 0 | 115 / 73 | 201 / 180 | 201 / 180 | 213 / 190 | 227 / 200 | 242 / 214 |
+| ss, -40 C | 10 | 205 / 149 | 383 / 325 | 224 / 209 | 237 / 220 | 250 / 231 | 266 / 243 |
+| ss, -40 C | 20 | 296 / 231 | 628 / 524 | 253 / 240 | 267 / 252 | 281 / 264 | 294 / 274 |
+| ss, -40 C | 40 | 478 / 399 | 1177 / 1009 | 306 / 294 | 322 / 308 | 337 / 322 | 352 / 334 |
+| ss, -40 C | 100 | 1024 / 902 | 2901 / 2609 | 430 / 420 | 450 / 439 | 470 / 458 | 505 / 486 |
+| ss, 125 C | 0 | 127 / 82 | 234 / 211 | 234 / 211 | 245 / 219 | 258 / 230 | 270 / 240 |
+| ss, 125 C | 10 | 223 / 164 | 426 / 373 | 254 / 237 | 267 / 248 | 280 / 260 | 300 / 275 |
+| ss, 125 C | 20 | 320 / 250 | 660 / 572 | 287 / 272 | 301 / 285 | 316 / 298 | 335 / 311 |
+| ss, 125 C | 40 | 515 / 426 | 1167 / 1026 | 348 / 335 | 364 / 350 | 381 / 365 | 407 / 385 |
+| ss, 125 C | 100 | 1098 / 954 | 2723 / 2473 | 498 / 490 | 521 / 511 | 543 / 531 | 597 / 577 |
+| ff, -40 C | 0 | 96 / 63 | 175 / 159 | 175 / 159 | 186 / 168 | 198 / 177 | 211 / 188 |
+| ff, -40 C | 10 | 169 / 125 | 316 / 280 | 198 / 185 | 209 / 194 | 220 / 204 | 236 / 215 |
+| ff, -40 C | 20 | 243 / 192 | 498 / 437 | 226 / 214 | 238 / 224 | 250 / 235 | 263 / 244 |
+| ff, -40 C | 40 | 391 / 329 | 906 / 806 | 277 / 266 | 290 / 278 | 304 / 290 | 319 / 301 |
+| ff, -40 C | 100 | 833 / 740 | 2182 / 2006 | 400 / 391 | 417 / 406 | 433 / 422 | 467 / 449 |
+| ff, 125 C | 0 | 101 / 68 | 207 / 181 | 207 / 181 | 213 / 187 | 223 / 196 | 221 / 198 |
+| ff, 125 C | 10 | 174 / 131 | 371 / 319 | 206 / 191 | 214 / 199 | 225 / 210 | 246 / 227 |
+| ff, 125 C | 20 | 248 / 196 | 552 / 478 | 224 / 216 | 235 / 227 | 248 / 239 | 276 / 260 |
+| ff, 125 C | 40 | 394 / 328 | 924 / 815 | 265 / 264 | 281 / 279 | 297 / 293 | 337 / 324 |
+| ff, 125 C | 100 | 833 / 726 | 2050 / 1858 | 374 / 387 | 401 / 410 | 424 / 431 | 503 / 496 |
+
+From no load to 100 fF the delay grows by 6.6 to 9.7 ps per fF as drawn, 16.8 to 27.0 with the pair in the cell, 1.7 to 3.0 with the pair alone at the receiver and 2.6 to 3.4 with the chosen receiver, over every corner, temperature and input. With no load the two placements without clamp are one circuit.
+
+- In the cell the pair doubles the delay (F4b): it shields only the tree's drains, which carry no wire, and every edge waits for the tree's drain to fall a gate-source voltage below the low load node before the pair switches.
+- At the receiver the wire hangs on the node that the pair holds, and the delay per fF falls to about a third of the drawn gate's. With light loads the receiver designs are slower than the drawn gate: the chosen one by 61 to 111 ps at 10 fF and by -1 to 63 ps at 20 fF. From 40 fF on it is faster at every corner, and at 100 fF it takes 49 to 68% of the drawn gate's delay.
+- The clamp alone (3.5 um, as wide as the chosen pair and clamp together) takes 200 to 272 ps at 20 fF through B, 59 to 64 ps less than the chosen receiver, and grows by 3.1 to 4.5 ps per fF against 2.6 to 3.3. The cross-coupled pair lowers the growth with load by about a quarter, the effect the report claims for it, and makes up for its own delay only from about 100 fF (D24).
+- The cascade_and2_delay row (250 ps at 20 fF, through B) is met by no design at every corner. The chosen receiver gives 263 to 335 ps, the drawn gate 243 to 320.
+
+### Hysteresis
+
+Largest hysteresis of A and B in mV from the slow sweep on nominal devices; the plan's bound is 100 mV of differential input:
+
+| design | pair W (um) | tt, -40 C | tt, 125 C | ss, -40 C | ss, 125 C | ff, -40 C | ff, 125 C |
+|---|---|---|---|---|---|---|---|
+| drawn | - | 1 | 1 | 1 | 1 | 1 | 1 |
+| in the cell | 1 | 83 | 137 | 1 | 7 | 338 | 265 |
+| in the cell | 1.5 | 1 | 20 | 1 | 2 | 199 | 112 |
+| in the cell | 2 | 1 | 3 | 1 | 2 | 119 | 41 |
+| in the cell | 2.5 | 1 | 3 | 1 | 2 | 66 | 11 |
+| in the cell | 3 | 1 | 2 | 1 | 2 | 29 | 5 |
+| in the cell | 4 | 1 | 2 | 1 | 2 | 2 | 4 |
+| receiver | 1 | 66 | 118 | 0 | 1 | 325 | 247 |
+| receiver | 1.5 | -1 | 2 | 0 | 0 | 185 | 95 |
+| receiver | 2 | 0 | 0 | 0 | 0 | 106 | 23 |
+| receiver | 2.5 | 0 | 0 | 0 | 0 | 53 | 1 |
+| receiver | 3 | 0 | 0 | 0 | 0 | 16 | 1 |
+| receiver | 4 | 0 | 1 | 0 | 1 | 0 | 1 |
+| receiver with clamp 0.5 um | 3 | 0 | 1 | 0 | 1 | 1 | 1 |
+
+Figures of about 1 mV are the sweep's own lag. Near the switching point the receiver regenerates slowly, so the sweep reads a little high: at ff, -40 C with the 2.5 um pair and no clamp, the same deck with a ramp ten times slower gives 40 mV against 53 mV, and an ngspice DC sweep downwards (the same run deck with `dc` in place of the ramp) leaves its branch at -17.8 mV against -19.7 mV on the slow ramp. The figures are therefore upper bounds.
+
+Without the clamp the pair is a large-signal switch (F4a). An idle wire sits a threshold below the low load node that gates its pair device, which is level with the tree's common source, so the tree cannot draw on that wire until its input has moved well past balance. A weaker pair needs more input, and nominal devices at ff, -40 C, where the tail is largest, need 2.5 um to stay within the bound. Under mismatch the margin goes, in both placements (30 samples through B; the samples over 100 mV, and the largest hysteresis in mV):
+
+| design | tt, -40 C | tt, 125 C | ss, -40 C | ss, 125 C | ff, -40 C | ff, 125 C |
+|---|---|---|---|---|---|---|
+| drawn | 0, 2 | 0, 2 | 0, 1 | 0, 2 | 0, 3 | 0, 2 |
+| in the cell, 2.5 um | 3, 269 | 2, 139 | 0, 41 | 0, 41 | 20, 429 | 5, 213 |
+| receiver, 2.5 um | 8, 205 | 1, 121 | 0, 0 | 0, 10 | 18, 339 | 3, 198 |
+| receiver with clamp (chosen) | 0, 0.6 | 0, 1.2 | 0, 0.5 | 0, 0.8 | 0, 0.9 | 0, 2.1 |
+| chosen AND2 (study_pair_and2) | 0, 0.6 | 0, 1.7 | 0, 0.6 | 0, 0.9 | 0, 1.4 | 0, 2.1 |
+
+The clamp holds an idle wire a threshold below VDD instead, so the tree always has drain voltage to start on, and the hysteresis of the chosen receiver stays within 2.1 mV in every sample at every corner. A pull-up bleed of 1 to 2 uA on each wire, tried on a one-off copy of the deck that is not kept, also cleared the nominal hysteresis but left up to 286 mV under mismatch, and a wider pair alone left 288 mV at 3 um; neither is kept.
+
+### Swing, off-branch current and headroom
+
+Swing at the tenth gate in V with 20 fF on each wire, through B / through A:
+
+| corner | drawn | in the cell, 2 um | receiver, 2 um | receiver, 2.5 um | receiver, 3 um | receiver with clamp (chosen) |
+|---|---|---|---|---|---|---|
+| tt, -40 C | 0.510 / 0.510 | 0.507 / 0.507 | 0.552 / 0.552 | 0.546 / 0.548 | 0.540 / 0.543 | 0.508 / 0.508 |
+| tt, 125 C | 0.498 / 0.498 | 0.498 / 0.498 | 0.553 / 0.549 | 0.544 / 0.543 | 0.537 / 0.537 | 0.495 / 0.496 |
+| ss, -40 C | 0.489 / 0.491 | 0.480 / 0.480 | 0.523 / 0.525 | 0.516 / 0.519 | 0.509 / 0.513 | 0.487 / 0.486 |
+| ss, 125 C | 0.500 / 0.500 | 0.501 / 0.501 | 0.546 / 0.545 | 0.540 / 0.540 | 0.534 / 0.535 | 0.497 / 0.498 |
+| ff, -40 C | 0.525 / 0.525 | 0.525 / 0.525 | 0.575 / 0.575 | 0.570 / 0.571 | 0.565 / 0.567 | 0.525 / 0.525 |
+| ff, 125 C | 0.498 / 0.499 | 0.498 / 0.500 | 0.557 / 0.553 | 0.548 / 0.546 | 0.540 / 0.539 | 0.495 / 0.497 |
+
+Every design keeps 99.2% or more of the first gate's swing at nominal. At the receiver without clamp the peak-to-peak swing includes an overshoot of the receiver's output, because the pair device conducts more than the tail while it recharges the wire that the tree has just pulled down; the settled levels are those of the drawn gate (0.50 V at tt in the slow sweep). The clamp keeps an idle wire high, so the tree pulls it down by less and the overshoot is gone.
+
+Least swing at the tenth gate in V over 30 mismatch samples, 20 fF on each wire, through B (the plan's bound is 0.40 V, which the specification judges at tt, 25 C):
+
+| corner | drawn | in the cell, 2 um | receiver, 2 um | receiver, 2.5 um | receiver with clamp (chosen) | chosen AND2 (study_pair_and2) |
+|---|---|---|---|---|---|---|
+| tt, -40 C | 0.449 | 0.391 | 0.467 | 0.458 | 0.418 | 0.404 |
+| tt, 125 C | 0.458 | 0.454 | 0.527 | 0.516 | 0.430 | 0.459 |
+| ss, -40 C | 0.391 | 0.333 | 0.425 | 0.414 | 0.360 | 0.355 |
+| ss, 125 C | 0.463 | 0.449 | 0.512 | 0.503 | 0.433 | 0.456 |
+| ff, -40 C | 0.475 | 0.443 | 0.504 | 0.497 | 0.456 | 0.452 |
+| ff, 125 C | 0.456 | 0.458 | 0.535 | 0.525 | 0.434 | 0.462 |
+
+At ss, -40 C the drawn gate and the chosen designs miss 0.40 V: 0.391 V as drawn, 0.360 V with the chosen receiver and 0.355 V in the chosen AND2 with its ties on A. The specification judges the row at tt, 25 C, where the chosen AND2 keeps 0.447 V against 0.440 V as drawn (Mismatch); the miss at ss, -40 C stays open as review:mismatch_swing_cold. The pair alone reads higher because its overshoot enters the peak-to-peak swing.
+
+Off-branch ratio (lower pair through B / upper pair through A) at 125 C, and the tail node on the on-state and at its lowest while the chain switches, at ss and 1.08 V:
+
+| design | ratio, ss, 125 C (%) | ratio, ff, 125 C (%) | tail node, ss, -40 C, on-state / least (V) | tail node, ss, 125 C, on-state / least (V) | least tail while switching, ss (uA) |
+|---|---|---|---|---|---|
+| drawn | 0.11 / 0.02 | 0.45 / 0.10 | 0.274 / 0.226 | 0.313 / 0.269 | 41.1 |
+| in the cell, 2 um | 0.13 / 0.03 | 0.57 / 0.13 | 0.232 / 0.120 | 0.265 / 0.158 | 36.4 |
+| receiver, 2 um | 0.13 / 0.03 | 0.57 / 0.13 | 0.232 / 0.168 | 0.265 / 0.194 | 39.2 |
+| receiver, 2.5 um | 0.11 / 0.02 | 0.45 / 0.10 | 0.241 / 0.176 | 0.276 / 0.204 | 39.7 |
+| receiver, 3 um | 0.09 / 0.02 | 0.38 / 0.08 | 0.247 / 0.181 | 0.283 / 0.210 | 39.9 |
+| receiver with clamp (chosen) | 0.20 / 0.04 | 0.83 / 0.18 | 0.249 / 0.215 | 0.285 / 0.251 | 40.9 |
+
+The clamp raises the off-branch ratio. The lower pair's off device now sees the idle wire's level, a threshold below VDD, on its drain instead of a few tens of mV, and its drain-induced leakage doubles it (0.45% to 0.97% at ff, 125 C with the 2.5 um pair). A wider pair lowers it again (clamp 0.5 um, 20 fF):
+
+| pair W (um) | delay per stage at 20 fF, through B (ps) | off-branch ratio, ff, 125 C (%) |
+|---|---|---|
+| 2 | 239 to 304 | 1.20 |
+| 2.5 | 251 to 320 | 0.97 |
+| 3 | 263 to 335 | 0.83 |
+| 4 | 288 to 366 | 0.68 |
+
+Each device's drain-source voltage less its saturation voltage, in mV, on the conducting path of gate 2 at the operating point, ss, 1.08 V (a negative figure is a device in triode, as the pairs, clamp and added device are meant to be):
+
+| design | temperature | tail | lower pair | added device | pair | clamp | load |
+|---|---|---|---|---|---|---|---|
+| drawn | -40 C | 116 | -159 | 80 | - | - | 194 |
+| drawn | 125 C | 65 | -194 | -31 | - | - | 154 |
+| in the cell, 2 um | -40 C | 74 | -205 | -158 | 79 | - | 197 |
+| in the cell, 2 um | 125 C | 16 | -242 | -194 | -33 | - | 159 |
+| receiver, 2 um | -40 C | 74 | -205 | -158 | 79 | - | 197 |
+| receiver, 2 um | 125 C | 16 | -242 | -194 | -33 | - | 159 |
+| receiver, 2.5 um | -40 C | 83 | -197 | -141 | 69 | - | 196 |
+| receiver, 2.5 um | 125 C | 27 | -233 | -176 | -45 | - | 157 |
+| receiver, 3 um | -40 C | 89 | -191 | -127 | 61 | - | 196 |
+| receiver, 3 um | 125 C | 34 | -226 | -163 | -55 | - | 157 |
+| receiver with clamp (chosen) | -40 C | 91 | -189 | -122 | 60 | 73 | 194 |
+| receiver with clamp (chosen) | 125 C | 37 | -223 | -157 | -58 | -49 | 155 |
+
+With the chosen receiver the pair and clamp take 0.11 to 0.22 V of the stack, and at ss the on-state tail node falls from 0.274 to 0.249 V at -40 C and from 0.313 to 0.285 V at 125 C (F4d). The tail stays saturated on the on-state at both temperatures. While the chain switches at ss, 125 C the tail node falls to 0.251 V, level with the tail's 0.249 V saturation voltage at the operating point, and the tail to 41.6 uA against 42.1 uA as drawn; the pair alone at 2.5 um took it to 0.204 V and 39.7 uA. This comes on top of the present reference's 43 uA at ss and is part of the tail budget that the constant tail reference must cover.
+
+### Skew of unequal wires
+
+The sixth stage with 10 fF on its true wire and 20 fF on its complement (10/20), the other way round (20/10), and with equal wires, 10 fF on every other wire; rise / fall delay of that stage in ps, and the largest change of an unequal case from the equal wires of the same total (15/15):
+
+| design | corner | 10/10 | 15/15 | 20/20 | 10/20 | 20/10 | largest change (ps) |
+|---|---|---|---|---|---|---|---|
+| drawn | tt, -40 C | 189 / 187 | 226 / 224 | 263 / 262 | 210 / 233 | 232 / 206 | 18 |
+| drawn | tt, 125 C | 197 / 196 | 233 / 233 | 269 / 269 | 223 / 235 | 233 / 220 | 13 |
+| drawn | ss, -40 C | 208 / 204 | 250 / 247 | 291 / 289 | 230 / 260 | 259 / 225 | 22 |
+| drawn | ss, 125 C | 224 / 222 | 267 / 265 | 309 / 308 | 252 / 272 | 270 / 248 | 18 |
+| drawn | ff, -40 C | 170 / 169 | 202 / 202 | 235 / 234 | 192 / 205 | 203 / 189 | 13 |
+| drawn | ff, 125 C | 174 / 174 | 205 / 205 | 236 / 236 | 199 / 204 | 202 / 197 | 8 |
+| in the cell, 2 um | tt, -40 C | 353 / 350 | 408 / 404 | 462 / 457 | 376 / 428 | 434 / 372 | 32 |
+| in the cell, 2 um | tt, 125 C | 401 / 391 | 459 / 448 | 517 / 503 | 429 / 467 | 480 / 419 | 30 |
+| in the cell, 2 um | ss, -40 C | 389 / 386 | 452 / 449 | 513 / 509 | 412 / 480 | 485 / 409 | 40 |
+| in the cell, 2 um | ss, 125 C | 430 / 426 | 494 / 488 | 556 / 548 | 458 / 514 | 521 / 453 | 36 |
+| in the cell, 2 um | ff, -40 C | 319 / 314 | 368 / 361 | 416 / 408 | 343 / 378 | 386 / 337 | 25 |
+| in the cell, 2 um | ff, 125 C | 378 / 365 | 432 / 416 | 486 / 467 | 406 / 431 | 449 / 392 | 26 |
+| receiver, 2.5 um | tt, -40 C | 221 / 221 | 236 / 237 | 252 / 253 | 234 / 237 | 236 / 234 | 3 |
+| receiver, 2.5 um | tt, 125 C | 235 / 233 | 250 / 248 | 266 / 265 | 246 / 248 | 250 / 245 | 3 |
+| receiver, 2.5 um | ss, -40 C | 236 / 237 | 253 / 254 | 269 / 270 | 250 / 254 | 253 / 250 | 3 |
+| receiver, 2.5 um | ss, 125 C | 266 / 266 | 284 / 285 | 303 / 303 | 280 / 286 | 286 / 280 | 4 |
+| receiver, 2.5 um | ff, -40 C | 209 / 209 | 224 / 225 | 239 / 240 | 222 / 224 | 223 / 222 | 3 |
+| receiver, 2.5 um | ff, 125 C | 215 / 212 | 226 / 223 | 239 / 236 | 223 / 224 | 227 / 220 | 3 |
+| receiver with clamp (chosen) | tt, -40 C | 249 / 250 | 265 / 266 | 280 / 281 | 266 / 262 | 261 / 267 | 4 |
+| receiver with clamp (chosen) | tt, 125 C | 270 / 270 | 288 / 288 | 306 / 306 | 290 / 282 | 282 / 290 | 6 |
+| receiver with clamp (chosen) | ss, -40 C | 266 / 266 | 282 / 283 | 298 / 299 | 283 / 280 | 279 / 283 | 3 |
+| receiver with clamp (chosen) | ss, 125 C | 300 / 300 | 319 / 320 | 338 / 339 | 321 / 315 | 314 / 321 | 5 |
+| receiver with clamp (chosen) | ff, -40 C | 235 / 236 | 250 / 251 | 265 / 266 | 252 / 247 | 246 / 253 | 5 |
+| receiver with clamp (chosen) | ff, 125 C | 246 / 246 | 263 / 262 | 280 / 279 | 266 / 256 | 257 / 265 | 6 |
+
+With equal wires the sixth stage's mean of rise and fall lies within 4.3 ps of the chain's mean delay at 10 fF in every run, so the stage measure agrees with the chain's. As drawn, 10 fF of imbalance moves an edge by up to 22 ps, and with the pair in the cell by up to 40 ps. At the receiver the unequal wires cost at most 6 ps against equal ones of the same total, with the pair alone or with the clamp: the delay follows the mean of the two wires, as the report argues.
+
+### Fan-out at the receiver
+
+In placement (b) a tail's current divides between the receivers on its net. Least swing of the sinks in V, delay from the driving tree's input to the sinks' receiver outputs in ps (both edges, every sink), 20 fF on each wire, chosen receiver:
+
+| corner | two receivers: swing, one stage later (V) | fan-out of two: swing (V), delay (ps) | fan-out of four: swing (V), delay (ps) | clock to eight: swing (V), delay (ps) |
+|---|---|---|---|---|
+| tt, -40 C | 0.123, 0.163 | 0.518, 557 to 558 | 0.517, 616 to 617 | 0.518, 910 to 911 |
+| tt, 125 C | 0.161, 0.260 | 0.505, 607 to 607 | 0.505, 669 to 669 | 0.505, 986 to 986 |
+| ss, -40 C | 0.109, 0.126 | 0.502, 594 to 594 | 0.503, 657 to 658 | 0.505, 976 to 976 |
+| ss, 125 C | 0.142, 0.217 | 0.510, 670 to 671 | 0.510, 738 to 738 | 0.510, 1088 to 1089 |
+| ff, -40 C | 0.147, 0.285 | 0.532, 526 to 527 | 0.531, 582 to 584 | 0.531, 858 to 859 |
+| ff, 125 C | 0.191, 0.298 | 0.505, 557 to 557 | 0.505, 615 to 616 | 0.505, 906 to 906 |
+
+- Two receivers on one net keep 0.11 to 0.19 V and 0.13 to 0.30 V one stage later: the signal is lost, as F4c found. With the 2 um pair alone our figures are within 6% of that review's own runs (0.137 V at tt, 25 C against 0.1365 V here, and 0.149 and 0.206 V at ss and ff, 125 C against 0.145 and 0.195 V).
+- A fan-out cell (one receiver, and one pair with its own 50 uA tail for each output) restores the full swing at two and at four outputs. From the driving tree to the sinks is two stages, 526 to 671 ps for two outputs and 582 to 738 ps for four.
+- A clock net to eight flip-flop clock inputs (each a receiver on the clock pairs of two latches) from a fan-out cell of two feeding two of four keeps 0.50 V or more at every sink. It is three stages, 858 to 1089 ps, and its sinks lie within 1 ps of each other with equal wires on nominal devices. Under mismatch (30 samples at tt and ff, -40 C, `--corner tt,ff --at temp=-40 --at fanout=8 --at pair_w=3 --at clamp_w=0.5 --samples 30`) the sinks spread over 28 to 130 ps and the least sink swing falls to 0.35 V (P5).
+
+### Choice
+
+We place the pair at the receiving gate's inputs, 3 / 0.13 um, with a 0.5 / 0.13 um clamp gated at VDD beside each pair device, and keep the drawn loads, tree and tail:
+
+- Of the designs that carry the report's pair, only this one works: the pair alone latches under mismatch in either placement (Hysteresis), and the pair in the cell doubles the delay and the growth with load and buys nothing, so placement (a) is rejected.
+- Its delay and skew depend little on the wire: 2.6 to 3.4 ps per fF and at most 6 ps from 10 fF of imbalance, against 6.6 to 9.7 ps per fF and 22 ps as drawn. A routed block's wires are what the user's chips will have.
+- The clamp doubles the off-branch current; a 3 um pair brings it back to 0.83% at ff, 125 C, against the 1% limit, where 2.5 um gives 0.97% and 2 um 1.20%. 3 um costs 12 to 15 ps per stage at 20 fF against 2.5 um.
+- The cost is a net discipline: every MCML net has one sink and fan-out cells serve the rest, the clock included.
+
+cascade_and2_delay stays open: the chosen gate takes 263 to 335 ps at 20 fF, slower than the drawn gate's 243 to 320 ps at that load and faster from 40 fF on. bias_tail stays open.
+
+### The chosen AND2
+
+study_pair_and2.inc holds the AND2 as the next layout will carry it: a receiver on A and one on B (each XP 1 / 0.13 triode loads on VBP, XD 2 / 0.2 diode loads, XX 3 / 0.13 pair devices from the load node to the pin and XK 0.5 / 0.13 clamps gated at VDD beside them), the drawn tree on the receivers' outputs, and the 4 x 2 / 1 tail. The bias replica is pair_bias with a 1.75 / 0.13 device. study_pair_and2 chains eleven of them through B, each with a tie on A, and times the ten gates between their B receivers' outputs:
+
+| corner | delay per stage (ps) | swing at the tenth (V) | kept (%) | hysteresis (mV) | off-branch ratio (%) |
+|---|---|---|---|---|---|
+| tt, -40 C | 278 | 0.507 | 100.3 | 0.5 | 0.010 |
+| tt, 125 C | 303 | 0.495 | 100.1 | 0.7 | 0.485 |
+| ss, -40 C | 294 | 0.483 | 100.9 | 0.5 | 0.004 |
+| ss, 125 C | 335 | 0.497 | 100.2 | 0.6 | 0.199 |
+| ff, -40 C | 264 | 0.524 | 100.0 | 0.5 | 0.015 |
+| ff, 125 C | 277 | 0.495 | 100.0 | 0.9 | 0.831 |
+
+The swing rows hold at every corner and temperature on nominal devices, and the hysteresis stays within 1 mV. Over 30 mismatch samples its least swing at the tenth gate is 0.355 to 0.462 V over the corners (30-sample table above) and 0.447 V at tt, 25 C, and its hysteresis stays within 2.1 mV.
+
+The tail's budget is measured on the operating point of gate 2, whose current runs from VDD through the third gate's B receiver, the wire and gate 2's added device and lower pair:
+
+| corner | load (V) | pair and clamp (V) | added device (V) | lower pair (V) | tail (V) | tail less its saturation voltage (mV) | tail node while switching, least (V) | tail while switching, least (uA) |
+|---|---|---|---|---|---|---|---|---|
+| tt, -40 C | 0.507 | 0.174 | 0.088 | 0.054 | 0.377 | 214 | 0.340 | 48.9 |
+| tt, 125 C | 0.497 | 0.129 | 0.095 | 0.061 | 0.418 | 162 | 0.381 | 49.2 |
+| ss, -40 C | 0.481 | 0.216 | 0.084 | 0.050 | 0.249 | 91 | 0.216 | 40.9 |
+| ss, 125 C | 0.499 | 0.146 | 0.092 | 0.058 | 0.285 | 37 | 0.251 | 41.6 |
+| ff, -40 C | 0.524 | 0.136 | 0.090 | 0.057 | 0.512 | 344 | 0.468 | 58.0 |
+| ff, 125 C | 0.498 | 0.111 | 0.096 | 0.065 | 0.551 | 288 | 0.511 | 57.4 |
+
+The five voltages of each row add up to VDD within 1 mV. The saturation voltage is the model's; on this deck with the pair alone (commit 8e0c566) at ss, -40 C it was 0.158 V for the tail, against a gate overdrive of 0.155 V (0.494 V less a 0.338 V threshold, printed from the same operating point).
+
+### Current-mode nets
+
+With the pair at the receiver, every MCML logic cell owns a receiver for each of its input pairs, and its output pins are its tree's drains.
+
+| pin | what it is | state |
+|---|---|---|
+| A, A_N (each input pair) | the source of one of the receiver's pair devices and clamps; the driving cell's tail current leaves the cell here | A is 1 while the current leaves through A_N |
+| Y, Y_N (each output pair) | a drain of the tree; the cell's own tail current enters here | Y is 1 while the current enters through Y_N |
+| VBN, VBP | bias, as now | |
+
+- An output pair feeds exactly one input pair. A net of more sinks gets a fan-out cell, which the block generator writes into the netlist, the clock included. Two sinks on one net lose the signal (Fan-out at the receiver).
+- An unused output pair goes to VDD on both pins, so its tail still flows. An input pair is never left open: a constant comes from fothar_mcml_tie_1, which in this placement is one tail on the wire that must carry the current.
+- The wire that carries the current sits 0.61 to 0.71 V below VDD, and the idle wire, held by its clamp, 0.29 to 0.41 V below VDD (study_pair_levels over every corner, state and temperature). The wires therefore carry a voltage swing of 0.25 to 0.39 V as well as the current, and the carrying wire is always the lower.
+- A cell's supply current is its own tails; the receivers' loads carry the driving cell's tail. Leakage and power stay booked with the cell that owns the tail, as now.
+- Fan-out cells: fothar_mcml_fanout2_1 and fothar_mcml_fanout4_1, one receiver and one pair with its own 50 uA tail for each output pair (Y1, Y1_N to Y4, Y4_N).
+
+The Liberty describes the pins as follows.
+
+- Output pins carry `max_fanout : 1` and input pins `fanout_load : 1`, so that a timer flags any net of two sinks. max_capacitance is the largest load of the characterised table.
+- The timing point of a pin pair is the crossing of its two wire voltages. A cell's arcs run from that crossing at its input pins to that crossing at its output pins, which are the receiving cell's input pins, so each arc holds the wire's own delay. Delay and transition tables are indexed by the input transition (20% to 80% of the wire swing) and the output net's capacitance (wire and receiving pin). The characteriser loads each output pair with a standard receiver and drives each input pair from a standard tree through a wire.
+- Input capacitance is what the wire sees at the pin, from an AC run. Leakage is VDD times the cell's own tails in each state.
+
+The block flow writes fan-out cells where a net has more than one sink, ties unused outputs to VDD, routes each pair as two signal nets with no buffering or resizing, and places one bias cell per 512 gates at most (Fan-out).
+
+### What signoff can judge
+
+signoff's drawn checks (drc, lvs, pex, lef, abutment, original, routed) judge such cells as now. Its logic and arcs checks drive every input pin from an ideal source between the two `levels` and read the outputs as voltages between a highest 0 and a lowest 1, and a current-mode cell must reach such a stated swing at its pins. signoff's models checks need a drawn cell with Liberty, so we tried both halves on the chosen AND2's schematic with `signoff sim`:
+
+- Reading (study_pair_levels: inputs drawn by tails as in a block, outputs into a receiver). The receiver behind the outputs tells every state right at every corner (0.48 to 0.52 V of differential output). At the output pins the carrying wire sits 0.609 V or more below VDD and the idle wire 0.410 V or less below it over every corner, state and temperature, so `levels` of VDD less 0.6 V (highest 0) and VDD less 0.42 V (lowest 1) separate the states, with about 10 mV to spare at each.
+- Driving (study_pair_forced: each input wire forced to VDD less 0.69 V while it would carry the current and to VDD less 0.3 V while idle). The AND2 gives every state right at every corner. The forced pins carry 40 to 81 uA where a driving tail carries 42 to 60 uA, because a voltage source on a low-impedance pin sets its current, so these levels serve the logic check but not the timing of a real net.
+- Without the clamp the idle wire floated within 7 to 72 mV of the carrying one, and which of them was higher changed with temperature; the same two decks at commit 8e0c566, on the 2.5 um pair alone, found no levels that told the states apart and wrong outputs from forced pins at ss and ff.
+
+What could not be tried here: signoff's logic, liberty and arcs checks themselves, which need the drawn cell, its Liberty and a fixture with a receiver on the outputs, and whether arcs measured from forced input pins agree with a characterisation driven through a real tree and wire. The next repair configures `levels`, `legal`, `bias` and a `fixture` with a receiver, and where signoff's arcs cannot time these pins it keeps their items in signoff/pending with reasons that start with 'tool:', with a bench of ours driving each state through tails in their place.
+
 ## Layout
 
 The single template is 3.78 um tall on CoreSite. VSS and VDD run on Metal1 0.44 um wide along the cell edges, with a p+ tie under VSS and an n-well tie under VDD across the full width, as in the kit's cells. fothar_fill_1 is the empty frame; it passed abutment beside sg13g2_nand2_1, sg13g2_dfrbpq_1 and sg13g2_fill_1 before devices went in. A one-site p+ tie is below the least pSD area, so the fill cell has no substrate tie.
@@ -194,7 +502,7 @@ Every layout is drawn by a Magic Tcl script (mag/CELL.tcl) that places boxes thr
 | fothar_fill_1 | 0.48 | 1.8 | 0.06 |
 | sg13g2_and2_1 plus sg13g2_nand2_1 | | 16.3 | |
 
-Areas and wiring are signoff's lvs and pex figures. The landed AND2 was 14.88 um wide with 14.9 fF of wiring; taking out the cross-coupled pair saved two sites. It still misses its 30 um2 goal: the tail (4 x 2 / 1) and the five 2 um pair devices take the full row height, so the PMOS loads stand in a column of their own beside them. Loads above the NMOS tree, as in the kit's cells, leave the tree 1.25 um of height, and pairs that narrow miss the off-branch limit (study_speed_narrow), so that floorplan waits for a tail refolded into 1.33 um fingers with a matching unit in the bias cell. Its pins are on Metal1, with A and A_N, B_N and B, and Y and Y_N side by side.
+Areas and wiring are signoff's lvs and pex figures. The landed AND2 was 14.88 um wide with 14.9 fF of wiring; taking out the pair to the tail saved two sites. It still misses its 30 um2 goal: the tail (4 x 2 / 1) and the five 2 um pair devices take the full row height, so the PMOS loads stand in a column of their own beside them. Loads above the NMOS tree, as in the kit's cells, leave the tree 1.25 um of height, and pairs that narrow miss the off-branch limit (study_speed_narrow), so that floorplan waits for a tail refolded into 1.33 um fingers with a matching unit in the bias cell. Its pins are on Metal1, with A and A_N, B_N and B, and Y and Y_N side by side.
 
 The bias cell is as wide as its parts: the 49 um rppd resistor is four series rows of 12.25 um, and the NMOS mirrors, replica and OTA pair take the full height. Magic writes rppd without the EXTBlock layer that marks it as a resistor, so `make` adds EXTBlock around each resistor's body and heads (klayout/extblock.py) and signoff judges the GDS that `make` writes.
 
@@ -252,9 +560,11 @@ The rows below the first two are the clean-clone run of .ci/run at ea2669d, with
 
 ## Rules for cells not built yet
 
-These rules come from the second review of the plan (design review, S1 to S4); each is a row of signoff/pending until its cell is built.
+These rules come from the second review of the plan (design review, S1 to S4) and from the low-impedance pair study (D21 to D25, F4a to F4d, P1 to P7); each is a row of signoff/pending until its cell is built.
 
 - DICE cells make their clock complement inside the cell with separate local inverters for the two write paths of each node pair, their drains spaced as a sensitive pair; the qcrit bench strikes every internal clock node with D opposite to the stored bit.
 - The hardened MCML flip-flop's bench strikes VBN and VBP with 100 fC, with the fewest and the most gates on the bias cell; the bias nets get capacitance or drive until the stored bit survives.
 - In the DICE flip-flop, node pairs joined through a conducting transmission gate (M0 with S2, M2 with S0, and likewise) are sensitive pairs for placement and for the spacing script, at 3 um.
 - Setup and hold tables carry a clock-slew axis with at least the fastest and the slowest characterised slews.
+- Every MCML logic cell, the XOR2 and the flip-flops included, carries a receiver (the loads, the 3 / 0.13 um low-impedance pair and the 0.5 / 0.13 um clamps) on each input pair, and its output pins are its tree's drains (Current-mode nets). The flip-flop's clock pair has one receiver driving the clock pairs of both latches.
+- Fan-out cells of two and four outputs come with the first block that has a net of more than one sink, and the MCML tie becomes one tail on the wire that must carry the current.
