@@ -208,7 +208,7 @@ Every figure below was printed by these commands, each with `--schematic --corne
 | load sweep, swing, off-branch ratio, headroom | `signoff sim signoff/fothar.toml study_pair_DESIGN --at cload=0,10,20,40,100 --at through_a=0,1 --samples 0` (the clamp alone through B only) |
 | pair width beside the clamp | `signoff sim signoff/fothar.toml study_pair_input --at cload=20 --at through_a=0 --at pair_w=2,2.5,4 --at clamp_w=0.5 --samples 0` |
 | skew | `signoff sim signoff/fothar.toml study_pair_DESIGN --at cload=10 --at extra_true=0,5,10 --at extra_complement=0,5,10 --samples 0` |
-| 30-sample swing | `signoff sim signoff/fothar.toml study_pair_DESIGN --at cload=20 --at through_a=0 --samples 30`, and `signoff sim signoff/fothar.toml study_pair_and2 --at sweep=0 --samples 30` |
+| 30-sample swing | `signoff sim signoff/fothar.toml study_pair_DESIGN --at cload=20 --at through_a=0 --samples 30` (through A, `--at through_a=1`, for the drawn gate, the 2.5 um pair alone and the chosen receiver), and `signoff sim signoff/fothar.toml study_pair_and2 --at sweep=0 --samples 30` |
 | hysteresis | `signoff sim signoff/fothar.toml study_pair_sweep_DESIGN --at through_a=0,1 --samples 0`, with `--at pair_w=1,1.5,2,2.5,3,4` for the cell and input decks without clamp; `--at through_a=0 --samples 30` for mismatch, and `signoff sim signoff/fothar.toml study_pair_and2 --at sweep=1 --samples 30` |
 | fan-out | `signoff sim signoff/fothar.toml study_pair_fanout --at fanout=1,2,4,8 --samples 0`, with `--at pair_w=2,2.5` and with `--at pair_w=3 --at clamp_w=0.5` |
 | chosen AND2 | `signoff sim signoff/fothar.toml study_pair_and2 --at sweep=0,1` |
@@ -319,7 +319,18 @@ Least swing at the tenth gate in V over 30 mismatch samples, 20 fF on each wire,
 | ff, -40 C | 0.475 | 0.443 | 0.504 | 0.497 | 0.456 | 0.452 |
 | ff, 125 C | 0.456 | 0.458 | 0.535 | 0.525 | 0.434 | 0.462 |
 
-At ss, -40 C the drawn gate and the chosen designs miss 0.40 V: 0.391 V as drawn, 0.360 V with the chosen receiver and 0.355 V in the chosen AND2 with its ties on A. The specification judges the row at tt, 25 C, where the chosen AND2 keeps 0.447 V against 0.440 V as drawn (Mismatch); the miss at ss, -40 C stays open as review:mismatch_swing_cold. The pair alone reads higher because its overshoot enters the peak-to-peak swing.
+Through A the same run gives, for three of the designs (the pair in the cell and the 2 um pair were not run through A under mismatch):
+
+| corner | drawn | receiver, 2.5 um | receiver with clamp (chosen) |
+|---|---|---|---|
+| tt, -40 C | 0.435 | 0.479 | 0.427 |
+| tt, 125 C | 0.465 | 0.515 | 0.447 |
+| ss, -40 C | 0.360 | 0.446 | 0.386 |
+| ss, 125 C | 0.455 | 0.509 | 0.450 |
+| ff, -40 C | 0.471 | 0.509 | 0.461 |
+| ff, 125 C | 0.463 | 0.521 | 0.451 |
+
+At ss, -40 C the drawn gate and the chosen designs miss 0.40 V: 0.391 V as drawn, 0.360 V with the chosen receiver and 0.355 V in the chosen AND2 with its ties on A through B, and 0.360 and 0.386 V through A. The specification judges the row at tt, 25 C, where the chosen AND2 keeps 0.447 V against 0.440 V as drawn (Mismatch); the miss at ss, -40 C stays open as review:mismatch_swing_cold. The pair alone reads higher because its overshoot enters the peak-to-peak swing.
 
 Off-branch ratio (lower pair through B / upper pair through A) at 125 C, and the tail node on the on-state and at its lowest while the chain switches, at ss and 1.08 V:
 
