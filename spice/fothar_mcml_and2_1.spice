@@ -1,20 +1,37 @@
 .subckt fothar_mcml_and2_1 A A_N B B_N Y Y_N VBN VBP VDD VSS
-* LOADS
-XPY Y VBP VDD VDD sg13_lv_pmos w=1u l=0.13u
-XPN Y_N VBP VDD VDD sg13_lv_pmos w=1u l=0.13u
-XDY Y Y VDD VDD sg13_lv_pmos w=2u l=0.2u
-XDN Y_N Y_N VDD VDD sg13_lv_pmos w=2u l=0.2u
+* RECEIVER OF A
+* A is 1 while the driving cell draws its tail current from A_N.
+XPA QA VBP VDD VDD sg13_lv_pmos w=1u l=0.13u
+XPAN QA_N VBP VDD VDD sg13_lv_pmos w=1u l=0.13u
+XDA QA QA VDD VDD sg13_lv_pmos w=2u l=0.2u
+XDAN QA_N QA_N VDD VDD sg13_lv_pmos w=2u l=0.2u
+XXA QA QA_N A VSS sg13_lv_nmos w=3u l=0.13u
+XXAN QA_N QA A_N VSS sg13_lv_nmos w=3u l=0.13u
+* The clamps hold the idle wire near its load, so the pair cannot latch.
+XKA QA VDD A VSS sg13_lv_nmos w=0.5u l=0.13u
+XKAN QA_N VDD A_N VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* RECEIVER OF B
+XPB QB VBP VDD VDD sg13_lv_pmos w=1u l=0.13u
+XPBN QB_N VBP VDD VDD sg13_lv_pmos w=1u l=0.13u
+XDB QB QB VDD VDD sg13_lv_pmos w=2u l=0.2u
+XDBN QB_N QB_N VDD VDD sg13_lv_pmos w=2u l=0.2u
+XXB QB QB_N B VSS sg13_lv_nmos w=3u l=0.13u
+XXBN QB_N QB B_N VSS sg13_lv_nmos w=3u l=0.13u
+XKB QB VDD B VSS sg13_lv_nmos w=0.5u l=0.13u
+XKBN QB_N VDD B_N VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * UPPER PAIR
-XUA Y_N A S1 VSS sg13_lv_nmos w=2u l=0.13u
-XUAN Y A_N S1 VSS sg13_lv_nmos w=2u l=0.13u
+* The cell draws its tail from Y_N while Y is 1.
+XUA Y_N QA S1 VSS sg13_lv_nmos w=2u l=0.13u
+XUAN Y QA_N S1 VSS sg13_lv_nmos w=2u l=0.13u
 * The added device keeps the B_N branch as tall as the A.B branch, so both
 * outputs see the same stack when A and B_N switch together.
 XUD Y VDD S2 VSS sg13_lv_nmos w=2u l=0.13u
 
 * LOWER PAIR
-XLB S1 B T VSS sg13_lv_nmos w=2u l=0.13u
-XLBN S2 B_N T VSS sg13_lv_nmos w=2u l=0.13u
+XLB S1 QB T VSS sg13_lv_nmos w=2u l=0.13u
+XLBN S2 QB_N T VSS sg13_lv_nmos w=2u l=0.13u
 
 * TAIL
 XT T VBN VSS VSS sg13_lv_nmos w=2u l=1u m=4

@@ -17,10 +17,12 @@ XRC VREF VCAS RC VSS sg13_lv_nmos w=1.6u l=0.13u m=2
 XRT RC VBO VSS VSS sg13_lv_nmos w=1.6u l=1u m=2
 
 * LOAD REPLICA
-* Half a gate: two tail fingers and half-width loads and pair.
+* Half a gate: two tail fingers and half-width loads and pair. XQX stands
+* for the receiver's pair device and clamp, each gated high in the on branch.
 XQP VR VBP VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XQD VR VR VDD VDD sg13_lv_pmos w=1u l=0.2u
-XQU VR VDD QS1 VSS sg13_lv_nmos w=1u l=0.13u
+XQX VR VDD QX VSS sg13_lv_nmos w=1.75u l=0.13u
+XQU QX VDD QS1 VSS sg13_lv_nmos w=1u l=0.13u
 XQL QS1 VDD QT VSS sg13_lv_nmos w=1u l=0.13u
 XQT QT VBN VSS VSS sg13_lv_nmos w=2u l=1u m=2
 
