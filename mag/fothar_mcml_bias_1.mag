@@ -1,17 +1,15 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797743141
+timestamp 1797766996
 << checkpaint >>
-rect -2048 -1322 14240 2834
-rect -2000 -1650 14240 -1322
-rect -2000 -2044 14192 -1650
+rect -2048 -2044 14240 2834
 << nwell >>
 rect -48 678 12240 834
-rect 4134 340 7854 678
-rect 9650 370 12240 678
-rect 10752 350 12240 370
-rect 10752 278 11880 350
+rect 4108 340 7828 678
+rect 9710 370 12240 678
+rect 10812 350 12240 370
+rect 10812 278 11880 350
 << nmos >>
 rect 2948 284 3148 604
 rect 3224 284 3250 604
@@ -19,29 +17,30 @@ rect 3326 284 3352 604
 rect 3428 284 3628 604
 rect 3704 284 3904 604
 rect 3940 284 3966 604
-rect 7984 204 8184 604
-rect 8260 204 8460 604
-rect 8536 204 8736 604
-rect 8914 404 8940 604
-rect 8976 404 9002 604
-rect 9182 204 9282 604
-rect 9358 204 9458 604
-rect 9636 144 9836 304
-rect 4270 96 4870 136
-rect 9954 140 10154 240
-rect 10274 140 10474 240
+rect 7958 204 8158 604
+rect 8234 204 8434 604
+rect 8510 204 8710 604
+rect 8888 404 8914 604
+rect 8950 404 8976 604
+rect 9036 254 9062 604
+rect 9242 204 9342 604
+rect 9418 204 9518 604
+rect 9696 144 9896 304
+rect 4244 96 4844 136
+rect 10014 140 10214 240
+rect 10334 140 10534 240
 << pmos >>
-rect 4264 560 4664 660
-rect 4842 460 5242 660
-rect 5318 460 5718 660
-rect 5794 460 6194 660
-rect 6270 460 6670 660
-rect 6848 402 7248 660
-rect 7324 402 7724 660
-rect 9712 500 9912 600
-rect 9954 500 10154 600
-rect 10274 500 10474 600
-rect 10516 500 10716 600
+rect 4238 560 4638 660
+rect 4816 460 5216 660
+rect 5292 460 5692 660
+rect 5768 460 6168 660
+rect 6244 460 6644 660
+rect 6822 402 7222 660
+rect 7298 402 7698 660
+rect 9772 500 9972 600
+rect 10014 500 10214 600
+rect 10334 500 10534 600
+rect 10576 500 10776 600
 rect 10950 340 11750 660
 rect 11854 560 11880 660
 rect 12058 460 12098 660
@@ -70,155 +69,157 @@ rect 3904 284 3940 604
 rect 3966 590 4034 604
 rect 3966 298 3988 590
 rect 4020 298 4034 590
-rect 7916 590 7984 604
+rect 7890 590 7958 604
 rect 3966 284 4034 298
-rect 7916 218 7930 590
-rect 7962 218 7984 590
-rect 7916 204 7984 218
-rect 8184 590 8260 604
-rect 8184 218 8206 590
-rect 8238 218 8260 590
-rect 8184 204 8260 218
-rect 8460 590 8536 604
-rect 8460 218 8482 590
-rect 8514 218 8536 590
-rect 8460 204 8536 218
-rect 8736 590 8804 604
-rect 8736 218 8758 590
-rect 8790 218 8804 590
-rect 8846 590 8914 604
-rect 8846 418 8860 590
-rect 8892 418 8914 590
-rect 8846 404 8914 418
-rect 8940 404 8976 604
-rect 9002 590 9070 604
-rect 9002 418 9024 590
-rect 9056 418 9070 590
-rect 9002 404 9070 418
-rect 9114 590 9182 604
-rect 8736 204 8804 218
-rect 9114 218 9128 590
-rect 9160 218 9182 590
-rect 9114 204 9182 218
-rect 9282 590 9358 604
-rect 9282 218 9304 590
-rect 9336 218 9358 590
-rect 9282 204 9358 218
-rect 9458 590 9526 604
-rect 9458 218 9480 590
-rect 9512 218 9526 590
-rect 9458 204 9526 218
-rect 9568 290 9636 304
-rect 4196 136 4256 146
-rect 9568 158 9582 290
-rect 9614 158 9636 290
-rect 4884 136 4944 146
-rect 9568 144 9636 158
-rect 9836 290 9904 304
-rect 9836 158 9858 290
-rect 9890 158 9904 290
-rect 9954 294 10154 308
-rect 9954 262 9968 294
-rect 10140 262 10154 294
-rect 9954 240 10154 262
-rect 10274 294 10474 308
-rect 10274 262 10288 294
-rect 10460 262 10474 294
-rect 10274 240 10474 262
-rect 9836 144 9904 158
-rect 4196 132 4270 136
-rect 4196 100 4210 132
-rect 4242 100 4270 132
-rect 4196 96 4270 100
-rect 4870 132 4944 136
-rect 4870 100 4898 132
-rect 4930 100 4944 132
-rect 4870 96 4944 100
-rect 4196 86 4256 96
-rect 4884 86 4944 96
-rect 9954 118 10154 140
-rect 9954 86 9968 118
-rect 10140 86 10154 118
-rect 9954 72 10154 86
-rect 10274 118 10474 140
-rect 10274 86 10288 118
-rect 10460 86 10474 118
-rect 10274 72 10474 86
+rect 7890 218 7904 590
+rect 7936 218 7958 590
+rect 7890 204 7958 218
+rect 8158 590 8234 604
+rect 8158 218 8180 590
+rect 8212 218 8234 590
+rect 8158 204 8234 218
+rect 8434 590 8510 604
+rect 8434 218 8456 590
+rect 8488 218 8510 590
+rect 8434 204 8510 218
+rect 8710 590 8778 604
+rect 8710 218 8732 590
+rect 8764 218 8778 590
+rect 8820 590 8888 604
+rect 8820 418 8834 590
+rect 8866 418 8888 590
+rect 8820 404 8888 418
+rect 8914 404 8950 604
+rect 8976 404 9036 604
+rect 8990 254 9036 404
+rect 9062 590 9130 604
+rect 9062 268 9084 590
+rect 9116 268 9130 590
+rect 9062 254 9130 268
+rect 9174 590 9242 604
+rect 9174 218 9188 590
+rect 9220 218 9242 590
+rect 8710 204 8778 218
+rect 9174 204 9242 218
+rect 9342 590 9418 604
+rect 9342 218 9364 590
+rect 9396 218 9418 590
+rect 9342 204 9418 218
+rect 9518 590 9586 604
+rect 9518 218 9540 590
+rect 9572 218 9586 590
+rect 9518 204 9586 218
+rect 9628 290 9696 304
+rect 4170 136 4230 146
+rect 9628 158 9642 290
+rect 9674 158 9696 290
+rect 4858 136 4918 146
+rect 9628 144 9696 158
+rect 9896 290 9964 304
+rect 9896 158 9918 290
+rect 9950 158 9964 290
+rect 10014 294 10214 308
+rect 10014 262 10028 294
+rect 10200 262 10214 294
+rect 10014 240 10214 262
+rect 10334 294 10534 308
+rect 10334 262 10348 294
+rect 10520 262 10534 294
+rect 10334 240 10534 262
+rect 9896 144 9964 158
+rect 4170 132 4244 136
+rect 4170 100 4184 132
+rect 4216 100 4244 132
+rect 4170 96 4244 100
+rect 4844 132 4918 136
+rect 4844 100 4872 132
+rect 4904 100 4918 132
+rect 4844 96 4918 100
+rect 4170 86 4230 96
+rect 4858 86 4918 96
+rect 10014 118 10214 140
+rect 10014 86 10028 118
+rect 10200 86 10214 118
+rect 10014 72 10214 86
+rect 10334 118 10534 140
+rect 10334 86 10348 118
+rect 10520 86 10534 118
+rect 10334 72 10534 86
 << pdiff >>
-rect 4196 646 4264 660
-rect 4196 574 4210 646
-rect 4242 574 4264 646
-rect 4196 560 4264 574
-rect 4664 646 4732 660
-rect 4664 574 4686 646
-rect 4718 574 4732 646
-rect 4664 560 4732 574
-rect 4774 646 4842 660
-rect 4774 474 4788 646
-rect 4820 474 4842 646
-rect 4774 460 4842 474
-rect 5242 646 5318 660
-rect 5242 474 5264 646
-rect 5296 474 5318 646
-rect 5242 460 5318 474
-rect 5718 646 5794 660
-rect 5718 474 5740 646
-rect 5772 474 5794 646
-rect 5718 460 5794 474
-rect 6194 646 6270 660
-rect 6194 474 6216 646
-rect 6248 474 6270 646
-rect 6194 460 6270 474
-rect 6670 646 6738 660
-rect 6670 474 6692 646
-rect 6724 474 6738 646
-rect 6670 460 6738 474
-rect 6780 646 6848 660
-rect 6780 416 6794 646
-rect 6826 416 6848 646
-rect 6780 402 6848 416
-rect 7248 646 7324 660
-rect 7248 416 7270 646
-rect 7302 416 7324 646
-rect 7248 402 7324 416
-rect 7724 646 7792 660
-rect 7724 416 7746 646
-rect 7778 416 7792 646
-rect 9712 654 9912 668
-rect 9712 622 9726 654
-rect 9898 622 9912 654
-rect 7724 402 7792 416
-rect 9712 600 9912 622
-rect 9954 654 10154 668
-rect 9954 622 9968 654
-rect 10140 622 10154 654
-rect 9954 600 10154 622
-rect 10274 654 10474 668
-rect 10274 622 10288 654
-rect 10460 622 10474 654
-rect 10274 600 10474 622
-rect 10516 654 10716 668
+rect 4170 646 4238 660
+rect 4170 574 4184 646
+rect 4216 574 4238 646
+rect 4170 560 4238 574
+rect 4638 646 4706 660
+rect 4638 574 4660 646
+rect 4692 574 4706 646
+rect 4638 560 4706 574
+rect 4748 646 4816 660
+rect 4748 474 4762 646
+rect 4794 474 4816 646
+rect 4748 460 4816 474
+rect 5216 646 5292 660
+rect 5216 474 5238 646
+rect 5270 474 5292 646
+rect 5216 460 5292 474
+rect 5692 646 5768 660
+rect 5692 474 5714 646
+rect 5746 474 5768 646
+rect 5692 460 5768 474
+rect 6168 646 6244 660
+rect 6168 474 6190 646
+rect 6222 474 6244 646
+rect 6168 460 6244 474
+rect 6644 646 6712 660
+rect 6644 474 6666 646
+rect 6698 474 6712 646
+rect 6644 460 6712 474
+rect 6754 646 6822 660
+rect 6754 416 6768 646
+rect 6800 416 6822 646
+rect 6754 402 6822 416
+rect 7222 646 7298 660
+rect 7222 416 7244 646
+rect 7276 416 7298 646
+rect 7222 402 7298 416
+rect 7698 646 7766 660
+rect 7698 416 7720 646
+rect 7752 416 7766 646
+rect 9772 654 9972 668
+rect 9772 622 9786 654
+rect 9958 622 9972 654
+rect 7698 402 7766 416
+rect 9772 600 9972 622
+rect 10014 654 10214 668
+rect 10014 622 10028 654
+rect 10200 622 10214 654
+rect 10014 600 10214 622
+rect 10334 654 10534 668
+rect 10334 622 10348 654
+rect 10520 622 10534 654
+rect 10334 600 10534 622
+rect 10576 654 10776 668
 rect 12130 660 12166 684
-rect 10516 622 10530 654
-rect 10702 622 10716 654
-rect 10516 600 10716 622
+rect 10576 622 10590 654
+rect 10762 622 10776 654
+rect 10576 600 10776 622
 rect 10882 646 10950 660
-rect 9712 478 9912 500
-rect 9712 446 9726 478
-rect 9898 446 9912 478
-rect 9712 432 9912 446
-rect 9954 478 10154 500
-rect 9954 446 9968 478
-rect 10140 446 10154 478
-rect 9954 432 10154 446
-rect 10274 478 10474 500
-rect 10274 446 10288 478
-rect 10460 446 10474 478
-rect 10274 432 10474 446
-rect 10516 478 10716 500
-rect 10516 446 10530 478
-rect 10702 446 10716 478
-rect 10516 432 10716 446
+rect 9772 478 9972 500
+rect 9772 446 9786 478
+rect 9958 446 9972 478
+rect 9772 432 9972 446
+rect 10014 478 10214 500
+rect 10014 446 10028 478
+rect 10200 446 10214 478
+rect 10014 432 10214 446
+rect 10334 478 10534 500
+rect 10334 446 10348 478
+rect 10520 446 10534 478
+rect 10334 432 10534 446
+rect 10576 478 10776 500
+rect 10576 446 10590 478
+rect 10762 446 10776 478
+rect 10576 432 10776 446
 rect 10882 354 10896 646
 rect 10928 354 10950 646
 rect 10882 340 10950 354
@@ -247,42 +248,42 @@ rect 3272 298 3304 590
 rect 3374 298 3406 590
 rect 3650 298 3682 590
 rect 3988 298 4020 590
-rect 7930 218 7962 590
-rect 8206 218 8238 590
-rect 8482 218 8514 590
-rect 8758 218 8790 590
-rect 8860 418 8892 590
-rect 9024 418 9056 590
-rect 9128 218 9160 590
-rect 9304 218 9336 590
-rect 9480 218 9512 590
-rect 9582 158 9614 290
-rect 9858 158 9890 290
-rect 9968 262 10140 294
-rect 10288 262 10460 294
-rect 4210 100 4242 132
-rect 4898 100 4930 132
-rect 9968 86 10140 118
-rect 10288 86 10460 118
+rect 7904 218 7936 590
+rect 8180 218 8212 590
+rect 8456 218 8488 590
+rect 8732 218 8764 590
+rect 8834 418 8866 590
+rect 9084 268 9116 590
+rect 9188 218 9220 590
+rect 9364 218 9396 590
+rect 9540 218 9572 590
+rect 9642 158 9674 290
+rect 9918 158 9950 290
+rect 10028 262 10200 294
+rect 10348 262 10520 294
+rect 4184 100 4216 132
+rect 4872 100 4904 132
+rect 10028 86 10200 118
+rect 10348 86 10520 118
 << pdiffc >>
-rect 4210 574 4242 646
-rect 4686 574 4718 646
-rect 4788 474 4820 646
-rect 5264 474 5296 646
-rect 5740 474 5772 646
-rect 6216 474 6248 646
-rect 6692 474 6724 646
-rect 6794 416 6826 646
-rect 7270 416 7302 646
-rect 7746 416 7778 646
-rect 9726 622 9898 654
-rect 9968 622 10140 654
-rect 10288 622 10460 654
-rect 10530 622 10702 654
-rect 9726 446 9898 478
-rect 9968 446 10140 478
-rect 10288 446 10460 478
-rect 10530 446 10702 478
+rect 4184 574 4216 646
+rect 4660 574 4692 646
+rect 4762 474 4794 646
+rect 5238 474 5270 646
+rect 5714 474 5746 646
+rect 6190 474 6222 646
+rect 6666 474 6698 646
+rect 6768 416 6800 646
+rect 7244 416 7276 646
+rect 7720 416 7752 646
+rect 9786 622 9958 654
+rect 10028 622 10200 654
+rect 10348 622 10520 654
+rect 10590 622 10762 654
+rect 9786 446 9958 478
+rect 10028 446 10200 478
+rect 10348 446 10520 478
+rect 10590 446 10762 478
 rect 10896 354 10928 646
 rect 11772 354 11804 646
 rect 11902 574 11934 646
@@ -832,14 +833,14 @@ rect 3544 636 3628 640
 rect 3428 604 3628 636
 rect 3704 636 3788 640
 rect 3820 640 3834 668
-rect 4264 660 4664 696
-rect 4842 660 5242 696
-rect 5318 660 5718 696
-rect 5794 660 6194 696
-rect 6270 660 6670 696
-rect 6848 660 7248 696
-rect 7324 660 7724 696
-rect 8054 668 8114 682
+rect 4238 660 4638 696
+rect 4816 660 5216 696
+rect 5292 660 5692 696
+rect 5768 660 6168 696
+rect 6244 660 6644 696
+rect 6822 660 7222 696
+rect 7298 660 7698 696
+rect 8028 668 8088 682
 rect 3820 636 3904 640
 rect 3704 604 3904 636
 rect 3940 604 3966 640
@@ -860,52 +861,53 @@ rect 2656 336 2742 370
 rect 2656 304 2696 336
 rect 2728 304 2742 336
 rect 2656 270 2742 304
-rect 4264 388 4664 560
-rect 4842 388 5242 460
-rect 5318 388 5718 460
-rect 5794 388 6194 460
-rect 6270 388 6670 460
-rect 8054 640 8068 668
-rect 7984 636 8068 640
-rect 8100 640 8114 668
-rect 8330 668 8390 682
-rect 8330 640 8344 668
-rect 8100 636 8184 640
-rect 7984 604 8184 636
-rect 8260 636 8344 640
-rect 8376 640 8390 668
-rect 8606 668 8666 682
-rect 8606 640 8620 668
-rect 8376 636 8460 640
-rect 8260 604 8460 636
-rect 8536 636 8620 640
-rect 8652 640 8666 668
-rect 8914 668 9002 682
-rect 8652 636 8736 640
-rect 8536 604 8736 636
-rect 8914 636 8942 668
-rect 8974 636 9002 668
-rect 9202 668 9262 682
-rect 9202 640 9216 668
-rect 8914 618 9002 636
-rect 8914 604 8940 618
-rect 8976 604 9002 618
-rect 9182 636 9216 640
-rect 9248 640 9262 668
-rect 9378 668 9438 682
-rect 9378 640 9392 668
-rect 9248 636 9282 640
-rect 9182 604 9282 636
-rect 9358 636 9392 640
-rect 9424 640 9438 668
-rect 9424 636 9458 640
-rect 9358 604 9458 636
-rect 6848 388 7248 402
-rect 7324 388 7724 402
-rect 4264 374 7724 388
-rect 4264 342 5264 374
-rect 5296 342 7724 374
-rect 4264 328 7724 342
+rect 4238 388 4638 560
+rect 4816 388 5216 460
+rect 5292 388 5692 460
+rect 5768 388 6168 460
+rect 6244 388 6644 460
+rect 8028 640 8042 668
+rect 7958 636 8042 640
+rect 8074 640 8088 668
+rect 8304 668 8364 682
+rect 8304 640 8318 668
+rect 8074 636 8158 640
+rect 7958 604 8158 636
+rect 8234 636 8318 640
+rect 8350 640 8364 668
+rect 8580 668 8640 682
+rect 8580 640 8594 668
+rect 8350 636 8434 640
+rect 8234 604 8434 636
+rect 8510 636 8594 640
+rect 8626 640 8640 668
+rect 8888 668 9062 682
+rect 8626 636 8710 640
+rect 8510 604 8710 636
+rect 8888 636 8959 668
+rect 8991 636 9062 668
+rect 9262 668 9322 682
+rect 9262 640 9276 668
+rect 8888 618 9062 636
+rect 8888 604 8914 618
+rect 8950 604 8976 618
+rect 9036 604 9062 618
+rect 9242 636 9276 640
+rect 9308 640 9322 668
+rect 9438 668 9498 682
+rect 9438 640 9452 668
+rect 9308 636 9342 640
+rect 9242 604 9342 636
+rect 9418 636 9452 640
+rect 9484 640 9498 668
+rect 9484 636 9518 640
+rect 9418 604 9518 636
+rect 6822 388 7222 402
+rect 7298 388 7698 402
+rect 4238 374 7698 388
+rect 4238 342 5238 374
+rect 5270 342 7698 374
+rect 4238 328 7698 342
 rect 2948 248 3148 284
 rect 3224 266 3250 284
 rect 3326 266 3352 284
@@ -927,25 +929,26 @@ rect 4020 220 4034 252
 rect 3940 206 4034 220
 rect 2656 168 2696 200
 rect 2728 168 2742 200
-rect 4306 200 4366 214
-rect 8914 368 8940 404
-rect 8976 368 9002 404
+rect 4280 200 4340 214
+rect 8888 368 8914 404
+rect 8950 368 8976 404
+rect 9036 218 9062 254
 rect 10950 660 11750 696
 rect 11854 660 11880 696
 rect 12058 660 12098 696
-rect 9638 566 9712 600
-rect 9638 534 9652 566
-rect 9684 534 9712 566
-rect 9638 500 9712 534
-rect 9912 500 9954 600
-rect 10154 500 10190 600
-rect 10238 500 10274 600
-rect 10474 500 10516 600
-rect 10716 566 10790 600
-rect 10716 534 10744 566
-rect 10776 534 10790 566
-rect 10716 500 10790 534
-rect 9636 304 9836 340
+rect 9698 566 9772 600
+rect 9698 534 9712 566
+rect 9744 534 9772 566
+rect 9698 500 9772 534
+rect 9972 500 10014 600
+rect 10214 500 10250 600
+rect 10298 500 10334 600
+rect 10534 500 10576 600
+rect 10776 566 10850 600
+rect 10776 534 10804 566
+rect 10836 534 10850 566
+rect 10776 500 10850 534
+rect 9696 304 9896 340
 rect 10950 326 11750 340
 rect 11854 326 11880 560
 rect 12058 426 12098 460
@@ -954,33 +957,33 @@ rect 12048 380 12062 412
 rect 12094 380 12108 412
 rect 12048 366 12108 380
 rect 10950 312 11880 326
-rect 4306 172 4320 200
+rect 4280 172 4294 200
 rect 2656 134 2742 168
-rect 4270 168 4320 172
-rect 4352 172 4366 200
-rect 4352 168 4870 172
-rect 7984 168 8184 204
-rect 8260 168 8460 204
-rect 8536 168 8736 204
-rect 9182 168 9282 204
-rect 9358 168 9458 204
-rect 4270 136 4870 168
+rect 4244 168 4294 172
+rect 4326 172 4340 200
+rect 4326 168 4844 172
+rect 7958 168 8158 204
+rect 8234 168 8434 204
+rect 8510 168 8710 204
+rect 9242 168 9342 204
+rect 9418 168 9518 204
+rect 4244 136 4844 168
 rect 10950 280 11312 312
 rect 11344 280 11880 312
 rect 10950 266 11880 280
-rect 9636 112 9836 144
-rect 9918 140 9954 240
-rect 10154 206 10274 240
-rect 10154 174 10198 206
-rect 10230 174 10274 206
-rect 10154 140 10274 174
-rect 10474 140 10510 240
-rect 9636 108 9720 112
-rect 4270 60 4870 96
-rect 9706 80 9720 108
-rect 9752 108 9836 112
-rect 9752 80 9766 108
-rect 9706 66 9766 80
+rect 9696 112 9896 144
+rect 9978 140 10014 240
+rect 10214 206 10334 240
+rect 10214 174 10258 206
+rect 10290 174 10334 206
+rect 10214 140 10334 174
+rect 10534 140 10570 240
+rect 9696 108 9780 112
+rect 4244 60 4844 96
+rect 9766 80 9780 108
+rect 9812 108 9896 112
+rect 9812 80 9826 108
+rect 9766 66 9826 80
 << polycont >>
 rect 134 576 166 608
 rect 2696 576 2728 608
@@ -991,24 +994,24 @@ rect 134 440 166 472
 rect 2696 440 2728 472
 rect 134 304 166 336
 rect 2696 304 2728 336
-rect 8068 636 8100 668
-rect 8344 636 8376 668
-rect 8620 636 8652 668
-rect 8942 636 8974 668
-rect 9216 636 9248 668
-rect 9392 636 9424 668
-rect 5264 342 5296 374
+rect 8042 636 8074 668
+rect 8318 636 8350 668
+rect 8594 636 8626 668
+rect 8959 636 8991 668
+rect 9276 636 9308 668
+rect 9452 636 9484 668
+rect 5238 342 5270 374
 rect 134 168 166 200
 rect 3272 220 3304 252
 rect 3988 220 4020 252
 rect 2696 168 2728 200
-rect 9652 534 9684 566
-rect 10744 534 10776 566
+rect 9712 534 9744 566
+rect 10804 534 10836 566
 rect 12062 380 12094 412
-rect 4320 168 4352 200
+rect 4294 168 4326 200
 rect 11312 280 11344 312
-rect 10198 174 10230 206
-rect 9720 80 9752 112
+rect 10258 174 10290 206
+rect 9780 80 9812 112
 << ppolyres >>
 rect 206 542 2656 642
 rect 206 406 2656 506
@@ -1196,7 +1199,7 @@ rect 3170 88 3406 120
 rect 3650 590 3682 600
 rect 3988 590 4020 636
 rect 3975 457 3988 458
-rect 4210 646 4242 656
+rect 4184 646 4216 656
 rect 4020 457 4033 458
 rect 3975 417 3984 457
 rect 4024 417 4033 457
@@ -1211,149 +1214,151 @@ rect 3975 205 4033 206
 rect 3975 165 3984 205
 rect 4024 165 4033 205
 rect 3975 164 4033 165
-rect 4210 200 4242 574
-rect 4686 646 4718 712
-rect 4686 564 4718 574
-rect 4788 646 4820 712
-rect 4788 464 4820 474
-rect 5264 646 5296 656
-rect 5264 390 5296 474
-rect 5740 646 5772 712
-rect 5740 464 5772 474
-rect 6216 646 6248 656
-rect 6216 458 6248 474
-rect 6692 646 6724 712
-rect 6692 464 6724 474
-rect 6794 646 6826 656
-rect 6203 457 6261 458
-rect 6203 417 6212 457
-rect 6252 417 6261 457
-rect 6203 416 6261 417
-rect 5250 374 5310 390
-rect 5250 342 5264 374
-rect 5296 342 5310 374
-rect 5250 326 5310 342
-rect 6216 206 6248 416
-rect 6794 276 6826 416
-rect 7270 646 7302 712
-rect 8932 668 8984 712
-rect 7270 406 7302 416
-rect 7746 646 7778 656
-rect 7746 276 7778 416
-rect 7930 636 8068 668
-rect 8100 636 8344 668
-rect 8376 636 8620 668
-rect 8652 636 8662 668
-rect 8932 636 8942 668
-rect 8974 636 8984 668
-rect 9204 636 9216 668
-rect 9248 636 9260 668
-rect 7930 590 7962 636
-rect 6794 244 7930 276
-rect 7930 208 7962 218
-rect 8206 590 8238 600
-rect 8482 590 8514 600
-rect 8469 289 8482 290
-rect 8758 590 8790 600
-rect 8514 289 8527 290
-rect 8469 249 8478 289
-rect 8518 249 8527 289
-rect 8469 248 8482 249
-rect 4307 205 4365 206
-rect 4307 200 4316 205
-rect 4210 168 4316 200
-rect 4210 132 4242 168
-rect 4307 165 4316 168
-rect 4356 165 4365 205
-rect 4307 164 4365 165
-rect 6203 205 6261 206
-rect 6203 165 6212 205
-rect 6252 165 6261 205
-rect 6203 164 6261 165
-rect 4200 100 4210 132
-rect 4242 100 4252 132
-rect 4888 100 4898 132
-rect 4930 100 4940 132
-rect 4898 44 4930 100
-rect 8206 44 8238 218
-rect 8514 248 8527 249
-rect 8482 208 8514 218
-rect 8860 590 8892 600
-rect 8860 290 8892 418
-rect 9024 590 9056 600
-rect 9128 590 9160 600
-rect 9024 374 9056 418
-rect 9115 457 9128 458
-rect 9204 542 9260 636
-rect 9380 636 9392 668
-rect 9424 636 9436 668
-rect 9304 590 9336 600
-rect 9203 541 9261 542
-rect 9203 501 9212 541
-rect 9252 501 9261 541
-rect 9203 500 9261 501
-rect 9160 457 9173 458
-rect 9115 417 9124 457
-rect 9164 417 9173 457
-rect 9115 416 9128 417
-rect 9011 373 9069 374
-rect 9011 333 9020 373
-rect 9060 333 9069 373
-rect 9011 332 9069 333
-rect 8847 289 8905 290
-rect 8847 249 8856 289
-rect 8896 249 8905 289
-rect 8847 248 8905 249
-rect 8758 44 8790 218
-rect 9160 416 9173 417
-rect 9291 289 9304 290
-rect 9380 374 9436 636
-rect 9716 654 9908 712
-rect 9716 622 9726 654
-rect 9898 622 9908 654
-rect 9958 654 10150 712
+rect 4184 200 4216 574
+rect 4660 646 4692 712
+rect 4660 564 4692 574
+rect 4762 646 4794 712
+rect 4762 464 4794 474
+rect 5238 646 5270 656
+rect 5238 390 5270 474
+rect 5714 646 5746 712
+rect 5714 464 5746 474
+rect 6190 646 6222 656
+rect 6190 458 6222 474
+rect 6666 646 6698 712
+rect 6666 464 6698 474
+rect 6768 646 6800 656
+rect 6177 457 6235 458
+rect 6177 417 6186 457
+rect 6226 417 6235 457
+rect 6177 416 6235 417
+rect 5224 374 5284 390
+rect 5224 342 5238 374
+rect 5270 342 5284 374
+rect 5224 326 5284 342
+rect 6190 206 6222 416
+rect 6768 276 6800 416
+rect 7244 646 7276 712
+rect 8949 668 9001 712
+rect 7244 406 7276 416
+rect 7720 646 7752 656
+rect 7720 276 7752 416
+rect 7904 636 8042 668
+rect 8074 636 8318 668
+rect 8350 636 8594 668
+rect 8626 636 8636 668
+rect 8949 636 8959 668
+rect 8991 636 9001 668
+rect 9264 636 9276 668
+rect 9308 636 9320 668
+rect 7904 590 7936 636
+rect 6768 244 7904 276
+rect 7904 208 7936 218
+rect 8180 590 8212 600
+rect 8456 590 8488 600
+rect 8443 289 8456 290
+rect 8732 590 8764 600
+rect 8488 289 8501 290
+rect 8443 249 8452 289
+rect 8492 249 8501 289
+rect 8443 248 8456 249
+rect 4281 205 4339 206
+rect 4281 200 4290 205
+rect 4184 168 4290 200
+rect 4184 132 4216 168
+rect 4281 165 4290 168
+rect 4330 165 4339 205
+rect 4281 164 4339 165
+rect 6177 205 6235 206
+rect 6177 165 6186 205
+rect 6226 165 6235 205
+rect 6177 164 6235 165
+rect 4174 100 4184 132
+rect 4216 100 4226 132
+rect 4862 100 4872 132
+rect 4904 100 4914 132
+rect 4872 44 4904 100
+rect 8180 44 8212 218
+rect 8488 248 8501 249
+rect 8456 208 8488 218
+rect 8834 590 8866 600
+rect 8834 290 8866 418
+rect 9084 590 9116 600
+rect 9071 373 9084 374
+rect 9188 590 9220 600
+rect 9175 457 9188 458
+rect 9264 542 9320 636
+rect 9440 636 9452 668
+rect 9484 636 9496 668
+rect 9364 590 9396 600
+rect 9263 541 9321 542
+rect 9263 501 9272 541
+rect 9312 501 9321 541
+rect 9263 500 9321 501
+rect 9220 457 9233 458
+rect 9175 417 9184 457
+rect 9224 417 9233 457
+rect 9175 416 9188 417
+rect 9116 373 9129 374
+rect 9071 333 9080 373
+rect 9120 333 9129 373
+rect 9071 332 9084 333
+rect 8821 289 8879 290
+rect 8821 249 8830 289
+rect 8870 249 8879 289
+rect 9116 332 9129 333
+rect 9084 258 9116 268
+rect 8821 248 8879 249
+rect 8732 44 8764 218
+rect 9220 416 9233 417
+rect 9351 289 9364 290
+rect 9440 374 9496 636
+rect 9776 654 9968 712
+rect 9776 622 9786 654
 rect 9958 622 9968 654
-rect 10140 622 10150 654
-rect 10278 654 10470 712
-rect 10278 622 10288 654
-rect 10460 622 10470 654
-rect 10520 654 10712 712
+rect 10018 654 10210 712
+rect 10018 622 10028 654
+rect 10200 622 10210 654
+rect 10338 654 10530 712
+rect 10338 622 10348 654
 rect 10520 622 10530 654
-rect 10702 622 10712 654
+rect 10580 654 10772 712
+rect 10580 622 10590 654
+rect 10762 622 10772 654
 rect 10896 646 10928 712
-rect 9480 590 9512 600
-rect 9379 373 9437 374
-rect 9379 333 9388 373
-rect 9428 333 9437 373
-rect 9379 332 9437 333
-rect 9336 289 9349 290
-rect 9291 249 9300 289
-rect 9340 249 9349 289
-rect 9291 248 9304 249
-rect 9128 208 9160 218
-rect 9336 248 9349 249
-rect 9304 208 9336 218
-rect 9512 534 9652 566
-rect 9684 534 9694 566
-rect 9642 478 9694 534
-rect 10734 534 10744 566
-rect 10776 534 10786 566
-rect 10734 478 10786 534
-rect 9642 446 9726 478
-rect 9898 446 9908 478
+rect 9540 590 9572 600
+rect 9439 373 9497 374
+rect 9439 333 9448 373
+rect 9488 333 9497 373
+rect 9439 332 9497 333
+rect 9396 289 9409 290
+rect 9351 249 9360 289
+rect 9400 249 9409 289
+rect 9351 248 9364 249
+rect 9188 208 9220 218
+rect 9396 248 9409 249
+rect 9364 208 9396 218
+rect 9572 534 9712 566
+rect 9744 534 9754 566
+rect 9702 478 9754 534
+rect 10794 534 10804 566
+rect 10836 534 10846 566
+rect 10794 478 10846 534
+rect 9702 446 9786 478
 rect 9958 446 9968 478
-rect 10140 446 10150 478
-rect 10278 446 10288 478
-rect 10460 446 10470 478
+rect 10018 446 10028 478
+rect 10200 446 10210 478
+rect 10338 446 10348 478
 rect 10520 446 10530 478
-rect 10702 446 10786 478
-rect 9582 290 9614 300
-rect 9858 290 9890 300
-rect 10014 294 10066 446
-rect 10278 294 10330 446
-rect 10585 417 10594 446
-rect 10634 417 10643 446
-rect 10585 416 10643 417
+rect 10580 446 10590 478
+rect 10762 446 10846 478
+rect 9642 290 9674 300
+rect 9918 290 9950 300
+rect 10074 294 10126 446
+rect 10338 294 10390 446
+rect 10645 417 10654 446
+rect 10694 417 10703 446
+rect 10645 416 10703 417
 rect 10896 344 10928 354
 rect 11772 646 11804 712
 rect 11902 646 11934 656
@@ -1374,41 +1379,41 @@ rect 12040 365 12108 373
 rect 12040 333 12049 365
 rect 11991 332 12049 333
 rect 11298 312 11358 328
-rect 9569 289 9582 290
-rect 9614 289 9627 290
-rect 9569 249 9578 289
-rect 9618 249 9627 289
-rect 9569 248 9582 249
-rect 9480 208 9512 218
-rect 9614 248 9627 249
-rect 9707 205 9765 206
-rect 9707 165 9716 205
-rect 9756 165 9765 205
-rect 9707 164 9765 165
-rect 9582 148 9614 158
-rect 9708 112 9764 164
-rect 9708 80 9720 112
-rect 9752 80 9764 112
-rect 9958 262 9968 294
-rect 10140 262 10150 294
-rect 10188 262 10288 294
-rect 10460 262 10470 294
+rect 9629 289 9642 290
+rect 9674 289 9687 290
+rect 9629 249 9638 289
+rect 9678 249 9687 289
+rect 9629 248 9642 249
+rect 9540 208 9572 218
+rect 9674 248 9687 249
+rect 9767 205 9825 206
+rect 9767 165 9776 205
+rect 9816 165 9825 205
+rect 9767 164 9825 165
+rect 9642 148 9674 158
+rect 9768 112 9824 164
+rect 9768 80 9780 112
+rect 9812 80 9824 112
+rect 10018 262 10028 294
+rect 10200 262 10210 294
+rect 10248 262 10348 294
+rect 10520 262 10530 294
 rect 11298 280 11312 312
 rect 11344 280 11358 312
-rect 10011 249 10020 262
-rect 10060 249 10069 262
-rect 10011 248 10069 249
-rect 10188 206 10240 262
-rect 10188 174 10198 206
-rect 10230 174 10240 206
-rect 9858 44 9890 158
+rect 10071 249 10080 262
+rect 10120 249 10129 262
+rect 10071 248 10129 249
+rect 10248 206 10300 262
+rect 10248 174 10258 206
+rect 10290 174 10300 206
+rect 9918 44 9950 158
 rect 11298 121 11358 280
-rect 9958 86 9968 118
-rect 10140 86 10150 118
-rect 9958 44 10150 86
-rect 10278 86 10288 118
-rect 10460 86 10470 118
-rect 10278 44 10470 86
+rect 10018 86 10028 118
+rect 10200 86 10210 118
+rect 10018 44 10210 86
+rect 10338 86 10348 118
+rect 10520 86 10530 118
+rect 10338 44 10530 86
 rect 11298 81 11308 121
 rect 11348 81 11358 121
 rect 11298 80 11358 81
@@ -1556,123 +1561,125 @@ rect 3984 417 3988 457
 rect 3988 417 4020 457
 rect 4020 417 4024 457
 rect 3984 165 4024 205
-rect 6212 417 6252 457
-rect 8478 249 8482 289
-rect 8482 249 8514 289
-rect 8514 249 8518 289
-rect 4316 200 4356 205
-rect 4316 168 4320 200
-rect 4320 168 4352 200
-rect 4352 168 4356 200
-rect 4316 165 4356 168
-rect 6212 165 6252 205
-rect 9212 501 9252 541
-rect 9124 417 9128 457
-rect 9128 417 9160 457
-rect 9160 417 9164 457
-rect 9020 333 9060 373
-rect 8856 249 8896 289
-rect 9388 333 9428 373
-rect 9300 249 9304 289
-rect 9304 249 9336 289
-rect 9336 249 9340 289
-rect 10594 446 10634 457
-rect 10594 417 10634 446
+rect 6186 417 6226 457
+rect 8452 249 8456 289
+rect 8456 249 8488 289
+rect 8488 249 8492 289
+rect 4290 200 4330 205
+rect 4290 168 4294 200
+rect 4294 168 4326 200
+rect 4326 168 4330 200
+rect 4290 165 4330 168
+rect 6186 165 6226 205
+rect 9272 501 9312 541
+rect 9184 417 9188 457
+rect 9188 417 9220 457
+rect 9220 417 9224 457
+rect 9080 333 9084 373
+rect 9084 333 9116 373
+rect 9116 333 9120 373
+rect 8830 249 8870 289
+rect 9448 333 9488 373
+rect 9360 249 9364 289
+rect 9364 249 9396 289
+rect 9396 249 9400 289
+rect 10654 446 10694 457
+rect 10654 417 10694 446
 rect 12000 333 12040 373
-rect 9578 249 9582 289
-rect 9582 249 9614 289
-rect 9614 249 9618 289
-rect 9716 165 9756 205
-rect 10020 262 10060 289
-rect 10020 249 10060 262
+rect 9638 249 9642 289
+rect 9642 249 9674 289
+rect 9674 249 9678 289
+rect 9776 165 9816 205
+rect 10080 262 10120 289
+rect 10080 249 10120 262
 rect 11308 81 11348 121
 << metal2 >>
 rect 2692 541 2732 542
 rect 3259 541 3317 542
-rect 9203 541 9261 542
+rect 9263 541 9321 542
 rect 2683 501 3268 541
-rect 3308 501 9212 541
-rect 9252 501 9261 541
+rect 3308 501 9272 541
+rect 9312 501 9321 541
 rect 2692 206 2732 501
 rect 3259 500 3317 501
-rect 9203 500 9261 501
+rect 9263 500 9321 501
 rect 3975 457 4033 458
-rect 6203 457 6261 458
+rect 6177 457 6235 458
 rect 3975 417 3984 457
-rect 4024 417 6212 457
-rect 6252 417 6261 457
+rect 4024 417 6186 457
+rect 6226 417 6235 457
 rect 3975 416 4033 417
-rect 6203 416 6261 417
-rect 9115 457 9173 458
-rect 10585 457 10643 458
-rect 9115 417 9124 457
-rect 9164 417 10594 457
-rect 10634 417 10643 457
-rect 9115 416 9173 417
-rect 10585 416 10643 417
-rect 9011 373 9069 374
-rect 9379 373 9437 374
+rect 6177 416 6235 417
+rect 9175 457 9233 458
+rect 10645 457 10703 458
+rect 9175 417 9184 457
+rect 9224 417 10654 457
+rect 10694 417 10703 457
+rect 9175 416 9233 417
+rect 10645 416 10703 417
+rect 9071 373 9129 374
+rect 9439 373 9497 374
 rect 11991 373 12049 374
-rect 9011 333 9020 373
-rect 9060 333 9388 373
-rect 9428 333 12000 373
+rect 9071 333 9080 373
+rect 9120 333 9448 373
+rect 9488 333 12000 373
 rect 12040 333 12049 373
-rect 9011 332 9069 333
-rect 9379 332 9437 333
+rect 9071 332 9129 333
+rect 9439 332 9497 333
 rect 11991 332 12049 333
-rect 8469 289 8527 290
-rect 8847 289 8905 290
-rect 8469 249 8478 289
-rect 8518 249 8856 289
-rect 8896 249 8905 289
-rect 8469 248 8527 249
-rect 8847 248 8905 249
-rect 9291 289 9349 290
-rect 9569 289 9627 290
-rect 9291 249 9300 289
-rect 9340 249 9578 289
-rect 9618 249 9627 289
-rect 9291 248 9349 249
-rect 9569 248 9627 249
-rect 10011 289 10069 290
-rect 10011 249 10020 289
-rect 10060 249 10069 289
-rect 10011 248 10069 249
+rect 8443 289 8501 290
+rect 8821 289 8879 290
+rect 8443 249 8452 289
+rect 8492 249 8830 289
+rect 8870 249 8879 289
+rect 8443 248 8501 249
+rect 8821 248 8879 249
+rect 9351 289 9409 290
+rect 9629 289 9687 290
+rect 9351 249 9360 289
+rect 9400 249 9638 289
+rect 9678 249 9687 289
+rect 9351 248 9409 249
+rect 9629 248 9687 249
+rect 10071 289 10129 290
+rect 10071 249 10080 289
+rect 10120 249 10129 289
+rect 10071 248 10129 249
 rect 2683 205 2741 206
 rect 2683 165 2692 205
 rect 2732 165 2741 205
 rect 2683 164 2741 165
 rect 3259 205 3317 206
 rect 3975 205 4033 206
-rect 4307 205 4365 206
+rect 4281 205 4339 206
 rect 3259 165 3268 205
 rect 3308 165 3984 205
-rect 4024 165 4316 205
-rect 4356 165 4365 205
+rect 4024 165 4290 205
+rect 4330 165 4339 205
 rect 3259 164 3317 165
 rect 3975 164 4033 165
-rect 4307 164 4365 165
-rect 6203 205 6261 206
-rect 9707 205 9765 206
-rect 6203 165 6212 205
-rect 6252 165 9716 205
-rect 9756 165 9765 205
-rect 6203 164 6261 165
-rect 9707 164 9765 165
-rect 10020 121 10060 248
+rect 4281 164 4339 165
+rect 6177 205 6235 206
+rect 9767 205 9825 206
+rect 6177 165 6186 205
+rect 6226 165 9776 205
+rect 9816 165 9825 205
+rect 6177 164 6235 165
+rect 9767 164 9825 165
+rect 10080 121 10120 248
 rect 11299 121 11357 122
-rect 10011 81 11308 121
+rect 10071 81 11308 121
 rect 11348 81 11357 121
-rect 10020 80 10060 81
+rect 10080 80 10120 81
 rect 11299 80 11357 81
 << labels >>
 flabel metal1 0 712 12192 800 0 FreeSans 160 0 0 0 VDD
 port 4 nsew power bidirectional abutment
 flabel metal1 0 -44 12192 44 0 FreeSans 160 0 0 0 VSS
 port 5 nsew ground bidirectional abutment
-flabel metal1 5250 326 5310 390 0 FreeSans 160 0 0 0 IREF
+flabel metal1 5224 326 5284 390 0 FreeSans 160 0 0 0 IREF
 port 1 nsew signal input
-flabel metal1 8322 636 8344 668 0 FreeSans 160 0 0 0 VBN
+flabel metal1 8350 636 8382 668 0 FreeSans 160 0 0 0 VBN
 port 2 nsew signal output
 flabel metal1 11298 264 11358 328 0 FreeSans 160 0 0 0 VBP
 port 3 nsew signal output

@@ -139,7 +139,7 @@ draw::via $vbo_start $track5
 # Every PMOS sits in the upper band of the template, with its diffusion ending
 # 3.30 up, so the N-well stays under 3 um tall and the kit derives no nBuLay.
 # P4, P1 and P3, and P2 are three strips of fingers on one IREF poly bar.
-set mirror 20.98
+set mirror 20.85
 set pmos_top 3.30
 set mirror_bar 1.79
 set p4 [draw::strip p $mirror [expr {$pmos_top - 0.5}] 0.5 {{c VCAS} {g 2} {c VDD}}]
@@ -219,28 +219,36 @@ set qt_start [draw::middle $tail c2]
 draw::via $qt_start $track3
 
 # LOAD REPLICA
-# QU and QL copy a gate's stacked input pair.
+# QL and QU copy a gate's stacked input pair, and QX the receiver's pair
+# device and clamp above it. QX is wider than QU, so the diffusion they share
+# widens 0.07 clear of QU's end cap (Gat.d) and 0.23 before QX's gate (Act.c).
 set replica [draw::strip n [expr {[dict get $tail end] + 0.21}] [expr {$nmos_top - 1.0}] 1.0 \
-    {{c QT} {g 0.13} {s} {g 0.13} {c VR}}]
+    {{c QT} {g 0.13} {s} {g 0.13}}]
+set step [expr {[dict get $replica end] + 0.07}]
+set qx_left [expr {$step + 0.23}]
+set qx_bottom [expr {$nmos_top - 1.75}]
+draw::rect ndiff [dict get $replica end] [expr {$nmos_top - 1.0}] $qx_left $nmos_top
+draw::rect ndiff $step $qx_bottom $qx_left $nmos_top
+set qx [draw::strip n $qx_left $qx_bottom 1.75 {{g 0.13} {c VR}}]
 draw::column $replica c0 [expr {$track3 - 0.105}] $column_top
-draw::column $replica c1 [expr {$track4 - 0.105}] $column_top
+draw::column $qx c0 [expr {$qx_bottom + 0.02}] $column_top
 
 # Gates on VDD
 lassign [dict get $replica g0] ql_left
-lassign [dict get $replica g1] qu_left qu_right
-draw::rect poly $ql_left [expr {$nmos_top + 0.07}] $qu_right [expr {$nmos_bar + 0.15}]
-set x [expr {($ql_left + $qu_right) / 2.0}]
+set qx_right [lindex [dict get $qx g0] 1]
+draw::rect poly $ql_left [expr {$nmos_top + 0.07}] $qx_right [expr {$nmos_bar + 0.15}]
+set x [expr {($ql_left + $qx_right) / 2.0}]
 draw::slimcontact $x $nmos_bar
 draw::rect metal1 [expr {$x - 0.13}] [expr {$nmos_bar - 0.08}] [expr {$x + 0.13}] 3.60
 
 set qt_end [draw::middle $replica c0]
 draw::via $qt_end $track3
 wire $track3 $qt_start $qt_end
-set vr_start [draw::middle $replica c1]
+set vr_start [draw::middle $qx c0]
 draw::via $vr_start $track4
 
 # LOAD AMPLIFIER INPUT PAIR
-set pair [draw::strip n [expr {[dict get $replica end] + 0.22}] [expr {$nmos_top - 2.0}] 2.0 \
+set pair [draw::strip n [expr {[dict get $qx end] + 0.22}] [expr {$nmos_top - 2.0}] 2.0 \
     {{c OM1} {g 0.5} {c OS} {g 0.5} {c OM2}}]
 foreach key {c0 c1 c2} {
     draw::column $pair $key $column_bottom $column_top
