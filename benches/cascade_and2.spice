@@ -1,85 +1,134 @@
-* cascade_and2: ten AND2 gates in a chain through B, {cload} fF on each output, one bias cell
-.param cload=20
+* cascade_and2: eleven AND2 gates in a chain through B, {cload} fF on each wire, one bias cell; the eleventh only receives the tenth's output, or the first one's input swept slowly (sweep=1)
+.param cload=20 extra_true=0 extra_complement=0 sweep=0
 vdd VDD 0 {vdd}
 xbias IREF VBN VBP VDD 0 fothar_mcml_bias_1
 
 * REFERENCE
 .include reference.inc
 
+* DRIVER
+* An ideal differential source at the MCML levels drives a bare tree, whose
+* drains feed the first AND2's B.
+.subckt driver_tree IN IN_N W W_N VBN VSS
+XD W_N IN T VSS sg13_lv_nmos w=2u l=0.13u
+XDN W IN_N T VSS sg13_lv_nmos w=2u l=0.13u
+XT T VBN VSS VSS sg13_lv_nmos w=2u l=1u m=4
+.ends
+
+* CONSTANT ONE
+* A constant 1 on a current-mode pair is one tail that draws from the
+* complement wire.
+.subckt tie_high Y Y_N VBN VSS
+XT Y_N VBN VSS VSS sg13_lv_nmos w=2u l=1u m=4
+.ends
+
 * STIMULUS
-vhigh AH 0 {vdd}
-vlow AL 0 {vdd - 0.5}
-vin Y0 0 pulse({vdd - 0.5} {vdd} 1n 50p 50p 4.95n 10n)
-vin_n Y0_N 0 pulse({vdd} {vdd - 0.5} 1n 50p 50p 4.95n 10n)
+* Loads above 20 fF lengthen the period, so that each stage settles and
+* the eleventh still shows its third edge inside the run.
+.param period={10n + max(0, cload - 20) * 0.3n}
+.if (sweep == 1)
+vin IN 0 pwl(0 {vdd - 0.5} 100n {vdd - 0.5} 600n {vdd} 1100n {vdd - 0.5})
+vin_n IN_N 0 pwl(0 {vdd} 100n {vdd} 600n {vdd - 0.5} 1100n {vdd})
+.else
+vin IN 0 pulse({vdd - 0.5} {vdd} 1n 50p 50p {period / 2 - 50p} {period})
+vin_n IN_N 0 pulse({vdd} {vdd - 0.5} 1n 50p 50p {period / 2 - 50p} {period})
+.endif
+xdriver IN IN_N W0 W0_N VBN 0 driver_tree
+cw0 W0 0 {cload * 1f}
+cw0_n W0_N 0 {cload * 1f}
 
 * CHAIN
-x1 AH AL Y0 Y0_N Y1 Y1_N VBN VBP VDD 0 fothar_mcml_and2_1
-c1 Y1 0 {cload * 1f}
-c1_n Y1_N 0 {cload * 1f}
-x2 AH AL Y1 Y1_N Y2 Y2_N VBN VBP VDD 0 fothar_mcml_and2_1
-c2 Y2 0 {cload * 1f}
-c2_n Y2_N 0 {cload * 1f}
-x3 AH AL Y2 Y2_N Y3 Y3_N VBN VBP VDD 0 fothar_mcml_and2_1
-c3 Y3 0 {cload * 1f}
-c3_n Y3_N 0 {cload * 1f}
-x4 AH AL Y3 Y3_N Y4 Y4_N VBN VBP VDD 0 fothar_mcml_and2_1
-c4 Y4 0 {cload * 1f}
-c4_n Y4_N 0 {cload * 1f}
-x5 AH AL Y4 Y4_N Y5 Y5_N VBN VBP VDD 0 fothar_mcml_and2_1
-c5 Y5 0 {cload * 1f}
-c5_n Y5_N 0 {cload * 1f}
-x6 AH AL Y5 Y5_N Y6 Y6_N VBN VBP VDD 0 fothar_mcml_and2_1
-c6 Y6 0 {cload * 1f}
-c6_n Y6_N 0 {cload * 1f}
-x7 AH AL Y6 Y6_N Y7 Y7_N VBN VBP VDD 0 fothar_mcml_and2_1
-c7 Y7 0 {cload * 1f}
-c7_n Y7_N 0 {cload * 1f}
-x8 AH AL Y7 Y7_N Y8 Y8_N VBN VBP VDD 0 fothar_mcml_and2_1
-c8 Y8 0 {cload * 1f}
-c8_n Y8_N 0 {cload * 1f}
-x9 AH AL Y8 Y8_N Y9 Y9_N VBN VBP VDD 0 fothar_mcml_and2_1
-c9 Y9 0 {cload * 1f}
-c9_n Y9_N 0 {cload * 1f}
-x10 AH AL Y9 Y9_N Y10 Y10_N VBN VBP VDD 0 fothar_mcml_and2_1
-c10 Y10 0 {cload * 1f}
-c10_n Y10_N 0 {cload * 1f}
+* Gate k's B wire is W(k-1). The sixth gate's output wire carries
+* extra_true and extra_complement fF more, for the skew case.
+xtie1 TA1 TA1_N VBN 0 tie_high
+x1 TA1 TA1_N W0 W0_N W1 W1_N VBN VBP VDD 0 fothar_mcml_and2_1
+cw1 W1 0 {(cload) * 1f}
+cw1_n W1_N 0 {(cload) * 1f}
+xtie2 TA2 TA2_N VBN 0 tie_high
+x2 TA2 TA2_N W1 W1_N W2 W2_N VBN VBP VDD 0 fothar_mcml_and2_1
+cw2 W2 0 {(cload) * 1f}
+cw2_n W2_N 0 {(cload) * 1f}
+xtie3 TA3 TA3_N VBN 0 tie_high
+x3 TA3 TA3_N W2 W2_N W3 W3_N VBN VBP VDD 0 fothar_mcml_and2_1
+cw3 W3 0 {(cload) * 1f}
+cw3_n W3_N 0 {(cload) * 1f}
+xtie4 TA4 TA4_N VBN 0 tie_high
+x4 TA4 TA4_N W3 W3_N W4 W4_N VBN VBP VDD 0 fothar_mcml_and2_1
+cw4 W4 0 {(cload) * 1f}
+cw4_n W4_N 0 {(cload) * 1f}
+xtie5 TA5 TA5_N VBN 0 tie_high
+x5 TA5 TA5_N W4 W4_N W5 W5_N VBN VBP VDD 0 fothar_mcml_and2_1
+cw5 W5 0 {(cload) * 1f}
+cw5_n W5_N 0 {(cload) * 1f}
+xtie6 TA6 TA6_N VBN 0 tie_high
+x6 TA6 TA6_N W5 W5_N W6 W6_N VBN VBP VDD 0 fothar_mcml_and2_1
+cw6 W6 0 {(cload + extra_true) * 1f}
+cw6_n W6_N 0 {(cload + extra_complement) * 1f}
+xtie7 TA7 TA7_N VBN 0 tie_high
+x7 TA7 TA7_N W6 W6_N W7 W7_N VBN VBP VDD 0 fothar_mcml_and2_1
+cw7 W7 0 {(cload) * 1f}
+cw7_n W7_N 0 {(cload) * 1f}
+xtie8 TA8 TA8_N VBN 0 tie_high
+x8 TA8 TA8_N W7 W7_N W8 W8_N VBN VBP VDD 0 fothar_mcml_and2_1
+cw8 W8 0 {(cload) * 1f}
+cw8_n W8_N 0 {(cload) * 1f}
+xtie9 TA9 TA9_N VBN 0 tie_high
+x9 TA9 TA9_N W8 W8_N W9 W9_N VBN VBP VDD 0 fothar_mcml_and2_1
+cw9 W9 0 {(cload) * 1f}
+cw9_n W9_N 0 {(cload) * 1f}
+xtie10 TA10 TA10_N VBN 0 tie_high
+x10 TA10 TA10_N W9 W9_N W10 W10_N VBN VBP VDD 0 fothar_mcml_and2_1
+cw10 W10 0 {(cload) * 1f}
+cw10_n W10_N 0 {(cload) * 1f}
+xtie11 TA11 TA11_N VBN 0 tie_high
+x11 TA11 TA11_N W10 W10_N W11 W11_N VBN VBP VDD 0 fothar_mcml_and2_1
+* The eleventh gate's tail draws from VDD through both of its output pins.
+vend W11 VDD 0
+vend_n W11_N VDD 0
 
-.tran 2p 31n
+.csparam sweep={sweep}
+.csparam period={period}
 
 .control
-run
-let diff0 = v(y0) - v(y0_n)
-let diff1 = v(y1) - v(y1_n)
-let diff2 = v(y2) - v(y2_n)
-let diff3 = v(y3) - v(y3_n)
-let diff4 = v(y4) - v(y4_n)
-let diff5 = v(y5) - v(y5_n)
-let diff6 = v(y6) - v(y6_n)
-let diff7 = v(y7) - v(y7_n)
-let diff8 = v(y8) - v(y8_n)
-let diff9 = v(y9) - v(y9_n)
-let diff10 = v(y10) - v(y10_n)
-meas tran rise2 trig diff1 val=0 rise=3 targ diff2 val=0 rise=3
-meas tran fall2 trig diff1 val=0 fall=2 targ diff2 val=0 fall=2
-meas tran rise3 trig diff2 val=0 rise=3 targ diff3 val=0 rise=3
-meas tran fall3 trig diff2 val=0 fall=2 targ diff3 val=0 fall=2
-meas tran rise4 trig diff3 val=0 rise=3 targ diff4 val=0 rise=3
-meas tran fall4 trig diff3 val=0 fall=2 targ diff4 val=0 fall=2
-meas tran rise5 trig diff4 val=0 rise=3 targ diff5 val=0 rise=3
-meas tran fall5 trig diff4 val=0 fall=2 targ diff5 val=0 fall=2
-meas tran rise6 trig diff5 val=0 rise=3 targ diff6 val=0 rise=3
-meas tran fall6 trig diff5 val=0 fall=2 targ diff6 val=0 fall=2
-meas tran rise7 trig diff6 val=0 rise=3 targ diff7 val=0 rise=3
-meas tran fall7 trig diff6 val=0 fall=2 targ diff7 val=0 fall=2
-meas tran rise8 trig diff7 val=0 rise=3 targ diff8 val=0 rise=3
-meas tran fall8 trig diff7 val=0 fall=2 targ diff8 val=0 fall=2
-meas tran rise9 trig diff8 val=0 rise=3 targ diff9 val=0 rise=3
-meas tran fall9 trig diff8 val=0 fall=2 targ diff9 val=0 fall=2
-let delay_ps = 1e12 * (rise2 + fall2 + rise3 + fall3 + rise4 + fall4 + rise5 + fall5 + rise6 + fall6 + rise7 + fall7 + rise8 + fall8 + rise9 + fall9) / 16
-meas tran first_pp pp diff1 from=20.5n to=30.5n
-meas tran last_pp pp diff10 from=20.5n to=30.5n
-let swing_last_v = last_pp / 2
-let keep_pct = 100 * last_pp / first_pp
-print delay_ps swing_last_v keep_pct
+if sweep = 1
+  * HYSTERESIS
+  * A step limit of 0.25 ns keeps ngspice from stalling on IREF at ss, -40 C.
+  tran 0.5n 1100n 0 0.25n
+  let input = v(in) - v(in_n)
+  let output = v(x1.qb) - v(x1.qb_n)
+  meas tran up_v find input when output=0 rise=1
+  meas tran down_v find input when output=0 fall=1
+  let hysteresis_mv = 1000 * (up_v - down_v)
+  print hysteresis_mv
+else
+  * CHAIN
+  * Each stage runs from one gate's B receiver to the next one's, so stage k
+  * is gate k's tree, its wire and gate k + 1's receiver.
+  let stop = 3 * period + 1n
+  tran 5p $&stop
+  foreach gate 1 2 3 4 5 6 7 8 9 10 11
+    let diff$gate = v(x{$gate}.qb) - v(x{$gate}.qb_n)
+  end
+  let delay_sum = 0
+  foreach gate 3 4 5 6 7 8 9 10
+    let last = $gate - 1
+    meas tran rise trig diff$&last val=0 rise=3 targ diff$gate val=0 rise=3
+    meas tran fall trig diff$&last val=0 fall=2 targ diff$gate val=0 fall=2
+    let delay_sum = delay_sum + rise + fall
+  end
+  let delay_ps = 1e12 * delay_sum / 16
+  * SKEW STAGE
+  meas tran skew_rise trig diff6 val=0 rise=3 targ diff7 val=0 rise=3
+  meas tran skew_fall trig diff6 val=0 fall=2 targ diff7 val=0 fall=2
+  let skew_rise_ps = 1e12 * skew_rise
+  let skew_fall_ps = 1e12 * skew_fall
+  let from = 2 * period + 0.5n
+  let to = 3 * period + 0.5n
+  meas tran first_pp pp diff2 from=$&from to=$&to
+  meas tran last_pp pp diff11 from=$&from to=$&to
+  let swing_last_v = last_pp / 2
+  let keep_pct = 100 * last_pp / first_pp
+  print delay_ps skew_rise_ps skew_fall_ps swing_last_v keep_pct
+end
 .endc
 .end

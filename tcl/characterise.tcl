@@ -11,6 +11,9 @@ namespace eval characterise {
     variable settle 2e-9
     variable settle_per_farad 6e4
     variable frequency 1e6
+    # Each output pair feeds the B pair of this cell, the slower of its two,
+    # with A held at 1.
+    variable load fothar_mcml_and2_1
 }
 
 # DECKS
@@ -39,14 +42,41 @@ proc characterise::netlist {cell} {
     return ".include $path"
 }
 
-# The bias cell and IREF of signoff's fixture, on their own supply.
+# The bias cell and IREF of signoff's fixture, on their own supply, the
+# standard tree that drives an MCML cell's input pairs and the AND2 whose B
+# pair is the standard load on each output pair.
 proc characterise::fixture {} {
     variable root
+    variable load
     return [join [list \
         [characterise::netlist fothar_mcml_bias_1] \
+        [characterise::netlist $load] \
         "xfixture iref vbn vbp vdd_fixture vss fothar_mcml_bias_1" \
         "vfixture vdd_fixture 0 {vdd}" \
-        ".include [file join $root benches reference.inc]"] \n]
+        ".include [file join $root benches reference.inc]" \
+        "vfixture_one fixture_one 0 {vdd}" \
+        "vfixture_zero fixture_zero 0 {vdd - [format %g $cells::drive_swing]}" \
+        [characterise::standard]] \n]
+}
+
+# The standard tree is the AND2's lower pair and tail.
+proc characterise::standard {} {
+    return [join {
+        ".subckt standard_tree IN IN_N W W_N VBN VSS"
+        "XD W_N IN T VSS sg13_lv_nmos w=2u l=0.13u"
+        "XDN W IN_N T VSS sg13_lv_nmos w=2u l=0.13u"
+        "XT T VBN VSS VSS sg13_lv_nmos w=2u l=1u m=4"
+        ".ends"
+    } \n]
+}
+
+# A cell's own netlist, unless the fixture holds it already.
+proc characterise::cell_netlist {cell} {
+    variable load
+    if {$cell eq $load} {
+        return ""
+    }
+    return [characterise::netlist $cell]
 }
 
 proc characterise::driver {pin} {
@@ -55,6 +85,12 @@ proc characterise::driver {pin} {
 
 proc characterise::node {pin} {
     return [string tolower $pin]
+}
+
+# Gate of the standard tree that draws the current from the pin's partner,
+# so that the pin reads 1 while its gate is high.
+proc characterise::gate {pin} {
+    return g_[string tolower $pin]
 }
 
 # A straight ramp from one level to the other, its 20% to 80% time the slew.
@@ -70,8 +106,7 @@ proc characterise::steady {level} {
 
 proc characterise::levels {corner} {
     set vdd [dict get $corner vdd]
-    return [dict create low [expr {$vdd - $cells::drive_swing}] high $vdd \
-        middle [expr {$vdd - $cells::drive_swing / 2}]]
+    return [dict create low [expr {$vdd - $cells::drive_swing}] high $vdd]
 }
 
 # Each output's value for a state of the true pins.
@@ -91,20 +126,26 @@ proc characterise::substitution {state} {
     return $map
 }
 
+# Every output pin of a cell.
+proc characterise::output_pins {description} {
+    return [concat {*}[dict get $description outputs]]
+}
+
 # The sensitised event: pair's true pin going dir under a side state, with
-# each output's transition.
+# the transition of each output pair's true pin.
 proc characterise::event {description pair dir side} {
     set pin [lindex $pair 0]
     set before [characterise::evaluate $description [dict merge $side [dict create $pin [expr {$dir eq "fall"}]]]]
     set after [characterise::evaluate $description [dict merge $side [dict create $pin [expr {$dir eq "rise"}]]]]
     set transitions [dict create]
-    foreach output [dict get $description outputs] {
-        set old [dict get $before $output]
-        set new [dict get $after $output]
-        if {$old == $new} {
+    foreach output [characterise::output_pins $description] {
+        if {[dict get $before $output] == [dict get $after $output]} {
             error "[lindex $pair 0] $dir does not switch $output under $side"
         }
-        dict set transitions $output [expr {$new ? "rise" : "fall"}]
+    }
+    foreach output_pair [dict get $description outputs] {
+        set output [lindex $output_pair 0]
+        dict set transitions $output [expr {[dict get $after $output] ? "rise" : "fall"}]
     }
     return $transitions
 }
@@ -113,9 +154,11 @@ proc characterise::opposite {dir} {
     return [expr {$dir eq "rise" ? "fall" : "rise"}]
 }
 
-# Input sources of an MCML cell: the pair under test ramps, the others hold
-# the side state.
-proc characterise::inputs {description levels pair dir slew side} {
+# Gate sources of the standard trees that drive an MCML cell, and their
+# wires: the pair under test ramps through a wire of the given capacitance,
+# the others hold the side state.
+proc characterise::inputs {description levels pair dir wire side} {
+    set slew $cells::drive_slew
     set lines {}
     set high [dict get $levels high]
     set low [dict get $levels low]
@@ -136,12 +179,33 @@ proc characterise::inputs {description levels pair dir slew side} {
         }
         lappend lines [characterise::wave $true $true_wave]
         lappend lines [characterise::wave $complement $complement_wave]
+        lappend lines "xtree_[characterise::node $true] [characterise::gate $true] [characterise::gate $complement] [characterise::node $true] [characterise::node $complement] vbn 0 standard_tree"
+        set load [expr {$other eq $pair ? $wire : [lindex $cells::wires 0]}]
+        foreach pin $other {
+            lappend lines "cwire_[characterise::node $pin] [characterise::node $pin] 0 [format %.6g $load]"
+        }
     }
     return [join $lines \n]
 }
 
 proc characterise::wave {pin points} {
-    return "[characterise::driver $pin] [characterise::node $pin] 0 pwl([string trim $points {[] }])"
+    return "[characterise::driver $pin] [characterise::gate $pin] 0 pwl([string trim $points {[] }])"
+}
+
+# Each output pair feeds the standard load on the fixture's supply, whose
+# receiver's load nodes are where its timing is read.
+proc characterise::receivers {description} {
+    variable load
+    set lines {}
+    foreach output_pair [dict get $description outputs] {
+        lassign $output_pair true complement
+        set true [characterise::node $true]
+        set complement [characterise::node $complement]
+        lappend lines "xone_$true fixture_one fixture_zero one_$true one_$complement vbn 0 standard_tree"
+        lappend lines "xload_$true one_$true one_$complement $true $complement vdd_fixture vdd_fixture vbn vbp vdd_fixture 0 $load"
+        lappend lines "c$true $true 0 1f" "c$complement $complement 0 1f"
+    }
+    return [join $lines \n]
 }
 
 proc characterise::instance {cell description} {
@@ -152,46 +216,60 @@ proc characterise::instance {cell description} {
     return "xdut [join $nodes] $cell"
 }
 
+# Measures of one differential waveform, named prefix_kind_name: its level
+# at the edge's start and at the run's end, and the times at which it
+# crosses 20%, 50% and 80% of the way between them in direction dir.
+proc characterise::crossings {prefix name wave dir stop} {
+    variable start
+    set lines [list "let ${prefix}_wave_$name = $wave"]
+    set names {}
+    foreach {kind time} [list start $start end $stop] {
+        set measure ${prefix}_${kind}_$name
+        lappend lines "meas tran $measure find ${prefix}_wave_$name at=[format %.6g $time]"
+        lappend names $measure
+    }
+    foreach {kind share count} {middle 0.5 1 first 0.2 last second 0.8 last} {
+        set level ${prefix}_${kind}_level_$name
+        lappend lines "let $level = ${prefix}_start_$name + $share * (${prefix}_end_$name - ${prefix}_start_$name)"
+        set measure ${prefix}_${kind}_$name
+        lappend lines "meas tran $measure when ${prefix}_wave_$name=\$&$level $dir=$count"
+        lappend names $measure
+    }
+    return [list $lines $names]
+}
+
 # One transient of an event, its measures printed under the run's prefix.
-proc characterise::run {prefix pair dir transitions levels slew loads} {
+# The timing point of a pin pair is the crossing of the load nodes of the
+# receiver that it feeds: the cell's own for the input pair, the standard
+# load's B receiver for each output pair.
+proc characterise::run {prefix description pair dir transitions wire capacitance} {
+    variable load
     variable start
     variable settle
     variable settle_per_farad
-    set most 0.0
+    set slew $cells::drive_slew
     set lines {}
-    dict for {output load} $loads {
-        lappend lines "alter c[characterise::node $output] = [format %.6g $load]"
-        set most [expr {max($most, $load)}]
+    foreach output [characterise::output_pins $description] {
+        lappend lines "alter c[characterise::node $output] = [format %.6g $capacitance]"
     }
-    set stop [expr {$start + $slew / 0.6 + $settle + $settle_per_farad * $most}]
+    set stop [expr {$start + $slew / 0.6 + $settle + $settle_per_farad * ($wire + $capacitance)}]
     set step [expr {min($slew / 0.6 / 10, 1e-11)}]
     lappend lines [format "tran %.6g %.6g 0 %.6g" $step $stop $step]
     # Measure to one step short of the stop, which ngspice may miss by a
     # rounding error.
     set stop [expr {$stop - $step}]
-    set names {}
-    foreach pin $pair {
-        set pin_dir [expr {$pin eq [lindex $pair 0] ? $dir : [characterise::opposite $dir]}]
-        set name ${prefix}_in_[characterise::node $pin]
-        lappend lines "meas tran $name when v([characterise::node $pin])=[dict get $levels middle] $pin_dir=1"
-        lappend names $name
-    }
-    # Output thresholds are shares of the run's own swing, from the level
-    # before the edge to the level at the end of the run.
+    set true [lindex $pair 0]
+    lassign [dict get $description receivers $true] own_true own_complement
+    set wave "v(xdut.[characterise::node $own_true]) - v(xdut.[characterise::node $own_complement])"
+    lassign [characterise::crossings $prefix in_[characterise::node $true] $wave $dir $stop] measures names
+    lappend lines {*}$measures
     dict for {output out_dir} $transitions {
         set node [characterise::node $output]
-        foreach {kind time} [list start $start end $stop] {
-            set name ${prefix}_${kind}_$node
-            lappend lines "meas tran $name find v($node) at=[format %.6g $time]"
-            lappend names $name
-        }
-        foreach {kind share count} {middle 0.5 1 first 0.2 last second 0.8 last} {
-            set level ${prefix}_${kind}_level_$node
-            lappend lines "let $level = ${prefix}_start_$node + $share * (${prefix}_end_$node - ${prefix}_start_$node)"
-            set name ${prefix}_${kind}_$node
-            lappend lines "meas tran $name when v($node)=\$&$level $out_dir=$count"
-            lappend names $name
-        }
+        lassign [dict get $cells::mcml $load receivers B] load_true load_complement
+        set wave "v(xload_$node.[characterise::node $load_true]) - v(xload_$node.[characterise::node $load_complement])"
+        lassign [characterise::crossings $prefix $node $wave $out_dir $stop] measures more
+        lappend lines {*}$measures
+        lappend names {*}$more
     }
     lappend lines "meas tran ${prefix}_charge_vdd integ i(vvdd) from=0 to=[format %.6g $stop]"
     lappend lines "meas tran ${prefix}_current_vdd find i(vvdd) at=[format %.6g $stop]"
@@ -202,6 +280,17 @@ proc characterise::run {prefix pair dir transitions levels slew loads} {
     }
     lappend lines "destroy all"
     return [join $lines \n]
+}
+
+# The other pin of an output pair.
+proc characterise::partner {description pin} {
+    foreach output_pair [dict get $description outputs] {
+        set index [lsearch -exact $output_pair $pin]
+        if {$index >= 0} {
+            return [lindex $output_pair [expr {1 - $index}]]
+        }
+    }
+    error "$pin is no output pin"
 }
 
 proc characterise::folder {corner name} {
@@ -219,25 +308,21 @@ proc characterise::write {folder text} {
     close $handle
 }
 
-# The runs of an event, one for each load, which every output
-# carries alike: a differential output pair drives the two pins of one
-# input pair.
-proc characterise::event_runs {description} {
+# The runs of an event, one for each load, which every output pin carries
+# alike: a differential output pair drives the two pins of one input pair.
+proc characterise::event_runs {} {
     set runs {}
     set index 0
     foreach load $cells::loads {
-        set loads [dict create]
-        foreach output [dict get $description outputs] {
-            dict set loads $output $load
-        }
-        lappend runs [list l$index $loads]
+        lappend runs [list l$index $load]
         incr index
     }
     return $runs
 }
 
 # Every event of a cell: each pair under each side state that sensitises
-# it, each edge, each input slew, with the name of its deck.
+# it, each edge, each input wire, with the name of its deck. The wire's
+# index is the table's slew index.
 proc characterise::events {cell description} {
     set events {}
     foreach pair [dict get $description pairs] {
@@ -246,10 +331,10 @@ proc characterise::events {cell description} {
             foreach dir {rise fall} {
                 set transitions [characterise::event $description $pair $dir $side]
                 set slew_index 0
-                foreach slew $cells::slews {
+                foreach wire $cells::wires {
                     set name $cell.[characterise::node [lindex $pair 0]].s$side_index.$dir.$slew_index
                     lappend events [dict create name $name pair $pair side $side dir $dir \
-                        transitions $transitions slew $slew slew_index $slew_index]
+                        transitions $transitions wire $wire slew_index $slew_index]
                     incr slew_index
                 }
             }
@@ -271,16 +356,14 @@ proc characterise::mcml_decks {corner cell description} {
         dict with event {
             set folder [characterise::folder $corner $name]
             set text [list [characterise::header $corner $name]]
-            lappend text [characterise::netlist $cell] [characterise::instance $cell $description]
+            lappend text [characterise::cell_netlist $cell] [characterise::instance $cell $description]
             lappend text "vvdd vdd 0 {vdd}" "vvss vss 0 0" [characterise::fixture]
-            lappend text [characterise::inputs $description $levels $pair $dir $slew $side]
-            foreach output [dict get $description outputs] {
-                lappend text "c[characterise::node $output] [characterise::node $output] 0 1f"
-            }
+            lappend text [characterise::inputs $description $levels $pair $dir $wire $side]
+            lappend text [characterise::receivers $description]
             lappend text .control
-            foreach run [characterise::event_runs $description] {
-                lassign $run prefix loads
-                lappend text [characterise::run $prefix $pair $dir $transitions $levels $slew $loads]
+            foreach run [characterise::event_runs] {
+                lassign $run prefix load
+                lappend text [characterise::run $prefix $description $pair $dir $transitions $wire $load]
             }
             lappend text .endc .end
             characterise::write $folder [join $text \n]
@@ -288,84 +371,6 @@ proc characterise::mcml_decks {corner cell description} {
         }
     }
     return $folders
-}
-
-# Every side state and both edges of each pair, at the middle slew and the
-# least load, for the pins' charge over swing.
-proc characterise::capacitance_deck {corner cell description} {
-    set levels [characterise::levels $corner]
-    set slew [lindex $cells::slews 2]
-    set least [lindex $cells::loads 0]
-    set name $cell.capacitance
-    set folder [characterise::folder $corner $name]
-    set pairs [dict get $description pairs]
-    set text [list [characterise::header $corner $name]]
-    lappend text [characterise::netlist $cell] [characterise::instance $cell $description]
-    lappend text "vvdd vdd 0 {vdd}" "vvss vss 0 0" [characterise::fixture]
-    set first [lindex $pairs 0]
-    set side [dict create]
-    foreach other [lrange $pairs 1 end] {
-        dict set side [lindex $other 0] 1
-    }
-    lappend text [characterise::inputs $description $levels $first rise $slew $side]
-    set loads [dict create]
-    foreach output [dict get $description outputs] {
-        lappend text "c[characterise::node $output] [characterise::node $output] 0 [format %.6g $least]"
-        dict set loads $output $least
-    }
-    lappend text .control
-    set run 0
-    foreach pair $pairs {
-        foreach side [characterise::all_sides $pairs $pair] {
-            foreach dir {rise fall} {
-                foreach other $pairs {
-                    lassign $other true complement
-                    if {$other eq $pair} {
-                        set from [expr {$dir eq "rise" ? [dict get $levels low] : [dict get $levels high]}]
-                        set to [expr {$dir eq "rise" ? [dict get $levels high] : [dict get $levels low]}]
-                        lappend text "alter @[characterise::driver $true]\[pwl\] = [characterise::ramp $from $to $slew]"
-                        lappend text "alter @[characterise::driver $complement]\[pwl\] = [characterise::ramp $to $from $slew]"
-                    } else {
-                        set value [dict get $side $true]
-                        set true_level [expr {$value ? [dict get $levels high] : [dict get $levels low]}]
-                        set complement_level [expr {$value ? [dict get $levels low] : [dict get $levels high]}]
-                        lappend text "alter @[characterise::driver $true]\[pwl\] = [characterise::steady $true_level]"
-                        lappend text "alter @[characterise::driver $complement]\[pwl\] = [characterise::steady $complement_level]"
-                    }
-                }
-                lappend text [characterise::charge_run c$run $pair $slew $loads]
-                incr run
-            }
-        }
-    }
-    lappend text .endc .end
-    characterise::write $folder [join $text \n]
-    return $folder
-}
-
-proc characterise::charge_run {prefix pair slew loads} {
-    variable start
-    variable settle
-    set stop [expr {$start + $slew / 0.6 + $settle}]
-    set step [expr {min($slew / 0.6 / 10, 1e-11)}]
-    set lines [list [format "tran %.6g %.6g 0 %.6g" $step $stop $step]]
-    set stop [expr {$stop - $step}]
-    set names {}
-    foreach pin $pair {
-        set name ${prefix}_charge_[characterise::node $pin]
-        lappend lines "meas tran $name integ i([characterise::driver $pin]) from=0 to=[format %.6g $stop]"
-        lappend names $name
-        set name ${prefix}_current_[characterise::node $pin]
-        lappend lines "meas tran $name find i([characterise::driver $pin]) at=[format %.6g $stop]"
-        lappend names $name
-    }
-    lappend lines "let ${prefix}_window = [format %.6g $stop]"
-    lappend names ${prefix}_window
-    foreach name $names {
-        lappend lines "print $name >> measures.txt"
-    }
-    lappend lines "destroy all"
-    return [join $lines \n]
 }
 
 # Every state of the pairs other than the one given.
@@ -385,38 +390,45 @@ proc characterise::all_sides {pairs pair} {
     return $sides
 }
 
-# Leakage of each state, and the bias pins' capacitance at the operating
-# point by a small-signal run: each bias pin of the cell is fed through an
-# AC source from a copy of the fixture's voltage, so the fixture itself sees
-# no signal. The bias cell's own supply power and IREF capacitance come from
-# a second bias cell fed the same way.
+# Leakage of each state, the input pins' capacitance in each state, and the
+# bias pins' capacitance, by small-signal runs at the operating point. Each
+# input pin is held by a current source, the nominal tail on the pin that
+# carries its pair's current and none on the other, and the output pins
+# are tied to the cell's VDD as an unused output pair is. Each bias pin of
+# the cell is fed through an AC source from a copy of the fixture's
+# voltage, so the fixture itself sees no signal. The bias cell's own supply
+# power and IREF capacitance come from a second bias cell fed the same way.
 proc characterise::pins_deck {corner mcml bias} {
-    set levels [characterise::levels $corner]
     set name pins
     set folder [characterise::folder $corner $name]
     set text [list [characterise::header $corner $name]]
     lappend text "vvss vss 0 0" [characterise::fixture]
     set control {}
     dict for {cell description} $mcml {
-        lappend text {*}[characterise::probed $cell [dict get $description ports] [dict get $description bias]]
-        lappend text [characterise::netlist $cell]
-        foreach pair [dict get $description pairs] {
-            foreach pin $pair {
-                lappend text "v${cell}_[characterise::node $pin] ${cell}_[characterise::node $pin] 0 [dict get $levels high]"
-            }
+        set pins [concat {*}[dict get $description pairs]]
+        set outputs [characterise::output_pins $description]
+        lappend text {*}[characterise::probed $cell [dict get $description ports] [dict get $description bias] $outputs]
+        lappend text [characterise::cell_netlist $cell]
+        foreach pin $pins {
+            lappend text "i${cell}_[characterise::node $pin] ${cell}_[characterise::node $pin] 0 dc 0 ac 0"
         }
         set state_index 0
         foreach state [characterise::all_sides [dict get $description pairs] {}] {
             foreach pair [dict get $description pairs] {
                 lassign $pair true complement
-                set value [dict get $state $true]
-                lappend control "alter v${cell}_[characterise::node $true] dc = [expr {$value ? [dict get $levels high] : [dict get $levels low]}]"
-                lappend control "alter v${cell}_[characterise::node $complement] dc = [expr {$value ? [dict get $levels low] : [dict get $levels high]}]"
+                set carrying [expr {[dict get $state $true] ? $complement : $true}]
+                foreach pin $pair {
+                    set current [expr {$pin eq $carrying ? $cells::tail : 0}]
+                    lappend control "alter i${cell}_[characterise::node $pin] dc = [format %.6g $current]"
+                }
             }
             lappend control op
             set name ${cell}_state${state_index}
-            lappend control "let $name = -[dict get $corner vdd] * i(vvdd_$cell)"
+            lappend control "let $name = [dict get $corner vdd] * i(vvss_$cell)"
             lappend control "print $name >> measures.txt"
+            foreach pin $pins {
+                lappend control {*}[characterise::pin_capacitance ${cell}_[characterise::node $pin] ${cell}_[characterise::node $pin]_state${state_index}]
+            }
             incr state_index
         }
         foreach port [dict get $description bias] {
@@ -424,7 +436,7 @@ proc characterise::pins_deck {corner mcml bias} {
         }
     }
     dict for {cell description} $bias {
-        lappend text {*}[characterise::probed $cell [dict get $description ports] [dict get $description inputs]]
+        lappend text {*}[characterise::probed $cell [dict get $description ports] [dict get $description inputs] {}]
         lappend control op
         set name ${cell}_supply
         lappend control "let $name = -[dict get $corner vdd] * i(vvdd_$cell)"
@@ -438,9 +450,10 @@ proc characterise::pins_deck {corner mcml bias} {
     return $folder
 }
 
-# An instance of the cell on its own supply and on nodes of its own, each
-# probed port fed from a copy of the fixture's node through an AC source.
-proc characterise::probed {cell ports probed} {
+# An instance of the cell on its own supplies and on nodes of its own, each
+# probed port fed from a copy of the fixture's node through an AC source,
+# and each tied port joined to the cell's VDD.
+proc characterise::probed {cell ports probed tied} {
     set lines {}
     set nodes {}
     foreach port $ports {
@@ -449,14 +462,16 @@ proc characterise::probed {cell ports probed} {
             set node ${cell}_$node
             lappend lines "e${node} ${node}_copy 0 [characterise::node $port] 0 1"
             lappend lines "vac_${node} $node ${node}_copy dc 0 ac 0"
-        } elseif {$port eq "VDD"} {
+        } elseif {$port in $tied || $port eq "VDD"} {
             set node ${cell}_vdd
-            lappend lines "vvdd_$cell $node 0 {vdd}"
-        } elseif {$port ne "VSS"} {
+        } elseif {$port eq "VSS"} {
+            set node ${cell}_vss
+        } else {
             set node ${cell}_$node
         }
         lappend nodes $node
     }
+    lappend lines "vvdd_$cell ${cell}_vdd 0 {vdd}" "vvss_$cell ${cell}_vss 0 0"
     lappend lines "x$cell [join $nodes] $cell"
     return $lines
 }
@@ -472,52 +487,59 @@ proc characterise::ac_capacitance {node} {
         "alter @$source\[acmag\] = 0"]
 }
 
+# A unit AC current drawn from the pin by its source gives the pin's
+# voltage as minus its impedance; the imaginary part of the admittance over
+# omega is the capacitance.
+proc characterise::pin_capacitance {node name} {
+    variable frequency
+    set source i$node
+    return [list \
+        "alter @$source\[acmag\] = 1" \
+        "ac lin 1 $frequency $frequency" \
+        "let ${name}_capacitance = -imag(1 / v($node)) / (2 * pi * $frequency)" \
+        "print ${name}_capacitance >> measures.txt" \
+        "alter @$source\[acmag\] = 0"]
+}
+
 # RESULTS
 proc characterise::measured {folder} {
     return [measures::read [file join $folder measures.txt]]
 }
 
-# Delay and slew of one output in one run, in seconds, with the sense of
-# its edge checked against the arc's.
-proc characterise::timing {values prefix output out_dir pin} {
-    set node [characterise::node $output]
-    set start [measures::get $values ${prefix}_start_$node]
-    set end [measures::get $values ${prefix}_end_$node]
-    if {($out_dir eq "rise") != ($end > $start)} {
-        error "$output went from $start V to $end V in run $prefix, where the arc says $out_dir"
+# Time at which one differential waveform of a run crosses the share of its
+# swing, and its 20% to 80% time, in seconds, with the sense of its edge
+# checked against dir.
+proc characterise::edge {values prefix name dir} {
+    set start [measures::get $values ${prefix}_start_$name]
+    set end [measures::get $values ${prefix}_end_$name]
+    if {($dir eq "rise") != ($end > $start)} {
+        error "$name went from $start V to $end V in run $prefix, where the arc says $dir"
     }
-    set slew [expr {[measures::get $values ${prefix}_second_$node] -
-                    [measures::get $values ${prefix}_first_$node]}]
+    set slew [expr {[measures::get $values ${prefix}_second_$name] -
+                    [measures::get $values ${prefix}_first_$name]}]
     if {$slew <= 0} {
-        error "$output crosses its thresholds out of order in run $prefix"
+        error "$name crosses its thresholds out of order in run $prefix"
     }
-    set delay [expr {[measures::get $values ${prefix}_middle_$node] -
-                     [measures::get $values ${prefix}_in_[characterise::node $pin]]}]
-    return [list $delay $slew]
+    return [list [measures::get $values ${prefix}_middle_$name] $slew]
 }
 
-# Supply energy of one run beyond the power at its end, less C VDD^2 for
-# each rising output, as signoff defines internal energy.
-proc characterise::energy {values prefix vdd transitions loads} {
+# Delay, output slew and input slew of one output pair in one run, from the
+# crossing of the receiver behind the input pair to that of the receiver on
+# the output pair.
+proc characterise::timing {values prefix output out_dir pin dir} {
+    lassign [characterise::edge $values $prefix in_[characterise::node $pin] $dir] input input_slew
+    lassign [characterise::edge $values $prefix [characterise::node $output] $out_dir] crossing slew
+    return [list [expr {$crossing - $input}] $slew $input_slew]
+}
+
+# Supply energy of one run beyond the power at its end. The output wires
+# are charged by the receivers they feed, not from this cell's supply, so
+# no C VDD^2 is taken off.
+proc characterise::energy {values prefix vdd} {
     set charge [measures::get $values ${prefix}_charge_vdd]
     set current [measures::get $values ${prefix}_current_vdd]
     set window [measures::get $values ${prefix}_window]
-    set energy [expr {-$vdd * ($charge - $current * $window)}]
-    dict for {output out_dir} $transitions {
-        if {$out_dir eq "rise"} {
-            set energy [expr {$energy - [dict get $loads $output] * $vdd * $vdd}]
-        }
-    }
-    return $energy
-}
-
-# Charge over swing, less the pin's steady current over the window.
-proc characterise::capacitance {values prefix pin swing} {
-    set node [characterise::node $pin]
-    set charge [measures::get $values ${prefix}_charge_$node]
-    set current [measures::get $values ${prefix}_current_$node]
-    set window [measures::get $values ${prefix}_window]
-    return [expr {abs($charge - $current * $window) / $swing}]
+    return [expr {-$vdd * ($charge - $current * $window)}]
 }
 
 proc characterise::mean {values} {
@@ -527,8 +549,28 @@ proc characterise::mean {values} {
     return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
 }
 
-# Tables of one MCML cell at one corner: per output and event direction,
-# the slowest side state's delay and slew at each grid point.
+# Input slews of a table, one for each slew index: the mean over its loads
+# of the slew at the cell's own receiver. They index the table and must
+# grow with the index.
+proc characterise::input_slews {tables output pin out_dir} {
+    set slews {}
+    foreach slew_index [characterise::indices $cells::wires] {
+        set measured {}
+        foreach load_index [characterise::indices $cells::loads] {
+            lappend measured [lindex [dict get $tables [list $output $pin $out_dir $slew_index $load_index]] 3]
+        }
+        set slew [characterise::mean $measured]
+        if {[llength $slews] > 0 && $slew <= [lindex $slews end]} {
+            error "input slews of $output from $pin ($out_dir) do not grow: [concat $slews $slew]"
+        }
+        lappend slews $slew
+    }
+    return $slews
+}
+
+# Tables of one MCML cell at one corner: per output pin and edge, the
+# slowest side state's delay, slew, energy and input slew at each grid point.
+# Both pins of a pair share the timing of their common crossing.
 proc characterise::mcml_cell {corner cell description area} {
     variable root
     set vdd [dict get $corner vdd]
@@ -537,14 +579,18 @@ proc characterise::mcml_cell {corner cell description area} {
         dict with event {
             set values [characterise::measured [file join $root build characterise [dict get $corner name] $name]]
             set load_index 0
-            foreach run [characterise::event_runs $description] {
-                lassign $run prefix loads
-                set energy [characterise::energy $values $prefix $vdd $transitions $loads]
+            foreach run [characterise::event_runs] {
+                lassign $run prefix load
+                set energy [characterise::energy $values $prefix $vdd]
                 dict for {output out_dir} $transitions {
-                    foreach pin $pair {
-                        lassign [characterise::timing $values $prefix $output $out_dir $pin] delay transition
-                        set key [list $output $pin $out_dir $slew_index $load_index]
-                        set tables [characterise::slowest $tables $key [list $delay $transition $energy]]
+                    set timing [characterise::timing $values $prefix $output $out_dir [lindex $pair 0] $dir]
+                    lassign $timing delay transition input_slew
+                    set partner [characterise::partner $description $output]
+                    foreach {pin_output pin_dir} [list $output $out_dir $partner [characterise::opposite $out_dir]] {
+                        foreach pin $pair {
+                            set key [list $pin_output $pin $pin_dir $slew_index $load_index]
+                            set tables [characterise::slowest $tables $key [list $delay $transition $energy $input_slew]]
+                        }
                     }
                 }
                 incr load_index
@@ -552,44 +598,37 @@ proc characterise::mcml_cell {corner cell description area} {
         }
     }
     set pins {}
-    set capacitance [characterise::measured [file join $root build characterise [dict get $corner name] $cell.capacitance]]
+    set pin_values [characterise::measured [file join $root build characterise [dict get $corner name] pins]]
     set pairs [dict get $description pairs]
+    set states [llength [characterise::all_sides $pairs {}]]
     foreach pair $pairs {
         foreach pin $pair {
-            set charges {}
-            set run 0
-            foreach other $pairs {
-                foreach side [characterise::all_sides $pairs $other] {
-                    foreach dir {rise fall} {
-                        if {$other eq $pair} {
-                            lappend charges [characterise::capacitance $capacitance c$run $pin $cells::drive_swing]
-                        }
-                        incr run
-                    }
-                }
+            set capacitances {}
+            for {set state 0} {$state < $states} {incr state} {
+                lappend capacitances [characterise::positive $cell $pin \
+                    [measures::get $pin_values ${cell}_[characterise::node $pin]_state${state}_capacitance]]
             }
-            lappend pins [dict create name $pin direction input capacitance [characterise::mean $charges]]
+            lappend pins [dict create name $pin direction input capacitance [characterise::mean $capacitances] fanout_load 1]
         }
     }
-    set pin_values [characterise::measured [file join $root build characterise [dict get $corner name] pins]]
     foreach port [dict get $description bias] {
         set value [characterise::positive $cell $port [measures::get $pin_values ${cell}_[characterise::node $port]_capacitance]]
         lappend pins [dict create name $port direction input capacitance $value]
     }
-    foreach output [dict get $description outputs] {
+    foreach output [characterise::output_pins $description] {
         set timing {}
         set power {}
         foreach pair $pairs {
             foreach pin $pair {
                 set sense [characterise::sense $description $pair $pin $output]
                 set table [dict create]
-                foreach {out_dir delay_name slew_name power_name} {
-                    rise cell_rise rise_transition rise_power
-                    fall cell_fall fall_transition fall_power
+                foreach {out_dir delay_name slew_name power_name index_name} {
+                    rise cell_rise rise_transition rise_power rise_index
+                    fall cell_fall fall_transition fall_power fall_index
                 } {
                     foreach kind [list $delay_name $slew_name $power_name] column {0 1 2} {
                         set rows {}
-                        foreach slew_index [characterise::indices $cells::slews] {
+                        foreach slew_index [characterise::indices $cells::wires] {
                             set row {}
                             foreach load_index [characterise::indices $cells::loads] {
                                 set key [list $output $pin $out_dir $slew_index $load_index]
@@ -602,15 +641,18 @@ proc characterise::mcml_cell {corner cell description area} {
                         }
                         dict set table $kind $rows
                     }
+                    dict set table $index_name [characterise::input_slews $tables $output $pin $out_dir]
                 }
                 lappend timing [dict create related $pin sense $sense \
+                    rise_index [dict get $table rise_index] fall_index [dict get $table fall_index] \
                     cell_rise [dict get $table cell_rise] rise_transition [dict get $table rise_transition] \
                     cell_fall [dict get $table cell_fall] fall_transition [dict get $table fall_transition]]
                 lappend power [dict create related $pin \
+                    rise_index [dict get $table rise_index] fall_index [dict get $table fall_index] \
                     rise_power [dict get $table rise_power] fall_power [dict get $table fall_power]]
             }
         }
-        lappend pins [dict create name $output direction output \
+        lappend pins [dict create name $output direction output max_fanout 1 \
             function [dict get $description function $output] timing $timing power $power]
     }
     set states {}
@@ -652,8 +694,9 @@ proc characterise::slowest {tables key entry} {
 # positive_unate where the pin rising makes the output rise.
 proc characterise::sense {description pair pin output} {
     set side [lindex [characterise::side_states $description $pair] 0]
-    set transitions [characterise::event $description $pair rise $side]
-    set follows [expr {[dict get $transitions $output] eq "rise"}]
+    set before [characterise::evaluate $description [dict merge $side [dict create [lindex $pair 0] 0]]]
+    set after [characterise::evaluate $description [dict merge $side [dict create [lindex $pair 0] 1]]]
+    set follows [expr {[dict get $after $output] > [dict get $before $output]}]
     if {$pin ne [lindex $pair 0]} {
         set follows [expr {!$follows}]
     }
@@ -725,7 +768,6 @@ proc characterise::main {argv} {
         set folders {}
         dict for {cell description} $cells::mcml {
             lappend folders {*}[characterise::mcml_decks $corner $cell $description]
-            lappend folders [characterise::capacitance_deck $corner $cell $description]
         }
         lappend folders [characterise::pins_deck $corner $cells::mcml $cells::bias]
         pool::run $folders $jobs

@@ -36,13 +36,14 @@ proc verilog::mcml {library cell description} {
     }
     set lines [list "// [verilog::summary $cell]: pairs that are not complementary give x." \
         "`celldefine" "module $cell ([join $signals {, }]);"]
-    lappend lines "\tinput [join $inputs {, }];" "\toutput [join [dict get $description outputs] {, }];" ""
+    set outputs [concat {*}[dict get $description outputs]]
+    lappend lines "\tinput [join $inputs {, }];" "\toutput [join $outputs {, }];" ""
     lappend lines "\twire legal = [join $legal { & }];" ""
     dict for {output expression} [dict get $description logic] {
         lappend lines "\tassign $output = legal === 1'b1 ? [verilog::expression $expression] : 1'bx;"
     }
     lappend lines "" "\tspecify"
-    foreach output [dict get $description outputs] {
+    foreach output $outputs {
         foreach pair [dict get $description pairs] {
             foreach pin $pair {
                 set rise [verilog::delay $library $cell $output $pin cell_rise]

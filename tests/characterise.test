@@ -128,29 +128,84 @@ test liberty-missing {a Liberty file that is not there fails} -body {
 
 # ARCS
 set and2 [dict get $cells::mcml fothar_mcml_and2_1]
-set edge [dict create r_start_y 0.7 r_end_y 1.2 r_first_y 2e-10 r_second_y 3e-10 \
-    r_middle_y 2.5e-10 r_in_a 1e-10]
+set edge [dict create \
+    r_start_in_a -0.5 r_end_in_a 0.5 r_first_in_a 0.8e-10 r_second_in_a 1.3e-10 r_middle_in_a 1e-10 \
+    r_start_y -0.5 r_end_y 0.5 r_first_y 2e-10 r_second_y 3e-10 r_middle_y 2.5e-10]
 
-test timing-rise {delay from the pin's crossing, slew between the thresholds} -body {
-    lassign [characterise::timing $edge r Y rise A] delay slew
-    list [format %.3g $delay] [format %.3g $slew]
-} -result {1.5e-10 1e-10}
+test timing-rise {delay between the receivers' crossings, both slews between the thresholds} -body {
+    lassign [characterise::timing $edge r Y rise A rise] delay slew input_slew
+    list [format %.3g $delay] [format %.3g $slew] [format %.3g $input_slew]
+} -result {1.5e-10 1e-10 5e-11}
 
 test timing-swapped {an output that rose where the arc says fall fails} -body {
-    characterise::timing $edge r Y fall A
-} -returnCodes error -match glob -result {Y went from 0.7 V to 1.2 V*says fall}
+    characterise::timing $edge r Y fall A rise
+} -returnCodes error -match glob -result {y went from -0.5 V to 0.5 V*says fall}
+
+test timing-input-swapped {an input that rose where the event says fall fails} -body {
+    characterise::timing $edge r Y rise A fall
+} -returnCodes error -match glob -result {in_a went from -0.5 V to 0.5 V*says fall}
 
 test timing-barely-rising {an output that ends just above its start is a rise} -body {
-    lindex [characterise::timing [dict replace $edge r_end_y 0.700001] r Y rise A] 0
+    lindex [characterise::timing [dict replace $edge r_end_y -0.499999] r Y rise A rise] 0
 } -match glob -result {1.5*e-10}
 
 test timing-barely-falling {an output that ends just below its start is no rise} -body {
-    characterise::timing [dict replace $edge r_end_y 0.699999] r Y rise A
+    characterise::timing [dict replace $edge r_end_y -0.500001] r Y rise A rise
 } -returnCodes error -match glob -result {*says rise}
 
 test timing-order {thresholds crossed out of order fail} -body {
-    characterise::timing [dict replace $edge r_second_y 1.99e-10] r Y rise A
+    characterise::timing [dict replace $edge r_second_y 1.99e-10] r Y rise A rise
 } -returnCodes error -match glob -result {*out of order*}
+
+test timing-input-order {input thresholds crossed out of order fail} -body {
+    characterise::timing [dict replace $edge r_second_in_a 0.79e-10] r Y rise A rise
+} -returnCodes error -match glob -result {in_a crosses*out of order*}
+
+test timing-missing {a run without its input crossing fails} -body {
+    characterise::timing [dict remove $edge r_middle_in_a] r Y rise A rise
+} -returnCodes error -result {measure r_middle_in_a is missing}
+
+# INPUT SLEWS
+# Tables of one arc on a grid of the wires by the loads, each entry's input
+# slew given by the function of the slew and load index.
+proc slew_tables {slew} {
+    set tables [dict create]
+    foreach slew_index [characterise::indices $cells::wires] {
+        foreach load_index [characterise::indices $cells::loads] {
+            dict set tables [list Y A rise $slew_index $load_index] [list 0 0 0 [$slew $slew_index $load_index]]
+        }
+    }
+    return $tables
+}
+proc growing {slew_index load_index} {
+    return [expr {(250 + 100 * $slew_index + $load_index) * 1e-12}]
+}
+proc level_second {slew_index load_index} {
+    return [expr {(250 + 100 * ($slew_index == 1 ? 0 : $slew_index) + 2) * 1e-12}]
+}
+proc falling_second {slew_index load_index} {
+    return [expr {(250 + 100 * ($slew_index == 1 ? 0 : $slew_index) + ($slew_index == 1 ? 1.99 : $load_index)) * 1e-12}]
+}
+
+test input-slews-mean {each index is the mean over the loads} -body {
+    set slews {}
+    foreach slew [characterise::input_slews [slew_tables growing] Y A rise] {
+        lappend slews [format %.4g $slew]
+    }
+    set slews
+} -result {2.52e-10 3.52e-10 4.52e-10 5.52e-10 6.52e-10}
+
+test input-slews-level {a slew equal to the one before fails} -body {
+    characterise::input_slews [slew_tables level_second] Y A rise
+} -returnCodes error -match glob -result {input slews of Y from A (rise) do not grow*}
+
+test input-slews-falling {a slew just below the one before fails} -body {
+    characterise::input_slews [slew_tables falling_second] Y A rise
+} -returnCodes error -match glob -result {input slews of Y from A (rise) do not grow*}
+
+test input-slews-missing {a grid point without a run fails} -body {
+    characterise::input_slews [dict remove [slew_tables growing] {Y A rise 2 3}] Y A rise
+} -returnCodes error -match glob -result {key "Y A rise 2 3" not known*}
 
 test slowest-later {a slower state given second replaces the first} -body {
     set tables [characterise::slowest {} key {1e-10 5e-11 -1e-15}]
@@ -180,9 +235,10 @@ test positive-negative {a capacitance just below zero fails} -body {
 } -returnCodes error -result {c VBN: capacitance -1e-18 is not positive}
 
 # CAPACITANCE AND LEAKAGE
-# A linear stand-in cell: pins of 2, 3, 4 and 1 fF, and 50 uA from VDD.
+# A linear stand-in cell: pins of 2, 3, 4 and 1 fF, and 50 uA from VDD to VSS.
 set test_description [dict create ports {A A_N Y Y_N VBN VBP VDD VSS} pairs {{A A_N}} \
-    outputs {Y Y_N} bias {VBN VBP} logic {Y {$A} Y_N {!$A}} function {Y A Y_N !A} sensitise {A {{}}}]
+    receivers {A {QA QA_N}} outputs {{Y Y_N}} bias {VBN VBP} logic {Y {$A} Y_N {!$A}} \
+    function {Y A Y_N !A} sensitise {A {{}}}]
 set test_corner [lindex [corners::read [file join $cases corners.toml]] 0]
 set characterise::root [temporaryDirectory]
 proc characterise::netlist {cell} {
@@ -192,24 +248,18 @@ proc characterise::fixture {} {
     return "vfixture_vbn vbn 0 0.5\nvfixture_vbp vbp 0 0.3"
 }
 
-test hand-capacitance {charge over swing of 2 and 3 fF capacitors} -body {
-    set folder [characterise::capacitance_deck $test_corner fothar_test_load $test_description]
-    pool::run [list $folder] 1
-    set values [characterise::measured $folder]
-    set swing $cells::drive_swing
-    list [near [characterise::capacitance $values c0 A $swing] 2e-15 0.01] \
-        [near [characterise::capacitance $values c1 A $swing] 2e-15 0.01] \
-        [near [characterise::capacitance $values c0 A_N $swing] 3e-15 0.01]
-} -result {1 1 1}
-
-test hand-leakage {VDD times the tail current, and a bias pin's capacitance} -body {
+test hand-pins {VDD times the VSS current, each pin's capacitance in both states} -body {
     set folder [characterise::pins_deck $test_corner [dict create fothar_test_load $test_description] {}]
     pool::run [list $folder] 1
     set values [characterise::measured $folder]
     list [near [measures::get $values fothar_test_load_state0] [expr {1.2 * 50e-6}] 0.001] \
         [near [measures::get $values fothar_test_load_state1] [expr {1.2 * 50e-6}] 0.001] \
+        [near [measures::get $values fothar_test_load_a_state0_capacitance] 2e-15 0.01] \
+        [near [measures::get $values fothar_test_load_a_state1_capacitance] 2e-15 0.01] \
+        [near [measures::get $values fothar_test_load_a_n_state0_capacitance] 3e-15 0.01] \
+        [near [measures::get $values fothar_test_load_a_n_state1_capacitance] 3e-15 0.01] \
         [near [measures::get $values fothar_test_load_vbn_capacitance] 4e-15 0.01]
-} -result {1 1 1}
+} -result {1 1 1 1 1 1 1}
 
 test pool-failure {a deck that ngspice cannot read fails the pool} -body {
     set folder [characterise::folder $test_corner broken]
