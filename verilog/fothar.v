@@ -15,14 +15,40 @@ module fothar_mcml_and2_1 (A, A_N, B, B_N, Y, Y_N, VBN, VBP);
 	assign Y_N = legal === 1'b1 ? ~(A & B) : 1'bx;
 
 	specify
-		(A => Y) = (0.105921, 0.150781);
-		(A_N => Y) = (0.105921, 0.150781);
-		(B => Y) = (0.136081, 0.214939);
-		(B_N => Y) = (0.136081, 0.214939);
-		(A => Y_N) = (0.0969489, 0.146218);
-		(A_N => Y_N) = (0.0969489, 0.146218);
-		(B => Y_N) = (0.136143, 0.227551);
-		(B_N => Y_N) = (0.136143, 0.227551);
+		(A => Y) = (0.267412, 0.268175);
+		(A_N => Y) = (0.267412, 0.268175);
+		(B => Y) = (0.279783, 0.282057);
+		(B_N => Y) = (0.279783, 0.282057);
+		(A => Y_N) = (0.268175, 0.267412);
+		(A_N => Y_N) = (0.268175, 0.267412);
+		(B => Y_N) = (0.282057, 0.279783);
+		(B_N => Y_N) = (0.282057, 0.279783);
+	endspecify
+endmodule
+`endcelldefine
+
+// MCML FANOUT2: pairs that are not complementary give x.
+`celldefine
+module fothar_mcml_fanout2_1 (A, A_N, Y1, Y1_N, Y2, Y2_N, VBN, VBP);
+	input A, A_N, VBN, VBP;
+	output Y1, Y1_N, Y2, Y2_N;
+
+	wire legal = (A ^ A_N);
+
+	assign Y1 = legal === 1'b1 ? A : 1'bx;
+	assign Y1_N = legal === 1'b1 ? ~A : 1'bx;
+	assign Y2 = legal === 1'b1 ? A : 1'bx;
+	assign Y2_N = legal === 1'b1 ? ~A : 1'bx;
+
+	specify
+		(A => Y1) = (0.261593, 0.264525);
+		(A_N => Y1) = (0.261593, 0.264525);
+		(A => Y1_N) = (0.264525, 0.261593);
+		(A_N => Y1_N) = (0.264525, 0.261593);
+		(A => Y2) = (0.261456, 0.264173);
+		(A_N => Y2) = (0.261456, 0.264173);
+		(A => Y2_N) = (0.264173, 0.261456);
+		(A_N => Y2_N) = (0.264173, 0.261456);
 	endspecify
 endmodule
 `endcelldefine
