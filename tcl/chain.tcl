@@ -9,26 +9,34 @@ namespace eval chain {
     # The wires at which the stages are timed: the table's first load, where
     # the A and B arcs differ most, and the cascade benches' 20 fF.
     variable wires {1e-15 20e-15}
+    # Cell, input pin and output pin of each stage timed.
+    variable cases {
+        {fothar_mcml_and2_1 A Y}
+        {fothar_mcml_and2_1 B Y}
+        {fothar_mcml_fanout2_1 A Y1}
+    }
     # signoff's bound for an arc against ngspice.
     variable share 0.05
     variable least 2e-12
 }
 
 # DECK
-# Three AND2 gates in a chain through pin, the other pair of each held at 1
-# by a standard tree with steady gates, every wire of the given capacitance.
-# A stage runs from one gate's receiver of pin to the next one's, as a
-# table's arc runs from its cell's own receiver to the one it feeds.
-proc chain::deck {corner pin wire} {
+# The cell under test takes its input pair through a wire from a standard
+# tree, the other pairs held at 1 by standard trees with steady gates. Each
+# of its output pairs drives a chain of two AND2 through B, A held at 1, the
+# second with its outputs on VDD, every wire of the given capacitance. The
+# stage runs from the cell's own receiver of pin to the B receiver of the
+# AND2 that output feeds, as a table's arc runs from its cell's receiver to
+# the one it feeds.
+proc chain::deck {corner cell pin output wire} {
     variable edge_at
     variable stop
-    set cell fothar_mcml_and2_1
+    set and2 fothar_mcml_and2_1
     set description [dict get $cells::mcml $cell]
-    set other [expr {$pin eq "A" ? "B" : "A"}]
     set levels [characterise::levels $corner]
     set high [dict get $levels high]
     set low [dict get $levels low]
-    set lines [list [characterise::header $corner "chain through $pin, [format %g [expr {$wire * 1e15}]] fF"]]
+    set lines [list [characterise::header $corner "$cell from $pin to $output, [format %g [expr {$wire * 1e15}]] fF"]]
     lappend lines [characterise::cell_netlist $cell] "vvdd vdd 0 {vdd}" "vvss vss 0 0" [characterise::fixture]
 
     # SOURCE
@@ -37,47 +45,58 @@ proc chain::deck {corner pin wire} {
     # is still rising through its clamp, and the tables hold the slower case.
     lappend lines [chain::source vin g_in $low $high] [chain::source vin_n g_in_n $high $low]
     lappend lines "vhigh g_high 0 $high" "vlow g_low 0 $low"
-    lappend lines "xtree g_in g_in_n w0 w0_n vbn 0 standard_tree"
+    lappend lines "xtree g_in g_in_n in in_n vbn 0 standard_tree"
+    lappend lines [chain::wire in $wire]
 
-    # GATES
-    for {set gate 1} {$gate <= 3} {incr gate} {
-        set previous [expr {$gate - 1}]
-        set nodes [dict create $pin w$previous ${pin}_N w${previous}_n \
-            $other t$gate ${other}_N t${gate}_n Y w$gate Y_N w${gate}_n \
-            VBN vbn VBP vbp VDD vdd VSS vss]
-        if {$gate == 3} {
-            dict set nodes Y vdd
-            dict set nodes Y_N vdd
+    # CELL UNDER TEST
+    set nodes [dict create VBN vbn VBP vbp VDD vdd VSS vss]
+    foreach pair [dict get $description pairs] {
+        lassign $pair true complement
+        if {$true eq $pin} {
+            dict set nodes $true in
+            dict set nodes $complement in_n
+        } else {
+            set node [characterise::node $true]
+            dict set nodes $true t_$node
+            dict set nodes $complement t_${node}_n
+            lappend lines "xtie_$node g_high g_low t_$node t_${node}_n vbn 0 standard_tree"
         }
-        set ports {}
-        foreach port [dict get $description ports] {
-            lappend ports [dict get $nodes $port]
-        }
-        lappend lines "xtie$gate g_high g_low t$gate t${gate}_n vbn 0 standard_tree"
-        lappend lines "x$gate [join $ports] $cell"
     }
-    for {set gate 0} {$gate <= 2} {incr gate} {
-        lappend lines [format "cw$gate w$gate 0 %g" $wire] [format "cw${gate}_n w${gate}_n 0 %g" $wire]
+    foreach output_pair [dict get $description outputs] {
+        lassign $output_pair true complement
+        set node [characterise::node $true]
+        dict set nodes $true o_$node
+        dict set nodes $complement o_${node}_n
+        lappend lines [chain::wire o_$node $wire]
+        lappend lines {*}[chain::and2 ${node}_2 o_$node o_${node}_n w_$node w_${node}_n]
+        lappend lines [chain::wire w_$node $wire]
+        lappend lines {*}[chain::and2 ${node}_3 w_$node w_${node}_n vdd vdd]
     }
+    set ports {}
+    foreach port [dict get $description ports] {
+        lappend ports [dict get $nodes $port]
+    }
+    lappend lines "x1 [join $ports] $cell"
 
     # MEASURES
     lassign [dict get $description receivers $pin] true complement
-    set true [characterise::node $true]
-    set complement [characterise::node $complement]
+    set first "v(x1.[characterise::node $true]) - v(x1.[characterise::node $complement])"
+    lassign [dict get $cells::mcml $and2 receivers B] true complement
+    set gate x[characterise::node $output]_2
+    set second "v($gate.[characterise::node $true]) - v($gate.[characterise::node $complement])"
     lappend lines .control
-    set names {}
     foreach dir {rise fall} from [list $low $high] to [list $high $low] {
         if {$dir eq "fall"} {
             lappend lines "alter @vin\[pwl\] = [chain::edge $from $to]" "alter @vin_n\[pwl\] = [chain::edge $to $from]"
         }
         lappend lines [format "tran 5p %g 0 5p" $stop]
-        foreach gate {1 2} {
-            lappend lines "let wave$gate = v(x$gate.$true) - v(x$gate.$complement)"
-            lappend lines [format "meas tran start$gate find wave$gate at=%g" [expr {$edge_at - 1e-10}]]
-            lappend lines [format "meas tran end$gate find wave$gate at=%g" [expr {$stop - 1e-11}]]
+        foreach index {1 2} wave [list $first $second] {
+            lappend lines "let wave$index = $wave"
+            lappend lines [format "meas tran start$index find wave$index at=%g" [expr {$edge_at - 1e-10}]]
+            lappend lines [format "meas tran end$index find wave$index at=%g" [expr {$stop - 1e-11}]]
             foreach {kind share} {first 0.2 middle 0.5 second 0.8} {
-                lappend lines "let level = start$gate + $share * (end$gate - start$gate)"
-                lappend lines "meas tran $kind$gate when wave$gate=\$&level $dir=1"
+                lappend lines "let level = start$index + $share * (end$index - start$index)"
+                lappend lines "meas tran $kind$index when wave$index=\$&level $dir=1"
             }
         }
         lappend lines "let ${dir}_delay = middle2 - middle1"
@@ -90,6 +109,16 @@ proc chain::deck {corner pin wire} {
     }
     lappend lines .endc .end
     return [join $lines \n]
+}
+
+# An AND2 of the chains, through B with A held at 1.
+proc chain::and2 {name b b_n y y_n} {
+    return [list "xtie_$name g_high g_low t_$name t_${name}_n vbn 0 standard_tree" \
+        "x$name t_$name t_${name}_n $b $b_n $y $y_n vbn vbp vdd vss fothar_mcml_and2_1"]
+}
+
+proc chain::wire {node wire} {
+    return [format "c$node $node 0 %g\nc${node}_n ${node}_n 0 %g" $wire $wire]
 }
 
 # A source that holds from and ramps to to at the edge, in the drive slew of
@@ -135,15 +164,17 @@ proc chain::bracket {grid value} {
     if {$count < 2} {
         error "an index of [llength $grid] points"
     }
+    for {set index 1} {$index < $count} {incr index} {
+        if {[lindex $grid $index] <= [lindex $grid [expr {$index - 1}]]} {
+            error "an index that does not grow: $grid"
+        }
+    }
     set index 0
     while {$index < $count - 2 && $value >= [lindex $grid [expr {$index + 1}]]} {
         incr index
     }
     set low [lindex $grid $index]
     set high [lindex $grid [expr {$index + 1}]]
-    if {$high <= $low} {
-        error "an index that does not grow: $grid"
-    }
     return [list $index [expr {($value - $low) / double($high - $low)}]]
 }
 
@@ -159,21 +190,21 @@ proc chain::compare {table simulated} {
 }
 
 # Each delay and output slew of a chain's run against the Liberty tables of
-# the pin's arc to Y, at the chain's own input slew and wire. The tables are
-# in ns and pF.
-proc chain::check {library values pin wire} {
+# the cell's arc from pin to output, at the chain's own input slew and wire.
+# The tables are in ns and pF.
+proc chain::check {library values cell pin output wire} {
     set tables [dict get $library tables]
     set indices [dict get $library indices]
     set results {}
     foreach dir {rise fall} delay_table {cell_rise cell_fall} slew_table {rise_transition fall_transition} {
         set input [measures::get $values ${dir}_input]
         foreach {table measure} [list $delay_table ${dir}_delay $slew_table ${dir}_output] {
-            set key [list fothar_mcml_and2_1 Y $pin $table]
+            set key [list $cell $output $pin $table]
             if {![dict exists $tables $key]} {
-                error "no $table of Y from $pin in the Liberty"
+                error "no $table of $cell $output from $pin in the Liberty"
             }
             set value [chain::interpolate [dict get $tables $key] [dict get $indices $key] [expr {$input * 1e9}] [expr {$wire * 1e12}]]
-            lappend results [dict merge [dict create pin $pin wire $wire name $table] \
+            lappend results [dict merge [dict create cell $cell pin $pin output $output wire $wire name $table] \
                 [chain::compare [expr {$value * 1e-9}] [measures::get $values $measure]]]
         }
     }
@@ -192,46 +223,52 @@ proc chain::worst {results} {
 }
 
 # MAIN
-# Every corner's committed Liberty against chains of the extracted AND2.
+# Every corner's committed Liberty against chains of the extracted cells.
 proc chain::main {argv} {
     variable root
     variable wires
+    variable cases
     if {[llength $argv] != 0} {
         error "usage: tclsh tcl/chain.tcl"
     }
     set corners [corners::read [file join $root signoff fothar.limits.toml]]
-    set folders {}
+    set runs {}
     foreach corner $corners {
-        foreach pin {A B} {
+        foreach case $cases {
+            lassign $case cell pin output
             foreach wire $wires {
-                set folder [characterise::folder $corner chain.[string tolower $pin].[format %g [expr {$wire * 1e15}]]]
-                characterise::write $folder [chain::deck $corner $pin $wire]
-                lappend folders $folder
+                set name chain.$cell.[string tolower $pin].[format %g [expr {$wire * 1e15}]]
+                set folder [characterise::folder $corner $name]
+                characterise::write $folder [chain::deck $corner $cell $pin $output $wire]
+                lappend runs [list $corner $cell $pin $output $wire $folder]
             }
         }
     }
+    set folders {}
+    foreach run $runs {
+        lappend folders [lindex $run end]
+    }
     pool::run $folders [exec nproc]
     set failed 0
-    set index 0
     set all {}
-    foreach corner $corners {
-        set library [liberty::read [file join $root lib [dict get $corner library].lib]]
-        foreach pin {A B} {
-            foreach wire $wires {
-                set values [characterise::measured [lindex $folders $index]]
-                incr index
-                foreach result [chain::check $library $values $pin $wire] {
-                    dict with result {
-                        puts [format "%s %s to Y at %g fF, %s: Liberty %.1f ps, chain %.1f ps, %+.1f%%%s" \
-                            [dict get $corner name] $pin [expr {$wire * 1e15}] $name \
-                            [expr {$expected * 1e12}] [expr {$simulated * 1e12}] \
-                            $error [expr {$pass ? "" : " differs"}]]
-                    }
-                    lappend all $result
-                    if {![dict get $result pass]} {
-                        incr failed
-                    }
-                }
+    set libraries [dict create]
+    foreach run $runs {
+        lassign $run corner cell pin output wire folder
+        set name [dict get $corner name]
+        if {![dict exists $libraries $name]} {
+            dict set libraries $name [liberty::read [file join $root lib [dict get $corner library].lib]]
+        }
+        set values [characterise::measured $folder]
+        foreach result [chain::check [dict get $libraries $name] $values $cell $pin $output $wire] {
+            dict with result {
+                puts [format "%s %s %s to %s at %g fF, %s: Liberty %.1f ps, chain %.1f ps, %+.1f%%%s" \
+                    [dict get $corner name] $cell $pin $output [expr {$wire * 1e15}] $name \
+                    [expr {$expected * 1e12}] [expr {$simulated * 1e12}] \
+                    $error [expr {$pass ? "" : " differs"}]]
+            }
+            lappend all $result
+            if {![dict get $result pass]} {
+                incr failed
             }
         }
     }

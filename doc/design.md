@@ -20,22 +20,36 @@ The swing, tail and bias current figures are the bias rows of `signoff run signo
 
 ## AND2
 
-The AND2 is the report's symmetrised NAND2 (section 7.3.1, figure 24) with PMOS loads. The upper pair takes A, the lower pair B. The added device sits in series with the B_N device, its gate tied to VDD, so the B_N branch is as tall as the A.B branch. The drawn AND2 has no cross-coupled low-impedance pair yet. The pair that the first AND2 carried ran from the outputs to the tail, a positive-feedback pair and not the report's, and the speed study below removed it. Where the report's pair sits and how it is sized is decided under Low-impedance pair, below.
+The AND2 is the report's symmetrised NAND2 (section 7.3.1, figure 24) with the report's cross-coupled low-impedance pair at its inputs (section 5.4, figure 25), as the Low-impedance pair study below chose. Each input pair has a receiver: two PMOS loads per side, the cross-coupled pair from each load node to its pin, and a clamp gated at VDD beside each pair device. The receiver's load nodes QA, QA_N, QB and QB_N drive the tree. The upper pair takes A, the lower pair B. The added device sits in series with the B_N tree device, its gate tied to VDD, so the B_N branch is as tall as the A.B branch. The tree's drains are the output pins, so a wire between two gates carries the driving gate's tail current into the next gate's receiver (Current-mode nets).
 
 Each load is a triode PMOS on VBP with a diode-connected PMOS beside it. The triode load alone drops 0.5 V close to saturation, where a small current or threshold error moves the output level several times over; the diode makes the load steeper there.
 
 | device | role | W / L (um) |
 |---|---|---|
-| XPY, XPN | triode loads, gate VBP | 1 / 0.13 |
-| XDY, XDN | diode loads | 2 / 0.2 |
-| XUA, XUAN | upper pair | 2 / 0.13 |
+| XPA, XPAN, XPB, XPBN | triode loads, gate VBP | 1 / 0.13 |
+| XDA, XDAN, XDB, XDBN | diode loads | 2 / 0.2 |
+| XXA, XXAN, XXB, XXBN | low-impedance pair, each gated by the other load node | 3 / 0.13 |
+| XKA, XKAN, XKB, XKBN | clamps, gate VDD | 0.5 / 0.13 |
+| XUA, XUAN | upper pair, gates QA and QA_N | 2 / 0.13 |
 | XUD | added device, gate VDD | 2 / 0.13 |
-| XLB, XLBN | lower pair | 2 / 0.13 |
+| XLB, XLBN | lower pair, gates QB and QB_N | 2 / 0.13 |
 | XT | tail, gate VBN | 4 x 2 / 1 |
+
+| pin | what it is |
+|---|---|
+| A, A_N, B, B_N | sources of a receiver's pair device and clamp; A is 1 while the driving cell's tail current leaves through A_N |
+| Y, Y_N | drains of the tree; Y is 1 while the cell's own tail current enters through Y_N |
+| VBN, VBP | tail and load bias from the bias cell |
+
+The voltage-mode AND2 before this change had its loads on Y and Y_N and no receivers (commit d808924, and branch study-and2-voltage-mode for its comparison benches).
+
+## Fan-out cell
+
+fothar_mcml_fanout2_1 serves a current-mode net of two sinks (Fan-out at the receiver). It has one receiver on A, A_N, as the AND2 has, and for each output pair Y1, Y1_N and Y2, Y2_N a differential pair of 2 / 0.13 um gated by QA and QA_N with its own 4 x 2 / 1 um tail, so each output carries a full tail. Y1 and Y2 are 1 while A is 1. The four-output cell of the study is not drawn yet.
 
 ## Bias cell
 
-The reference current is sunk from IREF through a diode-connected PMOS. Its mirror feeds the VBN diode, a unit of the tail device, at 12.9 uA; the ratio carries a 3% trim that centres the tail range. A cascoded copy of the same mirror sinks 20 uA through a 49 um rppd resistor, so VREF sits at VDD less 0.51 V whatever the supply. A replica of half a gate (half-width loads, upper and lower device on at VDD, two of the four tail fingers) and a symmetrical OTA set VBP so that the replica's output reaches VREF. The OTA has a push-pull output stage, because the weakest corner needs VBP near ground, below the reach of a five-transistor OTA. VBP has 0.1 pF to VDD, which makes it the dominant pole of that loop.
+The reference current is sunk from IREF through a diode-connected PMOS. Its mirror feeds the VBN diode, a unit of the tail device, at 12.9 uA; the ratio carries a 3% trim that centres the tail range. A cascoded copy of the same mirror sinks 20 uA through a 49 um rppd resistor, so VREF sits at VDD less 0.51 V whatever the supply. A replica of half a gate (half-width loads, a 1.75 / 0.13 um device for half the receiver's pair device and clamp, upper and lower device on at VDD, two of the four tail fingers) and a symmetrical OTA set VBP so that the replica's output reaches VREF. The OTA has a push-pull output stage, because the weakest corner needs VBP near ground, below the reach of a five-transistor OTA. VBP has 0.1 pF to VDD, which makes it the dominant pole of that loop.
 
 | device | role | W / L (um) |
 |---|---|---|
@@ -45,7 +59,7 @@ The reference current is sunk from IREF through a diode-connected PMOS. Its mirr
 | XN2 | VBN diode, one tail unit | 2 / 1 |
 | XN3, XN3C, XRT, XRC | cascoded 20 uA sink | 1.6 / 1, 1.6 / 0.13 |
 | XRR | reference resistor, rppd | 0.5 / 49 |
-| XQP, XQD, XQU, XQL, XQT | replica of half a gate | half the AND2's widths, 2 x 2 / 1 tail |
+| XQP, XQD, XQX, XQU, XQL, XQT | replica of half a gate | half the AND2's widths, 2 x 2 / 1 tail |
 | XOA, XOB | OTA input pair | 2 / 0.5 |
 | XOC to XOH | OTA mirrors | 1 / 0.5 |
 | XCP | VBP capacitor, about 0.1 pF | 1.6 / 4 |
@@ -521,17 +535,21 @@ The bias cell keeps the template's well outline. Every PMOS sits in the upper ba
 
 ## Characterisation
 
-tcl/characterise.tcl writes build/lib/CORNER.lib from ngspice runs on the netlists that `signoff extract` writes, and tcl/verilog.tcl writes build/verilog/fothar.v from the typical Liberty, each `specify` delay being the table's entry at 150 ps and 10 fF. `make` runs both; `make release-views` copies them to lib/ and verilog/. The characteriser reads the corners from the specification's `[[corner]]` tables and names each file and library after the corner's `lib` entry. Each deck runs in its own folder under build/characterise, one thread per ngspice run, as many at once as `nproc` gives.
+tcl/characterise.tcl writes build/lib/CORNER.lib from ngspice runs on the netlists that `signoff extract` writes, and tcl/verilog.tcl writes build/verilog/fothar.v from the typical Liberty, each `specify` delay being the table's middle entry. `make` runs both; `make release-views` copies them to lib/ and verilog/. The characteriser reads the corners from the specification's `[[corner]]` tables and names each file and library after the corner's `lib` entry. Each deck runs in its own folder under build/characterise, one thread per ngspice run, as many at once as `nproc` gives.
+
+The MCML cells are characterised as a block uses them, with current-mode pins:
 
 - Each MCML cell is fed by the bias cell and the reference block of signoff's fixture, on their own supply (design review, R10).
-- Differential inputs are driven as pairs between VDD less 0.5 V and VDD, the complement ramping at the same instant, on a straight ramp whose 20% to 80% time is the table's slew.
-- Both outputs carry the table's load, since a differential pair drives the two pins of one input pair. With the other output at 1 fF, delays differ by up to 9.5% and slews by up to 7%, more than signoff's 5%; signoff's own runs load both alike (D19).
-- Output thresholds are 50% for delay and 20% and 80% for slew, of each run's own output swing: from the level before the edge to the level at the end of the run, 2 ns plus 60 ps per fF after the edge.
-- Delay and slew tables are 5 by 5: input slews of 20, 60, 150, 350 and 800 ps, loads of 1, 5, 10, 20 and 40 fF. One deck for each input pair, edge and slew runs the five loads.
-- A_N and B_N carry arcs too, of the opposite sense to A and B: the same edge, timed from their own crossing. The output functions are written over both pins of each pair, such as "(A&!A_N)&(B&!B_N)" for Y.
-- Internal energy is written on each output pin, as signoff defines it: the supply energy of the edge beyond the supply power at the end of the run, less C VDD^2 for the rising output. It is negative, because the output swings 0.5 V and not VDD. A power tool counts each edge on both output pins (D20).
-- Leakage is VDD times the cell's own supply current in each legal state, that is the tail. The bias cell's leakage is its whole supply power, the reference mirror included.
-- Signal input capacitance is charge over swing, the mean over both edges and both states of the other pair, at 150 ps and 1 fF. VBN, VBP and IREF carry no signal, so theirs is the small-signal value at the operating point, from an AC run at 1 MHz through a copy of the fixture's voltage.
+- Each input pair is driven by a standard tree (the AND2's lower pair and tail) through a wire, the tree's gates ramping between VDD less 0.5 V and VDD in 250 ps. Each output pair feeds the B pair of an extracted AND2, with A held at 1, on the fixture's supply; that AND2 is the standard load.
+- The timing point of a pin pair is the crossing of the load nodes of the receiver that it feeds: the cell's own receiver for an input pair (QA and QA_N, for example), and the standard load's B receiver for an output pair. An arc therefore runs from the cell's receiver through its tree and output wire to the next receiver, and arcs add up along a path. Thresholds are 50% for delay and 20% and 80% for slew of each differential waveform's own swing, from the level before the edge to the level at the end of the run.
+- A receiver's load nodes settle in about 250 ps however fast its wire moves (250 to 255 ps at tt for gate ramps of 20 to 150 ps), so the input slew is set by the input wire: 1, 20, 40, 80 and 160 fF. Each table carries the input slews measured so as its own index_1, 250 to 920 ps at tt. Loads are 1, 5, 10, 20 and 40 fF on each output pin, beside the standard load. One deck for each input pair, edge and wire runs the five loads.
+- A_N and B_N carry arcs too, of the opposite sense to A and B, with the same figures, since both pins of a pair share one crossing. The output functions are written over both pins of each pair, such as "(A&!A_N)&(B&!B_N)" for Y. Output pins carry `max_fanout : 1` and signal input pins `fanout_load : 1`.
+- Internal energy is written on each output pin: the supply energy of the edge beyond the supply power at the end of the run. No C VDD^2 is taken off, because the output wires are charged by the receiver that they feed and not from the cell's supply. A power tool counts each edge on both output pins (D20).
+- Leakage is VDD times the current out of the cell's VSS pin in each legal state, that is its own tails. The bias cell's leakage is its whole supply power, the reference mirror included.
+- Signal input capacitance is the small-signal value at the operating point, from an AC run at 1 MHz with each pin held by a current source (50 uA on the pin that carries its pair's current, none on the other), the mean over every state. VBN, VBP and IREF are fed through an AC source from a copy of the fixture's voltage.
+- Each edge runs from the operating point. An edge that follows another 6 ns later is up to 6% faster, because the wire that has just gone idle is still rising through its clamp, so the tables hold the slower case.
+
+tcl/chain.tcl compares the committed Liberty with a second simulation: three extracted AND2 in a chain through A or through B, each stage from one gate's receiver to the next one's, with 1 and 20 fF wires at each corner. It interpolates each delay and output slew table at the chain's own input slew and wire, and fails where one differs by more than signoff's 5% or 2 ps. It stands in for signoff's arcs, which cannot time these pins (What signoff can judge). Its tests (tests/chain.test) check the interpolation by hand, each bound just inside and just past, the worst error in both orders and missing or garbled tables.
 
 The bias pins' capacitance and the bias cell's leakage are the figures that signoff does not simulate again. The test hand-leakage finds 4 fF on a 4 fF capacitor by the AC method and 60 uW on a 50 uA source, and the bias bench (`signoff sim signoff/fothar.toml bias`) gives the same bias cell leakage as the Liberty files:
 
