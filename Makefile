@@ -13,7 +13,7 @@ $(error signoff/fothar.limits.toml has a corner's lib in a form this Makefile do
 endif
 CHARACTERISER = $(addprefix tcl/,characterise.tcl cells.tcl corners.tcl files.tcl measures.tcl pool.tcl liberty.tcl)
 
-.PHONY: all views layouts release-views check test clean
+.PHONY: all views layouts release-views check test chain clean
 .DELETE_ON_ERROR:
 
 all: views
@@ -62,7 +62,11 @@ release-views: build/lef/fothar.lef $(LIBERTY) build/verilog/fothar.v
 test:
 	tclsh tests/all.tcl
 
-check: views test
+# Stands in for signoff's arcs on the current-mode cells.
+chain: $(EXTRACTED)
+	tclsh tcl/chain.tcl
+
+check: views test chain
 	signoff run $(CONFIG)
 
 clean:

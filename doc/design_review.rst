@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below are the project's own: the first plan's review (R1 to R12), the second review of the plan (S1 to S4), what the first cells showed while they were designed and drawn (D1 to D10), the review of the landed AND2's speed (D11 and D12), the review of the bias cell at the resistor corners, in its box and under load (D13 to D16), what the first characterisation showed (D17 to D20), and the study of the report's low-impedance pair (D21 to D25, F4a to F4d, and P1 to P7 from one reading of the chosen design). Each names the run or test that covers it, or the issue of the later cell that will.
+The findings below are the project's own: the first plan's review (R1 to R12), the second review of the plan (S1 to S4), what the first cells showed while they were designed and drawn (D1 to D10), the review of the landed AND2's speed (D11 and D12), the review of the bias cell at the resistor corners, in its box and under load (D13 to D16), what the first characterisation showed (D17 to D20), the study of the report's low-impedance pair (D21 to D25, F4a to F4d, and P1 to P7 from one reading of the chosen design), and the drawn AND2 with its receivers and the fan-out cell (D26 to D32). Each names the run or test that covers it, or the issue of the later cell that will.
 
 Severity: high means a binding row or a cell's function fails without the fix; medium means a margin or a figure of the datasheet; low means a corner case of a row or of a neighbour.
 
@@ -243,7 +243,7 @@ F4a to F4d carry the numbers of the findings they answer in the review of the sp
    * - D21
      - The AND2 had no cross-coupled low-impedance pair, and signoff/pending did not say so. The pair that the first AND2 carried ran from the outputs to the tail, a positive-feedback pair, not the report's pair between the loads and the tree's drains (section 5.4, figures 11 and 12); the speed study took it for the report's pair and removed it (D11).
      - high
-     - The report's pair was studied in both placements and chosen at the receiving gate's inputs, 3 / 0.13 um with a 0.5 / 0.13 um clamp. The design notes name the removed pair for what it was. review:and2_cross_pair stays in signoff/pending until a drawn gate carries the pair.
+     - The report's pair was studied in both placements and chosen at the receiving gate's inputs, 3 / 0.13 um with a 0.5 / 0.13 um clamp. The design notes name the removed pair for what it was. The drawn AND2 carries the pair at its inputs since the repair that drew it (D26), and review:and2_cross_pair is closed.
      - study_pair_drawn, study_pair_cell, study_pair_input and study_pair_and2 at every corner and at -40 and 125 C.
    * - F4a
      - A weak pair latches instead of switching, because the device that must turn on is gated by the low load node. On nominal devices at ff, -40 C the hysteresis is 325 mV at 1 um, 185 mV at 1.5 um, 106 mV at 2 um and 53 mV at 2.5 um at the receiver, against the 100 mV bound, and 338, 199, 119 and 66 mV in the cell.
@@ -259,7 +259,7 @@ F4a to F4d carry the numbers of the findings they answer in the review of the sp
      - At the receiver a net is current-mode, and a tail divides between the receivers on its net: two receivers keep 0.11 to 0.19 V, and 0.13 to 0.30 V one stage later, with the chosen receiver.
      - high
      - Fan-out of one on every MCML output (Liberty max_fanout 1), fan-out cells of two and four outputs with one tail each, and a block generator that writes them on every net of more sinks, the clock included. The fan-out cells keep 0.50 V or more, and a clock net to eight flip-flops keeps 0.50 V or more at every sink.
-     - study_pair_fanout with fanout=1, 2, 4 and 8. Not built yet: the fan-out cells (review:fanout_cells) and the block.
+     - study_pair_fanout with fanout=1, 2, 4 and 8. fothar_mcml_fanout2_1 is drawn, characterised and checked by tcl/chain.tcl; not built yet: the four-output cell (review:fanout_cells) and the block.
    * - F4d
      - The pair takes part of the stack. With the pair alone (2.5 um) the tail node at ss, 125 C falls to 0.204 V while the chain switches, under the tail's 0.249 V saturation voltage, and the tail to 39.7 uA. With the chosen receiver the pair and clamp take 0.11 to 0.22 V, the on-state tail node at ss falls from 0.274 to 0.249 V at -40 C and from 0.313 to 0.285 V at 125 C, and while switching at ss, 125 C it reaches 0.251 V and the tail 41.6 uA, against 42.1 uA as drawn.
      - high
@@ -268,8 +268,8 @@ F4a to F4d carry the numbers of the findings they answer in the review of the sp
    * - D22
      - Without the clamp the voltage at a current-mode pin does not tell its state: the idle wire floats within 7 to 72 mV of the carrying wire and which is higher changes with temperature, and pins forced to fixed levels carry 2 to 118 uA and give wrong outputs at ss and ff. signoff's logic and arcs checks drive and read pins as voltages.
      - high
-     - The clamp holds the idle wire 0.29 to 0.41 V below VDD and the carrying wire sits 0.61 to 0.71 V below it, so levels of VDD less 0.6 and 0.42 V read the outputs, and inputs forced to VDD less 0.69 and 0.3 V give every state right. signoff's own checks are not tried before a cell is drawn; the next repair configures them and keeps with 'tool:' reasons what they cannot time.
-     - study_pair_levels and study_pair_forced at every corner and at -40 and 125 C, with the clamp and, at commit 8e0c566, without it. Open: review:current_mode_models.
+     - The clamp holds the idle wire 0.29 to 0.41 V below VDD and the carrying wire sits 0.61 to 0.71 V below it, so levels of VDD less 0.6 and 0.42 V read the outputs, and inputs forced to VDD less 0.69 and 0.3 V give every state right. On the drawn cells signoff's logic passes with these levels and vectors held 50 ns (D28), and its arcs cannot time the pins (D27).
+     - study_pair_levels and study_pair_forced at every corner and at -40 and 125 C, with the clamp and, at commit 8e0c566, without it; signoff run's logic on the drawn cells.
    * - D23
      - The clamp holds the idle wire high, so the lower pair's off device has a threshold's worth of drain voltage instead of tens of mV, and its drain-induced leakage doubles the off-branch ratio: 0.97% at ff, 125 C with a 2.5 um pair and 1.20% with 2 um, against the 1% limit.
      - high
@@ -322,3 +322,57 @@ F4a to F4d carry the numbers of the findings they answer in the review of the sp
      - The reader's pins deck at every corner (not kept); not built yet: the tie cell and the block.
 
 The reader's hunts that found nothing: power-up with supply ramps of 10 ns and 1 us and the reference arriving with the supply or 2 us later (every receiver valid, VBN and VBP settled), input pulses of 30 to 100 ps (absorbed by the first receiver), 3 ns with both wires of a pair carrying current (recovers), an unused output pair, and the fan-out cells at nominal. These ran on the pair alone, before the clamp; they have not been rerun with it.
+
+Drawn AND2 with receivers and the fan-out cell
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - D26
+     - With its receivers drawn, the AND2 takes 283 to 361 ps per stage at 20 fF after extraction, against 266 to 350 ps for the voltage-mode AND2 of commit d808924, and doubles its area to 99.8 um2.
+     - medium
+     - None: the receivers are the report's pair as the study chose it. The delay grows 2.7 to 3.3 ps per fF against 7.5 to 9.9, so the drawn gate is the faster one from 20 to 30 fF on and takes 74 to 86% of the voltage-mode delay at 40 fF. cascade_and2_delay and the area goal stay open with these figures.
+     - cascade_and2 with cload=0, 10, 20 and 40 at every corner and at -40 and 125 C, on this commit and on branch study-and2-voltage-mode.
+   * - D27
+     - signoff's arcs force each current-mode input pin to the levels and time each output pin by its own voltage, so its ngspice figures are not a block's: a forced pin carries 40 to 81 uA, an output that goes idle takes tens of ns to reach its level, and charge over swing at a forced pin reads 173 to 210 fF where the pin's capacitance is 4.7 to 5.7 fF.
+     - high
+     - Its items stay open with reasons that start with 'tool:'. tcl/chain.tcl stands in: every delay and slew table of the AND2 (A and B to Y) and of the fan-out cell (A to Y1) against chains of the extracted cells at 1 and 20 fF, at each corner, within signoff's 5% or 2 ps.
+     - tcl/chain.tcl and tests/chain.test; the swap_and2_inputs fault, caught by tcl/chain.tcl.
+   * - D28
+     - signoff's logic failed the drawn cells: with its default step of about 2 ns a wire that has just gone idle reads 0.62 to 0.88 V, under the lowest 1 of VDD less 0.42 V, because it rises through its clamp for tens of ns (0.727 V at 2.3 ns and 0.784 V at 10 ns at tt).
+     - medium
+     - Each vector is held 50 ns (`step_ns`); the levels stay as the study set them. The slow idle wire does not affect a receiver, which reads the current.
+     - signoff run's logic at every corner; a transient of the extracted AND2 in the logic fixture up to 1 us (not kept).
+   * - D29
+     - A characterisation into a bare receiver gave tables 10 to 24% faster than a chain of the extracted AND2, because a receiver in a cell also drives its tree's gates, and an AND2's tree devices see their drains move.
+     - high
+     - The standard load on each output pair is an extracted AND2's B pair, A held at 1. The tables then lie within 1.3% of the chains.
+     - tcl/chain.tcl at every corner; the first runs of the characteriser against it (not kept).
+   * - D30
+     - A receiver's load nodes settle in about 250 ps however fast its wire moves (250 to 255 ps at tt for gate ramps of 20 to 150 ps on a 1 fF wire), so tables indexed by the driving ramp's slew had input slews that did not grow with the index.
+     - medium
+     - The input slew is set by the input wire (1 to 160 fF), and each table carries its measured slews as its own index_1; the characteriser fails when they do not grow.
+     - tests/characterise.test (input-slews cases); every characterisation.
+   * - D31
+     - An edge that follows another 6 ns later is up to 6% faster than one from rest (292.6 against 310.0 ps through B at 20 fF, tt), because the wire that has just gone idle is still rising through its clamp, so a cell's delay depends on how long its net has been idle.
+     - low
+     - The tables hold the slower case: each characterised and each chain edge starts from the operating point.
+     - The chain deck with its two edges in either order (not kept).
+   * - D32
+     - The A and B arcs of the drawn AND2 differ by about 10% at 1 fF and by under 1% at 40 fF, so a timing check catches swapped inputs only at light loads.
+     - low
+     - tcl/chain.tcl runs a 1 fF wire as well as 20 fF.
+     - The swap_and2_inputs fault in signoff run.
+   * - D33
+     - The internal energy of the current-mode cells is compared with nothing: signoff's arcs cannot time these pins (D27), and tcl/chain.tcl compares delays and slews only.
+     - medium
+     - None yet. Open as review:mcml_energy.
+     - Not covered.
+

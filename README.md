@@ -7,7 +7,7 @@ Fothar is a standard-cell library for the IHP SG13G2 kit, for detector read-out 
 | command | what it does |
 |---|---|
 | `make` | builds every view under build/: GDS and LEF from mag/, the extracted netlists from `signoff extract`, Liberty at each corner from our characteriser, and Verilog from the typical Liberty |
-| `make check` | runs our tests (`tclsh tests/all.tcl`), then `signoff run signoff/fothar.toml`; fails when either fails |
+| `make check` | runs our tests (`tclsh tests/all.tcl`) and our chain check of the committed Liberty against the extracted cells (`tclsh tcl/chain.tcl`), then `signoff run signoff/fothar.toml`; fails when any fails |
 
 `make layouts` redraws the committed layouts mag/CELL.mag from their scripts mag/CELL.tcl, and `make release-views` copies built views to their committed places (lef/, lib/ and verilog/). Neither runs as part of `make` or `make check`.
 

@@ -1,6 +1,6 @@
 # Fothar design notes
 
-Fothar's MCML cells steer a constant tail current between two PMOS loads, so their supply current stays flat; the DICE cells store each bit on four interlocked nodes. This note records the decisions behind the first two MCML cells, fothar_mcml_and2_1 and fothar_mcml_bias_1, the runs that back them, their characterisation and CI budget, and the rules that cells not built yet must follow. The review findings and their status are in the design review.
+Fothar's MCML cells steer a constant tail current between two PMOS loads, so their supply current stays flat; the DICE cells store each bit on four interlocked nodes. This note records the decisions behind the first MCML cells, fothar_mcml_and2_1, fothar_mcml_fanout2_1 and fothar_mcml_bias_1, the runs that back them, their characterisation and CI budget, and the rules that cells not built yet must follow. The review findings and their status are in the design review.
 
 ## Supply and signal levels
 
@@ -11,12 +11,12 @@ We keep the kit's core supply and the MCML report's level scheme (section 5.7): 
 | supply | 1.2 V, 1.08 V at ss, 1.32 V at ff |
 | MCML high level | VDD |
 | MCML low level | VDD less the swing |
-| swing | 0.492 to 0.535 V over every corner at -40 and 125 C, 0.505 to 0.516 V at tt |
-| tail current | 50 uA nominal, 42.3 to 59.4 uA over every corner at -40 and 125 C |
-| bias cell current | 70 to 98 uA, IREF excluded |
+| swing | 0.491 to 0.535 V over every corner at -40 and 125 C, 0.504 to 0.516 V at tt, read at the receiver that the AND2 drives |
+| tail current | 50 uA nominal, 41.7 to 58.9 uA over every corner at -40 and 125 C |
+| bias cell current | 70 to 97 uA, IREF excluded |
 | reference | IREF, sunk by the chip's reference block as a bandgap voltage over an rppd resistor, 10 uA at the typical sheet resistance |
 
-The swing, tail and bias current figures are the bias rows of `signoff run signoff/fothar.toml`, on the extracted AND2 and bias cell (table under After extraction).
+The swing, tail and bias current figures are the bias rows of `signoff run signoff/fothar.toml`, on the extracted AND2 and bias cell (table under After extraction). The bias bench feeds two AND2 from the bias cell, one with its output high and one low, draws each input pair's current with a tail, reads each tail at its own VSS and the swing at a receiver on each output pair, as a current-mode gate is read.
 
 ## AND2
 
@@ -133,18 +133,20 @@ The delay measure of the study chain agrees with the cascade_and2 bench, a deck 
 
 ### After extraction
 
-`signoff run signoff/fothar.toml` runs the bias and cascade benches on the extracted AND2 and bias cell, with ss on the wcs resistor and ff on the bcs resistor.
+`signoff run signoff/fothar.toml` runs the bias and cascade benches on the extracted AND2 and bias cell, with ss on the wcs resistor and ff on the bcs resistor. The AND2 is the drawn one with its receivers; the voltage-mode AND2's figures are in The drawn AND2 against the voltage-mode AND2.
 
 | corner | temperature | tail (uA) | bias current (uA) | swing (V) | delay per stage (ps) | swing at the tenth (V) | kept (%) |
 |---|---|---|---|---|---|---|---|
-| tt | -40 | 50.2 | 84.0 | 0.516 | 297 | 0.519 | 100.4 |
-| tt | 125 | 50.3 | 80.6 | 0.505 | 307 | 0.505 | 100.0 |
-| ss | -40 | 42.3 | 72.0 | 0.492 | 326 | 0.497 | 101.8 |
-| ss | 125 | 43.0 | 70.5 | 0.506 | 350 | 0.506 | 100.0 |
-| ff | -40 | 59.4 | 97.6 | 0.535 | 266 | 0.535 | 99.9 |
-| ff | 125 | 58.4 | 92.1 | 0.506 | 268 | 0.507 | 99.9 |
+| tt | -40 | 49.7 | 83.7 | 0.516 | 299 | 0.515 | 100.4 |
+| tt | 125 | 49.8 | 80.4 | 0.504 | 324 | 0.499 | 100.0 |
+| ss | -40 | 41.7 | 71.7 | 0.491 | 318 | 0.490 | 100.8 |
+| ss | 125 | 42.5 | 70.2 | 0.506 | 361 | 0.501 | 100.1 |
+| ff | -40 | 58.9 | 97.3 | 0.535 | 283 | 0.532 | 100.0 |
+| ff | 125 | 58.0 | 91.9 | 0.505 | 294 | 0.498 | 99.8 |
 
-The swing holds at every resistor corner; the tail follows IREF and misses bias_tail at ss and ff (Reference current, above). The 30 mismatch samples give a least swing at the tenth gate of 0.422 V, where the layout before this change gave 0.471 V. On the schematics the half replica costs 6 mV of it (Mismatch, above); we have not traced the rest of the drop after extraction.
+The swing holds at every resistor corner; the tail follows IREF and misses bias_tail at ss and ff (Reference current, above). The 30 mismatch samples give a least swing at the tenth gate of 0.443 V. The voltage-mode AND2 gave 0.422 V, and the layout before it 0.471 V; on the schematics the half replica costs 6 mV of that drop (Mismatch, above), and we have not traced the rest.
+
+The load sweep below was run on the voltage-mode AND2.
 
 `signoff sim signoff/fothar.toml cascade_and2 --corner tt,ss,ff --at cload=0,10,20 --samples 0` repeats the load sweep on the extracted cells, each corner at its own temperature.
 
@@ -161,6 +163,8 @@ The sweep was run with a fixed IREF of 10 uA, before the reference changed. The 
 `signoff sim signoff/fothar.toml study_bias_step --schematic --at gates=1,32` powers the bias cell up with one gate, or with the load of 32, and kicks a tail with 20 uA for 1 ns. On the bias cell with the full replica and a fixed IREF, VBN and VBP settled at every corner with no ringing left (below 1 uV peak to peak 1 us after the kick). The fan-out study below repeats the kick on the present cell.
 
 ### Fan-out
+
+These runs were made on the voltage-mode AND2 of commit d808924. study_fanout, study_offratio and study_bias_step drive the AND2 through ideal voltage sources and read its outputs unloaded, which the present cell's current-mode pins do not allow, so their decks must be reworked before they run again (signoff/pending).
 
 `signoff sim signoff/fothar.toml study_fanout --schematic --corner tt,ss,ff --at gates=1,32,128,512 --samples 0` feeds a row of N AND2 gates from one bias cell and reads the gate at the far end. VBN and VBP run the length of the row, N times 13.44 um, as Metal2 of the least width with the figures of the kit's technology LEF (0.103 ohm/sq, 18.1 aF/um2 and 44.7 aF/um per edge, so 0.515 ohm and 93 aF per um), in eight lumped segments. VDD and VSS are ideal. The gates of a segment are one AND2 whose VBN and VBP pin currents are copied by controlled sources, because an m on a cell instance does not work under signoff (D16 in the review). The far gate's tail node takes 20 uA for 1 ns at 20 ns; from 120 ns every gate switches B at 500 MHz with 10 fF on each output, for 8 periods. The tail while switching is the channel current of the far gate's tail device, because its VSS lead also carries the junction charge of each edge.
 
@@ -488,7 +492,7 @@ With the pair at the receiver, every MCML logic cell owns a receiver for each of
 - An unused output pair goes to VDD on both pins, so its tail still flows. An input pair is never left open: a constant comes from fothar_mcml_tie_1, which in this placement is one tail on the wire that must carry the current.
 - The wire that carries the current sits 0.61 to 0.71 V below VDD, and the idle wire, held by its clamp, 0.29 to 0.41 V below VDD (study_pair_levels over every corner, state and temperature). The wires therefore carry a voltage swing of 0.25 to 0.39 V as well as the current, and the carrying wire is always the lower.
 - A cell's supply current is its own tails; the receivers' loads carry the driving cell's tail. Leakage and power stay booked with the cell that owns the tail, as now.
-- Fan-out cells: fothar_mcml_fanout2_1 and fothar_mcml_fanout4_1, one receiver and one pair with its own 50 uA tail for each output pair (Y1, Y1_N to Y4, Y4_N).
+- Fan-out cells: fothar_mcml_fanout2_1 (drawn) and fothar_mcml_fanout4_1 (not yet), one receiver and one pair with its own 50 uA tail for each output pair (Y1, Y1_N to Y4, Y4_N).
 
 The Liberty describes the pins as follows.
 
@@ -506,7 +510,63 @@ signoff's drawn checks (drc, lvs, pex, lef, abutment, original, routed) judge su
 - Driving (study_pair_forced: each input wire forced to VDD less 0.69 V while it would carry the current and to VDD less 0.3 V while idle). The AND2 gives every state right at every corner. The forced pins carry 40 to 81 uA where a driving tail carries 42 to 60 uA, because a voltage source on a low-impedance pin sets its current, so these levels serve the logic check but not the timing of a real net.
 - Without the clamp the idle wire floated within 7 to 72 mV of the carrying one, and which of them was higher changed with temperature; the same two decks at commit 8e0c566, on the 2.5 um pair alone, found no levels that told the states apart and wrong outputs from forced pins at ss and ff.
 
-What could not be tried here: signoff's logic, liberty and arcs checks themselves, which need the drawn cell, its Liberty and a fixture with a receiver on the outputs, and whether arcs measured from forced input pins agree with a characterisation driven through a real tree and wire. The next repair configures `levels`, `legal`, `bias` and a `fixture` with a receiver, and where signoff's arcs cannot time these pins it keeps their items in signoff/pending with reasons that start with 'tool:', with a bench of ours driving each state through tails in their place.
+On the drawn AND2 and fan-out cell (signoff/fothar.toml):
+
+- logic passes at every corner with `legal`, these `levels`, `bias` open and a fixture of the bias cell, the reference and one receiver on each output pair. Each vector is held 50 ns (`step_ns`): a wire that has just gone idle rises through its clamp and crosses VDD less 0.42 V only about 10 ns after the switch (0.727 V at 2.3 ns, 0.784 V at 10 ns, 0.810 V at 30 ns and 0.819 V from 100 ns at tt, extracted AND2), and with the default step of about 2 ns the check read 0.62 to 0.88 V on such a wire.
+- liberty passes: OpenSTA and Yosys read the files, and pins, areas, senses and tables agree with the other views.
+- arcs cannot time these pins. It drives each input pin with an ideal ramp between the levels and times each output pin by its own voltage, so a forced input carries the 40 to 81 uA of the levels and an output that goes idle takes tens of ns to reach its level. Its items stay in signoff/pending with reasons that start with 'tool:', and tcl/chain.tcl stands in (Characterisation).
+- The swap_and2_inputs fault (A and B traded in layout and schematic alike) is caught by tcl/chain.tcl: A and B differ by about 10% at 1 fF, though by under 1% at 40 fF.
+
+### The drawn AND2 against the voltage-mode AND2
+
+Both AND2 layouts after extraction, each in its own chain bench: cascade_and2 on this commit (the current-mode AND2, timed between B receivers) and cascade_and2 on branch study-and2-voltage-mode (commit d808924 with a load sweep, the skew stage and a slow sweep added, timed between outputs). Both run `signoff sim signoff/fothar.toml cascade_and2 --corner tt,ss,ff --at temp=-40,125 --samples 0` with `--at cload=0,10,20,40`, with `--at cload=10 --at extra_true=0,5,10 --at extra_complement=0,5,10`, and with `--at sweep=1`.
+
+Delay per stage in ps at 0, 10, 20 and 40 fF per wire:
+
+| corner | voltage-mode | current-mode |
+|---|---|---|
+| tt, -40 C | 129 / 213 / 297 / 466 | 251 / 271 / 299 / 359 |
+| tt, 125 C | 135 / 221 / 307 / 478 | 269 / 292 / 324 / 393 |
+| ss, -40 C | 141 / 234 / 326 / 513 | 273 / 290 / 318 / 379 |
+| ss, 125 C | 154 / 252 / 350 / 548 | 302 / 327 / 361 / 435 |
+| ff, -40 C | 115 / 190 / 266 / 416 | 231 / 255 / 283 / 342 |
+| ff, 125 C | 119 / 194 / 268 / 417 | 242 / 264 / 294 / 357 |
+
+- The receivers add 116 to 148 ps at 0 fF and cut the growth with load from 7.5 to 9.9 ps per fF to 2.7 to 3.3 ps per fF. The drawn gate is the faster one from 20 to 30 fF on, and at 40 fF it takes 74 to 86% of the voltage-mode delay.
+- At 20 fF it costs -8 to +26 ps per stage, so cascade_and2_delay (250 ps) stays open.
+- The swing at the tenth gate at 20 fF is 0.490 to 0.532 V and the kept share 99.8 to 100.8%, against 0.497 to 0.535 V and 99.9 to 101.8% for the voltage-mode gate.
+
+Skew: the sixth stage's rise / fall delay in ps with 10 fF on every other wire, with 10/10, 15/15, 20/20, 10/20 and 20/10 fF on its true and complement wires, and the largest change of an unequal case from 15/15:
+
+| design | corner | 10/10 | 15/15 | 20/20 | 10/20 | 20/10 | largest change (ps) |
+|---|---|---|---|---|---|---|---|
+| voltage-mode | tt, -40 C | 215 / 211 | 253 / 250 | 290 / 287 | 236 / 258 | 260 / 232 | 18 |
+| voltage-mode | tt, 125 C | 222 / 220 | 258 / 256 | 295 / 293 | 248 / 257 | 259 / 245 | 11 |
+| voltage-mode | ss, -40 C | 238 / 233 | 281 / 277 | 323 / 319 | 259 / 290 | 293 / 254 | 23 |
+| voltage-mode | ss, 125 C | 254 / 250 | 297 / 293 | 339 / 336 | 281 / 299 | 302 / 276 | 17 |
+| voltage-mode | ff, -40 C | 191 / 189 | 224 / 222 | 257 / 255 | 214 / 223 | 225 / 211 | 11 |
+| voltage-mode | ff, 125 C | 194 / 193 | 225 / 224 | 256 / 255 | 220 / 221 | 222 / 218 | 6 |
+| current-mode | tt, -40 C | 271 / 272 | 287 / 287 | 302 / 303 | 287 / 284 | 284 / 288 | 3 |
+| current-mode | tt, 125 C | 292 / 292 | 310 / 310 | 328 / 328 | 312 / 304 | 305 / 312 | 5 |
+| current-mode | ss, -40 C | 290 / 290 | 307 / 306 | 323 / 323 | 307 / 304 | 304 / 307 | 2 |
+| current-mode | ss, 125 C | 326 / 327 | 345 / 346 | 365 / 365 | 346 / 342 | 342 / 347 | 4 |
+| current-mode | ff, -40 C | 254 / 255 | 270 / 270 | 285 / 286 | 271 / 266 | 265 / 273 | 4 |
+| current-mode | ff, 125 C | 264 / 264 | 281 / 281 | 298 / 298 | 284 / 274 | 275 / 284 | 6 |
+
+10 fF of imbalance moves an edge of the drawn gate by at most 6 ps, against up to 23 ps for the voltage-mode gate, as the study found on the schematics.
+
+Hysteresis in mV, the first gate's input swept from -0.5 to 0.5 V in 500 ns and back (`--at sweep=1`), read at the first gate's B receiver (current-mode) or its outputs (voltage-mode):
+
+| corner | voltage-mode | current-mode |
+|---|---|---|
+| tt, -40 C | 1.03 | 0.62 |
+| tt, 125 C | 1.49 | 1.00 |
+| ss, -40 C | 1.00 | 0.58 |
+| ss, 125 C | 1.39 | 0.86 |
+| ff, -40 C | 1.22 | 0.74 |
+| ff, 125 C | 1.76 | 1.36 |
+
+Both are upper bounds that hold the lag of the 500 ns ramp (Hysteresis, above); the clamp keeps the drawn receiver from latching after extraction too.
 
 ## Layout
 
@@ -522,12 +582,17 @@ Every layout is drawn by a Magic Tcl script (mag/CELL.tcl) that places boxes thr
 
 | cell | width (um) | area (um2) | wiring (fF) |
 |---|---|---|---|
-| fothar_mcml_and2_1 | 13.44 | 50.8 | 13.5 |
-| fothar_mcml_bias_1 | 60.96 | 230.4 | 43.6 |
+| fothar_mcml_and2_1 | 26.40 | 99.8 | 27.2 |
+| fothar_mcml_fanout2_1 | 20.64 | 78.0 | 19.0 |
+| fothar_mcml_bias_1 | 60.96 | 230.4 | 43.8 |
 | fothar_fill_1 | 0.48 | 1.8 | 0.06 |
 | sg13g2_and2_1 plus sg13g2_nand2_1 | | 16.3 | |
 
-Areas and wiring are signoff's lvs and pex figures. The landed AND2 was 14.88 um wide with 14.9 fF of wiring; taking out the pair to the tail saved two sites. It still misses its 30 um2 goal: the tail (4 x 2 / 1) and the five 2 um pair devices take the full row height, so the PMOS loads stand in a column of their own beside them. Loads above the NMOS tree, as in the kit's cells, leave the tree 1.25 um of height, and pairs that narrow miss the off-branch limit (study_speed_narrow), so that floorplan waits for a tail refolded into 1.33 um fingers with a matching unit in the bias cell. Its pins are on Metal1, with A and A_N, B_N and B, and Y and Y_N side by side.
+Areas and wiring are signoff's lvs and pex figures. The voltage-mode AND2 was 13.44 um wide with 13.5 fF of wiring (50.8 um2); its two receivers double the cell. It misses its 30 um2 goal further: the tail (4 x 2 / 1) and the 2 um tree devices take the full row height, so the PMOS loads stand in columns of their own. Loads above the NMOS tree, as in the kit's cells, leave the tree 1.25 um of height, and pairs that narrow miss the off-branch limit (study_speed_narrow), so that floorplan waits for a tail refolded into 1.33 um fingers with a matching unit in the bias cell.
+
+The AND2 runs, left to right, receiver of A, tree, receiver of B and tail. Each receiver is mirrored about its own centre line: the pair device is four 0.75 um fingers with the drains in the middle, the diode load two 1 um fingers, and the triode load and clamp are turned so that their current runs up the cell. QA and QA_N carry 4.90 and 4.80 fF of wiring and QB and QB_N 4.94 and 5.00 fF, each with about 2 fF between the two nodes of its pair. The pins are on Metal1 in the order A, A_N, Y_N, Y, B_N, B, each input pin on the inner source column of its own pair device.
+
+The fan-out cell runs tails, output pairs and receiver, with the receiver's loads in one PMOS row above its pair devices. Its pair devices are three 1 um fingers each, so XXA and XXAN are mirror images rather than copies; QA and QA_N carry 3.01 and 2.90 fF of wiring to other nets and 1.83 fF between them.
 
 The bias cell is as wide as its parts: the 49 um rppd resistor is four series rows of 12.25 um, and the NMOS mirrors, replica and OTA pair take the full height. Magic writes rppd without the EXTBlock layer that marks it as a resistor, so `make` adds EXTBlock around each resistor's body and heads (klayout/extblock.py) and signoff judges the GDS that `make` writes.
 
@@ -551,15 +616,15 @@ The MCML cells are characterised as a block uses them, with current-mode pins:
 
 tcl/chain.tcl compares the committed Liberty with a second simulation: three extracted AND2 in a chain through A or through B, each stage from one gate's receiver to the next one's, with 1 and 20 fF wires at each corner. It interpolates each delay and output slew table at the chain's own input slew and wire, and fails where one differs by more than signoff's 5% or 2 ps. It stands in for signoff's arcs, which cannot time these pins (What signoff can judge). Its tests (tests/chain.test) check the interpolation by hand, each bound just inside and just past, the worst error in both orders and missing or garbled tables.
 
-The bias pins' capacitance and the bias cell's leakage are the figures that signoff does not simulate again. The test hand-leakage finds 4 fF on a 4 fF capacitor by the AC method and 60 uW on a 50 uA source, and the bias bench (`signoff sim signoff/fothar.toml bias`) gives the same bias cell leakage as the Liberty files:
+The bias pins' capacitance and the bias cell's leakage are figures that signoff does not simulate again, and on the current-mode cells so are the delays, slews, energy and signal pin capacitance (What signoff can judge). The test hand-pins finds 2 and 3 fF on 2 and 3 fF pin capacitors in both states and 4 fF on a 4 fF bias pin capacitor by the AC methods, and 60 uW on a 50 uA tail, and the bias bench (`signoff sim signoff/fothar.toml bias --samples 0`, at each corner's own temperature) gives the same bias cell leakage as the Liberty files:
 
 | corner | Liberty | bias bench, (supply_ua + iref_ua) x VDD |
 |---|---|---|
-| tt, 25 C | 110.99 uW | (82.372 + 10.121) uA x 1.2 V = 110.99 uW |
-| ss, 125 C | 85.87 uW | (70.494 + 9.018) uA x 1.08 V = 85.87 uW |
-| ff, -40 C | 143.74 uW | (97.55 + 11.346) uA x 1.32 V = 143.74 uW |
+| tt, 25 C | 110.71 uW | (82.134 + 10.121) uA x 1.2 V = 110.71 uW |
+| ss, 125 C | 85.58 uW | (70.221 + 9.018) uA x 1.08 V = 85.58 uW |
+| ff, -40 C | 143.39 uW | (97.285 + 11.346) uA x 1.32 V = 143.39 uW |
 
-The same bench's tail at tt, 25 C, 50.514 uA, times 1.2 V is the AND2's leakage in every state, 60.6 uW.
+The same bench's tail at tt, 25 C is 50.022 uA in both gates, 60.03 uW at 1.2 V. With the high gate's output pins tied to VDD, as the pins deck ties them, it is 50.873 uA, 61.05 uW, the AND2's Liberty leakage in every state: the receivers of a block hold the tree's drains about 0.6 V lower, so the Liberty's leakage is 1.7% high. The fan-out cell's two tails give 125.4 uW.
 
 ### AND2 against the kit
 
@@ -596,4 +661,4 @@ These rules come from the second review of the plan (design review, S1 to S4) an
 - In the DICE flip-flop, node pairs joined through a conducting transmission gate (M0 with S2, M2 with S0, and likewise) are sensitive pairs for placement and for the spacing script, at 3 um.
 - Setup and hold tables carry a clock-slew axis with at least the fastest and the slowest characterised slews.
 - Every MCML logic cell, the XOR2 and the flip-flops included, carries a receiver (the loads, the 3 / 0.13 um low-impedance pair and the 0.5 / 0.13 um clamps) on each input pair, and its output pins are its tree's drains (Current-mode nets). The flip-flop's clock pair has one receiver driving the clock pairs of both latches.
-- Fan-out cells of two and four outputs come with the first block that has a net of more than one sink, and the MCML tie becomes one tail on the wire that must carry the current.
+- The fan-out cell of four outputs comes with the first block that has a net of more than two sinks, and the MCML tie becomes one tail on the wire that must carry the current.
