@@ -452,7 +452,7 @@ cascade_and2_delay stays open: the chosen gate takes 263 to 335 ps at 20 fF, slo
 
 ### The chosen AND2
 
-study_pair_and2.inc holds the AND2 as the next layout will carry it: a receiver on A and one on B (each XP 1 / 0.13 triode loads on VBP, XD 2 / 0.2 diode loads, XX 3 / 0.13 pair devices from the load node to the pin and XK 0.5 / 0.13 clamps gated at VDD beside them), the drawn tree on the receivers' outputs, and the 4 x 2 / 1 tail. The bias replica is pair_bias with a 1.75 / 0.13 device. study_pair_and2 chains eleven of them through B, each with a tie on A, and times the ten gates between their B receivers' outputs:
+study_pair_and2.inc holds the AND2 as the layout now carries it: a receiver on A and one on B (each XP 1 / 0.13 triode loads on VBP, XD 2 / 0.2 diode loads, XX 3 / 0.13 pair devices from the load node to the pin and XK 0.5 / 0.13 clamps gated at VDD beside them), the drawn tree on the receivers' outputs, and the 4 x 2 / 1 tail. The bias replica is pair_bias with a 1.75 / 0.13 device. study_pair_and2 chains eleven of them through B, each with a tie on A, and times the ten gates between their B receivers' outputs:
 
 | corner | delay per stage (ps) | swing at the tenth (V) | kept (%) | hysteresis (mV) | off-branch ratio (%) |
 |---|---|---|---|---|---|
@@ -628,15 +628,15 @@ The same bench's tail at tt, 25 C is 50.022 uA in both gates, 60.03 uW at 1.2 V.
 
 ### AND2 against the kit
 
-Typical Liberty, 60 ps input slew and 10 fF, ours at a grid point and the kit's sg13g2_and2_1 interpolated linearly in its own tables:
+Typical Liberty at 10 fF: ours at its first grid point, whose input slew is the 283 to 287 ps that a 1 fF wire gives at the cell's receiver, and the kit's sg13g2_and2_1 interpolated linearly in its own tables at the same input slew. Our arc runs from the cell's receiver to the next one's and so holds that receiver, where the kit's arc ends at its output pin:
 
 | arc | fothar_mcml_and2_1 rise / fall (ps) | sg13g2_and2_1 rise / fall (ps) |
 |---|---|---|
-| A to Y | 115.2 / 166.5 | 111.2 / 97.0 |
-| B to Y | 141.1 / 224.4 | 115.1 / 103.5 |
-| static power | 60.6 uW | 138 pW |
+| A to Y | 267.9 / 267.5 | 169.7 / 156.1 |
+| B to Y | 288.5 / 289.4 | 174.2 / 169.8 |
+| static power | 61.05 uW | 138 pW |
 
-B is 22% slower than A on a rising output and 35% on a falling one, so the later of two signals belongs on A. The AND2's area is 50.8 um2 against the kit's 9.1.
+B is 8% slower than A on either edge, so the later of two signals still belongs on A, though by less than in the voltage-mode AND2 (22 and 35%). The AND2's area is 99.8 um2 against the kit's 9.1.
 
 ## CI and budgets
 
