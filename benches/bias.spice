@@ -1,7 +1,7 @@
-* bias: two AND2 gates fed by the bias cell, one with its output high and one low, each tail measured at its own VSS and each output read by a receiver
+* bias: two AND2 gates fed by the bias cell, one with its output high and one low, each tail measured at its own VSS and each output read by a receiver; IREF from a bandgap over rppd and ITAIL a constant 10 uA
 vdd VDD 0 {vdd}
 vbias VDD_BIAS 0 {vdd}
-xbias IREF VBN VBP VDD_BIAS 0 fothar_mcml_bias_1
+xbias IREF ITAIL VBN VBP VDD_BIAS 0 fothar_mcml_bias_1
 
 * REFERENCE
 .include reference.inc
@@ -42,12 +42,13 @@ xreceive_low LY LY_N LQ LQ_N VBP VDD 0 receiver
 .control
 op
 let iref_ua = i(vsense) * 1e6
-let supply_ua = -i(vbias) * 1e6 - iref_ua
+let itail_ua = @itail[dc] * 1e6
+let supply_ua = -i(vbias) * 1e6 - iref_ua - itail_ua
 
 * OUTPUT HIGH
 let tail_ua = i(vss_high) * 1e6
 let swing_v = v(hq) - v(hq_n)
-print iref_ua supply_ua tail_ua swing_v
+print iref_ua itail_ua supply_ua tail_ua swing_v
 
 * OUTPUT LOW
 let tail_ua = i(vss_low) * 1e6

@@ -1,7 +1,7 @@
 * cascade_and2: eleven AND2 gates in a chain through B, {cload} fF on each wire, one bias cell; the eleventh only receives the tenth's output, or the first one's input swept slowly (sweep=1)
 .param cload=20 extra_true=0 extra_complement=0 sweep=0
 vdd VDD 0 {vdd}
-xbias IREF VBN VBP VDD 0 fothar_mcml_bias_1
+xbias IREF ITAIL VBN VBP VDD 0 fothar_mcml_bias_1
 
 * REFERENCE
 .include reference.inc

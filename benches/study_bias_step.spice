@@ -2,7 +2,7 @@
 .param gates=1
 vdd VDD 0 pwl(0 0 100n {vdd})
 iref IREF 0 pwl(0 0 100n 10u)
-xbias IREF VBN VBP VDD 0 fothar_mcml_bias_1
+xbias IREF ITAIL VBN VBP VDD 0 fothar_mcml_bias_1
 
 va A 0 pwl(0 0 100n {vdd})
 van A_N 0 pwl(0 0 100n {vdd - 0.5})

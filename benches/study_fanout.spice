@@ -1,7 +1,7 @@
 * study_fanout: VBN and VBP at the far end of a row of {gates} AND2 gates, after a kick and while all switch at 500 MHz
 .param gates=1 cycles=8
 vdd VDD 0 {vdd}
-xbias IREF VBN VBP VDD 0 fothar_mcml_bias_1
+xbias IREF ITAIL VBN VBP VDD 0 fothar_mcml_bias_1
 
 * REFERENCE
 .include reference.inc

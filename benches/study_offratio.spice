@@ -3,7 +3,7 @@
 vdd VDD 0 {vdd}
 vbias VDD_BIAS 0 {vdd}
 iref IREF 0 10u
-xbias IREF VBN VBP VDD_BIAS 0 fothar_mcml_bias_1
+xbias IREF ITAIL VBN VBP VDD_BIAS 0 fothar_mcml_bias_1
 
 * B high, so XLBN is the off device of the lower pair
 va A 0 {vdd}

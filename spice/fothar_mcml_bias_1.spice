@@ -1,7 +1,11 @@
-.subckt fothar_mcml_bias_1 IREF VBN VBP VDD VSS
-* REFERENCE MIRROR
+.subckt fothar_mcml_bias_1 IREF ITAIL VBN VBP VDD VSS
+* TAIL MIRROR
+* ITAIL is constant, so the tails do not follow the resistor corners.
+XP5 ITAIL ITAIL VDD VDD sg13_lv_pmos w=1u l=2u m=2
+XP2 VBN ITAIL VDD VDD sg13_lv_pmos w=1.325u l=2u m=2
+
+* SWING REFERENCE MIRROR
 XP1 IREF IREF VDD VDD sg13_lv_pmos w=1u l=2u m=2
-XP2 VBN IREF VDD VDD sg13_lv_pmos w=1.29u l=2u m=2
 XP3 VBO IREF VDD VDD sg13_lv_pmos w=1u l=2u m=2
 XP4 VCAS IREF VDD VDD sg13_lv_pmos w=0.5u l=2u
 XN2 VBN VBN VSS VSS sg13_lv_nmos w=2u l=1u

@@ -55,8 +55,8 @@ set cells::mcml {
 
 set cells::bias {
     fothar_mcml_bias_1 {
-        ports {IREF VBN VBP VDD VSS}
-        inputs {IREF}
+        ports {IREF ITAIL VBN VBP VDD VSS}
+        inputs {IREF ITAIL}
         outputs {VBN VBP}
     }
 }

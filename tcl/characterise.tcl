@@ -51,7 +51,7 @@ proc characterise::fixture {} {
     return [join [list \
         [characterise::netlist fothar_mcml_bias_1] \
         [characterise::netlist $load] \
-        "xfixture iref vbn vbp vdd_fixture vss fothar_mcml_bias_1" \
+        "xfixture iref itail vbn vbp vdd_fixture vss fothar_mcml_bias_1" \
         "vfixture vdd_fixture 0 {vdd}" \
         ".include [file join $root benches reference.inc]" \
         "vfixture_one fixture_one 0 {vdd}" \
