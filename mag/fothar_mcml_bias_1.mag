@@ -1,15 +1,16 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797766996
+timestamp 1797772344
 << checkpaint >>
-rect -2048 -2044 14240 2834
+rect -2048 -1650 15296 2834
+rect -2048 -2044 15248 -1650
 << nwell >>
-rect -48 678 12240 834
-rect 4108 340 7828 678
-rect 9710 370 12240 678
-rect 10812 350 12240 370
-rect 10812 278 11880 350
+rect -48 678 13296 834
+rect 4108 333 8882 678
+rect 10764 370 13296 678
+rect 11866 350 13296 370
+rect 11866 278 12936 350
 << nmos >>
 rect 2948 284 3148 604
 rect 3224 284 3250 604
@@ -17,33 +18,35 @@ rect 3326 284 3352 604
 rect 3428 284 3628 604
 rect 3704 284 3904 604
 rect 3940 284 3966 604
-rect 7958 204 8158 604
-rect 8234 204 8434 604
-rect 8510 204 8710 604
-rect 8888 404 8914 604
-rect 8950 404 8976 604
-rect 9036 254 9062 604
-rect 9242 204 9342 604
-rect 9418 204 9518 604
-rect 9696 144 9896 304
+rect 9012 204 9212 604
+rect 9288 204 9488 604
+rect 9564 204 9764 604
+rect 9942 404 9968 604
+rect 10004 404 10030 604
+rect 10090 254 10116 604
+rect 10296 204 10396 604
+rect 10472 204 10572 604
+rect 10750 144 10950 304
 rect 4244 96 4844 136
-rect 10014 140 10214 240
-rect 10334 140 10534 240
+rect 11068 140 11268 240
+rect 11388 140 11588 240
 << pmos >>
 rect 4238 560 4638 660
 rect 4816 460 5216 660
 rect 5292 460 5692 660
 rect 5768 460 6168 660
 rect 6244 460 6644 660
-rect 6822 402 7222 660
-rect 7298 402 7698 660
-rect 9772 500 9972 600
-rect 10014 500 10214 600
-rect 10334 500 10534 600
-rect 10576 500 10776 600
-rect 10950 340 11750 660
-rect 11854 560 11880 660
-rect 12058 460 12098 660
+rect 6822 460 7222 660
+rect 7298 460 7698 660
+rect 7876 395 8276 660
+rect 8352 395 8752 660
+rect 10826 500 11026 600
+rect 11068 500 11268 600
+rect 11388 500 11588 600
+rect 11630 500 11830 600
+rect 12006 340 12806 660
+rect 12910 560 12936 660
+rect 13114 460 13154 660
 << ndiff >>
 rect 2880 590 2948 604
 rect 2880 298 2894 590
@@ -69,64 +72,64 @@ rect 3904 284 3940 604
 rect 3966 590 4034 604
 rect 3966 298 3988 590
 rect 4020 298 4034 590
-rect 7890 590 7958 604
+rect 8944 590 9012 604
 rect 3966 284 4034 298
-rect 7890 218 7904 590
-rect 7936 218 7958 590
-rect 7890 204 7958 218
-rect 8158 590 8234 604
-rect 8158 218 8180 590
-rect 8212 218 8234 590
-rect 8158 204 8234 218
-rect 8434 590 8510 604
-rect 8434 218 8456 590
-rect 8488 218 8510 590
-rect 8434 204 8510 218
-rect 8710 590 8778 604
-rect 8710 218 8732 590
-rect 8764 218 8778 590
-rect 8820 590 8888 604
-rect 8820 418 8834 590
-rect 8866 418 8888 590
-rect 8820 404 8888 418
-rect 8914 404 8950 604
-rect 8976 404 9036 604
-rect 8990 254 9036 404
-rect 9062 590 9130 604
-rect 9062 268 9084 590
-rect 9116 268 9130 590
-rect 9062 254 9130 268
-rect 9174 590 9242 604
-rect 9174 218 9188 590
-rect 9220 218 9242 590
-rect 8710 204 8778 218
-rect 9174 204 9242 218
-rect 9342 590 9418 604
-rect 9342 218 9364 590
-rect 9396 218 9418 590
-rect 9342 204 9418 218
-rect 9518 590 9586 604
-rect 9518 218 9540 590
-rect 9572 218 9586 590
-rect 9518 204 9586 218
-rect 9628 290 9696 304
+rect 8944 218 8958 590
+rect 8990 218 9012 590
+rect 8944 204 9012 218
+rect 9212 590 9288 604
+rect 9212 218 9234 590
+rect 9266 218 9288 590
+rect 9212 204 9288 218
+rect 9488 590 9564 604
+rect 9488 218 9510 590
+rect 9542 218 9564 590
+rect 9488 204 9564 218
+rect 9764 590 9832 604
+rect 9764 218 9786 590
+rect 9818 218 9832 590
+rect 9874 590 9942 604
+rect 9874 418 9888 590
+rect 9920 418 9942 590
+rect 9874 404 9942 418
+rect 9968 404 10004 604
+rect 10030 404 10090 604
+rect 10044 254 10090 404
+rect 10116 590 10184 604
+rect 10116 268 10138 590
+rect 10170 268 10184 590
+rect 10116 254 10184 268
+rect 10228 590 10296 604
+rect 10228 218 10242 590
+rect 10274 218 10296 590
+rect 9764 204 9832 218
+rect 10228 204 10296 218
+rect 10396 590 10472 604
+rect 10396 218 10418 590
+rect 10450 218 10472 590
+rect 10396 204 10472 218
+rect 10572 590 10640 604
+rect 10572 218 10594 590
+rect 10626 218 10640 590
+rect 10572 204 10640 218
+rect 10682 290 10750 304
 rect 4170 136 4230 146
-rect 9628 158 9642 290
-rect 9674 158 9696 290
+rect 10682 158 10696 290
+rect 10728 158 10750 290
 rect 4858 136 4918 146
-rect 9628 144 9696 158
-rect 9896 290 9964 304
-rect 9896 158 9918 290
-rect 9950 158 9964 290
-rect 10014 294 10214 308
-rect 10014 262 10028 294
-rect 10200 262 10214 294
-rect 10014 240 10214 262
-rect 10334 294 10534 308
-rect 10334 262 10348 294
-rect 10520 262 10534 294
-rect 10334 240 10534 262
-rect 9896 144 9964 158
+rect 10682 144 10750 158
+rect 10950 290 11018 304
+rect 10950 158 10972 290
+rect 11004 158 11018 290
+rect 11068 294 11268 308
+rect 11068 262 11082 294
+rect 11254 262 11268 294
+rect 11068 240 11268 262
+rect 11388 294 11588 308
+rect 11388 262 11402 294
+rect 11574 262 11588 294
+rect 11388 240 11588 262
+rect 10950 144 11018 158
 rect 4170 132 4244 136
 rect 4170 100 4184 132
 rect 4216 100 4244 132
@@ -137,14 +140,14 @@ rect 4904 100 4918 132
 rect 4844 96 4918 100
 rect 4170 86 4230 96
 rect 4858 86 4918 96
-rect 10014 118 10214 140
-rect 10014 86 10028 118
-rect 10200 86 10214 118
-rect 10014 72 10214 86
-rect 10334 118 10534 140
-rect 10334 86 10348 118
-rect 10520 86 10534 118
-rect 10334 72 10534 86
+rect 11068 118 11268 140
+rect 11068 86 11082 118
+rect 11254 86 11268 118
+rect 11068 72 11268 86
+rect 11388 118 11588 140
+rect 11388 86 11402 118
+rect 11574 86 11588 118
+rect 11388 72 11588 86
 << pdiff >>
 rect 4170 646 4238 660
 rect 4170 574 4184 646
@@ -175,72 +178,84 @@ rect 6644 474 6666 646
 rect 6698 474 6712 646
 rect 6644 460 6712 474
 rect 6754 646 6822 660
-rect 6754 416 6768 646
-rect 6800 416 6822 646
-rect 6754 402 6822 416
+rect 6754 474 6768 646
+rect 6800 474 6822 646
+rect 6754 460 6822 474
 rect 7222 646 7298 660
-rect 7222 416 7244 646
-rect 7276 416 7298 646
-rect 7222 402 7298 416
+rect 7222 474 7244 646
+rect 7276 474 7298 646
+rect 7222 460 7298 474
 rect 7698 646 7766 660
-rect 7698 416 7720 646
-rect 7752 416 7766 646
-rect 9772 654 9972 668
-rect 9772 622 9786 654
-rect 9958 622 9972 654
-rect 7698 402 7766 416
-rect 9772 600 9972 622
-rect 10014 654 10214 668
-rect 10014 622 10028 654
-rect 10200 622 10214 654
-rect 10014 600 10214 622
-rect 10334 654 10534 668
-rect 10334 622 10348 654
-rect 10520 622 10534 654
-rect 10334 600 10534 622
-rect 10576 654 10776 668
-rect 12130 660 12166 684
-rect 10576 622 10590 654
-rect 10762 622 10776 654
-rect 10576 600 10776 622
-rect 10882 646 10950 660
-rect 9772 478 9972 500
-rect 9772 446 9786 478
-rect 9958 446 9972 478
-rect 9772 432 9972 446
-rect 10014 478 10214 500
-rect 10014 446 10028 478
-rect 10200 446 10214 478
-rect 10014 432 10214 446
-rect 10334 478 10534 500
-rect 10334 446 10348 478
-rect 10520 446 10534 478
-rect 10334 432 10534 446
-rect 10576 478 10776 500
-rect 10576 446 10590 478
-rect 10762 446 10776 478
-rect 10576 432 10776 446
-rect 10882 354 10896 646
-rect 10928 354 10950 646
-rect 10882 340 10950 354
-rect 11750 646 11854 660
-rect 11750 354 11772 646
-rect 11804 560 11854 646
-rect 11880 646 11948 660
-rect 11880 574 11902 646
-rect 11934 574 11948 646
-rect 11880 560 11948 574
-rect 11990 646 12058 660
-rect 11804 354 11818 560
-rect 11750 340 11818 354
-rect 11990 474 12004 646
-rect 12036 474 12058 646
-rect 11990 460 12058 474
-rect 12098 646 12166 660
-rect 12098 474 12120 646
-rect 12152 474 12166 646
-rect 12098 460 12166 474
-rect 12130 436 12166 460
+rect 7698 474 7720 646
+rect 7752 474 7766 646
+rect 7698 460 7766 474
+rect 7808 646 7876 660
+rect 7808 409 7822 646
+rect 7854 409 7876 646
+rect 7808 395 7876 409
+rect 8276 646 8352 660
+rect 8276 409 8298 646
+rect 8330 409 8352 646
+rect 8276 395 8352 409
+rect 8752 646 8820 660
+rect 8752 409 8774 646
+rect 8806 409 8820 646
+rect 10826 654 11026 668
+rect 10826 622 10840 654
+rect 11012 622 11026 654
+rect 8752 395 8820 409
+rect 10826 600 11026 622
+rect 11068 654 11268 668
+rect 11068 622 11082 654
+rect 11254 622 11268 654
+rect 11068 600 11268 622
+rect 11388 654 11588 668
+rect 11388 622 11402 654
+rect 11574 622 11588 654
+rect 11388 600 11588 622
+rect 11630 654 11830 668
+rect 13186 660 13222 684
+rect 11630 622 11644 654
+rect 11816 622 11830 654
+rect 11630 600 11830 622
+rect 11938 646 12006 660
+rect 10826 478 11026 500
+rect 10826 446 10840 478
+rect 11012 446 11026 478
+rect 10826 432 11026 446
+rect 11068 478 11268 500
+rect 11068 446 11082 478
+rect 11254 446 11268 478
+rect 11068 432 11268 446
+rect 11388 478 11588 500
+rect 11388 446 11402 478
+rect 11574 446 11588 478
+rect 11388 432 11588 446
+rect 11630 478 11830 500
+rect 11630 446 11644 478
+rect 11816 446 11830 478
+rect 11630 432 11830 446
+rect 11938 354 11952 646
+rect 11984 354 12006 646
+rect 11938 340 12006 354
+rect 12806 646 12910 660
+rect 12806 354 12828 646
+rect 12860 560 12910 646
+rect 12936 646 13004 660
+rect 12936 574 12958 646
+rect 12990 574 13004 646
+rect 12936 560 13004 574
+rect 13046 646 13114 660
+rect 12860 354 12874 560
+rect 12806 340 12874 354
+rect 13046 474 13060 646
+rect 13092 474 13114 646
+rect 13046 460 13114 474
+rect 13154 646 13222 660
+rect 13154 474 13176 646
+rect 13208 474 13222 646
+rect 13154 460 13222 474
+rect 13186 436 13222 460
 << ndiffc >>
 rect 2894 298 2926 590
 rect 3170 298 3202 590
@@ -248,23 +263,23 @@ rect 3272 298 3304 590
 rect 3374 298 3406 590
 rect 3650 298 3682 590
 rect 3988 298 4020 590
-rect 7904 218 7936 590
-rect 8180 218 8212 590
-rect 8456 218 8488 590
-rect 8732 218 8764 590
-rect 8834 418 8866 590
-rect 9084 268 9116 590
-rect 9188 218 9220 590
-rect 9364 218 9396 590
-rect 9540 218 9572 590
-rect 9642 158 9674 290
-rect 9918 158 9950 290
-rect 10028 262 10200 294
-rect 10348 262 10520 294
+rect 8958 218 8990 590
+rect 9234 218 9266 590
+rect 9510 218 9542 590
+rect 9786 218 9818 590
+rect 9888 418 9920 590
+rect 10138 268 10170 590
+rect 10242 218 10274 590
+rect 10418 218 10450 590
+rect 10594 218 10626 590
+rect 10696 158 10728 290
+rect 10972 158 11004 290
+rect 11082 262 11254 294
+rect 11402 262 11574 294
 rect 4184 100 4216 132
 rect 4872 100 4904 132
-rect 10028 86 10200 118
-rect 10348 86 10520 118
+rect 11082 86 11254 118
+rect 11402 86 11574 118
 << pdiffc >>
 rect 4184 574 4216 646
 rect 4660 574 4692 646
@@ -273,24 +288,27 @@ rect 5238 474 5270 646
 rect 5714 474 5746 646
 rect 6190 474 6222 646
 rect 6666 474 6698 646
-rect 6768 416 6800 646
-rect 7244 416 7276 646
-rect 7720 416 7752 646
-rect 9786 622 9958 654
-rect 10028 622 10200 654
-rect 10348 622 10520 654
-rect 10590 622 10762 654
-rect 9786 446 9958 478
-rect 10028 446 10200 478
-rect 10348 446 10520 478
-rect 10590 446 10762 478
-rect 10896 354 10928 646
-rect 11772 354 11804 646
-rect 11902 574 11934 646
-rect 12004 474 12036 646
-rect 12120 474 12152 646
+rect 6768 474 6800 646
+rect 7244 474 7276 646
+rect 7720 474 7752 646
+rect 7822 409 7854 646
+rect 8298 409 8330 646
+rect 8774 409 8806 646
+rect 10840 622 11012 654
+rect 11082 622 11254 654
+rect 11402 622 11574 654
+rect 11644 622 11816 654
+rect 10840 446 11012 478
+rect 11082 446 11254 478
+rect 11402 446 11574 478
+rect 11644 446 11816 478
+rect 11952 354 11984 646
+rect 12828 354 12860 646
+rect 12958 574 12990 646
+rect 13060 474 13092 646
+rect 13176 474 13208 646
 << psubdiff >>
-rect 0 16 12192 30
+rect 0 16 13248 30
 rect 0 -16 32 16
 rect 64 -16 128 16
 rect 160 -16 224 16
@@ -418,10 +436,21 @@ rect 11776 -16 11840 16
 rect 11872 -16 11936 16
 rect 11968 -16 12032 16
 rect 12064 -16 12128 16
-rect 12160 -16 12192 16
-rect 0 -30 12192 -16
+rect 12160 -16 12224 16
+rect 12256 -16 12320 16
+rect 12352 -16 12416 16
+rect 12448 -16 12512 16
+rect 12544 -16 12608 16
+rect 12640 -16 12704 16
+rect 12736 -16 12800 16
+rect 12832 -16 12896 16
+rect 12928 -16 12992 16
+rect 13024 -16 13088 16
+rect 13120 -16 13184 16
+rect 13216 -16 13248 16
+rect 0 -30 13248 -16
 << nsubdiff >>
-rect 0 772 12192 786
+rect 0 772 13248 786
 rect 0 740 32 772
 rect 64 740 128 772
 rect 160 740 224 772
@@ -549,8 +578,19 @@ rect 11776 740 11840 772
 rect 11872 740 11936 772
 rect 11968 740 12032 772
 rect 12064 740 12128 772
-rect 12160 740 12192 772
-rect 0 726 12192 740
+rect 12160 740 12224 772
+rect 12256 740 12320 772
+rect 12352 740 12416 772
+rect 12448 740 12512 772
+rect 12544 740 12608 772
+rect 12640 740 12704 772
+rect 12736 740 12800 772
+rect 12832 740 12896 772
+rect 12928 740 12992 772
+rect 13024 740 13088 772
+rect 13120 740 13184 772
+rect 13216 740 13248 772
+rect 0 726 13248 740
 << psubdiffcont >>
 rect 32 -16 64 16
 rect 128 -16 160 16
@@ -679,6 +719,17 @@ rect 11840 -16 11872 16
 rect 11936 -16 11968 16
 rect 12032 -16 12064 16
 rect 12128 -16 12160 16
+rect 12224 -16 12256 16
+rect 12320 -16 12352 16
+rect 12416 -16 12448 16
+rect 12512 -16 12544 16
+rect 12608 -16 12640 16
+rect 12704 -16 12736 16
+rect 12800 -16 12832 16
+rect 12896 -16 12928 16
+rect 12992 -16 13024 16
+rect 13088 -16 13120 16
+rect 13184 -16 13216 16
 << nsubdiffcont >>
 rect 32 740 64 772
 rect 128 740 160 772
@@ -807,6 +858,17 @@ rect 11840 740 11872 772
 rect 11936 740 11968 772
 rect 12032 740 12064 772
 rect 12128 740 12160 772
+rect 12224 740 12256 772
+rect 12320 740 12352 772
+rect 12416 740 12448 772
+rect 12512 740 12544 772
+rect 12608 740 12640 772
+rect 12704 740 12736 772
+rect 12800 740 12832 772
+rect 12896 740 12928 772
+rect 12992 740 13024 772
+rect 13088 740 13120 772
+rect 13184 740 13216 772
 << poly >>
 rect 3018 668 3078 682
 rect 120 608 206 642
@@ -840,7 +902,9 @@ rect 5768 660 6168 696
 rect 6244 660 6644 696
 rect 6822 660 7222 696
 rect 7298 660 7698 696
-rect 8028 668 8088 682
+rect 7876 660 8276 696
+rect 8352 660 8752 696
+rect 9082 668 9142 682
 rect 3820 636 3904 640
 rect 3704 604 3904 636
 rect 3940 604 3966 640
@@ -866,48 +930,54 @@ rect 4816 388 5216 460
 rect 5292 388 5692 460
 rect 5768 388 6168 460
 rect 6244 388 6644 460
-rect 8028 640 8042 668
-rect 7958 636 8042 640
-rect 8074 640 8088 668
-rect 8304 668 8364 682
-rect 8304 640 8318 668
-rect 8074 636 8158 640
-rect 7958 604 8158 636
-rect 8234 636 8318 640
-rect 8350 640 8364 668
-rect 8580 668 8640 682
-rect 8580 640 8594 668
-rect 8350 636 8434 640
-rect 8234 604 8434 636
-rect 8510 636 8594 640
-rect 8626 640 8640 668
-rect 8888 668 9062 682
-rect 8626 636 8710 640
-rect 8510 604 8710 636
-rect 8888 636 8959 668
-rect 8991 636 9062 668
-rect 9262 668 9322 682
-rect 9262 640 9276 668
-rect 8888 618 9062 636
-rect 8888 604 8914 618
-rect 8950 604 8976 618
-rect 9036 604 9062 618
-rect 9242 636 9276 640
-rect 9308 640 9322 668
-rect 9438 668 9498 682
-rect 9438 640 9452 668
-rect 9308 636 9342 640
-rect 9242 604 9342 636
-rect 9418 636 9452 640
-rect 9484 640 9498 668
-rect 9484 636 9518 640
-rect 9418 604 9518 636
-rect 6822 388 7222 402
-rect 7298 388 7698 402
-rect 4238 374 7698 388
+rect 4238 374 6644 388
 rect 4238 342 5238 374
-rect 5270 342 7698 374
-rect 4238 328 7698 342
+rect 5270 342 6644 374
+rect 4238 328 6644 342
+rect 6822 381 7222 460
+rect 7298 381 7698 460
+rect 9082 640 9096 668
+rect 9012 636 9096 640
+rect 9128 640 9142 668
+rect 9358 668 9418 682
+rect 9358 640 9372 668
+rect 9128 636 9212 640
+rect 9012 604 9212 636
+rect 9288 636 9372 640
+rect 9404 640 9418 668
+rect 9634 668 9694 682
+rect 9634 640 9648 668
+rect 9404 636 9488 640
+rect 9288 604 9488 636
+rect 9564 636 9648 640
+rect 9680 640 9694 668
+rect 9942 668 10116 682
+rect 9680 636 9764 640
+rect 9564 604 9764 636
+rect 9942 636 10013 668
+rect 10045 636 10116 668
+rect 10316 668 10376 682
+rect 10316 640 10330 668
+rect 9942 618 10116 636
+rect 9942 604 9968 618
+rect 10004 604 10030 618
+rect 10090 604 10116 618
+rect 10296 636 10330 640
+rect 10362 640 10376 668
+rect 10492 668 10552 682
+rect 10492 640 10506 668
+rect 10362 636 10396 640
+rect 10296 604 10396 636
+rect 10472 636 10506 640
+rect 10538 640 10552 668
+rect 10538 636 10572 640
+rect 10472 604 10572 636
+rect 7876 381 8276 395
+rect 8352 381 8752 395
+rect 6822 367 8752 381
+rect 6822 335 7244 367
+rect 7276 335 8752 367
+rect 6822 321 8752 335
 rect 2948 248 3148 284
 rect 3224 266 3250 284
 rect 3326 266 3352 284
@@ -930,60 +1000,60 @@ rect 3940 206 4034 220
 rect 2656 168 2696 200
 rect 2728 168 2742 200
 rect 4280 200 4340 214
-rect 8888 368 8914 404
-rect 8950 368 8976 404
-rect 9036 218 9062 254
-rect 10950 660 11750 696
-rect 11854 660 11880 696
-rect 12058 660 12098 696
-rect 9698 566 9772 600
-rect 9698 534 9712 566
-rect 9744 534 9772 566
-rect 9698 500 9772 534
-rect 9972 500 10014 600
-rect 10214 500 10250 600
-rect 10298 500 10334 600
-rect 10534 500 10576 600
-rect 10776 566 10850 600
-rect 10776 534 10804 566
-rect 10836 534 10850 566
-rect 10776 500 10850 534
-rect 9696 304 9896 340
-rect 10950 326 11750 340
-rect 11854 326 11880 560
-rect 12058 426 12098 460
-rect 12048 412 12108 426
-rect 12048 380 12062 412
-rect 12094 380 12108 412
-rect 12048 366 12108 380
-rect 10950 312 11880 326
+rect 9942 368 9968 404
+rect 10004 368 10030 404
+rect 10090 218 10116 254
+rect 12006 660 12806 696
+rect 12910 660 12936 696
+rect 13114 660 13154 696
+rect 10752 566 10826 600
+rect 10752 534 10766 566
+rect 10798 534 10826 566
+rect 10752 500 10826 534
+rect 11026 500 11068 600
+rect 11268 500 11304 600
+rect 11352 500 11388 600
+rect 11588 500 11630 600
+rect 11830 566 11904 600
+rect 11830 534 11858 566
+rect 11890 534 11904 566
+rect 11830 500 11904 534
+rect 10750 304 10950 340
+rect 12006 326 12806 340
+rect 12910 326 12936 560
+rect 13114 426 13154 460
+rect 13104 412 13164 426
+rect 13104 380 13118 412
+rect 13150 380 13164 412
+rect 13104 366 13164 380
+rect 12006 312 12936 326
 rect 4280 172 4294 200
 rect 2656 134 2742 168
 rect 4244 168 4294 172
 rect 4326 172 4340 200
 rect 4326 168 4844 172
-rect 7958 168 8158 204
-rect 8234 168 8434 204
-rect 8510 168 8710 204
-rect 9242 168 9342 204
-rect 9418 168 9518 204
+rect 9012 168 9212 204
+rect 9288 168 9488 204
+rect 9564 168 9764 204
+rect 10296 168 10396 204
+rect 10472 168 10572 204
 rect 4244 136 4844 168
-rect 10950 280 11312 312
-rect 11344 280 11880 312
-rect 10950 266 11880 280
-rect 9696 112 9896 144
-rect 9978 140 10014 240
-rect 10214 206 10334 240
-rect 10214 174 10258 206
-rect 10290 174 10334 206
-rect 10214 140 10334 174
-rect 10534 140 10570 240
-rect 9696 108 9780 112
+rect 12006 280 12368 312
+rect 12400 280 12936 312
+rect 12006 266 12936 280
+rect 10750 112 10950 144
+rect 11032 140 11068 240
+rect 11268 206 11388 240
+rect 11268 174 11312 206
+rect 11344 174 11388 206
+rect 11268 140 11388 174
+rect 11588 140 11624 240
+rect 10750 108 10834 112
 rect 4244 60 4844 96
-rect 9766 80 9780 108
-rect 9812 108 9896 112
-rect 9812 80 9826 108
-rect 9766 66 9826 80
+rect 10820 80 10834 108
+rect 10866 108 10950 112
+rect 10866 80 10880 108
+rect 10820 66 10880 80
 << polycont >>
 rect 134 576 166 608
 rect 2696 576 2728 608
@@ -994,31 +1064,32 @@ rect 134 440 166 472
 rect 2696 440 2728 472
 rect 134 304 166 336
 rect 2696 304 2728 336
-rect 8042 636 8074 668
-rect 8318 636 8350 668
-rect 8594 636 8626 668
-rect 8959 636 8991 668
-rect 9276 636 9308 668
-rect 9452 636 9484 668
 rect 5238 342 5270 374
+rect 9096 636 9128 668
+rect 9372 636 9404 668
+rect 9648 636 9680 668
+rect 10013 636 10045 668
+rect 10330 636 10362 668
+rect 10506 636 10538 668
+rect 7244 335 7276 367
 rect 134 168 166 200
 rect 3272 220 3304 252
 rect 3988 220 4020 252
 rect 2696 168 2728 200
-rect 9712 534 9744 566
-rect 10804 534 10836 566
-rect 12062 380 12094 412
+rect 10766 534 10798 566
+rect 11858 534 11890 566
+rect 13118 380 13150 412
 rect 4294 168 4326 200
-rect 11312 280 11344 312
-rect 10258 174 10290 206
-rect 9780 80 9812 112
+rect 12368 280 12400 312
+rect 11312 174 11344 206
+rect 10834 80 10866 112
 << ppolyres >>
 rect 206 542 2656 642
 rect 206 406 2656 506
 rect 206 270 2656 370
 rect 206 134 2656 234
 << metal1 >>
-rect 0 772 12192 800
+rect 0 772 13248 800
 rect 0 740 32 772
 rect 64 740 128 772
 rect 160 740 224 772
@@ -1146,8 +1217,19 @@ rect 11776 740 11840 772
 rect 11872 740 11936 772
 rect 11968 740 12032 772
 rect 12064 740 12128 772
-rect 12160 740 12192 772
-rect 0 712 12192 740
+rect 12160 740 12224 772
+rect 12256 740 12320 772
+rect 12352 740 12416 772
+rect 12448 740 12512 772
+rect 12544 740 12608 772
+rect 12640 740 12704 772
+rect 12736 740 12800 772
+rect 12832 740 12896 772
+rect 12928 740 12992 772
+rect 13024 740 13088 772
+rect 13120 740 13184 772
+rect 13216 740 13248 772
+rect 0 712 13248 740
 rect 2686 608 2738 712
 rect 3022 636 3032 668
 rect 3064 636 3512 668
@@ -1227,7 +1309,9 @@ rect 6190 646 6222 656
 rect 6190 458 6222 474
 rect 6666 646 6698 712
 rect 6666 464 6698 474
-rect 6768 646 6800 656
+rect 6768 646 6800 712
+rect 6768 464 6800 474
+rect 7244 646 7276 656
 rect 6177 457 6235 458
 rect 6177 417 6186 457
 rect 6226 417 6235 457
@@ -1237,31 +1321,39 @@ rect 5224 342 5238 374
 rect 5270 342 5284 374
 rect 5224 326 5284 342
 rect 6190 206 6222 416
-rect 6768 276 6800 416
-rect 7244 646 7276 712
-rect 8949 668 9001 712
-rect 7244 406 7276 416
-rect 7720 646 7752 656
-rect 7720 276 7752 416
-rect 7904 636 8042 668
-rect 8074 636 8318 668
-rect 8350 636 8594 668
-rect 8626 636 8636 668
-rect 8949 636 8959 668
-rect 8991 636 9001 668
-rect 9264 636 9276 668
-rect 9308 636 9320 668
-rect 7904 590 7936 636
-rect 6768 244 7904 276
-rect 7904 208 7936 218
-rect 8180 590 8212 600
-rect 8456 590 8488 600
-rect 8443 289 8456 290
-rect 8732 590 8764 600
-rect 8488 289 8501 290
-rect 8443 249 8452 289
-rect 8492 249 8501 289
-rect 8443 248 8456 249
+rect 7244 383 7276 474
+rect 7720 646 7752 712
+rect 7720 464 7752 474
+rect 7822 646 7854 712
+rect 7822 399 7854 409
+rect 8298 646 8330 656
+rect 7230 367 7290 383
+rect 7230 335 7244 367
+rect 7276 335 7290 367
+rect 7230 319 7290 335
+rect 8298 276 8330 409
+rect 8774 646 8806 712
+rect 10003 668 10055 712
+rect 8774 399 8806 409
+rect 8958 636 9096 668
+rect 9128 636 9372 668
+rect 9404 636 9648 668
+rect 9680 636 9690 668
+rect 10003 636 10013 668
+rect 10045 636 10055 668
+rect 10318 636 10330 668
+rect 10362 636 10374 668
+rect 8958 590 8990 636
+rect 8298 244 8958 276
+rect 8958 208 8990 218
+rect 9234 590 9266 600
+rect 9510 590 9542 600
+rect 9497 289 9510 290
+rect 9786 590 9818 600
+rect 9542 289 9555 290
+rect 9497 249 9506 289
+rect 9546 249 9555 289
+rect 9497 248 9510 249
 rect 4281 205 4339 206
 rect 4281 200 4290 205
 rect 4184 168 4290 200
@@ -1278,146 +1370,146 @@ rect 4216 100 4226 132
 rect 4862 100 4872 132
 rect 4904 100 4914 132
 rect 4872 44 4904 100
-rect 8180 44 8212 218
-rect 8488 248 8501 249
-rect 8456 208 8488 218
-rect 8834 590 8866 600
-rect 8834 290 8866 418
-rect 9084 590 9116 600
-rect 9071 373 9084 374
-rect 9188 590 9220 600
-rect 9175 457 9188 458
-rect 9264 542 9320 636
-rect 9440 636 9452 668
-rect 9484 636 9496 668
-rect 9364 590 9396 600
-rect 9263 541 9321 542
-rect 9263 501 9272 541
-rect 9312 501 9321 541
-rect 9263 500 9321 501
-rect 9220 457 9233 458
-rect 9175 417 9184 457
-rect 9224 417 9233 457
-rect 9175 416 9188 417
-rect 9116 373 9129 374
-rect 9071 333 9080 373
-rect 9120 333 9129 373
-rect 9071 332 9084 333
-rect 8821 289 8879 290
-rect 8821 249 8830 289
-rect 8870 249 8879 289
-rect 9116 332 9129 333
-rect 9084 258 9116 268
-rect 8821 248 8879 249
-rect 8732 44 8764 218
-rect 9220 416 9233 417
-rect 9351 289 9364 290
-rect 9440 374 9496 636
-rect 9776 654 9968 712
-rect 9776 622 9786 654
-rect 9958 622 9968 654
-rect 10018 654 10210 712
-rect 10018 622 10028 654
-rect 10200 622 10210 654
-rect 10338 654 10530 712
-rect 10338 622 10348 654
-rect 10520 622 10530 654
-rect 10580 654 10772 712
-rect 10580 622 10590 654
-rect 10762 622 10772 654
-rect 10896 646 10928 712
-rect 9540 590 9572 600
-rect 9439 373 9497 374
-rect 9439 333 9448 373
-rect 9488 333 9497 373
-rect 9439 332 9497 333
-rect 9396 289 9409 290
-rect 9351 249 9360 289
-rect 9400 249 9409 289
-rect 9351 248 9364 249
-rect 9188 208 9220 218
-rect 9396 248 9409 249
-rect 9364 208 9396 218
-rect 9572 534 9712 566
-rect 9744 534 9754 566
-rect 9702 478 9754 534
-rect 10794 534 10804 566
-rect 10836 534 10846 566
-rect 10794 478 10846 534
-rect 9702 446 9786 478
-rect 9958 446 9968 478
-rect 10018 446 10028 478
-rect 10200 446 10210 478
-rect 10338 446 10348 478
-rect 10520 446 10530 478
-rect 10580 446 10590 478
-rect 10762 446 10846 478
-rect 9642 290 9674 300
-rect 9918 290 9950 300
-rect 10074 294 10126 446
-rect 10338 294 10390 446
-rect 10645 417 10654 446
-rect 10694 417 10703 446
-rect 10645 416 10703 417
-rect 10896 344 10928 354
-rect 11772 646 11804 712
-rect 11902 646 11934 656
-rect 12004 646 12036 656
-rect 11934 600 12004 632
-rect 11902 564 11934 574
-rect 12004 427 12036 474
-rect 12120 646 12152 712
-rect 12120 464 12152 474
-rect 12004 412 12108 427
-rect 12004 380 12062 412
-rect 12094 380 12108 412
-rect 12004 374 12108 380
-rect 11772 344 11804 354
-rect 11991 373 12108 374
-rect 11991 333 12000 373
-rect 12040 365 12108 373
-rect 12040 333 12049 365
-rect 11991 332 12049 333
-rect 11298 312 11358 328
-rect 9629 289 9642 290
-rect 9674 289 9687 290
-rect 9629 249 9638 289
-rect 9678 249 9687 289
-rect 9629 248 9642 249
-rect 9540 208 9572 218
-rect 9674 248 9687 249
-rect 9767 205 9825 206
-rect 9767 165 9776 205
-rect 9816 165 9825 205
-rect 9767 164 9825 165
-rect 9642 148 9674 158
-rect 9768 112 9824 164
-rect 9768 80 9780 112
-rect 9812 80 9824 112
-rect 10018 262 10028 294
-rect 10200 262 10210 294
-rect 10248 262 10348 294
-rect 10520 262 10530 294
-rect 11298 280 11312 312
-rect 11344 280 11358 312
-rect 10071 249 10080 262
-rect 10120 249 10129 262
-rect 10071 248 10129 249
-rect 10248 206 10300 262
-rect 10248 174 10258 206
-rect 10290 174 10300 206
-rect 9918 44 9950 158
-rect 11298 121 11358 280
-rect 10018 86 10028 118
-rect 10200 86 10210 118
-rect 10018 44 10210 86
-rect 10338 86 10348 118
-rect 10520 86 10530 118
-rect 10338 44 10530 86
-rect 11298 81 11308 121
-rect 11348 81 11358 121
-rect 11298 80 11358 81
-rect 0 16 12192 44
+rect 9234 44 9266 218
+rect 9542 248 9555 249
+rect 9510 208 9542 218
+rect 9888 590 9920 600
+rect 9888 290 9920 418
+rect 10138 590 10170 600
+rect 10125 373 10138 374
+rect 10242 590 10274 600
+rect 10229 457 10242 458
+rect 10318 542 10374 636
+rect 10494 636 10506 668
+rect 10538 636 10550 668
+rect 10418 590 10450 600
+rect 10317 541 10375 542
+rect 10317 501 10326 541
+rect 10366 501 10375 541
+rect 10317 500 10375 501
+rect 10274 457 10287 458
+rect 10229 417 10238 457
+rect 10278 417 10287 457
+rect 10229 416 10242 417
+rect 10170 373 10183 374
+rect 10125 333 10134 373
+rect 10174 333 10183 373
+rect 10125 332 10138 333
+rect 9875 289 9933 290
+rect 9875 249 9884 289
+rect 9924 249 9933 289
+rect 10170 332 10183 333
+rect 10138 258 10170 268
+rect 9875 248 9933 249
+rect 9786 44 9818 218
+rect 10274 416 10287 417
+rect 10405 289 10418 290
+rect 10494 374 10550 636
+rect 10830 654 11022 712
+rect 10830 622 10840 654
+rect 11012 622 11022 654
+rect 11072 654 11264 712
+rect 11072 622 11082 654
+rect 11254 622 11264 654
+rect 11392 654 11584 712
+rect 11392 622 11402 654
+rect 11574 622 11584 654
+rect 11634 654 11826 712
+rect 11634 622 11644 654
+rect 11816 622 11826 654
+rect 11952 646 11984 712
+rect 10594 590 10626 600
+rect 10493 373 10551 374
+rect 10493 333 10502 373
+rect 10542 333 10551 373
+rect 10493 332 10551 333
+rect 10450 289 10463 290
+rect 10405 249 10414 289
+rect 10454 249 10463 289
+rect 10405 248 10418 249
+rect 10242 208 10274 218
+rect 10450 248 10463 249
+rect 10418 208 10450 218
+rect 10626 534 10766 566
+rect 10798 534 10808 566
+rect 10756 478 10808 534
+rect 11848 534 11858 566
+rect 11890 534 11900 566
+rect 11848 478 11900 534
+rect 10756 446 10840 478
+rect 11012 446 11022 478
+rect 11072 446 11082 478
+rect 11254 446 11264 478
+rect 11392 446 11402 478
+rect 11574 446 11584 478
+rect 11634 446 11644 478
+rect 11816 446 11900 478
+rect 10696 290 10728 300
+rect 10972 290 11004 300
+rect 11128 294 11180 446
+rect 11392 294 11444 446
+rect 11699 417 11708 446
+rect 11748 417 11757 446
+rect 11699 416 11757 417
+rect 11952 344 11984 354
+rect 12828 646 12860 712
+rect 12958 646 12990 656
+rect 13060 646 13092 656
+rect 12990 600 13060 632
+rect 12958 564 12990 574
+rect 13060 427 13092 474
+rect 13176 646 13208 712
+rect 13176 464 13208 474
+rect 13060 412 13164 427
+rect 13060 380 13118 412
+rect 13150 380 13164 412
+rect 13060 374 13164 380
+rect 12828 344 12860 354
+rect 13047 373 13164 374
+rect 13047 333 13056 373
+rect 13096 365 13164 373
+rect 13096 333 13105 365
+rect 13047 332 13105 333
+rect 12354 312 12414 328
+rect 10683 289 10696 290
+rect 10728 289 10741 290
+rect 10683 249 10692 289
+rect 10732 249 10741 289
+rect 10683 248 10696 249
+rect 10594 208 10626 218
+rect 10728 248 10741 249
+rect 10821 205 10879 206
+rect 10821 165 10830 205
+rect 10870 165 10879 205
+rect 10821 164 10879 165
+rect 10696 148 10728 158
+rect 10822 112 10878 164
+rect 10822 80 10834 112
+rect 10866 80 10878 112
+rect 11072 262 11082 294
+rect 11254 262 11264 294
+rect 11302 262 11402 294
+rect 11574 262 11584 294
+rect 12354 280 12368 312
+rect 12400 280 12414 312
+rect 11125 249 11134 262
+rect 11174 249 11183 262
+rect 11125 248 11183 249
+rect 11302 206 11354 262
+rect 11302 174 11312 206
+rect 11344 174 11354 206
+rect 10972 44 11004 158
+rect 12354 121 12414 280
+rect 11072 86 11082 118
+rect 11254 86 11264 118
+rect 11072 44 11264 86
+rect 11392 86 11402 118
+rect 11574 86 11584 118
+rect 11392 44 11584 86
+rect 12354 81 12364 121
+rect 12404 81 12414 121
+rect 12354 80 12414 81
+rect 0 16 13248 44
 rect 0 -16 32 16
 rect 64 -16 128 16
 rect 160 -16 224 16
@@ -1545,8 +1637,19 @@ rect 11776 -16 11840 16
 rect 11872 -16 11936 16
 rect 11968 -16 12032 16
 rect 12064 -16 12128 16
-rect 12160 -16 12192 16
-rect 0 -44 12192 -16
+rect 12160 -16 12224 16
+rect 12256 -16 12320 16
+rect 12352 -16 12416 16
+rect 12448 -16 12512 16
+rect 12544 -16 12608 16
+rect 12640 -16 12704 16
+rect 12736 -16 12800 16
+rect 12832 -16 12896 16
+rect 12928 -16 12992 16
+rect 13024 -16 13088 16
+rect 13120 -16 13184 16
+rect 13216 -16 13248 16
+rect 0 -44 13248 -16
 << via1 >>
 rect 2692 200 2732 205
 rect 2692 168 2696 200
@@ -1562,47 +1665,47 @@ rect 3988 417 4020 457
 rect 4020 417 4024 457
 rect 3984 165 4024 205
 rect 6186 417 6226 457
-rect 8452 249 8456 289
-rect 8456 249 8488 289
-rect 8488 249 8492 289
+rect 9506 249 9510 289
+rect 9510 249 9542 289
+rect 9542 249 9546 289
 rect 4290 200 4330 205
 rect 4290 168 4294 200
 rect 4294 168 4326 200
 rect 4326 168 4330 200
 rect 4290 165 4330 168
 rect 6186 165 6226 205
-rect 9272 501 9312 541
-rect 9184 417 9188 457
-rect 9188 417 9220 457
-rect 9220 417 9224 457
-rect 9080 333 9084 373
-rect 9084 333 9116 373
-rect 9116 333 9120 373
-rect 8830 249 8870 289
-rect 9448 333 9488 373
-rect 9360 249 9364 289
-rect 9364 249 9396 289
-rect 9396 249 9400 289
-rect 10654 446 10694 457
-rect 10654 417 10694 446
-rect 12000 333 12040 373
-rect 9638 249 9642 289
-rect 9642 249 9674 289
-rect 9674 249 9678 289
-rect 9776 165 9816 205
-rect 10080 262 10120 289
-rect 10080 249 10120 262
-rect 11308 81 11348 121
+rect 10326 501 10366 541
+rect 10238 417 10242 457
+rect 10242 417 10274 457
+rect 10274 417 10278 457
+rect 10134 333 10138 373
+rect 10138 333 10170 373
+rect 10170 333 10174 373
+rect 9884 249 9924 289
+rect 10502 333 10542 373
+rect 10414 249 10418 289
+rect 10418 249 10450 289
+rect 10450 249 10454 289
+rect 11708 446 11748 457
+rect 11708 417 11748 446
+rect 13056 333 13096 373
+rect 10692 249 10696 289
+rect 10696 249 10728 289
+rect 10728 249 10732 289
+rect 10830 165 10870 205
+rect 11134 262 11174 289
+rect 11134 249 11174 262
+rect 12364 81 12404 121
 << metal2 >>
 rect 2692 541 2732 542
 rect 3259 541 3317 542
-rect 9263 541 9321 542
+rect 10317 541 10375 542
 rect 2683 501 3268 541
-rect 3308 501 9272 541
-rect 9312 501 9321 541
+rect 3308 501 10326 541
+rect 10366 501 10375 541
 rect 2692 206 2732 501
 rect 3259 500 3317 501
-rect 9263 500 9321 501
+rect 10317 500 10375 501
 rect 3975 457 4033 458
 rect 6177 457 6235 458
 rect 3975 417 3984 457
@@ -1610,41 +1713,41 @@ rect 4024 417 6186 457
 rect 6226 417 6235 457
 rect 3975 416 4033 417
 rect 6177 416 6235 417
-rect 9175 457 9233 458
-rect 10645 457 10703 458
-rect 9175 417 9184 457
-rect 9224 417 10654 457
-rect 10694 417 10703 457
-rect 9175 416 9233 417
-rect 10645 416 10703 417
-rect 9071 373 9129 374
-rect 9439 373 9497 374
-rect 11991 373 12049 374
-rect 9071 333 9080 373
-rect 9120 333 9448 373
-rect 9488 333 12000 373
-rect 12040 333 12049 373
-rect 9071 332 9129 333
-rect 9439 332 9497 333
-rect 11991 332 12049 333
-rect 8443 289 8501 290
-rect 8821 289 8879 290
-rect 8443 249 8452 289
-rect 8492 249 8830 289
-rect 8870 249 8879 289
-rect 8443 248 8501 249
-rect 8821 248 8879 249
-rect 9351 289 9409 290
-rect 9629 289 9687 290
-rect 9351 249 9360 289
-rect 9400 249 9638 289
-rect 9678 249 9687 289
-rect 9351 248 9409 249
-rect 9629 248 9687 249
-rect 10071 289 10129 290
-rect 10071 249 10080 289
-rect 10120 249 10129 289
-rect 10071 248 10129 249
+rect 10229 457 10287 458
+rect 11699 457 11757 458
+rect 10229 417 10238 457
+rect 10278 417 11708 457
+rect 11748 417 11757 457
+rect 10229 416 10287 417
+rect 11699 416 11757 417
+rect 10125 373 10183 374
+rect 10493 373 10551 374
+rect 13047 373 13105 374
+rect 10125 333 10134 373
+rect 10174 333 10502 373
+rect 10542 333 13056 373
+rect 13096 333 13105 373
+rect 10125 332 10183 333
+rect 10493 332 10551 333
+rect 13047 332 13105 333
+rect 9497 289 9555 290
+rect 9875 289 9933 290
+rect 9497 249 9506 289
+rect 9546 249 9884 289
+rect 9924 249 9933 289
+rect 9497 248 9555 249
+rect 9875 248 9933 249
+rect 10405 289 10463 290
+rect 10683 289 10741 290
+rect 10405 249 10414 289
+rect 10454 249 10692 289
+rect 10732 249 10741 289
+rect 10405 248 10463 249
+rect 10683 248 10741 249
+rect 11125 289 11183 290
+rect 11125 249 11134 289
+rect 11174 249 11183 289
+rect 11125 248 11183 249
 rect 2683 205 2741 206
 rect 2683 165 2692 205
 rect 2732 165 2741 205
@@ -1660,31 +1763,33 @@ rect 3259 164 3317 165
 rect 3975 164 4033 165
 rect 4281 164 4339 165
 rect 6177 205 6235 206
-rect 9767 205 9825 206
+rect 10821 205 10879 206
 rect 6177 165 6186 205
-rect 6226 165 9776 205
-rect 9816 165 9825 205
+rect 6226 165 10830 205
+rect 10870 165 10879 205
 rect 6177 164 6235 165
-rect 9767 164 9825 165
-rect 10080 121 10120 248
-rect 11299 121 11357 122
-rect 10071 81 11308 121
-rect 11348 81 11357 121
-rect 10080 80 10120 81
-rect 11299 80 11357 81
+rect 10821 164 10879 165
+rect 11134 121 11174 248
+rect 12355 121 12413 122
+rect 11125 81 12364 121
+rect 12404 81 12413 121
+rect 11134 80 11174 81
+rect 12355 80 12413 81
 << labels >>
-flabel metal1 0 712 12192 800 0 FreeSans 160 0 0 0 VDD
-port 4 nsew power bidirectional abutment
-flabel metal1 0 -44 12192 44 0 FreeSans 160 0 0 0 VSS
-port 5 nsew ground bidirectional abutment
+flabel metal1 0 712 13248 800 0 FreeSans 160 0 0 0 VDD
+port 5 nsew power bidirectional abutment
+flabel metal1 0 -44 13248 44 0 FreeSans 160 0 0 0 VSS
+port 6 nsew ground bidirectional abutment
 flabel metal1 5224 326 5284 390 0 FreeSans 160 0 0 0 IREF
 port 1 nsew signal input
-flabel metal1 8350 636 8382 668 0 FreeSans 160 0 0 0 VBN
-port 2 nsew signal output
-flabel metal1 11298 264 11358 328 0 FreeSans 160 0 0 0 VBP
+flabel metal1 7230 319 7290 383 0 FreeSans 160 0 0 0 ITAIL
+port 2 nsew signal input
+flabel metal1 9404 636 9438 668 0 FreeSans 160 0 0 0 VBN
 port 3 nsew signal output
+flabel metal1 12354 264 12414 328 0 FreeSans 160 0 0 0 VBP
+port 4 nsew signal output
 << properties >>
-string FIXED_BBOX 0 0 12192 756
+string FIXED_BBOX 0 0 13248 756
 string generated_by mag/fothar_mcml_bias_1.tcl
 string LEFclass CORE
 string LEFsite CoreSite

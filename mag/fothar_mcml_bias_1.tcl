@@ -1,8 +1,8 @@
 source ../tcl/draw.tcl
 
-set width 60.96
+set width 66.24
 draw::begin fothar_mcml_bias_1 $width
-draw::frame $width 3.39 4 5
+draw::frame $width 3.39 5 6
 
 # Full-height NMOS rows take their gates above the channel and PMOS rows
 # below it, so that every source column runs straight to its rail. Bars of
@@ -135,38 +135,60 @@ draw::via [draw::middle $sink c2] $track6
 set vbo_start [draw::middle $sink c5]
 draw::via $vbo_start $track5
 
-# REFERENCE MIRROR
+# REFERENCE MIRRORS
 # Every PMOS sits in the upper band of the template, with its diffusion ending
 # 3.30 up, so the N-well stays under 3 um tall and the kit derives no nBuLay.
-# P4, P1 and P3, and P2 are three strips of fingers on one IREF poly bar.
+# P4, P1 and P3 are two strips on the IREF bar; P5 and P2 are two strips of
+# the same form, each drain between its two fingers, on the ITAIL bar.
 set mirror 20.85
 set pmos_top 3.30
 set mirror_bar 1.79
+set p2_width 1.325
 set p4 [draw::strip p $mirror [expr {$pmos_top - 0.5}] 0.5 {{c VCAS} {g 2} {c VDD}}]
 set pa [draw::strip p [expr {[dict get $p4 end] + 0.21}] [expr {$pmos_top - 1.0}] 1.0 \
     {{c VDD} {g 2} {c IREF} {g 2} {c VDD} {g 2} {c VBO} {g 2} {c VDD}}]
-set p2 [draw::strip p [expr {[dict get $pa end] + 0.21}] [expr {$pmos_top - 1.29}] 1.29 \
-    {{c VBN} {g 2} {c VDD} {g 2} {c VBN}}]
+set p5 [draw::strip p [expr {[dict get $pa end] + 0.21}] [expr {$pmos_top - 1.0}] 1.0 \
+    {{c VDD} {g 2} {c ITAIL} {g 2} {c VDD}}]
+set p2 [draw::strip p [expr {[dict get $p5 end] + 0.21}] [expr {$pmos_top - $p2_width}] $p2_width \
+    {{c VDD} {g 2} {c VBN} {g 2} {c VDD}}]
 set mirror_end [dict get $p2 end]
-draw::rect nwell [expr {$mirror - 0.31}] [expr {$pmos_top - 1.29 - 0.31}] [expr {$mirror_end + 0.31}] 3.39
+draw::rect nwell [expr {$mirror - 0.31}] [expr {$pmos_top - $p2_width - 0.31}] [expr {$mirror_end + 0.31}] 3.39
 
 to_vdd $p4 c1 [expr {$pmos_top - 0.48}]
 foreach key {c0 c2 c4} {
     to_vdd $pa $key [expr {$pmos_top - 0.98}]
 }
-to_vdd $p2 c1 [expr {$pmos_top - 1.27}]
+foreach key {c0 c2} {
+    to_vdd $p5 $key [expr {$pmos_top - 0.98}]
+    to_vdd $p2 $key [expr {$pmos_top - $p2_width + 0.02}]
+}
 
 # IREF bar and pin
-foreach places [list $p4 $pa $p2] {
+foreach places [list $p4 $pa] {
     gates_to_bar $places $mirror_bar
 }
 draw::rect poly [lindex [dict get $p4 g0] 0] [expr {$mirror_bar - 0.15}] \
-    [lindex [dict get $p2 g1] 1] [expr {$mirror_bar + 0.15}]
+    [lindex [dict get $pa g3] 1] [expr {$mirror_bar + 0.15}]
 set x [draw::middle $pa c1]
 draw::slimcontact $x $mirror_bar
 draw::column $pa c1 [expr {$mirror_bar - 0.08}] [expr {$pmos_top - 0.02}]
 draw::rect metal1 [expr {$x - 0.15}] [expr {$mirror_bar - 0.16}] [expr {$x + 0.15}] [expr {$mirror_bar + 0.16}]
 draw::pin IREF metal1 [expr {$x - 0.15}] [expr {$mirror_bar - 0.16}] [expr {$x + 0.15}] [expr {$mirror_bar + 0.16}] 1
+
+# ITAIL bar and pin
+# The bar sits 0.035 below the IREF bar, so that it keeps 0.07 from P2's
+# drain diffusion, which reaches lower than P5's (Gat.d).
+set tail_mirror_bar [expr {$pmos_top - $p2_width - 0.07 - 0.15}]
+foreach places [list $p5 $p2] {
+    gates_to_bar $places $tail_mirror_bar
+}
+draw::rect poly [lindex [dict get $p5 g0] 0] [expr {$tail_mirror_bar - 0.15}] \
+    [lindex [dict get $p2 g1] 1] [expr {$tail_mirror_bar + 0.15}]
+set x [draw::middle $p5 c1]
+draw::slimcontact $x $tail_mirror_bar
+draw::column $p5 c1 [expr {$tail_mirror_bar - 0.08}] [expr {$pmos_top - 0.02}]
+draw::rect metal1 [expr {$x - 0.15}] [expr {$tail_mirror_bar - 0.16}] [expr {$x + 0.15}] [expr {$tail_mirror_bar + 0.16}]
+draw::pin ITAIL metal1 [expr {$x - 0.15}] [expr {$tail_mirror_bar - 0.16}] [expr {$x + 0.15}] [expr {$tail_mirror_bar + 0.16}] 2
 
 # VBO to the sink and the amplifier tail
 set vbo_end [draw::middle $pa c3]
@@ -207,13 +229,12 @@ foreach key {g0 g1 g2} {
 draw::rect metal1 [lindex [dict get $tail c0] 0] [expr {$bar_top - 0.16}] \
     [expr {[draw::middle $tail g2] + 0.13}] $bar_top
 set x [on_grid [draw::middle $tail g1]]
-draw::pin VBN metal1 [expr {$x - 0.15}] [expr {$bar_top - 0.30}] [expr {$x + 0.15}] $bar_top 2 signal output
+draw::pin VBN metal1 [expr {$x - 0.15}] [expr {$bar_top - 0.30}] [expr {$x + 0.15}] $bar_top 3 signal output
 
-# P2 drains to N2
+# P2 drain to N2
 set vbn_low 1.22
-draw::column $p2 c0 $vbn_low [expr {$pmos_top - 0.02}]
-draw::column $p2 c2 $vbn_low [expr {$pmos_top - 0.02}]
-draw::rect metal1 [lindex [dict get $p2 c0] 0] $vbn_low [lindex [dict get $tail c0] 1] [expr {$vbn_low + 0.16}]
+draw::column $p2 c1 $vbn_low [expr {$pmos_top - 0.02}]
+draw::rect metal1 [lindex [dict get $p2 c1] 0] $vbn_low [lindex [dict get $tail c0] 1] [expr {$vbn_low + 0.16}]
 
 set qt_start [draw::middle $tail c2]
 draw::via $qt_start $track3
@@ -366,6 +387,6 @@ draw::slimcontact $x $compensation_bar
 draw::rect metal1 [expr {$x - 0.15}] [expr {$track1 - 0.105}] [expr {$x + 0.15}] [expr {$compensation_bar + 0.16}]
 draw::via $x $track1
 wire $track1 $vbp_start $x
-draw::pin VBP metal1 [expr {$x - 0.15}] [expr {$compensation_bar - 0.16}] [expr {$x + 0.15}] [expr {$compensation_bar + 0.16}] 3 signal output
+draw::pin VBP metal1 [expr {$x - 0.15}] [expr {$compensation_bar - 0.16}] [expr {$x + 0.15}] [expr {$compensation_bar + 0.16}] 4 signal output
 
 draw::finish fothar_mcml_bias_1
