@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below are the project's own: the first plan's review (R1 to R12), the second review of the plan (S1 to S4), what the first cells showed while they were designed and drawn (D1 to D10), the review of the landed AND2's speed (D11 and D12), the review of the bias cell at the resistor corners, in its box and under load (D13 to D16), what the first characterisation showed (D17 to D20), the study of the report's low-impedance pair (D21 to D25, F4a to F4d, and P1 to P7 from one reading of the chosen design), and the drawn AND2 with its receivers and the fan-out cell (D26 to D32). Each names the run or test that covers it, or the issue of the later cell that will.
+The findings below are the project's own: the first plan's review (R1 to R12), the second review of the plan (S1 to S4), what the first cells showed while they were designed and drawn (D1 to D10), the review of the landed AND2's speed (D11 and D12), the review of the bias cell at the resistor corners, in its box and under load (D13 to D16), what the first characterisation showed (D17 to D20), the study of the report's low-impedance pair (D21 to D25, F4a to F4d, and P1 to P7 from one reading of the chosen design), the drawn AND2 with its receivers and the fan-out cell (D26 to D33), and the bias cell's second reference (F5 and D34 to D37). Each names the run or test that covers it, or the issue of the later cell that will.
 
 Severity: high means a binding row or a cell's function fails without the fix; medium means a margin or a figure of the datasheet; low means a corner case of a row or of a neighbour.
 
@@ -374,5 +374,43 @@ Drawn AND2 with receivers and the fan-out cell
      - The internal energy of the current-mode cells is compared with nothing: signoff's arcs cannot time these pins (D27), and tcl/chain.tcl compares delays and slews only.
      - medium
      - None yet. Open as review:mcml_energy.
+     - Not covered.
+
+Second reference of the bias cell
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - F5
+     - One reference current cannot hold both the swing and the tail over the resistor corners: IREF follows rppd so that the swing holds, and the tails, a fixed multiple of it, spanned 41.7 to 58.9 uA after extraction against 45 to 55 uA.
+     - high
+     - A second reference input, ITAIL, a constant 10 uA, feeds the VBN mirror (XP5 and XP2, trimmed to 1.325); IREF keeps the swing. The tail spans 45.7 to 54.3 uA and the swing 0.494 to 0.534 V over every corner at -40 and 125 C after extraction. bias_tail and the bias cell's logic stand-in are met.
+     - The bias bench in signoff run at every corner and at -40 and 125 C; the trim on the schematics at 1.29 to 1.33.
+   * - D34
+     - The least swing at the tenth gate over 30 mismatch samples fell from 0.471 to 0.422 V with the half replica, and the half replica explained 6 mV of it on the schematics.
+     - medium
+     - Traced: the spread is common to the chain (its first and tenth gates correlate 0.76 to 0.93) and comes from the bias cell, whose largest term is the replica's triode load XQP at 0.5 / 0.13 um (41% of the variance, 2.1 mV of swing per mV of its 8.6 mV threshold sigma), then the 20 uA sink (XN3, XRT) and the replica tail XQT. Halving the replica raised XQP's and XQT's sigma by the root of 2. Not fixed: the drawn cells keep the 0.40 V row (0.425 V), and a wider replica costs supply current.
+     - cascade_and2 with 30 samples at tt on commits 9970fa9, 6179a76 and this one; study_mismatch_bias on the schematics.
+   * - D35
+     - With ITAIL missing the gates draw no current; with IREF missing VBP falls to 5 to 17 mV, every load is fully on, and the gates carry their tails with 0.07 V of swing or less. Neither case gives logic levels.
+     - medium
+     - Both are the bias block's to prevent; the datasheet states both inputs and what the gates do without each (review:datasheet_iref). With both present, in either order 1 us apart, the cells settle to the DC operating point with no ringing.
+     - The bias bench with powerup=1 to 4 at every corner and at -40 and 125 C.
+   * - D36
+     - With the present cells a row of 32 to 512 gates at ss pulls the far tail to 44.7 to 44.8 uA while every gate switches at 500 MHz, under bias_tail's 45 uA, which is judged at rest (47.6 uA there).
+     - low
+     - Not fixed: the row is judged at rest. Open as review:tail_switching_ss.
+     - study_fanout at ss with gates=32, 128 and 512.
+   * - D37
+     - The fan-out study's runs at 2048 gates, with a five times more resistive Metal2 and over 500 periods were made on the 13.44 um voltage-mode AND2; the current-mode cell is 26.40 um wide, so the row's wire resistance doubles.
+     - low
+     - Not repeated yet. Open as review:fanout_wire.
      - Not covered.
 

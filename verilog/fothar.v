@@ -15,14 +15,14 @@ module fothar_mcml_and2_1 (A, A_N, B, B_N, Y, Y_N, VBN, VBP);
 	assign Y_N = legal === 1'b1 ? ~(A & B) : 1'bx;
 
 	specify
-		(A => Y) = (0.267412, 0.268175);
-		(A_N => Y) = (0.267412, 0.268175);
-		(B => Y) = (0.279783, 0.282057);
-		(B_N => Y) = (0.279783, 0.282057);
-		(A => Y_N) = (0.268175, 0.267412);
-		(A_N => Y_N) = (0.268175, 0.267412);
-		(B => Y_N) = (0.282057, 0.279783);
-		(B_N => Y_N) = (0.282057, 0.279783);
+		(A => Y) = (0.264544, 0.26527);
+		(A_N => Y) = (0.264544, 0.26527);
+		(B => Y) = (0.276805, 0.279024);
+		(B_N => Y) = (0.276805, 0.279024);
+		(A => Y_N) = (0.26527, 0.264544);
+		(A_N => Y_N) = (0.26527, 0.264544);
+		(B => Y_N) = (0.279024, 0.276805);
+		(B_N => Y_N) = (0.279024, 0.276805);
 	endspecify
 endmodule
 `endcelldefine
@@ -41,22 +41,22 @@ module fothar_mcml_fanout2_1 (A, A_N, Y1, Y1_N, Y2, Y2_N, VBN, VBP);
 	assign Y2_N = legal === 1'b1 ? ~A : 1'bx;
 
 	specify
-		(A => Y1) = (0.261593, 0.264525);
-		(A_N => Y1) = (0.261593, 0.264525);
-		(A => Y1_N) = (0.264525, 0.261593);
-		(A_N => Y1_N) = (0.264525, 0.261593);
-		(A => Y2) = (0.261456, 0.264173);
-		(A_N => Y2) = (0.261456, 0.264173);
-		(A => Y2_N) = (0.264173, 0.261456);
-		(A_N => Y2_N) = (0.264173, 0.261456);
+		(A => Y1) = (0.258836, 0.261706);
+		(A_N => Y1) = (0.258836, 0.261706);
+		(A => Y1_N) = (0.261706, 0.258836);
+		(A_N => Y1_N) = (0.261706, 0.258836);
+		(A => Y2) = (0.2587, 0.261358);
+		(A_N => Y2) = (0.2587, 0.261358);
+		(A => Y2_N) = (0.261358, 0.2587);
+		(A_N => Y2_N) = (0.261358, 0.2587);
 	endspecify
 endmodule
 `endcelldefine
 
 // MCML bias: VBN and VBP are analog levels with no logic value.
 `celldefine
-module fothar_mcml_bias_1 (IREF, VBN, VBP);
-	input IREF;
+module fothar_mcml_bias_1 (IREF, ITAIL, VBN, VBP);
+	input IREF, ITAIL;
 	output VBN, VBP;
 endmodule
 `endcelldefine

@@ -49,12 +49,12 @@ fothar_mcml_fanout2_1 serves a current-mode net of two sinks (Fan-out at the rec
 
 ## Bias cell
 
-The reference current is sunk from IREF through a diode-connected PMOS. Its mirror feeds the VBN diode, a unit of the tail device, at 12.9 uA; the ratio carries a 3% trim that centres the tail range. A cascoded copy of the same mirror sinks 20 uA through a 49 um rppd resistor, so VREF sits at VDD less 0.51 V whatever the supply. A replica of half a gate (half-width loads, a 1.75 / 0.13 um device for half the receiver's pair device and clamp, upper and lower device on at VDD, two of the four tail fingers) and a symmetrical OTA set VBP so that the replica's output reaches VREF. The OTA has a push-pull output stage, because the weakest corner needs VBP near ground, below the reach of a five-transistor OTA. VBP has 0.1 pF to VDD, which makes it the dominant pole of that loop.
+The cell takes two reference currents, both sunk from the cell by the chip's bias block (Reference currents). ITAIL, constant, is sunk through a diode-connected PMOS whose mirror feeds the VBN diode, a unit of the tail device, at 13.25 uA; the ratio carries a 6% trim that centres the tail range. IREF, which follows rppd, is sunk through a second diode whose cascoded mirror sinks 20 uA through a 49 um rppd resistor, so VREF sits at VDD less 0.51 V whatever the supply. A replica of half a gate (half-width loads, a 1.75 / 0.13 um device for half the receiver's pair device and clamp, upper and lower device on at VDD, two of the four tail fingers) and a symmetrical OTA set VBP so that the replica's output reaches VREF. The OTA has a push-pull output stage, because the weakest corner needs VBP near ground, below the reach of a five-transistor OTA. VBP has 0.1 pF to VDD, which makes it the dominant pole of that loop.
 
 | device | role | W / L (um) |
 |---|---|---|
-| XP1, XP3 | reference diode and mirror | 2 x 1 / 2 |
-| XP2 | VBN branch, 1.25 x 1.03 of the reference | 2 x 1.29 / 2 |
+| XP5, XP2 | tail reference diode on ITAIL and VBN branch, 1.325 of it | 2 x 1 / 2, 2 x 1.325 / 2 |
+| XP1, XP3 | swing reference diode on IREF and mirror | 2 x 1 / 2 |
 | XP4, XNC | cascode bias | 0.5 / 2, 0.2 / 3 |
 | XN2 | VBN diode, one tail unit | 2 / 1 |
 | XN3, XN3C, XRT, XRC | cascoded 20 uA sink | 1.6 / 1, 1.6 / 0.13 |
@@ -64,13 +64,29 @@ The reference current is sunk from IREF through a diode-connected PMOS. Its mirr
 | XOC to XOH | OTA mirrors | 1 / 0.5 |
 | XCP | VBP capacitor, about 0.1 pF | 1.6 / 4 |
 
-### Reference current
+| pin | what it is |
+|---|---|
+| IREF | swing reference, 10 uA sunk from the pin, following rppd |
+| ITAIL | tail reference, 10 uA sunk from the pin, constant |
+| VBN, VBP | tail and load bias of the MCML gates |
 
-The cell's rppd sets the swing, so IREF must follow the same sheet resistance, which spans 234 to 286 ohm/sq over the kit's resistor corners. The chip's reference block forces its bandgap voltage across an rppd resistor and mirrors that current into IREF. IREF times the cell's own rppd then does not depend on the resistor corner, and the swing holds at every corner. The bias bench, the cascade bench and signoff's fixture for the MCML cells all make IREF this way: 0.6 V across an rppd of 0.5 by 116.5 um (60 kohm, 10 uA at 260 ohm/sq), whose current a current-controlled source copies into IREF. This is the cell's input as the datasheet must state it.
+### Reference currents
 
-The tail current is a fixed multiple of IREF, so it now follows the sheet resistance: 9% below tt at the wcs resistor and 11% above at bcs. With the mirror's own loss of headroom at ss, -40 C, the tail spans 42.3 to 59.4 uA after extraction and misses the bias_tail row at ss and ff, where it stays open in signoff/pending. We keep the swing and let the tail move, because the swing decides whether the next gate steers fully while the tail only sets the speed. A reference inside the cell that held both would need a bandgap of its own.
+The cell's rppd sets the swing, so IREF must follow the same sheet resistance, which spans 234 to 286 ohm/sq over the kit's resistor corners. The chip's bias block forces its bandgap voltage across an rppd resistor and mirrors that current into IREF. IREF times the cell's own rppd then does not depend on the resistor corner, and the swing holds at every corner. The tails must not follow the sheet resistance, so they take a second, constant current, ITAIL, a bandgap voltage over a trimmed or off-chip resistor. A detector read-out chip's bias block hands out several currents of both kinds.
 
-The replica was a full gate. With IREF 13% above typical at ff, -40 C, the cell drew 127 uA against the 120 uA row (bias on the schematics), so the replica is now half a gate. Its narrower devices move the swing by -31 to +3 mV on the schematics, most at ss, -40 C. With the resistor shortened from 50 to 49 um, the extracted swing keeps 12 and 15 mV from the two ends of the row.
+The benches, the characteriser and signoff's fixture for the MCML cells make IREF as 0.6 V across an rppd of 0.5 by 116.5 um (60 kohm, 10 uA at 260 ohm/sq), whose current a current-controlled source copies into IREF, and ITAIL as an ideal 10 uA source (benches/reference.inc). These are the cell's inputs as the datasheet must state them.
+
+With one reference per role the tail holds 45.7 to 54.3 uA and the swing 0.494 to 0.534 V over every corner at -40 and 125 C after extraction (After extraction). With IREF alone setting both, the tail followed the sheet resistance, 9% below tt at the wcs resistor and 11% above at bcs, and spanned 41.7 to 58.9 uA. The XP2 trim was set on the schematics, where 1.29, 1.32 and 1.33 give 44.7 to 53.2, 45.6 to 54.2 and 45.9 to 54.5 uA, and 1.325 gives 45.8 to 54.4 uA; the lowest tail is at ss, -40 C, where the VBN mirror loses headroom, and the highest at ff, 125 C.
+
+### Power-up
+
+`signoff sim signoff/fothar.toml bias --corner tt,ss,ff --at powerup=1,2,3,4 --samples 0` powers up the extracted bias cell and its two AND2: the supplies rise in 10 ns, and IREF arrives at 0.1 us and ITAIL 1 us later (1), the other way round (2), IREF alone (3) or ITAIL alone (4). The run ends at 3 us.
+
+- With both references, in either order, every corner and temperature settles to the operating point of the DC run: the same tails, VBN and VBP, and swings to 0.1 mV. VBN and VBP move by less than 0.02 uV in the last microsecond, and VBP overshoots its settled level by less than 1 uV after 1.2 us, so the gates settle with no ringing.
+- With ITAIL missing, VBN stays at 0.002 to 0.14 V and the tails carry 0.001 to 0.3 uA. VBP sits at VDD, so the gates draw no current and their receivers read 0.03 to 0.16 V: no gate holds a logic state.
+- With IREF missing, the 20 uA sink is off, the OTA has no tail and VBP falls to 5 to 17 mV, so every load is fully on. The tails flow (46.5 to 55.5 uA), but the receivers read -0.008 to 0.07 V: the gates switch current with no usable swing. At ss, -40 C VBP is still moving by 158 mV in the last microsecond.
+
+The replica was a full gate. With IREF 13% above typical at ff, -40 C, the cell drew 127 uA against the 120 uA row (bias on the schematics), so the replica is now half a gate. Its narrower devices move the swing by -31 to +3 mV on the schematics, most at ss, -40 C. With the resistor shortened from 50 to 49 um, the extracted swing keeps 12 and 15 mV from the two ends of the row. The half replica also widens the swing's spread under mismatch (Mismatch of the swing).
 
 We also tried a regulated tail mirror, an amplifier holding a fifth-size replica of the stack at the output level. It removed the tail's supply dependence but oscillated, so the simple tail mirror stays (design review, D3).
 
@@ -158,40 +174,62 @@ The load sweep below was run on the voltage-mode AND2.
 
 The sweep was run with a fixed IREF of 10 uA, before the reference changed. The landed columns are the same command on the landed layout, checked out with this bench and the present corners. Extraction adds 20 to 30 ps per stage at 20 fF to the schematic figures, from 13.5 fF of wiring in the AND2. In that run the drawn cell missed 300 ps at ss, where the wcs resistor's swing of 0.575 V was 10% above the tt swing, and at tt by 5 to 11 ps. With the bandgap reference the ss swing is back at the tt value, but the tail is 15% lower, so ss still takes 326 to 350 ps (table above).
 
+### Mismatch of the swing
+
+The least swing at the tenth gate over the 30 mismatch samples fell from 0.471 to 0.422 V with the half replica and the bandgap reference (commits 9970fa9 and 6179a76, voltage-mode AND2). We ran `signoff sim signoff/fothar.toml cascade_and2 --corner tt --samples 30` on both commits and on this one, and split each sample's swing into the part that the first and the tenth gate share and the rest:
+
+| run | least (V) | mean (V) | sigma at the tenth (mV) | sigma shared with the first gate (mV) | correlation |
+|---|---|---|---|---|---|
+| 9970fa9, full replica | 0.471 | 0.527 | 17.9 | 18.3 | 0.83 |
+| 6179a76, half replica | 0.422 | 0.518 | 29.0 | 27.4 | 0.93 |
+| this commit, current-mode AND2, ITAIL | 0.425 | 0.510 | 32.7 | 25.0 | 0.76 |
+
+Most of the spread is common to every gate of the chain, so it comes from the one bias cell and not from the gates. study_mismatch_bias (`signoff sim signoff/fothar.toml study_mismatch_bias --schematic --corner tt --at temp=25 --samples 0`) moves each bias device's threshold by 1 mV and reads one AND2's swing at its receiver. With the kit's threshold sigma (3.9 mV for NMOS and 2.2 mV for PMOS over the root of m W L in um2) the largest shares of the swing's variance are:
+
+| device | threshold sigma (mV) | swing per threshold (mV/mV) | swing sigma (mV) | share (%) |
+|---|---|---|---|---|
+| XQP, replica triode load, 0.5 / 0.13 | 8.63 | -2.10 | 18.2 | 41 |
+| XN3, 20 uA sink | 3.08 | 3.94 | 12.1 | 19 |
+| XRT, 20 uA sink | 2.18 | -4.01 | 8.7 | 10 |
+| XQT, replica tail | 1.95 | 4.02 | 7.8 | 8 |
+| XN3C, 20 uA sink cascode | 8.55 | 0.76 | 6.5 | 5 |
+
+Over all 27 devices the threshold terms add up to 28.2 mV, against the 25.0 mV that the chain's samples share. The cause of the drop is the replica's triode load XQP: at half width it has the largest threshold sigma in the cell, and the swing follows its threshold 2.1 to 1. The full replica's XQP and XQT give 24.5 mV by the same sums; the rest of the change between the two commits lies within the sampling error of 30 samples (about 13% on each sigma) and the width, length and mobility mismatch that this sweep leaves out. The drawn cells keep the 0.40 V row, so we record the cause and leave the replica as it is: a wider replica load halves its share but costs supply current (Reference currents, above).
+
 ### Loop settling
 
 `signoff sim signoff/fothar.toml study_bias_step --schematic --at gates=1,32` powers the bias cell up with one gate, or with the load of 32, and kicks a tail with 20 uA for 1 ns. On the bias cell with the full replica and a fixed IREF, VBN and VBP settled at every corner with no ringing left (below 1 uV peak to peak 1 us after the kick). The fan-out study below repeats the kick on the present cell.
 
 ### Fan-out
 
-These runs were made on the voltage-mode AND2 of commit d808924. study_fanout, study_offratio and study_bias_step drive the AND2 through ideal voltage sources and read its outputs unloaded, which the present cell's current-mode pins do not allow, so their decks must be reworked before they run again (signoff/pending).
+`signoff sim signoff/fothar.toml study_fanout --schematic --corner tt,ss,ff --at gates=1,32,128,512 --samples 0` feeds a row of N AND2 gates from one bias cell and reads the gate at the far end. VBN and VBP run the length of the row, N times 26.40 um, as Metal2 of the least width with the figures of the kit's technology LEF (0.103 ohm/sq, 18.1 aF/um2 and 44.7 aF/um per edge, so 0.515 ohm and 93 aF per um), in eight lumped segments. VDD and VSS are ideal. The gates of a segment are one AND2 whose VBN and VBP pin currents are copied by controlled sources, because an m on a cell instance does not work under signoff (D16 in the review). Each gate's B pair is driven by a tree, its A held at 1 by a tail and its outputs read by a receiver with 10 fF on each wire; these stand for the neighbours' own tails and receivers, which the row already counts, so they run from ideal copies of the near-end VBN and VBP. The far gate's tail node takes 20 uA for 1 ns at 20 ns; from 120 ns every gate switches B at 500 MHz for 8 periods. The tail while switching is the channel current of the far gate's tail device, because its VSS lead also carries the junction charge of each edge.
 
-`signoff sim signoff/fothar.toml study_fanout --schematic --corner tt,ss,ff --at gates=1,32,128,512 --samples 0` feeds a row of N AND2 gates from one bias cell and reads the gate at the far end. VBN and VBP run the length of the row, N times 13.44 um, as Metal2 of the least width with the figures of the kit's technology LEF (0.103 ohm/sq, 18.1 aF/um2 and 44.7 aF/um per edge, so 0.515 ohm and 93 aF per um), in eight lumped segments. VDD and VSS are ideal. The gates of a segment are one AND2 whose VBN and VBP pin currents are copied by controlled sources, because an m on a cell instance does not work under signoff (D16 in the review). The far gate's tail node takes 20 uA for 1 ns at 20 ns; from 120 ns every gate switches B at 500 MHz with 10 fF on each output, for 8 periods. The tail while switching is the channel current of the far gate's tail device, because its VSS lead also carries the junction charge of each edge.
+Each row gives the present cells (two references, current-mode AND2) and, after the slash, the voltage-mode AND2 with IREF alone (commit d808924):
 
 | corner | gates | tail at rest (uA) | tail while switching, least and greatest (uA) | VBN ripple (mV) | VBN mean shift (mV) | VBN kick peak (mV) | VBN ring (%) | VBP ring (%) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1 | 50.53 | 48.42, 51.41 | 3.5 | 0.01 | -1.77 | 0 | 57 |
-| tt | 32 | 50.52 | 47.63, 51.83 | 6.1 | 0.22 | -0.17 | 0.01 | 5.2 |
-| tt | 128 | 50.52 | 47.68, 51.82 | 5.9 | 0.29 | -0.12 | 0 | 1.8 |
-| tt | 512 | 50.50 | 47.67, 51.80 | 5.9 | 0.31 | -0.05 | 0 | 0 |
-| ss | 1 | 43.02 | 41.42, 43.93 | 3.9 | 0.04 | -2.87 | 0 | 46 |
-| ss | 32 | 43.02 | 40.91, 44.32 | 6.7 | 0.44 | -0.23 | 0 | 5.6 |
-| ss | 128 | 43.02 | 40.95, 44.31 | 6.5 | 0.54 | -0.17 | 0 | 2.4 |
-| ss | 512 | 43.01 | 40.94, 44.32 | 6.5 | 0.57 | -0.08 | 0.02 | 0 |
-| ff | 1 | 59.45 | 56.86, 60.54 | 3.5 | 0.00 | -1.47 | 0 | 62 |
-| ff | 32 | 59.45 | 55.78, 61.05 | 5.9 | 0.15 | -0.15 | 0.04 | 6.0 |
-| ff | 128 | 59.44 | 55.83, 61.03 | 5.8 | 0.21 | -0.10 | 0 | 1.7 |
-| ff | 512 | 59.40 | 55.81, 60.99 | 5.8 | 0.23 | -0.04 | 0 | 0.03 |
+| tt | 1 | 50.60 / 50.53 | 49.13, 50.93 / 48.42, 51.41 | 2.1 / 3.5 | -0.03 / 0.01 | -1.83 / -1.77 | 0 / 0 | 72 / 57 |
+| tt | 32 | 50.60 / 50.52 | 48.39, 50.99 / 47.63, 51.83 | 3.8 / 6.1 | -0.52 / 0.22 | -0.23 / -0.17 | 0 / 0.01 | 7.8 / 5.2 |
+| tt | 128 | 50.60 / 50.52 | 48.32, 50.92 / 47.68, 51.82 | 3.7 / 5.9 | -0.73 / 0.29 | -0.15 / -0.12 | 0 / 0 | 6.0 / 1.8 |
+| tt | 512 | 50.57 / 50.50 | 48.29, 50.90 / 47.67, 51.80 | 3.7 / 5.9 | -0.80 / 0.31 | -0.05 / -0.05 | 0 / 0 | 6.5 / 0 |
+| ss | 1 | 47.58 / 43.02 | 45.57, 47.93 / 41.42, 43.93 | 3.2 / 3.9 | -0.06 / 0.04 | -3.61 / -2.87 | 0 / 0 | 56 / 46 |
+| ss | 32 | 47.58 / 43.02 | 44.82, 47.95 / 40.91, 44.32 | 5.5 / 6.7 | -0.83 / 0.44 | -0.41 / -0.23 | 0 / 0 | 6.9 / 5.6 |
+| ss | 128 | 47.58 / 43.02 | 44.76, 47.95 / 40.95, 44.31 | 5.5 / 6.5 | -1.08 / 0.54 | -0.28 / -0.17 | 0 / 0 | 1.4 / 2.4 |
+| ss | 512 | 47.56 / 43.01 | 44.73, 47.94 / 40.94, 44.32 | 5.5 / 6.5 | -1.14 / 0.57 | -0.11 / -0.08 | 0 / 0.02 | 5.5 / 0 |
+| ff | 1 | 53.67 / 59.45 | 51.70, 54.13 / 56.86, 60.54 | 2.4 / 3.5 | -0.03 / 0.00 | -1.62 / -1.47 | 0 / 0 | 72 / 62 |
+| ff | 32 | 53.67 / 59.45 | 50.63, 54.26 / 55.78, 61.05 | 4.4 / 5.9 | -0.67 / 0.15 | -0.22 / -0.15 | 0.02 / 0.04 | 9.4 / 6.0 |
+| ff | 128 | 53.66 / 59.44 | 50.54, 54.00 / 55.83, 61.03 | 4.1 / 5.8 | -0.96 / 0.21 | -0.14 / -0.10 | 0 / 0 | 9.8 / 1.7 |
+| ff | 512 | 53.62 / 59.40 | 50.48, 53.95 / 55.81, 60.99 | 4.1 / 5.8 | -1.05 / 0.23 | -0.05 / -0.04 | 0 / 0 | 8.1 / 0.03 |
 
 The ring is the swing against the kick's rebound that follows the rebound, because the kick's two edges leave a dip and a rebound even on a plain RC net.
 
-- VBN does not ring at any N. 50 ns after the kick it is within 1.3 uV of rest. VBP rings with one gate and is damped from 32 gates on by the gates' own load.
-- Each edge pulls the far tail down by 2 to 3.7 uA and VBN with it. The dip grows from one gate to 32 and then stays, because once the gates make up most of the VBN capacitance, each edge moves VBN by a gate's coupling over its own pin capacitance.
-- The wire does not limit the fan-out. With 2048 gates (`--at gates=2048`) and with LibreLane's Metal2 fit (`--at gates=512 --at metal2_ohm_per_um=2.53519 --at metal2_af_per_um=169.121`, five times the resistance) the far tail's figures move by at most 0.32 uA from the 512-gate rows, and VBN still does not ring.
-- 500 periods of switching at 512 gates (`--at gates=512 --at cycles=500`) shift VBN by 1.4 mV at ss and move the far tail's range to 41.19 to 44.57 uA; tt and ff move by less than 0.2 uA.
-- The kick decays with 18.5 ns at 32 gates, tt. An AC run gives the VBN diode 8.14 kohm, and 32 tail gates of 71.2 fF, 40 fF of wire and 49 fF in the cell make 19.3 ns with it. At 512 gates the same figures give about 0.3 us, the time the bias nets take to recover from a disturbance.
+- VBN does not ring at any N. VBP rings with one gate and is damped from 32 gates on by the gates' own load; what remains at 32 to 512 gates is one undershoot after the kick that decays with VBN's time constant, VBP following VBN through the replica loop.
+- Each edge pulls the far tail down by 1.5 to 3.2 uA and VBN with it. While the gates switch, VBN's mean now falls by 0.5 to 1.1 mV from 32 gates on, where it rose by 0.2 to 0.6 mV with the voltage-mode AND2; the far tail node's mean falls by about 10 mV while switching, a likely cause that we have not confirmed.
+- With the constant ITAIL the tail at rest meets the bias_tail row at every corner, but at ss from 32 gates on it dips to 44.7 to 44.8 uA while the gates switch, under the row's 45 uA.
+- The kick decays with 19.6 ns at 32 gates, tt. An AC run gives VBN a node resistance of 8.08 kohm, and 32 tail gates of 70.2 fF, 78.6 fF of wire and 49.7 fF in the bias cell make 2.375 pF, 19.2 ns with it. At 512 gates the same figures give about 0.3 us, the time the bias nets take to recover from a disturbance.
+- The runs at 2048 gates, with LibreLane's Metal2 fit and over 500 periods were made on the voltage-mode AND2 with 13.44 um gates and have not been repeated; with the wider cell the row's wire resistance has doubled, so whether the wire limits the fan-out is open (signoff/pending).
 
-At tt the far tail stays within the 45 to 55 uA of the bias_tail row at every N up to 512, the largest of the table, and VBN settles without ringing. At ss and ff the tail misses that row at rest, with one gate already (Reference current), so no N meets it there and the fan-out is not what limits it. The block flow places one bias cell per 512 gates at most.
+The block flow places one bias cell per 512 gates at most.
 
 ## Low-impedance pair
 
