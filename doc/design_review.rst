@@ -336,12 +336,12 @@ Drawn AND2 with receivers and the fan-out cell
      - fix, or reason for none
      - covered by
    * - D26
-     - With its receivers drawn, the AND2 takes 283 to 361 ps per stage at 20 fF after extraction, against 266 to 350 ps for the voltage-mode AND2 of commit d808924, and doubles its area to 99.8 um2.
+     - With its receivers drawn, the AND2 takes 283 to 361 ps per stage at 20 fF after extraction with IREF alone setting the tail (commit 8ba57c1), against 266 to 350 ps for the voltage-mode AND2 of commit d808924, and doubles its area to 99.8 um2. With the constant tail reference it takes 296 to 328 ps.
      - medium
      - None: the receivers are the report's pair as the study chose it. The delay grows 2.7 to 3.3 ps per fF against 7.5 to 9.9, so the drawn gate is the faster one from 20 to 30 fF on and takes 74 to 86% of the voltage-mode delay at 40 fF. cascade_and2_delay and the area goal stay open with these figures.
-     - cascade_and2 with cload=0, 10, 20 and 40 at every corner and at -40 and 125 C, on this commit and on branch study-and2-voltage-mode.
+     - cascade_and2 with cload=0, 10, 20 and 40 at every corner and at -40 and 125 C, on commit 8ba57c1 and on branch study-and2-voltage-mode.
    * - D27
-     - signoff's arcs force each current-mode input pin to the levels and time each output pin by its own voltage, so its ngspice figures are not a block's: a forced pin carries 40 to 81 uA, an output that goes idle takes tens of ns to reach its level, and charge over swing at a forced pin reads 173 to 210 fF where the pin's capacitance is 4.7 to 5.7 fF.
+     - signoff's arcs force each current-mode input pin to the levels and time each output pin by its own voltage, so its ngspice figures are not a block's: a forced pin carries 40 to 81 uA, an output that goes idle takes tens of ns to reach its level, and charge over swing at a forced pin reads 174 to 212 fF where the pin's capacitance is 4.7 to 5.7 fF.
      - high
      - Its items stay open with reasons that start with 'tool:'. tcl/chain.tcl stands in: every delay and slew table of the AND2 (A and B to Y) and of the fan-out cell (A to Y1) against chains of the extracted cells at 1 and 20 fF, at each corner, within signoff's 5% or 2 ps.
      - tcl/chain.tcl and tests/chain.test; the swap_and2_inputs fault, caught by tcl/chain.tcl.

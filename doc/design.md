@@ -11,10 +11,10 @@ We keep the kit's core supply and the MCML report's level scheme (section 5.7): 
 | supply | 1.2 V, 1.08 V at ss, 1.32 V at ff |
 | MCML high level | VDD |
 | MCML low level | VDD less the swing |
-| swing | 0.491 to 0.535 V over every corner at -40 and 125 C, 0.504 to 0.516 V at tt, read at the receiver that the AND2 drives |
-| tail current | 50 uA nominal, 41.7 to 58.9 uA over every corner at -40 and 125 C |
-| bias cell current | 70 to 97 uA, IREF excluded |
-| reference | IREF, sunk by the chip's reference block as a bandgap voltage over an rppd resistor, 10 uA at the typical sheet resistance |
+| swing | 0.494 to 0.534 V over every corner at -40 and 125 C, 0.504 to 0.516 V at tt, read at the receiver that the AND2 drives |
+| tail current | 50 uA nominal, 45.7 to 54.3 uA over every corner at -40 and 125 C |
+| bias cell current | 74 to 93 uA, IREF and ITAIL excluded |
+| references | IREF, sunk by the chip's bias block as a bandgap voltage over an rppd resistor, 10 uA at the typical sheet resistance; ITAIL, a constant 10 uA |
 
 The swing, tail and bias current figures are the bias rows of `signoff run signoff/fothar.toml`, on the extracted AND2 and bias cell (table under After extraction). The bias bench feeds two AND2 from the bias cell, one with its output high and one low, draws each input pair's current with a tail, reads each tail at its own VSS and the swing at a receiver on each output pair, as a current-mode gate is read.
 
@@ -137,7 +137,7 @@ Only the landed design keeps the pair from the outputs to the tail (positive fee
 - Lighter loads are faster but fail the 30-sample row. The 2 / 0.2 diode is what holds the swing under mismatch.
 - Peaking the diode through a PMOS gate resistor gains 1% and overshoots, so that the swing reads 0.67 V at ss. A resistor large enough for real peaking, about 20 kohm, is some 15 squares of rhigh or 75 of rppd for each output, too large for the cell.
 - Pairs narrower than 2 um cut the own load to 9 to 10 fF, but steer less completely: 1.6 to 2.2% off-branch current at ff, 125 C, against 1%.
-- At ss every design is 11 to 17% slower than at tt. The study's IREF is a fixed 10 uA, so the wcs resistor raises the swing there to 0.57 V, 10% above tt, and at ff the bcs resistor lowers it to 0.46 V and raises the off-branch current. The bandgap reference (Reference current, above) has since removed both.
+- At ss every design is 11 to 17% slower than at tt. The study's IREF is a fixed 10 uA, so the wcs resistor raises the swing there to 0.57 V, 10% above tt, and at ff the bcs resistor lowers it to 0.46 V and raises the off-branch current. The bandgap reference (Reference currents, above) has since removed both.
 
 We take the uncrossed design: the landed loads and pairs without the pair to the tail. No design of the study reaches 250 ps at every corner while it keeps the 30-sample swing and the off-branch limit, so cascade_and2_delay stays open with its measured value.
 
@@ -153,14 +153,14 @@ The delay measure of the study chain agrees with the cascade_and2 bench, a deck 
 
 | corner | temperature | tail (uA) | bias current (uA) | swing (V) | delay per stage (ps) | swing at the tenth (V) | kept (%) |
 |---|---|---|---|---|---|---|---|
-| tt | -40 | 49.7 | 83.7 | 0.516 | 299 | 0.515 | 100.4 |
-| tt | 125 | 49.8 | 80.4 | 0.504 | 324 | 0.499 | 100.0 |
-| ss | -40 | 41.7 | 71.7 | 0.491 | 318 | 0.490 | 100.8 |
-| ss | 125 | 42.5 | 70.2 | 0.506 | 361 | 0.501 | 100.1 |
-| ff | -40 | 58.9 | 97.3 | 0.535 | 283 | 0.532 | 100.0 |
-| ff | 125 | 58.0 | 91.9 | 0.505 | 294 | 0.498 | 99.8 |
+| tt | -40 | 49.8 | 83.9 | 0.516 | 298 | 0.515 | 100.4 |
+| tt | 125 | 51.4 | 81.5 | 0.504 | 315 | 0.499 | 100.0 |
+| ss | -40 | 45.7 | 74.9 | 0.494 | 296 | 0.493 | 100.9 |
+| ss | 125 | 47.6 | 74.2 | 0.509 | 328 | 0.504 | 100.1 |
+| ff | -40 | 53.7 | 93.3 | 0.534 | 310 | 0.531 | 100.0 |
+| ff | 125 | 54.3 | 89.1 | 0.505 | 315 | 0.498 | 99.8 |
 
-The swing holds at every resistor corner; the tail follows IREF and misses bias_tail at ss and ff (Reference current, above). The 30 mismatch samples give a least swing at the tenth gate of 0.443 V. The voltage-mode AND2 gave 0.422 V, and the layout before it 0.471 V; on the schematics the half replica costs 6 mV of that drop (Mismatch, above), and we have not traced the rest.
+The swing holds at every resistor corner and the tail at every process corner, each set by its own reference (Reference currents, above). With IREF alone the tail spanned 41.7 to 58.9 uA, the bias current 70.2 to 97.3 uA and the delay 283 to 361 ps, the swing being within 3 mV of these rows (commit 8ba57c1). The tail now sits higher at ss and lower at ff, so ss is faster and ff slower than before. The 30 mismatch samples give a least swing at the tenth gate of 0.425 V (Mismatch of the swing).
 
 The load sweep below was run on the voltage-mode AND2.
 
@@ -243,7 +243,7 @@ The MCML report's answer to wire delay and to the skew of unequal true and compl
 | receiver with clamp (chosen) | pair 3 / 0.13 and a clamp 0.5 / 0.13 beside each pair device, gated at VDD | as placement (b) |
 | clamp alone | clamp 3.5 / 0.13, no pair: a common-gate receiver | as placement (b) |
 
-The tree, loads and tail are the drawn AND2's in every design. For the receiver designs the bias cell is a copy of fothar_mcml_bias_1 whose half-gate replica carries a device of half the pair and clamp width, gated at VDD, because the on branch's pair device is gated by the high load node. Every run has the present bias cell and reference, so the tail follows rppd (Reference current).
+The tree, loads and tail are the drawn AND2's in every design. For the receiver designs the bias cell is a copy of fothar_mcml_bias_1 whose half-gate replica carries a device of half the pair and clamp width, gated at VDD, because the on branch's pair device is gated by the high load node. Every run had the bias cell of the time with IREF alone, so the tail follows rppd (Reference currents).
 
 ### Benches
 
@@ -486,7 +486,7 @@ We place the pair at the receiving gate's inputs, 3 / 0.13 um, with a 0.5 / 0.13
 - The clamp doubles the off-branch current; a 3 um pair brings it back to 0.83% at ff, 125 C, against the 1% limit, where 2.5 um gives 0.97% and 2 um 1.20%. 3 um costs 12 to 15 ps per stage at 20 fF against 2.5 um.
 - The cost is a net discipline: every MCML net has one sink and fan-out cells serve the rest, the clock included.
 
-cascade_and2_delay stays open: the chosen gate takes 263 to 335 ps at 20 fF, slower than the drawn gate's 243 to 320 ps at that load and faster from 40 fF on. bias_tail stays open.
+cascade_and2_delay stays open: the chosen gate takes 263 to 335 ps at 20 fF, slower than the drawn gate's 243 to 320 ps at that load and faster from 40 fF on. bias_tail stayed open until the constant tail reference (Reference currents).
 
 ### The chosen AND2
 
@@ -557,7 +557,7 @@ On the drawn AND2 and fan-out cell (signoff/fothar.toml):
 
 ### The drawn AND2 against the voltage-mode AND2
 
-Both AND2 layouts after extraction, each in its own chain bench: cascade_and2 on this commit (the current-mode AND2, timed between B receivers) and cascade_and2 on branch study-and2-voltage-mode (commit d808924 with a load sweep, the skew stage and a slow sweep added, timed between outputs). Both run `signoff sim signoff/fothar.toml cascade_and2 --corner tt,ss,ff --at temp=-40,125 --samples 0` with `--at cload=0,10,20,40`, with `--at cload=10 --at extra_true=0,5,10 --at extra_complement=0,5,10`, and with `--at sweep=1`.
+Both AND2 layouts after extraction, each in its own chain bench, with IREF alone setting the tail: cascade_and2 on commit 8ba57c1 (the current-mode AND2, timed between B receivers) and cascade_and2 on branch study-and2-voltage-mode (commit d808924 with a load sweep, the skew stage and a slow sweep added, timed between outputs). Both run `signoff sim signoff/fothar.toml cascade_and2 --corner tt,ss,ff --at temp=-40,125 --samples 0` with `--at cload=0,10,20,40`, with `--at cload=10 --at extra_true=0,5,10 --at extra_complement=0,5,10`, and with `--at sweep=1`.
 
 Delay per stage in ps at 0, 10, 20 and 40 fF per wire:
 
@@ -622,7 +622,7 @@ Every layout is drawn by a Magic Tcl script (mag/CELL.tcl) that places boxes thr
 |---|---|---|---|
 | fothar_mcml_and2_1 | 26.40 | 99.8 | 27.2 |
 | fothar_mcml_fanout2_1 | 20.64 | 78.0 | 19.0 |
-| fothar_mcml_bias_1 | 60.96 | 230.4 | 43.8 |
+| fothar_mcml_bias_1 | 66.24 | 250.4 | 46.0 |
 | fothar_fill_1 | 0.48 | 1.8 | 0.06 |
 | sg13g2_and2_1 plus sg13g2_nand2_1 | | 16.3 | |
 
@@ -634,7 +634,7 @@ The fan-out cell runs tails, output pairs and receiver, with the receiver's load
 
 The bias cell is as wide as its parts: the 49 um rppd resistor is four series rows of 12.25 um, and the NMOS mirrors, replica and OTA pair take the full height. Magic writes rppd without the EXTBlock layer that marks it as a resistor, so `make` adds EXTBlock around each resistor's body and heads (klayout/extblock.py) and signoff judges the GDS that `make` writes.
 
-The bias cell keeps the template's well outline. Every PMOS sits in the upper band with its diffusion ending 3.30 um up: the reference mirror as three strips of 2 um fingers on one IREF poly bar, the replica loads and the VBP capacitor as strips on one VBP bar. The N-well reaches down to 1.39 um at the lowest, under the capacitor, so no part of it is more than 3 um tall and the kit derives no nBuLay in the cell. No nBuLay:block is drawn, and every layer stays within the kit's own overhang past the cell's box (N-well 0.24 um at the sides and 0.39 um above, pSD 0.18 um below and 0.05 um at the sides, where the kit's reaches 0.07 um). The redraw cost 3.4 um of width.
+The bias cell keeps the template's well outline. Every PMOS sits in the upper band with its diffusion ending 3.30 um up: the swing reference mirror (XP1 and XP3 on one strip, XP4 beside them) on an IREF poly bar, the tail reference mirror (XP5 and XP2, two strips of the same form 0.21 um apart) on an ITAIL bar of its own, and the replica loads and the VBP capacitor as strips on one VBP bar. The N-well reaches down to 1.39 um at the lowest, under the capacitor, so no part of it is more than 3 um tall and the kit derives no nBuLay in the cell. No nBuLay:block is drawn, and every layer stays within the kit's own overhang past the cell's box (N-well 0.24 um at the sides and 0.39 um above, pSD 0.18 um below and 0.05 um at the sides, where the kit's reaches 0.07 um). The ITAIL mirror added 5.28 um of width.
 
 ## Characterisation
 
@@ -649,30 +649,30 @@ The MCML cells are characterised as a block uses them, with current-mode pins:
 - A_N and B_N carry arcs too, of the opposite sense to A and B, with the same figures, since both pins of a pair share one crossing. The output functions are written over both pins of each pair, such as "(A&!A_N)&(B&!B_N)" for Y. Output pins carry `max_fanout : 1` and signal input pins `fanout_load : 1`.
 - Internal energy is written on each output pin: the supply energy of the edge beyond the supply power at the end of the run. No C VDD^2 is taken off, because the output wires are charged by the receiver that they feed and not from the cell's supply. A power tool counts each edge on both output pins (D20).
 - Leakage is VDD times the current out of the cell's VSS pin in each legal state, that is its own tails. The bias cell's leakage is its whole supply power, the reference mirror included.
-- Signal input capacitance is the small-signal value at the operating point, from an AC run at 1 MHz with each pin held by a current source (50 uA on the pin that carries its pair's current, none on the other), the mean over every state. VBN, VBP and IREF are fed through an AC source from a copy of the fixture's voltage.
+- Signal input capacitance is the small-signal value at the operating point, from an AC run at 1 MHz with each pin held by a current source (50 uA on the pin that carries its pair's current, none on the other), the mean over every state. VBN, VBP, IREF and ITAIL are fed through an AC source from a copy of the fixture's voltage.
 - Each edge runs from the operating point. An edge that follows another 6 ns later is up to 6% faster, because the wire that has just gone idle is still rising through its clamp, so the tables hold the slower case.
 
 tcl/chain.tcl compares the committed Liberty with a second simulation: three extracted AND2 in a chain through A or through B, each stage from one gate's receiver to the next one's, with 1 and 20 fF wires at each corner. It interpolates each delay and output slew table at the chain's own input slew and wire, and fails where one differs by more than signoff's 5% or 2 ps. It stands in for signoff's arcs, which cannot time these pins (What signoff can judge). Its tests (tests/chain.test) check the interpolation by hand, each bound just inside and just past, the worst error in both orders and missing or garbled tables.
 
 The bias pins' capacitance and the bias cell's leakage are figures that signoff does not simulate again, and on the current-mode cells so are the delays, slews, energy and signal pin capacitance (What signoff can judge). The test hand-pins finds 2 and 3 fF on 2 and 3 fF pin capacitors in both states and 4 fF on a 4 fF bias pin capacitor by the AC methods, and 60 uW on a 50 uA tail, and the bias bench (`signoff sim signoff/fothar.toml bias --samples 0`, at each corner's own temperature) gives the same bias cell leakage as the Liberty files:
 
-| corner | Liberty | bias bench, (supply_ua + iref_ua) x VDD |
+| corner | Liberty | bias bench, (supply_ua + iref_ua + itail_ua) x VDD |
 |---|---|---|
-| tt, 25 C | 110.71 uW | (82.134 + 10.121) uA x 1.2 V = 110.71 uW |
-| ss, 125 C | 85.58 uW | (70.221 + 9.018) uA x 1.08 V = 85.58 uW |
-| ff, -40 C | 143.39 uW | (97.285 + 11.346) uA x 1.32 V = 143.39 uW |
+| tt, 25 C | 123.24 uW | (82.576 + 10.121 + 10) uA x 1.2 V = 123.24 uW |
+| ss, 125 C | 100.69 uW | (74.217 + 9.018 + 10) uA x 1.08 V = 100.69 uW |
+| ff, -40 C | 151.33 uW | (93.295 + 11.346 + 10) uA x 1.32 V = 151.33 uW |
 
-The same bench's tail at tt, 25 C is 50.022 uA in both gates, 60.03 uW at 1.2 V. With the high gate's output pins tied to VDD, as the pins deck ties them, it is 50.873 uA, 61.05 uW, the AND2's Liberty leakage in every state: the receivers of a block hold the tree's drains about 0.6 V lower, so the Liberty's leakage is 1.7% high. The fan-out cell's two tails give 125.4 uW.
+Both reference inputs are in the bias cell's leakage. The same bench's tail at tt, 25 C is 50.595 uA in both gates, 60.71 uW at 1.2 V, 1.7% under the AND2's Liberty leakage of 61.75 uW in every state. The pins deck ties the output pins to VDD, and with the high gate's output pins tied so the bench gave 1.7% more tail in the run before ITAIL (50.873 against 50.022 uA): the receivers of a block hold the tree's drains about 0.6 V lower, so the Liberty's leakage is 1.7% high. The fan-out cell's two tails give 126.81 uW.
 
 ### AND2 against the kit
 
-Typical Liberty at 10 fF: ours at its first grid point, whose input slew is the 283 to 287 ps that a 1 fF wire gives at the cell's receiver, and the kit's sg13g2_and2_1 interpolated linearly in its own tables at the same input slew. Our arc runs from the cell's receiver to the next one's and so holds that receiver, where the kit's arc ends at its output pin:
+Typical Liberty at 10 fF: ours at its first grid point, whose input slew is the 280 to 285 ps that a 1 fF wire gives at the cell's receiver, and the kit's sg13g2_and2_1 interpolated linearly in its own tables at the same input slew. Our arc runs from the cell's receiver to the next one's and so holds that receiver, where the kit's arc ends at its output pin:
 
 | arc | fothar_mcml_and2_1 rise / fall (ps) | sg13g2_and2_1 rise / fall (ps) |
 |---|---|---|
-| A to Y | 267.9 / 267.5 | 169.7 / 156.1 |
-| B to Y | 288.5 / 289.4 | 174.2 / 169.8 |
-| static power | 61.05 uW | 138 pW |
+| A to Y | 265.1 / 264.7 | 169.2 / 156.0 |
+| B to Y | 285.5 / 286.4 | 173.5 / 169.3 |
+| static power | 61.75 uW | 138 pW |
 
 B is 8% slower than A on either edge, so the later of two signals still belongs on A, though by less than in the voltage-mode AND2 (22 and 35%). The AND2's area is 99.8 um2 against the kit's 9.1.
 
@@ -682,13 +682,13 @@ The plan's budget table with the steps measured so far; "8 cores" and "2 cores" 
 
 | step | runs | CPU | 8 cores | 2 cores |
 |---|---|---|---|---|
-| characterisation, AND2 and bias cell, one corner | 22 decks: 20 of 5 transients, a capacitance deck of 8 and a pins deck | about 45 s | 7.4 s | |
-| characterisation, three corners | 66 decks | 2.2 min | 23 to 33 s | 71 s |
-| `make views` on a clean clone: GDS, LEF and extraction of three cells, characterisation | | 2.5 min | 38 s | |
-| `make check`: our tests and `signoff run` | 38 tests; spec 182 s, arcs 36 s, faults 20 s of it | 26.6 min | 4.0 min | |
-| `.ci/run` in all | | 29.2 min | 4.6 min | |
+| characterisation, AND2, fan-out and bias cell, one corner | 31 decks: 20 for the AND2 and 10 for the fan-out cell, of 5 transients each, and a pins deck | | 45 to 61 s | |
+| characterisation, three corners | 93 decks | | 164 s | 14.9 min, with other runs on the same two cores |
+| `make views` on a clean clone: GDS, LEF and extraction of four cells, characterisation | | 12.0 min | 2 min 54 s | |
+| `make check`: our tests, the chain check and `signoff run` | 62 tests, one of which repeats `make views` on a clone; 72 chain comparisons; spec 366 s, arcs 167 s, faults 273 s and logic 62 s of signoff | | 14 min 19 s | |
+| `.ci/run` in all | | 78.6 min | 17 min 13 s | |
 
-The rows below the first two are the clean-clone run of .ci/run at ea2669d, with an empty HOME. The table grows with each characterised cell.
+The rows with 8 cores are the clean-clone run of .ci/run at 8ba57c1, with an empty HOME. Since the voltage-mode AND2 the characterisation has grown five times (wires up to 160 fF lengthen each run, and every deck carries a standard load AND2) and signoff's logic and arcs hold each vector 50 ns, so .ci/run takes 17 min where it took 4.6. The table grows with each characterised cell.
 
 ## Rules for cells not built yet
 
