@@ -653,6 +653,7 @@ proc characterise::mcml_cell {corner cell description area} {
             }
         }
         lappend pins [dict create name $output direction output max_fanout 1 \
+            max_capacitance [lindex $cells::loads end] \
             function [dict get $description function $output] timing $timing power $power]
     }
     set states {}

@@ -69,6 +69,9 @@ proc liberty::pin {pin slews loads} {
             lappend lines "      $key : [dict get $pin $key];"
         }
     }
+    if {[dict exists $pin max_capacitance]} {
+        lappend lines "      max_capacitance : [liberty::number [expr {[dict get $pin max_capacitance] * $capacitance}]];"
+    }
     if {[dict exists $pin function]} {
         lappend lines "      function : \"[dict get $pin function]\";"
     }

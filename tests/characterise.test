@@ -70,7 +70,7 @@ foreach slew_index {0 1} {
 set energy {{-3e-15 -3e-15 -3e-15} {-3e-15 -3e-15 -3e-15}}
 set cell [dict create name test_cell area 9.5 states {A 60e-6 !A 62e-6} pins [list \
     [dict create name A direction input capacitance 2e-15] \
-    [dict create name Y direction output function A \
+    [dict create name Y direction output function A max_capacitance 40e-15 \
         timing [list [dict create related A sense positive_unate \
             cell_rise $rows rise_transition $rows cell_fall $rows fall_transition $rows]] \
         power [list [dict create related A rise_power $energy fall_power $energy]]]]]
@@ -87,8 +87,8 @@ test liberty-units {ns, pF, pJ and pW} -body {
     list [regexp {time_unit : "1ns";} $text] [regexp {capacitive_load_unit \(1,pf\);} $text] \
         [regexp {leakage_power_unit : "1pW";} $text] [regexp {capacitance : 0.002;} $text] \
         [regexp {value : 6e\+07;} $text] [regexp {cell_leakage_power : 6.1e\+07;} $text] \
-        [regexp {"-0.003, -0.003, -0.003"} $text]
-} -result {1 1 1 1 1 1 1}
+        [regexp {"-0.003, -0.003, -0.003"} $text] [regexp {max_capacitance : 0.04;} $text]
+} -result {1 1 1 1 1 1 1 1}
 
 test liberty-index-order {rows by input slew, columns by load} -body {
     set path [file join [temporaryDirectory] order.lib]
