@@ -1,10 +1,9 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797772344
+timestamp 1797775182
 << checkpaint >>
-rect -2048 -1650 15296 2834
-rect -2048 -2044 15248 -1650
+rect -2048 -2044 15296 2834
 << nwell >>
 rect -48 678 13296 834
 rect 4108 333 8882 678

@@ -163,32 +163,28 @@ foreach key {c0 c2} {
     to_vdd $p2 $key [expr {$pmos_top - $p2_width + 0.02}]
 }
 
-# IREF bar and pin
-foreach places [list $p4 $pa] {
-    gates_to_bar $places $mirror_bar
+# Poly bar at y from left to right over the gates of the rows, with the
+# diode's slim contact on contact c1 of the diode row and the pin over it.
+proc mirror_bar {rows left right diode y name number} {
+    foreach places $rows {
+        gates_to_bar $places $y
+    }
+    draw::rect poly $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
+    set x [draw::middle $diode c1]
+    draw::slimcontact $x $y
+    draw::column $diode c1 [expr {$y - 0.08}] [expr {$::pmos_top - 0.02}]
+    draw::rect metal1 [expr {$x - 0.15}] [expr {$y - 0.16}] [expr {$x + 0.15}] [expr {$y + 0.16}]
+    draw::pin $name metal1 [expr {$x - 0.15}] [expr {$y - 0.16}] [expr {$x + 0.15}] [expr {$y + 0.16}] $number
 }
-draw::rect poly [lindex [dict get $p4 g0] 0] [expr {$mirror_bar - 0.15}] \
-    [lindex [dict get $pa g3] 1] [expr {$mirror_bar + 0.15}]
-set x [draw::middle $pa c1]
-draw::slimcontact $x $mirror_bar
-draw::column $pa c1 [expr {$mirror_bar - 0.08}] [expr {$pmos_top - 0.02}]
-draw::rect metal1 [expr {$x - 0.15}] [expr {$mirror_bar - 0.16}] [expr {$x + 0.15}] [expr {$mirror_bar + 0.16}]
-draw::pin IREF metal1 [expr {$x - 0.15}] [expr {$mirror_bar - 0.16}] [expr {$x + 0.15}] [expr {$mirror_bar + 0.16}] 1
 
-# ITAIL bar and pin
+# IREF BAR AND PIN
+mirror_bar [list $p4 $pa] [lindex [dict get $p4 g0] 0] [lindex [dict get $pa g3] 1] $pa $mirror_bar IREF 1
+
+# ITAIL BAR AND PIN
 # The bar sits 0.035 below the IREF bar, so that it keeps 0.07 from P2's
 # drain diffusion, which reaches lower than P5's (Gat.d).
 set tail_mirror_bar [expr {$pmos_top - $p2_width - 0.07 - 0.15}]
-foreach places [list $p5 $p2] {
-    gates_to_bar $places $tail_mirror_bar
-}
-draw::rect poly [lindex [dict get $p5 g0] 0] [expr {$tail_mirror_bar - 0.15}] \
-    [lindex [dict get $p2 g1] 1] [expr {$tail_mirror_bar + 0.15}]
-set x [draw::middle $p5 c1]
-draw::slimcontact $x $tail_mirror_bar
-draw::column $p5 c1 [expr {$tail_mirror_bar - 0.08}] [expr {$pmos_top - 0.02}]
-draw::rect metal1 [expr {$x - 0.15}] [expr {$tail_mirror_bar - 0.16}] [expr {$x + 0.15}] [expr {$tail_mirror_bar + 0.16}]
-draw::pin ITAIL metal1 [expr {$x - 0.15}] [expr {$tail_mirror_bar - 0.16}] [expr {$x + 0.15}] [expr {$tail_mirror_bar + 0.16}] 2
+mirror_bar [list $p5 $p2] [lindex [dict get $p5 g0] 0] [lindex [dict get $p2 g1] 1] $p5 $tail_mirror_bar ITAIL 2
 
 # VBO to the sink and the amplifier tail
 set vbo_end [draw::middle $pa c3]
