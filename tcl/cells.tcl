@@ -41,6 +41,16 @@ set cells::mcml {
         function {Y "(A&!A_N)&(B&!B_N)" Y_N "!((A&!A_N)&(B&!B_N))"}
         sensitise {A {{B 1}} B {{A 1}}}
     }
+    fothar_mcml_xor2_1 {
+        ports {A A_N B B_N Y Y_N VBN VBP VDD VSS}
+        pairs {{A A_N} {B B_N}}
+        receivers {A {QA QA_N} B {QB QB_N}}
+        outputs {{Y Y_N}}
+        bias {VBN VBP}
+        logic {Y {($A && !$B) || (!$A && $B)} Y_N {!(($A && !$B) || (!$A && $B))}}
+        function {Y "(A&!A_N)^(B&!B_N)" Y_N "!((A&!A_N)^(B&!B_N))"}
+        sensitise {A {{B 0} {B 1}} B {{A 0} {A 1}}}
+    }
     fothar_mcml_fanout2_1 {
         ports {A A_N Y1 Y1_N Y2 Y2_N VBN VBP VDD VSS}
         pairs {{A A_N}}

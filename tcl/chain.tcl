@@ -13,6 +13,8 @@ namespace eval chain {
     variable cases {
         {fothar_mcml_and2_1 A Y}
         {fothar_mcml_and2_1 B Y}
+        {fothar_mcml_xor2_1 A Y}
+        {fothar_mcml_xor2_1 B Y}
         {fothar_mcml_fanout2_1 A Y1}
     }
     # signoff's bound for an arc against ngspice.
@@ -23,6 +25,8 @@ namespace eval chain {
 # DECK
 # The cell under test takes its input pair through a wire from a standard
 # tree, the other pairs held at 1 by standard trees with steady gates. Each
+# edge of the input is timed against the output's edge that the cell's
+# logic gives under that side state. Each
 # of its output pairs drives a chain of two AND2 through B, A held at 1, the
 # second with its outputs on VDD, every wire of the given capacitance. The
 # stage runs from the cell's own receiver of pin to the B receiver of the
@@ -50,13 +54,16 @@ proc chain::deck {corner cell pin output wire} {
 
     # CELL UNDER TEST
     set nodes [dict create VBN vbn VBP vbp VDD vdd VSS vss]
+    set side [dict create]
     foreach pair [dict get $description pairs] {
         lassign $pair true complement
         if {$true eq $pin} {
+            set tested $pair
             dict set nodes $true in
             dict set nodes $complement in_n
         } else {
             set node [characterise::node $true]
+            dict set side $true 1
             dict set nodes $true t_$node
             dict set nodes $complement t_${node}_n
             lappend lines "xtie_$node g_high g_low t_$node t_${node}_n vbn 0 standard_tree"
@@ -90,19 +97,24 @@ proc chain::deck {corner cell pin output wire} {
             lappend lines "alter @vin\[pwl\] = [chain::edge $from $to]" "alter @vin_n\[pwl\] = [chain::edge $to $from]"
         }
         lappend lines [format "tran 5p %g 0 5p" $stop]
-        foreach index {1 2} wave [list $first $second] {
+        set out_dir [dict get [characterise::event $description $tested $dir $side] \
+            [lindex [characterise::output_pair $description $output] 0]]
+        if {$output ne [lindex [characterise::output_pair $description $output] 0]} {
+            set out_dir [characterise::opposite $out_dir]
+        }
+        foreach index {1 2} wave [list $first $second] edge [list $dir $out_dir] {
             lappend lines "let wave$index = $wave"
             lappend lines [format "meas tran start$index find wave$index at=%g" [expr {$edge_at - 1e-10}]]
             lappend lines [format "meas tran end$index find wave$index at=%g" [expr {$stop - 1e-11}]]
             foreach {kind share} {first 0.2 middle 0.5 second 0.8} {
                 lappend lines "let level = start$index + $share * (end$index - start$index)"
-                lappend lines "meas tran $kind$index when wave$index=\$&level $dir=1"
+                lappend lines "meas tran $kind$index when wave$index=\$&level $edge=1"
             }
         }
-        lappend lines "let ${dir}_delay = middle2 - middle1"
-        lappend lines "let ${dir}_input = second1 - first1"
-        lappend lines "let ${dir}_output = second2 - first2"
-        foreach name [list ${dir}_delay ${dir}_input ${dir}_output] {
+        lappend lines "let ${out_dir}_delay = middle2 - middle1"
+        lappend lines "let ${out_dir}_input = second1 - first1"
+        lappend lines "let ${out_dir}_output = second2 - first2"
+        foreach name [list ${out_dir}_delay ${out_dir}_input ${out_dir}_output] {
             lappend lines "print $name >> measures.txt"
         }
         lappend lines "destroy all"

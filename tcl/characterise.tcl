@@ -282,6 +282,16 @@ proc characterise::run {prefix description pair dir transitions wire capacitance
     return [join $lines \n]
 }
 
+# The output pair that holds a pin, true pin first.
+proc characterise::output_pair {description pin} {
+    foreach output_pair [dict get $description outputs] {
+        if {$pin in $output_pair} {
+            return $output_pair
+        }
+    }
+    error "$pin is no output pin"
+}
+
 # The other pin of an output pair.
 proc characterise::partner {description pin} {
     foreach output_pair [dict get $description outputs] {
@@ -692,16 +702,25 @@ proc characterise::slowest {tables key entry} {
     return $tables
 }
 
-# positive_unate where the pin rising makes the output rise.
+# positive_unate where the pin rising makes the output rise under every
+# side state that sensitises it, negative_unate where it makes it fall under
+# every one, and non_unate where the side state decides.
 proc characterise::sense {description pair pin output} {
-    set side [lindex [characterise::side_states $description $pair] 0]
-    set before [characterise::evaluate $description [dict merge $side [dict create [lindex $pair 0] 0]]]
-    set after [characterise::evaluate $description [dict merge $side [dict create [lindex $pair 0] 1]]]
-    set follows [expr {[dict get $after $output] > [dict get $before $output]}]
-    if {$pin ne [lindex $pair 0]} {
-        set follows [expr {!$follows}]
+    set senses {}
+    foreach side [characterise::side_states $description $pair] {
+        set before [characterise::evaluate $description [dict merge $side [dict create [lindex $pair 0] 0]]]
+        set after [characterise::evaluate $description [dict merge $side [dict create [lindex $pair 0] 1]]]
+        set follows [expr {[dict get $after $output] > [dict get $before $output]}]
+        if {$pin ne [lindex $pair 0]} {
+            set follows [expr {!$follows}]
+        }
+        lappend senses [expr {$follows ? "positive_unate" : "negative_unate"}]
     }
-    return [expr {$follows ? "positive_unate" : "negative_unate"}]
+    set senses [lsort -unique $senses]
+    if {[llength $senses] > 1} {
+        return non_unate
+    }
+    return $senses
 }
 
 proc characterise::indices {list} {

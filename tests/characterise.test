@@ -222,6 +222,16 @@ test sense-and2 {the complement pins take the opposite sense} -body {
         [characterise::sense $and2 {B B_N} B Y_N] [characterise::sense $and2 {B B_N} B_N Y_N]
 } -result {positive_unate negative_unate negative_unate positive_unate}
 
+test sense-xor2 {the side state decides an XOR2's sense} -body {
+    set xor2 [dict get $cells::mcml fothar_mcml_xor2_1]
+    list [characterise::sense $xor2 {A A_N} A Y] [characterise::sense $xor2 {B B_N} B_N Y_N]
+} -result {non_unate non_unate}
+
+test sense-one-side {an XOR2 held to one side state is unate} -body {
+    set xor2 [dict replace [dict get $cells::mcml fothar_mcml_xor2_1] sensitise {A {{B 1}} B {{A 0}}}]
+    list [characterise::sense $xor2 {A A_N} A Y] [characterise::sense $xor2 {B B_N} B Y]
+} -result {negative_unate positive_unate}
+
 test event-unsensitised {a side state that holds the outputs fails} -body {
     characterise::event $and2 {A A_N} rise {B 0}
 } -returnCodes error -match glob -result {A rise does not switch Y*}
