@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below are the project's own: the first plan's review (R1 to R12), the second review of the plan (S1 to S4), what the first cells showed while they were designed and drawn (D1 to D10), the review of the landed AND2's speed (D11 and D12), the review of the bias cell at the resistor corners, in its box and under load (D13 to D16), what the first characterisation showed (D17 to D20), the study of the report's low-impedance pair (D21 to D25, F4a to F4d, and P1 to P7 from one reading of the chosen design), the drawn AND2 with its receivers and the fan-out cell (D26 to D33), and the bias cell's second reference (F5 and D34 to D37). Each names the run or test that covers it, or the issue of the later cell that will.
+The findings below are the project's own: the first plan's review (R1 to R12), the second review of the plan (S1 to S4), what the first cells showed while they were designed and drawn (D1 to D10), the review of the landed AND2's speed (D11 and D12), the review of the bias cell at the resistor corners, in its box and under load (D13 to D16), what the first characterisation showed (D17 to D20), the study of the report's low-impedance pair (D21 to D25, F4a to F4d, and P1 to P7 from one reading of the chosen design), the drawn AND2 with its receivers and the fan-out cell (D26 to D33), the bias cell's second reference (F5 and D34 to D37), and the XOR2 (D38). Each names the run or test that covers it, or the issue of the later cell that will.
 
 Severity: high means a binding row or a cell's function fails without the fix; medium means a margin or a figure of the datasheet; low means a corner case of a row or of a neighbour.
 
@@ -413,4 +413,22 @@ Second reference of the bias cell
      - low
      - Not repeated yet. Open as review:fanout_wire.
      - Not covered.
+
+XOR2
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - D38
+     - The XOR2 with the AND2's receivers and tail takes 305 to 338 ps per stage through B at 20 fF after extraction, against the 300 ps of cascade_xor2_delay; its swing rows hold (0.492 V and 99.8% at least, 0.441 V in 30 mismatch samples).
+     - medium
+     - None yet: the receivers set most of the delay, as in the AND2 (D26). cascade_xor2_delay stays open with its value.
+     - cascade_xor2 in signoff run at every corner and at -40 and 125 C; tcl/chain.tcl for its A and B arcs.
 

@@ -27,6 +27,30 @@ module fothar_mcml_and2_1 (A, A_N, B, B_N, Y, Y_N, VBN, VBP);
 endmodule
 `endcelldefine
 
+// MCML XOR2: pairs that are not complementary give x.
+`celldefine
+module fothar_mcml_xor2_1 (A, A_N, B, B_N, Y, Y_N, VBN, VBP);
+	input A, A_N, B, B_N, VBN, VBP;
+	output Y, Y_N;
+
+	wire legal = (A ^ A_N) & (B ^ B_N);
+
+	assign Y = legal === 1'b1 ? (A & ~B) | (~A & B) : 1'bx;
+	assign Y_N = legal === 1'b1 ? ~((A & ~B) | (~A & B)) : 1'bx;
+
+	specify
+		(A => Y) = (0.245617, 0.248349);
+		(A_N => Y) = (0.245617, 0.248349);
+		(B => Y) = (0.286576, 0.28885);
+		(B_N => Y) = (0.286576, 0.28885);
+		(A => Y_N) = (0.248349, 0.245617);
+		(A_N => Y_N) = (0.248349, 0.245617);
+		(B => Y_N) = (0.28885, 0.286576);
+		(B_N => Y_N) = (0.28885, 0.286576);
+	endspecify
+endmodule
+`endcelldefine
+
 // MCML FANOUT2: pairs that are not complementary give x.
 `celldefine
 module fothar_mcml_fanout2_1 (A, A_N, Y1, Y1_N, Y2, Y2_N, VBN, VBP);

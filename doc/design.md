@@ -43,6 +43,33 @@ Each load is a triode PMOS on VBP with a diode-connected PMOS beside it. The tri
 
 The voltage-mode AND2 before this change had its loads on Y and Y_N and no receivers (commit d808924, and branch study-and2-voltage-mode for its comparison benches).
 
+## XOR2
+
+fothar_mcml_xor2_1 is the report's XOR2 (section 7.3.2, figure 26) with the AND2's receivers and tail. Its tree has two upper pairs, both gated by QA and QA_N, over the lower pair on QB and QB_N: with B at 1 the current runs through S1 and Y follows A_N, with B at 0 through S2 and Y follows A.
+
+| device | role | W / L (um) |
+|---|---|---|
+| XP, XD, XX, XK of each receiver | as in the AND2 | 1 / 0.13, 2 / 0.2, 3 / 0.13, 0.5 / 0.13 |
+| XU1, XU1N | upper pair on S1: drains Y and Y_N, gates QA and QA_N | 2 / 0.13 |
+| XU2, XU2N | upper pair on S2: drains Y_N and Y, gates QA and QA_N | 2 / 0.13 |
+| XLB, XLBN | lower pair, gates QB and QB_N | 2 / 0.13 |
+| XT | tail, gate VBN | 4 x 2 / 1 |
+
+Its pins are those of the AND2. Each arc is non-unate, because B decides the sense of A and A that of B.
+
+cascade_xor2 chains eleven XOR2 through B with A held at 1, each gate's Y on the next gate's B_N so that the chain does not invert. After extraction (`signoff run signoff/fothar.toml`):
+
+| corner | temperature | delay per stage (ps) | swing at the tenth (V) | kept (%) |
+|---|---|---|---|---|
+| tt | -40 | 308 | 0.515 | 100.3 |
+| tt | 125 | 325 | 0.499 | 100.0 |
+| ss | -40 | 305 | 0.492 | 100.8 |
+| ss | 125 | 338 | 0.503 | 100.1 |
+| ff | -40 | 320 | 0.531 | 99.9 |
+| ff | 125 | 325 | 0.497 | 99.8 |
+
+The swing rows hold, and 30 mismatch samples keep 0.441 V at least. The delay misses the 300 ps of cascade_xor2_delay at every corner by 5 to 38 ps; through B the XOR2 takes 9 to 10 ps more per stage than the AND2.
+
 ## Fan-out cell
 
 fothar_mcml_fanout2_1 serves a current-mode net of two sinks (Fan-out at the receiver). It has one receiver on A, A_N, as the AND2 has, and for each output pair Y1, Y1_N and Y2, Y2_N a differential pair of 2 / 0.13 um gated by QA and QA_N with its own 4 x 2 / 1 um tail, so each output carries a full tail. Y1 and Y2 are 1 while A is 1. The four-output cell of the study is not drawn yet.
@@ -548,7 +575,7 @@ signoff's drawn checks (drc, lvs, pex, lef, abutment, original, routed) judge su
 - Driving (study_pair_forced: each input wire forced to VDD less 0.69 V while it would carry the current and to VDD less 0.3 V while idle). The AND2 gives every state right at every corner. The forced pins carry 40 to 81 uA where a driving tail carries 42 to 60 uA, because a voltage source on a low-impedance pin sets its current, so these levels serve the logic check but not the timing of a real net.
 - Without the clamp the idle wire floated within 7 to 72 mV of the carrying one, and which of them was higher changed with temperature; the same two decks at commit 8e0c566, on the 2.5 um pair alone, found no levels that told the states apart and wrong outputs from forced pins at ss and ff.
 
-On the drawn AND2 and fan-out cell (signoff/fothar.toml):
+On the drawn AND2, XOR2 and fan-out cell (signoff/fothar.toml):
 
 - logic passes at every corner with `legal`, these `levels`, `bias` open and a fixture of the bias cell, the reference and one receiver on each output pair. Each vector is held 50 ns (`step_ns`): a wire that has just gone idle rises through its clamp and crosses VDD less 0.42 V only about 10 ns after the switch (0.727 V at 2.3 ns, 0.784 V at 10 ns, 0.810 V at 30 ns and 0.819 V from 100 ns at tt, extracted AND2), and with the default step of about 2 ns the check read 0.62 to 0.88 V on such a wire.
 - liberty passes: OpenSTA and Yosys read the files, and pins, areas, senses and tables agree with the other views.
@@ -621,6 +648,7 @@ Every layout is drawn by a Magic Tcl script (mag/CELL.tcl) that places boxes thr
 | cell | width (um) | area (um2) | wiring (fF) |
 |---|---|---|---|
 | fothar_mcml_and2_1 | 26.40 | 99.8 | 27.2 |
+| fothar_mcml_xor2_1 | 26.88 | 101.6 | 28.8 |
 | fothar_mcml_fanout2_1 | 20.64 | 78.0 | 19.0 |
 | fothar_mcml_bias_1 | 66.24 | 250.4 | 46.0 |
 | fothar_fill_1 | 0.48 | 1.8 | 0.06 |
@@ -629,6 +657,8 @@ Every layout is drawn by a Magic Tcl script (mag/CELL.tcl) that places boxes thr
 Areas and wiring are signoff's lvs and pex figures. The voltage-mode AND2 was 13.44 um wide with 13.5 fF of wiring (50.8 um2); its two receivers double the cell. It misses its 30 um2 goal further: the tail (4 x 2 / 1) and the 2 um tree devices take the full row height, so the PMOS loads stand in columns of their own. Loads above the NMOS tree, as in the kit's cells, leave the tree 1.25 um of height, and pairs that narrow miss the off-branch limit (study_speed_narrow), so that floorplan waits for a tail refolded into 1.33 um fingers with a matching unit in the bias cell.
 
 The AND2 runs, left to right, receiver of A, tree, receiver of B and tail. Each receiver is mirrored about its own centre line: the pair device is four 0.75 um fingers with the drains in the middle, the diode load two 1 um fingers, and the triode load and clamp are turned so that their current runs up the cell. QA and QA_N carry 4.90 and 4.80 fF of wiring and QB and QB_N 4.94 and 5.00 fF, each with about 2 fF between the two nodes of its pair. The pins are on Metal1 in the order A, A_N, Y_N, Y, B_N, B, each input pin on the inner source column of its own pair device.
+
+The XOR2 is the AND2's layout with a tree of seven contacts in one strip (S2, Y_N, S1, Y, S2, T, S1 between gates QA, QA_N, QA, QA_N, QB_N and QB), one site wider; Y and Y_N each pass under both S1 and S2 and carry 0.52 fF of wiring each.
 
 The fan-out cell runs tails, output pairs and receiver, with the receiver's loads in one PMOS row above its pair devices. Its pair devices are three 1 um fingers each, so XXA and XXAN are mirror images rather than copies; QA and QA_N carry 3.01 and 2.90 fF of wiring to other nets and 1.83 fF between them.
 
@@ -688,7 +718,7 @@ The plan's budget table with the steps measured so far; "8 cores" and "2 cores" 
 | `make check`: our tests, the chain check and `signoff run` | 62 tests, one of which repeats `make views` on a clone; 72 chain comparisons; spec 366 s, arcs 167 s, faults 273 s and logic 62 s of signoff | | 14 min 19 s | |
 | `.ci/run` in all | | 78.6 min | 17 min 13 s | |
 
-The rows with 8 cores are the clean-clone run of .ci/run at 8ba57c1, with an empty HOME. Since the voltage-mode AND2 the characterisation has grown five times (wires up to 160 fF lengthen each run, and every deck carries a standard load AND2) and signoff's logic and arcs hold each vector 50 ns, so .ci/run takes 17 min where it took 4.6. The table grows with each characterised cell.
+The rows with 8 cores are the clean-clone run of .ci/run at 8ba57c1, with an empty HOME. The XOR2 adds 40 decks at each corner, two side states for each of its pairs: its first characterisation took 213 decks and 530 s, the first corner while another CI run shared the machine. Since the voltage-mode AND2 the characterisation has grown five times (wires up to 160 fF lengthen each run, and every deck carries a standard load AND2) and signoff's logic and arcs hold each vector 50 ns, so .ci/run takes 17 min where it took 4.6. The table grows with each characterised cell.
 
 ## Rules for cells not built yet
 
