@@ -36,7 +36,7 @@ First plan
      - A least swing of 0.45 V breaks the 1% off-branch limit at ff, 125 C.
      - high
      - Least swing 0.48 V (bias_swing); a longer lower-pair channel was allowed but not needed: the drawn lower pair gives 0.58% at 0.45 V and 0.21% at 0.50 V at ff, 125 C.
-     - study_offratio on the schematics at ss and ff, 125 C, swings 0.45, 0.475 and 0.5 V (design notes, Off-branch current); offratio_and2 after extraction is not built yet (pending).
+     - study_offratio on the schematics at ss and ff, 125 C, swings 0.45, 0.475 and 0.5 V (design notes, Off-branch current), on the voltage-mode AND2; offratio_and2 and offratio_xor2 in signoff run after extraction, driven by a real gate fed by the bias cell: at most 0.69% at ff, 125 C.
    * - R5
      - Characterisation and qcrit run counts overrun the CI budget.
      - medium
@@ -76,7 +76,7 @@ First plan
      - The off-branch bench cannot probe an extracted device by name.
      - medium
      - offratio becomes a command bench that finds the device by its nets.
-     - Not built yet: offratio_and2 (pending). The schematic study uses device names, which only --schematic allows.
+     - tcl/offratio.tcl, the command bench of offratio_and2 and offratio_xor2 in signoff run, and tests/offratio.test (a shuffled device order, a missing device, a garbled line, fingers on two drains).
 
 Second review of the plan
 -------------------------

@@ -582,6 +582,18 @@ On the drawn AND2, XOR2 and fan-out cell (signoff/fothar.toml):
 - arcs cannot time these pins. It drives each input pin with an ideal ramp between the levels and times each output pin by its own voltage, so a forced input carries the 40 to 81 uA of the levels and an output that goes idle takes tens of ns to reach its level. Its items stay in signoff/pending with reasons that start with 'tool:', and tcl/chain.tcl stands in (Characterisation).
 - The swap_and2_inputs fault (A and B traded in layout and schematic alike) is caught by tcl/chain.tcl: A and B differ by about 10% at 1 fF, though by under 1% at 40 fF.
 
+### Off-branch current after extraction
+
+offratio_and2 and offratio_xor2 are command benches (tcl/offratio.tcl): each takes the extracted cell from signoff, finds the lower pair's B device by its gate (QB) and its channel end on the tail node T, and the tail's fingers by VBN and T, moves their drains behind 0 V sources, and drives the cell with A at 1 and B at 0 from a real gate of its own kind fed by the bias cell, its outputs into a receiver. The off device's current over the tail's at 125 C:
+
+| corner | AND2 (%) | XOR2 (%) |
+|---|---|---|
+| tt | 0.480 | 0.481 |
+| ss | 0.232 | 0.232 |
+| ff | 0.687 | 0.688 |
+
+The schematic study's chosen AND2 gave 0.485% at tt, 0.199% at ss and 0.831% at ff (The chosen AND2), so extraction moves the ratio by -17% to +17%. tests/offratio.test checks the device finder on a hand-written netlist, with the devices in another order, with the device missing, with a garbled line and with fingers on two drains.
+
 ### The drawn AND2 against the voltage-mode AND2
 
 Both AND2 layouts after extraction, each in its own chain bench, with IREF alone setting the tail: cascade_and2 on commit 8ba57c1 (the current-mode AND2, timed between B receivers) and cascade_and2 on branch study-and2-voltage-mode (commit d808924 with a load sweep, the skew stage and a slow sweep added, timed between outputs). Both run `signoff sim signoff/fothar.toml cascade_and2 --corner tt,ss,ff --at temp=-40,125 --samples 0` with `--at cload=0,10,20,40`, with `--at cload=10 --at extra_true=0,5,10 --at extra_complement=0,5,10`, and with `--at sweep=1`.
