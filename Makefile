@@ -13,12 +13,12 @@ $(error signoff/fothar.limits.toml has a corner's lib in a form this Makefile do
 endif
 CHARACTERISER = $(addprefix tcl/,characterise.tcl cells.tcl corners.tcl files.tcl measures.tcl pool.tcl liberty.tcl)
 
-.PHONY: all views layouts release-views check test chain clean
+.PHONY: all views layouts release-views check test chain block clean
 .DELETE_ON_ERROR:
 
 all: views
 
-views: $(GDS) build/lef/fothar.lef $(EXTRACTED) $(LIBERTY) build/verilog/fothar.v
+views: $(GDS) build/lef/fothar.lef $(EXTRACTED) $(LIBERTY) build/verilog/fothar.v block
 
 # LAYOUT
 # Redraws the committed layouts from their scripts; `make` never does.
@@ -50,6 +50,23 @@ $(LIBERTY) &: $(EXTRACTED) build/lef/fothar.lef $(CHARACTERISER) benches/referen
 
 build/verilog/fothar.v: build/lib/fothar_typ_1p20V_25C.lib tcl/verilog.tcl tcl/files.tcl tcl/liberty.tcl tcl/cells.tcl
 	tclsh tcl/verilog.tcl $< $@
+
+# BLOCK
+KIT = $(PDK_ROOT)/ihp-sg13g2
+BLOCK = build/block/fothar_adder4
+
+block: $(BLOCK).gds
+
+$(BLOCK).v: block/adder.tcl
+	tclsh block/adder.tcl $@
+
+$(BLOCK).odb: $(BLOCK).v block/flow.tcl build/lef/fothar.lef
+	openroad -no_init -exit block/flow.tcl > build/block/flow.log 2>&1 || { tail -20 build/block/flow.log; exit 1; }
+	@test -s $@
+
+$(BLOCK).gds: $(BLOCK).odb klayout/block_gds.py $(GDS)
+	$(PYTHON) klayout/block_gds.py $(BLOCK).def $(KIT)/libs.tech/klayout/tech/sg13g2.map $@ \
+		$(KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef build/lef/fothar.lef -- $(GDS)
 
 # COMMITTED VIEWS
 release-views: build/lef/fothar.lef $(LIBERTY) build/verilog/fothar.v

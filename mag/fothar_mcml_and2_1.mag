@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797767942
+timestamp 1797784864
 << checkpaint >>
 rect -2095 -2044 7328 2834
 << nwell >>
@@ -978,20 +978,31 @@ rect 1555 272 1564 312
 rect 1604 272 1613 312
 rect 1555 271 1613 272
 rect 1406 151 1438 161
-rect 1214 110 1292 120
-rect 774 88 1364 110
+rect 1636 180 1649 181
 rect 1751 482 1783 492
+rect 1853 489 1885 492
 rect 1738 228 1751 229
-rect 1853 482 1885 492
+rect 1840 488 1898 489
+rect 1840 448 1849 488
+rect 1889 448 1898 488
+rect 1840 447 1853 448
 rect 1783 228 1796 229
 rect 1738 188 1747 228
 rect 1787 188 1796 228
 rect 1738 187 1751 188
+rect 1681 180 1694 181
+rect 1214 110 1292 120
+rect 1636 140 1645 180
+rect 1685 140 1694 180
+rect 1636 139 1649 140
+rect 774 88 1364 110
+rect 1681 139 1694 140
 rect 1649 100 1681 110
 rect 1783 187 1796 188
 rect 1751 100 1783 110
-rect 1853 100 1885 110
+rect 1885 447 1898 448
 rect 1955 482 1987 492
+rect 1853 100 1885 110
 rect 2057 482 2089 492
 rect 1955 100 1987 110
 rect 2044 144 2057 145
@@ -1219,9 +1230,16 @@ rect 2038 544 2042 576
 rect 2002 540 2042 544
 rect 2236 540 2276 580
 rect 1564 272 1604 312
+rect 1849 482 1889 488
+rect 1849 448 1853 482
+rect 1853 448 1885 482
+rect 1885 448 1889 482
 rect 1747 188 1751 228
 rect 1751 188 1783 228
 rect 1783 188 1787 228
+rect 1645 140 1649 180
+rect 1649 140 1681 180
+rect 1681 140 1685 180
 rect 2317 356 2357 396
 rect 2236 272 2276 312
 rect 2155 188 2159 228
@@ -1284,15 +1302,19 @@ rect 1993 540 2002 580
 rect 2042 540 2236 580
 rect 2276 540 2285 580
 rect 1993 539 2285 540
+rect 1354 447 1713 489
+rect 1819 488 1919 497
 rect 2437 489 2477 623
 rect 3081 581 3121 623
 rect 3072 580 3130 581
 rect 3072 540 3081 580
 rect 3121 540 3130 580
 rect 3072 539 3130 540
-rect 1354 447 1713 489
-rect 2127 447 2486 489
+rect 1819 448 1849 488
+rect 1889 448 1919 488
 rect 1664 397 1704 447
+rect 1819 439 1919 448
+rect 2127 447 2486 489
 rect 2136 397 2176 447
 rect 557 396 1532 397
 rect 557 356 566 396
@@ -1320,17 +1342,27 @@ rect 2968 272 3132 312
 rect 3172 272 3181 312
 rect 2227 271 3181 272
 rect 1738 228 2204 229
+rect 1636 180 1694 210
 rect 1738 188 1747 228
 rect 1787 188 2155 228
 rect 2195 188 2204 228
 rect 1738 187 2204 188
-rect 2044 144 5169 145
+rect 2337 187 3865 229
+rect 1636 140 1645 180
+rect 1685 140 1694 180
+rect 2346 145 2386 187
+rect 3816 145 3856 187
+rect 1636 110 1694 140
+rect 2044 144 2395 145
 rect 2044 104 2053 144
-rect 2093 104 4016 144
+rect 2093 104 2395 144
+rect 2044 103 2395 104
+rect 3807 144 5169 145
+rect 3807 104 4016 144
 rect 4056 104 4568 144
 rect 4608 104 5120 144
 rect 5160 104 5169 144
-rect 2044 103 5169 104
+rect 3807 103 5169 104
 << labels >>
 flabel metal1 0 712 5280 800 0 FreeSans 160 0 0 0 VDD
 port 9 nsew power bidirectional abutment
@@ -1344,9 +1376,9 @@ flabel metal1 3136 88 3168 232 0 FreeSans 160 0 0 0 B
 port 3 nsew signal input
 flabel metal1 3034 88 3066 232 0 FreeSans 160 0 0 0 B_N
 port 4 nsew signal input
-flabel metal1 1853 100 1885 492 0 FreeSans 160 0 0 0 Y
+flabel metal1 1853 100 1885 110 0 FreeSans 160 0 0 0 Y
 port 5 nsew signal output
-flabel metal1 1649 100 1681 492 0 FreeSans 160 0 0 0 Y_N
+flabel metal1 1649 100 1681 110 0 FreeSans 160 0 0 0 Y_N
 port 6 nsew signal output
 flabel metal1 4144 529 5032 591 0 FreeSans 160 0 0 0 VBN
 port 7 nsew signal input

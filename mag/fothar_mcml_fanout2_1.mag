@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797768183
+timestamp 1797784864
 << checkpaint >>
 rect -2048 -2044 6176 2834
 << nwell >>
@@ -657,22 +657,45 @@ rect 2043 233 2056 234
 rect 1780 44 1812 110
 rect 2088 233 2101 234
 rect 2056 100 2088 110
-rect 2332 44 2364 110
 rect 2434 482 2466 492
+rect 2421 420 2434 421
 rect 2536 482 2568 492
+rect 2466 420 2479 421
+rect 2421 380 2430 420
+rect 2470 380 2479 420
+rect 2421 379 2434 380
+rect 2332 44 2364 110
+rect 2466 379 2479 380
 rect 2434 100 2466 110
 rect 2523 144 2536 145
 rect 2638 482 2670 492
+rect 2625 420 2638 421
+rect 2740 482 2772 492
+rect 2670 420 2683 421
+rect 2625 380 2634 420
+rect 2674 380 2683 420
+rect 2625 379 2638 380
 rect 2568 144 2581 145
 rect 2523 104 2532 144
 rect 2572 104 2581 144
 rect 2523 103 2581 104
+rect 2670 379 2683 380
+rect 2727 420 2740 421
+rect 2842 482 2874 492
+rect 2772 420 2785 421
+rect 2727 380 2736 420
+rect 2776 380 2785 420
+rect 2727 379 2740 380
 rect 2536 100 2568 103
 rect 2638 100 2670 110
-rect 2740 482 2772 492
-rect 2842 482 2874 492
+rect 2772 379 2785 380
 rect 2829 274 2842 275
 rect 2944 482 2976 492
+rect 2931 420 2944 421
+rect 2976 420 2989 421
+rect 2931 380 2940 420
+rect 2980 380 2989 420
+rect 2931 379 2944 380
 rect 2874 274 2887 275
 rect 2829 234 2838 274
 rect 2878 234 2887 274
@@ -680,6 +703,7 @@ rect 2829 233 2842 234
 rect 2740 100 2772 110
 rect 2874 233 2887 234
 rect 2842 100 2874 110
+rect 2976 379 2989 380
 rect 3100 276 3132 712
 rect 3207 655 3239 656
 rect 3194 654 3252 655
@@ -871,10 +895,22 @@ rect 1536 234 1540 274
 rect 2052 234 2056 274
 rect 2056 234 2088 274
 rect 2088 234 2092 274
+rect 2430 380 2434 420
+rect 2434 380 2466 420
+rect 2466 380 2470 420
+rect 2634 380 2638 420
+rect 2638 380 2670 420
+rect 2670 380 2674 420
 rect 2532 110 2536 144
 rect 2536 110 2568 144
 rect 2568 110 2572 144
 rect 2532 104 2572 110
+rect 2736 380 2740 420
+rect 2740 380 2772 420
+rect 2772 380 2776 420
+rect 2940 380 2944 420
+rect 2944 380 2976 420
+rect 2976 380 2980 420
 rect 2838 234 2842 274
 rect 2842 234 2874 274
 rect 2874 234 2878 274
@@ -945,6 +981,22 @@ rect 3066 484 3639 524
 rect 3679 484 3871 524
 rect 3911 484 3966 524
 rect 3066 483 3966 484
+rect 2421 420 2479 450
+rect 2421 380 2430 420
+rect 2470 380 2479 420
+rect 2421 350 2479 380
+rect 2625 420 2683 450
+rect 2625 380 2634 420
+rect 2674 380 2683 420
+rect 2625 350 2683 380
+rect 2727 420 2785 450
+rect 2727 380 2736 420
+rect 2776 380 2785 420
+rect 2727 350 2785 380
+rect 2931 420 2989 450
+rect 2931 380 2940 420
+rect 2980 380 2989 420
+rect 2931 350 2989 380
 rect 1491 274 2887 275
 rect 1491 234 1500 274
 rect 1540 234 2052 274
@@ -990,13 +1042,13 @@ flabel metal1 3592 172 3624 292 0 FreeSans 160 0 0 0 A
 port 1 nsew signal input
 flabel metal1 3490 172 3522 292 0 FreeSans 160 0 0 0 A_N
 port 2 nsew signal input
-flabel metal1 2434 100 2466 492 0 FreeSans 160 0 0 0 Y1
+flabel metal1 2434 100 2466 110 0 FreeSans 160 0 0 0 Y1
 port 3 nsew signal output
-flabel metal1 2638 100 2670 492 0 FreeSans 160 0 0 0 Y1_N
+flabel metal1 2638 100 2670 110 0 FreeSans 160 0 0 0 Y1_N
 port 4 nsew signal output
-flabel metal1 2944 100 2976 492 0 FreeSans 160 0 0 0 Y2
+flabel metal1 2944 100 2976 110 0 FreeSans 160 0 0 0 Y2
 port 5 nsew signal output
-flabel metal1 2740 100 2772 492 0 FreeSans 160 0 0 0 Y2_N
+flabel metal1 2740 100 2772 110 0 FreeSans 160 0 0 0 Y2_N
 port 6 nsew signal output
 flabel metal1 248 529 2240 591 0 FreeSans 160 0 0 0 VBN
 port 7 nsew signal input

@@ -183,6 +183,11 @@ draw::rect metal2 [expr {$outer_left - 0.1}] [expr {$track_qn_loads - 0.105}] \
 # WELL
 draw::rect nwell [expr {$left - 0.02}] 1.99 [expr {$width + 0.24}] 3.78
 
+# OUTPUT LANDINGS
+foreach {places key} [list $pair1 c0 $pair1 c2 $pair2 c0 $pair2 c2] {
+    draw::landing [draw::middle $places $key] 2.00 0.29 0.50
+}
+
 # PINS
 foreach {name places key number} [list A $cross_a c0 1 A_N $cross_an c3 2] {
     lassign [dict get $places $key] x1 x2

@@ -1,11 +1,9 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797776298
+timestamp 1797784864
 << checkpaint >>
-rect -2048 -1350 7424 2834
-rect -2048 -1650 7376 -1350
-rect -2000 -2044 7376 -1650
+rect -2048 -2044 7424 2834
 << nwell >>
 rect -48 650 5424 834
 rect -48 350 1573 650
@@ -1003,15 +1001,25 @@ rect 1555 271 1613 272
 rect 1406 151 1438 161
 rect 1636 144 1649 145
 rect 1751 482 1783 492
+rect 1738 312 1751 313
+rect 1853 482 1885 492
+rect 1955 489 1987 492
+rect 1783 312 1796 313
+rect 1738 272 1747 312
+rect 1787 272 1796 312
+rect 1738 271 1751 272
 rect 1681 144 1694 145
 rect 1214 110 1292 120
 rect 774 88 1364 110
 rect 1636 104 1645 144
 rect 1685 104 1694 144
 rect 1636 103 1694 104
-rect 1853 482 1885 492
+rect 1783 271 1796 272
 rect 1840 228 1853 229
-rect 1955 482 1987 492
+rect 1942 488 2000 489
+rect 1942 448 1951 488
+rect 1991 448 2000 488
+rect 1942 447 1955 448
 rect 1885 228 1898 229
 rect 1840 188 1849 228
 rect 1889 188 1898 228
@@ -1020,6 +1028,7 @@ rect 1649 100 1681 103
 rect 1751 100 1783 110
 rect 1885 187 1898 188
 rect 1853 100 1885 110
+rect 1987 447 2000 448
 rect 2057 482 2089 492
 rect 1955 100 1987 110
 rect 2044 144 2057 145
@@ -1265,10 +1274,17 @@ rect 2140 544 2144 576
 rect 2104 540 2144 544
 rect 2338 540 2378 580
 rect 1564 272 1604 312
+rect 1747 272 1751 312
+rect 1751 272 1783 312
+rect 1783 272 1787 312
 rect 1645 110 1649 144
 rect 1649 110 1681 144
 rect 1681 110 1685 144
 rect 1645 104 1685 110
+rect 1951 482 1991 488
+rect 1951 448 1955 482
+rect 1955 448 1987 482
+rect 1987 448 1991 482
 rect 1849 188 1853 228
 rect 1853 188 1885 228
 rect 1885 188 1889 228
@@ -1340,15 +1356,19 @@ rect 2095 540 2104 580
 rect 2144 540 2338 580
 rect 2378 540 2387 580
 rect 2095 539 2387 540
+rect 1354 447 1713 489
+rect 1921 488 2021 497
 rect 2539 489 2579 623
 rect 3183 581 3223 623
 rect 3174 580 3232 581
 rect 3174 540 3183 580
 rect 3223 540 3232 580
 rect 3174 539 3232 540
-rect 1354 447 1713 489
-rect 2229 447 2588 489
+rect 1921 448 1951 488
+rect 1991 448 2021 488
 rect 1664 397 1704 447
+rect 1921 439 2021 448
+rect 2229 447 2588 489
 rect 2238 397 2278 447
 rect 557 396 1532 397
 rect 557 356 566 396
@@ -1369,6 +1389,10 @@ rect 708 272 872 312
 rect 912 272 1564 312
 rect 1604 272 1613 312
 rect 659 271 1613 272
+rect 1698 312 1836 313
+rect 1698 272 1747 312
+rect 1787 272 1836 312
+rect 1698 271 1836 272
 rect 2329 312 3283 313
 rect 2329 272 2338 312
 rect 2378 272 3030 312
@@ -1380,18 +1404,24 @@ rect 1636 188 1849 228
 rect 1889 188 2257 228
 rect 2297 188 2306 228
 rect 1636 187 2306 188
+rect 2439 187 3967 229
+rect 2448 145 2488 187
+rect 3918 145 3958 187
 rect 1636 144 2102 145
 rect 1636 104 1645 144
 rect 1685 104 2053 144
 rect 2093 104 2102 144
 rect 1636 103 2102 104
-rect 2146 144 5265 145
+rect 2146 144 2497 145
 rect 2146 104 2155 144
-rect 2195 104 4112 144
+rect 2195 104 2497 144
+rect 2146 103 2497 104
+rect 3909 144 5265 145
+rect 3909 104 4112 144
 rect 4152 104 4664 144
 rect 4704 104 5216 144
 rect 5256 104 5265 144
-rect 2146 103 5265 104
+rect 3909 103 5265 104
 << labels >>
 flabel metal1 0 712 5376 800 0 FreeSans 160 0 0 0 VDD
 port 9 nsew power bidirectional abutment
@@ -1405,9 +1435,9 @@ flabel metal1 3238 88 3270 232 0 FreeSans 160 0 0 0 B
 port 3 nsew signal input
 flabel metal1 3136 88 3168 232 0 FreeSans 160 0 0 0 B_N
 port 4 nsew signal input
-flabel metal1 1955 100 1987 492 0 FreeSans 160 0 0 0 Y
+flabel metal1 1955 100 1987 110 0 FreeSans 160 0 0 0 Y
 port 5 nsew signal output
-flabel metal1 1751 100 1783 492 0 FreeSans 160 0 0 0 Y_N
+flabel metal1 1751 100 1783 110 0 FreeSans 160 0 0 0 Y_N
 port 6 nsew signal output
 flabel metal1 4240 529 5128 591 0 FreeSans 160 0 0 0 VBN
 port 7 nsew signal input

@@ -236,7 +236,20 @@ foreach key {g0 g1 g2 g3} {
     set bias($key) [draw::gatecontact [dict get $tail $key] 2.48]
 }
 draw::rect metal1 [expr {[lindex $bias(g0) 0] - 0.15}] 2.645 [expr {[lindex $bias(g3) 0] + 0.15}] 2.955
-track $track_tail $x_t [draw::middle $tail c4]
+# Over the receiver of B the tail's wire climbs to track_s1, so that a via
+# can land on the pad at the outer end of each of its input pins.
+set jog_left [expr {$axis_b - 3.675}]
+set jog_right [expr {$axis_b + 3.675}]
+track $track_tail $x_t $jog_left
+draw::rect metal2 [expr {$jog_left - 0.1}] $track_tail [expr {$jog_left + 0.1}] $track_s1
+track $track_s1 $jog_left $jog_right
+draw::rect metal2 [expr {$jog_right - 0.1}] $track_tail [expr {$jog_right + 0.1}] $track_s1
+track $track_tail $jog_right [draw::middle $tail c4]
+
+# OUTPUT LANDINGS
+# Y_N's pad lies between the S1 track and VBP, Y's between VBP and the gate track.
+draw::landing $x_y_n 1.46 0.69 0.21
+draw::landing $x_y 2.34 0.50 0.29
 
 # PINS
 # Each input pin is the inner source column of its pair device.

@@ -184,6 +184,14 @@ proc draw::via {x y} {
     rect via1 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
 }
 
+# A Via1 at x, y under a Metal2 pad w by h, on a Metal1 column too narrow
+# for a via of its own. The pad gives a router a landing clear of the
+# cell's Metal2 wiring, and is large enough for Metal2's least area.
+proc draw::landing {x y w h} {
+    via $x $y
+    rect metal2 [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+}
+
 # A port label on a rectangle of metal.
 proc draw::pin {name layer x1 y1 x2 y2 number {use signal} {direction input}} {
     box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
