@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below are the project's own: the first plan's review (R1 to R12), the second review of the plan (S1 to S4), what the first cells showed while they were designed and drawn (D1 to D10), the review of the landed AND2's speed (D11 and D12), the review of the bias cell at the resistor corners, in its box and under load (D13 to D16), what the first characterisation showed (D17 to D20), the study of the report's low-impedance pair (D21 to D25, F4a to F4d, and P1 to P7 from one reading of the chosen design), the drawn AND2 with its receivers and the fan-out cell (D26 to D33), the bias cell's second reference (F5 and D34 to D37), and the XOR2 (D38). Each names the run or test that covers it, or the issue of the later cell that will.
+The findings below are the project's own: the first plan's review (R1 to R12), the second review of the plan (S1 to S4), what the first cells showed while they were designed and drawn (D1 to D10), the review of the landed AND2's speed (D11 and D12), the review of the bias cell at the resistor corners, in its box and under load (D13 to D16), what the first characterisation showed (D17 to D20), the study of the report's low-impedance pair (D21 to D25, F4a to F4d, and P1 to P7 from one reading of the chosen design), the drawn AND2 with its receivers and the fan-out cell (D26 to D33), the bias cell's second reference (F5 and D34 to D37), the XOR2 (D38), and the first routed block (D39 to D41). Each names the run or test that covers it, or the issue of the later cell that will.
 
 Severity: high means a binding row or a cell's function fails without the fix; medium means a margin or a figure of the datasheet; low means a corner case of a row or of a neighbour.
 
@@ -432,3 +432,31 @@ XOR2
      - None yet: the receivers set most of the delay, as in the AND2 (D26). cascade_xor2_delay stays open with its value.
      - cascade_xor2 in signoff run at every corner and at -40 and 125 C; tcl/chain.tcl for its A and B arcs.
 
+
+Routed block
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - D39
+     - OpenROAD's detailed router found no access point on B_N of two AND2 and two XOR2 instances (DRT-0073). The tail's Metal2 wire ran on track 0.62 over the whole receiver of B, above every part of the B and B_N pins wide enough for a Via1.
+     - high
+     - The tail's wire climbs to track 1.04 over the receiver of B, leaving the pads at the outer ends of B and B_N free of Metal2.
+     - make block (detailed route with no violation) and routed in signoff run; drc, lvs and abutment of both cells.
+   * - D40
+     - With B fixed, the router found no access point on the XOR2's Y_N in two instances, and with other track patterns on Y of the XOR2 and AND2 and on Y1 of the fan-out cell. Each output pin is a 0.16 um Metal1 column under the cell's Metal2 tracks, so a Via1 fitted only where a track happened to fall in a gap.
+     - high
+     - Each output pin carries its own Via1 under a Metal2 landing pad of Metal2's least area, placed in a gap of the cell's Metal2.
+     - make block and routed in signoff run.
+   * - D41
+     - The routed GDS failed the kit's DRC at 31 places (V1.a and M2.c1), all on the fan-out cell's A pin: the router put a Via1 on the Metal1 of a pin that also has Metal2, on top of the cell's own Via1, because Magic's LEF has no cut layers.
+     - high
+     - The LEF offers each pin's top layer only (Magic's `lef write -toplayer`), and the lower layers of the pin go to OBS.
+     - routed in signoff run: the kit's DRC of the block's GDS with no violation, and its LVS.
