@@ -1,0 +1,49 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root $::env(FOTHAR_ROOT)
+configure -tmpdir [file join $root build tests]
+file mkdir [temporaryDirectory]
+set cases [file join $root tests cases block]
+
+# SIMULATION
+# Icarus drops specify blocks unless -gspecify is given, and the bench's
+# wait would then prove nothing about the ripple.
+proc simulate {name script} {
+    set work [file join [temporaryDirectory] block $name]
+    file delete -force $work
+    file mkdir $work
+    exec tclsh $script [file join $work adder.v] 2>@1
+    exec iverilog -g2012 -gspecify -o [file join $work adder.vvp] \
+        [file join $::root verilog fothar.v] [file join $work adder.v] [file join $::cases adder_bench.v] 2>@1
+    return [exec vvp -n [file join $work adder.vvp] 2>@1]
+}
+
+proc summary {output} {
+    if {![regexp {adder_bench: (\d+) checked, (\d+) failed} $output -> checked failed]} {
+        error "no summary from the testbench:\n$output"
+    }
+    return [list $checked $failed]
+}
+
+# TESTS
+test block-adder {every case of the adder's netlist gives the sum on both wires} -body {
+    summary [simulate adder [file join $root block adder.tcl]]
+} -result {512 0}
+
+test block-fault {a carry OR without its output swap is caught} -body {
+    set copy [file join [temporaryDirectory] block adder_or_unswapped]
+    file delete -force $copy
+    file mkdir [file join $copy block]
+    file copy [file join $root block adder.tcl] [file join $copy block]
+    exec patch -s -d $copy -p1 -i [file join $root tests faults adder_or_unswapped.patch]
+    lassign [summary [simulate fault [file join $copy block adder.tcl]]] checked failed
+    list $checked [expr {$failed > 0}]
+} -result {512 1}
+
+test block-summary {output without the bench's last line fails} -body {
+    summary "fail: A=1 B=2 CI=0"
+} -returnCodes error -match glob -result {no summary from the testbench*}
+
+file delete -force [file join [temporaryDirectory] block]
+cleanupTests
