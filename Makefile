@@ -13,7 +13,7 @@ $(error signoff/fothar.limits.toml has a corner's lib in a form this Makefile do
 endif
 CHARACTERISER = $(addprefix tcl/,characterise.tcl cells.tcl corners.tcl files.tcl measures.tcl pool.tcl liberty.tcl)
 
-.PHONY: all views layouts release-views check test chain block clean
+.PHONY: all views layouts release-views check test chain block pairs clean
 .DELETE_ON_ERROR:
 
 all: views
@@ -63,6 +63,9 @@ $(BLOCK).v: block/adder.tcl
 $(BLOCK).odb: $(BLOCK).v block/flow.tcl build/lef/fothar.lef
 	openroad -no_init -exit block/flow.tcl > build/block/flow.log 2>&1 || { tail -20 build/block/flow.log; exit 1; }
 	@test -s $@
+
+pairs: $(BLOCK).odb
+	tclsh block/pairs.tcl $(BLOCK).def
 
 $(BLOCK).gds: $(BLOCK).odb klayout/block_gds.py $(GDS)
 	$(PYTHON) klayout/block_gds.py $(BLOCK).def $(KIT)/libs.tech/klayout/tech/sg13g2.map $@ \
