@@ -71,4 +71,13 @@ set cells::bias {
     }
 }
 
+# TIES
+# constants: each output and its value, 1 at VDD and 0 at VSS.
+set cells::tie {
+    fothar_tie_1 {
+        ports {HI LO VDD VSS}
+        constants {HI 1 LO 0}
+    }
+}
+
 set cells::fill {fothar_fill_1}

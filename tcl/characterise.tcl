@@ -460,6 +460,29 @@ proc characterise::pins_deck {corner mcml bias} {
     return $folder
 }
 
+# Supply power of each tie cell and the level of each of its outputs, by
+# an operating point on the cell's own supplies with the outputs open.
+proc characterise::tie_deck {corner ties} {
+    set name ties
+    set folder [characterise::folder $corner $name]
+    set text [list [characterise::header $corner $name]]
+    set control [list op]
+    dict for {cell description} $ties {
+        lappend text [characterise::netlist $cell]
+        lappend text {*}[characterise::probed $cell [dict get $description ports] {} {}]
+        lappend control "let ${cell}_supply = -[dict get $corner vdd] * i(vvdd_$cell)"
+        lappend control "print ${cell}_supply >> measures.txt"
+        foreach output [dict keys [dict get $description constants]] {
+            set node ${cell}_[characterise::node $output]
+            lappend control "let ${node}_level = v($node)"
+            lappend control "print ${node}_level >> measures.txt"
+        }
+    }
+    lappend text .control {*}$control .endc .end
+    characterise::write $folder [join $text \n]
+    return $folder
+}
+
 # An instance of the cell on its own supplies and on nodes of its own, each
 # probed port fed from a copy of the fixture's node through an AC source,
 # and each tied port joined to the cell's VDD.
@@ -746,6 +769,28 @@ proc characterise::bias_cell {corner cell description area} {
         leakage [measures::get $values ${cell}_supply] pins $pins]
 }
 
+# A tie cell's entry: each output at its rail within 10% of VDD, as
+# signoff's logic judges it, and its supply power as the leakage.
+proc characterise::tie_cell {corner cell description area} {
+    variable root
+    set values [characterise::measured [file join $root build characterise [dict get $corner name] ties]]
+    set vdd [dict get $corner vdd]
+    set pins {}
+    dict for {output constant} [dict get $description constants] {
+        set level [measures::get $values ${cell}_[characterise::node $output]_level]
+        set rail [expr {$constant ? $vdd : 0}]
+        if {abs($level - $rail) > 0.1 * $vdd} {
+            error "$cell $output sits at $level V, away from its rail at $rail V"
+        }
+        lappend pins [dict create name $output direction output function $constant]
+    }
+    set leakage [measures::get $values ${cell}_supply]
+    if {$leakage <= 0} {
+        error "$cell: supply power $leakage W is not positive"
+    }
+    return [dict create name $cell area $area leakage $leakage pins $pins]
+}
+
 # Cell areas from the built LEF.
 proc characterise::areas {path} {
     set text [files::text $path LEF]
@@ -790,10 +835,11 @@ proc characterise::main {argv} {
             lappend folders {*}[characterise::mcml_decks $corner $cell $description]
         }
         lappend folders [characterise::pins_deck $corner $cells::mcml $cells::bias]
+        lappend folders [characterise::tie_deck $corner $cells::tie]
         pool::run $folders $jobs
         set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
         puts [format "characterised %s at %s: %d decks, %.1f s on %d jobs" \
-            [join [concat [dict keys $cells::mcml] [dict keys $cells::bias]] { and }] \
+            [join [concat [dict keys $cells::mcml] [dict keys $cells::bias] [dict keys $cells::tie]] { and }] \
             [dict get $corner name] [llength $folders] $seconds $jobs]
         incr all_decks [llength $folders]
         set library {}
@@ -802,6 +848,9 @@ proc characterise::main {argv} {
         }
         dict for {cell description} $cells::bias {
             lappend library [characterise::bias_cell $corner $cell $description [characterise::area $areas $cell]]
+        }
+        dict for {cell description} $cells::tie {
+            lappend library [characterise::tie_cell $corner $cell $description [characterise::area $areas $cell]]
         }
         foreach cell $cells::fill {
             lappend library [dict create name $cell area [characterise::area $areas $cell] fill 1]

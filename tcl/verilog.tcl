@@ -72,6 +72,22 @@ proc verilog::bias {cell description} {
         "endmodule" "`endcelldefine"] \n]
 }
 
+proc verilog::tie {cell description} {
+    set constants [dict get $description constants]
+    set held {}
+    dict for {output constant} $constants {
+        lappend held "$output holds $constant"
+    }
+    set lines [list "// CMOS tie: [join $held { and }]." \
+        "`celldefine" "module $cell ([join [dict keys $constants] {, }]);" \
+        "\toutput [join [dict keys $constants] {, }];" ""]
+    dict for {output constant} $constants {
+        lappend lines "\tassign $output = 1'b$constant;"
+    }
+    lappend lines "endmodule" "`endcelldefine"
+    return [join $lines \n]
+}
+
 proc verilog::fill {cell} {
     return [join [list "`celldefine" "module $cell ();" "endmodule" "`endcelldefine"] \n]
 }
@@ -92,6 +108,9 @@ proc verilog::main {argv} {
     }
     dict for {cell description} $cells::bias {
         lappend parts [verilog::bias $cell $description]
+    }
+    dict for {cell description} $cells::tie {
+        lappend parts [verilog::tie $cell $description]
     }
     foreach cell $cells::fill {
         lappend parts [verilog::fill $cell]

@@ -252,6 +252,9 @@ set test_description [dict create ports {A A_N Y Y_N VBN VBP VDD VSS} pairs {{A 
 set test_corner [lindex [corners::read [file join $cases corners.toml]] 0]
 set characterise::root [temporaryDirectory]
 proc characterise::netlist {cell} {
+    if {[string match sg13g2_* $cell]} {
+        return ".include [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]"
+    }
     return ".include [file join $::cases $cell.spice]"
 }
 proc characterise::fixture {} {
@@ -277,6 +280,108 @@ test pool-failure {a deck that ngspice cannot read fails the pool} -body {
     pool::run [list $folder] 1
 } -returnCodes error -match glob -result {ngspice failed in *broken}
 
+# TIES
+set test_tie [dict create ports {HI LO VDD VSS} constants {HI 1 LO 0}]
+
+proc tie_measures {text} {
+    set folder [characterise::folder $::test_corner ties]
+    set handle [open [file join $folder measures.txt] w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# A cell's cell_leakage_power in a Liberty file's text, in its unit.
+proc stated_leakage {text cell} {
+    set at [string first "cell ($cell)" $text]
+    if {$at < 0 || ![regexp -start $at {cell_leakage_power : ([^;]+);} $text -> value]} {
+        error "no leakage of $cell in the Liberty"
+    }
+    return $value
+}
+
+test tie-hand {VDD times the supply current with the outputs open, each output a constant} -body {
+    set folder [characterise::tie_deck $test_corner [dict create fothar_test_tie $test_tie]]
+    pool::run [list $folder] 1
+    set entry [characterise::tie_cell $test_corner fothar_test_tie $test_tie 7.2576]
+    list [near [dict get $entry leakage] [expr {1.2 * 1.2 / 1.44e6}] 0.001] [dict get $entry area] [dict get $entry pins]
+} -result {1 7.2576 {{name HI direction output function 1} {name LO direction output function 0}}}
+
+test tie-swapped {an output away from its rail fails} -body {
+    set folder [characterise::tie_deck $test_corner [dict create fothar_test_tie_swapped $test_tie]]
+    pool::run [list $folder] 1
+    characterise::tie_cell $test_corner fothar_test_tie_swapped $test_tie 7.2576
+} -returnCodes error -match glob -result {fothar_test_tie_swapped HI sits at *away from its rail at 1.2 V}
+
+test tie-missing {a run that printed nothing fails} -body {
+    characterise::folder $test_corner ties
+    characterise::tie_cell $test_corner fothar_test_tie $test_tie 7.2576
+} -returnCodes error -match glob -result {no measures in *ties/measures.txt}
+
+test tie-garbled {a line that is not a measure fails} -body {
+    tie_measures "fothar_test_tie_supply = 1e-06\nfothar_test_tie_hi_level 1.2\n"
+    characterise::tie_cell $test_corner fothar_test_tie $test_tie 7.2576
+} -returnCodes error -match glob -result {*not a measure: fothar_test_tie_hi_level 1.2}
+
+test tie-failed {a measure that ngspice left empty fails} -body {
+    tie_measures "fothar_test_tie_supply = \nfothar_test_tie_hi_level = 1.2\nfothar_test_tie_lo_level = 0\n"
+    characterise::tie_cell $test_corner fothar_test_tie $test_tie 7.2576
+} -returnCodes error -match glob -result {*measure fothar_test_tie_supply failed}
+
+test tie-absent {a level that the deck did not print fails} -body {
+    tie_measures "fothar_test_tie_supply = 1e-06\nfothar_test_tie_hi_level = 1.2\n"
+    characterise::tie_cell $test_corner fothar_test_tie $test_tie 7.2576
+} -returnCodes error -result {measure fothar_test_tie_lo_level is missing}
+
+test tie-negative {supply power that flows back into VDD fails} -body {
+    tie_measures "fothar_test_tie_supply = -1e-12\nfothar_test_tie_hi_level = 1.2\nfothar_test_tie_lo_level = 0\n"
+    characterise::tie_cell $test_corner fothar_test_tie $test_tie 7.2576
+} -returnCodes error -result {fothar_test_tie: supply power -1e-12 W is not positive}
+
+# The same deck on the kit's own tie cells gives the kit's own figures.
+test tie-kit {sg13g2_tiehi and sg13g2_tielo within 1% of the kit's Liberty leakage at every corner} -body {
+    set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib]
+    set ties {sg13g2_tiehi {ports {L_HI VDD VSS} constants {L_HI 1}} sg13g2_tielo {ports {L_LO VDD VSS} constants {L_LO 0}}}
+    set far {}
+    foreach corner [corners::read [file join $root signoff fothar.limits.toml]] {
+        set library [string map {fothar sg13g2_stdcell} [dict get $corner library]]
+        set text [files::text [file join $kit $library.lib] "kit Liberty file"]
+        dict for {cell description} $ties {
+            set folder [characterise::tie_deck $corner [dict create $cell $description]]
+            pool::run [list $folder] 1
+            set leakage [dict get [characterise::tie_cell $corner $cell $description 0] leakage]
+            set stated [stated_leakage $text $cell]
+            if {![near $leakage [expr {$stated * 1e-12}] 0.01]} {
+                lappend far "$cell at [dict get $corner name]: $leakage W against $stated pW"
+            }
+        }
+    }
+    set far
+} -result {}
+
+# The committed typical Liberty against a second simulation of the extracted
+# tie: the supply power of a power-up transient, averaged over its last 10 us
+# once the diode nodes have settled.
+test tie-transient {the tie's typical leakage is the settled supply power after power-up} -body {
+    set corner [lindex [corners::read [file join $root signoff fothar.limits.toml]] 0]
+    set folder [characterise::folder $corner tie_transient]
+    characterise::write $folder [join [list \
+        [characterise::header $corner tie_transient] \
+        ".include [file join $root build extracted fothar_tie_1.spice]" \
+        "vvdd vdd 0 pwl(0 0 10n {vdd})" \
+        "xtie hi lo vdd 0 fothar_tie_1" \
+        .control \
+        "option abstol=1e-15" \
+        "tran 1n 100u 0 200n" \
+        "meas tran current avg i(vvdd) from=90u to=100u" \
+        "let supply = -[dict get $corner vdd] * current" \
+        "print supply >> measures.txt" \
+        .endc .end] \n]
+    pool::run [list $folder] 1
+    set transient [measures::get [characterise::measured $folder] supply]
+    set text [files::text [file join $root lib fothar_typ_1p20V_25C.lib] "Liberty file"]
+    near [expr {[stated_leakage $text fothar_tie_1] * 1e-12}] $transient 0.02
+} -result 1
+
 # VERILOG
 test verilog-expression {Tcl logic as Verilog} -body {
     verilog::expression {!($A && $B)}
@@ -290,6 +395,12 @@ test verilog-delay {the middle entry of the table} -body {
 test verilog-no-table {an arc missing from the Liberty fails} -body {
     verilog::delay [dict create tables {}] c Y A cell_rise
 } -returnCodes error -result {no cell_rise of c Y from A in the Liberty}
+
+test verilog-tie {each output assigned its constant, no specify block} -body {
+    set text [verilog::tie fothar_test_tie $test_tie]
+    list [regexp -all {assign HI = 1'b1;} $text] [regexp -all {assign LO = 1'b0;} $text] \
+        [regexp {output HI, LO;} $text] [regexp {specify} $text]
+} -result {1 1 1 0}
 
 foreach name {units.lib order.lib first.lib second.lib twice.lib build} {
     file delete -force [file join [temporaryDirectory] $name]
