@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below are the project's own: the first plan's review (R1 to R12), the second review of the plan (S1 to S4), what the first cells showed while they were designed and drawn (D1 to D10), the review of the landed AND2's speed (D11 and D12), the review of the bias cell at the resistor corners, in its box and under load (D13 to D16), what the first characterisation showed (D17 to D20), the study of the report's low-impedance pair (D21 to D25, F4a to F4d, and P1 to P7 from one reading of the chosen design), the drawn AND2 with its receivers and the fan-out cell (D26 to D33), the bias cell's second reference (F5 and D34 to D37), the XOR2 (D38), and the first routed block (D39 to D41). Each names the run or test that covers it, or the issue of the later cell that will.
+The findings below are the project's own: the first plan's review (R1 to R12), the second review of the plan (S1 to S4), what the first cells showed while they were designed and drawn (D1 to D10), the review of the landed AND2's speed (D11 and D12), the review of the bias cell at the resistor corners, in its box and under load (D13 to D16), what the first characterisation showed (D17 to D20), the study of the report's low-impedance pair (D21 to D25, F4a to F4d, and P1 to P7 from one reading of the chosen design), the drawn AND2 with its receivers and the fan-out cell (D26 to D33), the bias cell's second reference (F5 and D34 to D37), the XOR2 (D38), the first routed block (D39 to D41) and the CMOS tie cell (D42). Each names the run or test that covers it, or the issue of the later cell that will.
 
 Severity: high means a binding row or a cell's function fails without the fix; medium means a margin or a figure of the datasheet; low means a corner case of a row or of a neighbour.
 
@@ -460,3 +460,21 @@ Routed block
      - high
      - The LEF offers each pin's top layer only (Magic's `lef write -toplayer`), and the lower layers of the pin go to OBS.
      - routed in signoff run: the kit's DRC of the block's GDS with no violation, and its LVS.
+
+Tie cell
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - D42
+     - The first tie layout squared the ends of its PMOS strip 0.13 um from the edges but only to the strip's own height. Magic grows pSD 0.30 um around a gate and 0.18 um around bare diffusion, so the implant at each edge stood 0.12 um short of that over the gates, and abutment found 78 pSD.b notches beside the tie itself, the XOR2 and the bias cell.
+     - high
+     - The ends reach 0.12 um above and below the strip (2.28 to 3.42 um for a strip from 2.40 to 3.30 um), so the implant spans 2.10 to 3.60 um across the cell. The keep-out table of the design notes now gives the height too.
+     - abutment in signoff run: no violation on 150 junctions in 16 rows.

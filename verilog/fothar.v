@@ -85,6 +85,16 @@ module fothar_mcml_bias_1 (IREF, ITAIL, VBN, VBP);
 endmodule
 `endcelldefine
 
+// CMOS tie: HI holds 1 and LO holds 0.
+`celldefine
+module fothar_tie_1 (HI, LO);
+	output HI, LO;
+
+	assign HI = 1'b1;
+	assign LO = 1'b0;
+endmodule
+`endcelldefine
+
 `celldefine
 module fothar_fill_1 ();
 endmodule

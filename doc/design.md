@@ -1,6 +1,6 @@
 # Fothar design notes
 
-Fothar's MCML cells steer a constant tail current between two PMOS loads, so their supply current stays flat; the DICE cells store each bit on four interlocked nodes. This note records the decisions behind the first MCML cells, fothar_mcml_and2_1, fothar_mcml_fanout2_1 and fothar_mcml_bias_1, the runs that back them, their characterisation and CI budget, and the rules that cells not built yet must follow. The review findings and their status are in the design review.
+Fothar's MCML cells steer a constant tail current between two PMOS loads, so their supply current stays flat; the DICE cells store each bit on four interlocked nodes. This note records the decisions behind the first MCML cells, fothar_mcml_and2_1, fothar_mcml_fanout2_1 and fothar_mcml_bias_1, and the CMOS tie cell fothar_tie_1, the runs that back them, their characterisation and CI budget, and the rules that cells not built yet must follow. The review findings and their status are in the design review.
 
 ## Supply and signal levels
 
@@ -116,6 +116,54 @@ With one reference per role the tail holds 45.7 to 54.3 uA and the swing 0.494 t
 The replica was a full gate. With IREF 13% above typical at ff, -40 C, the cell drew 127 uA against the 120 uA row (bias on the schematics), so the replica is now half a gate. Its narrower devices move the swing by -31 to +3 mV on the schematics, most at ss, -40 C. With the resistor shortened from 50 to 49 um, the extracted swing keeps 12 and 15 mV from the two ends of the row. The half replica also widens the swing's spread under mismatch (Mismatch of the swing).
 
 We also tried a regulated tail mirror, an amplifier holding a fifth-size replica of the stack at the output level. It removed the tail's supply dependence but oscillated, so the simple tail mirror stays (design review, D3).
+
+## Tie cell
+
+fothar_tie_1 gives a block the CMOS constants, HI at VDD and LO at VSS, with no gate of the cell on a rail. A diode-connected NMOS (XNL) holds the node NL a little above VSS, and NL turns on the PMOS that drives HI (XPH). A diode-connected PMOS (XPL) holds NH a little below VDD, and NH turns on the NMOS that drives LO (XNH). Nothing pulls a diode node away from its rail but the gate current of the device that it drives, so each settles where the diode's subthreshold current equals that gate current.
+
+| device | role | W / L (um) |
+|---|---|---|
+| XNL | diode, holds NL low | 0.6 / 0.13 |
+| XPH | drives HI, gate NL | 0.9 / 0.13 |
+| XPL | diode, holds NH high | 0.9 / 0.13 |
+| XNH | drives LO, gate NH | 0.6 / 0.13 |
+
+| pin | what it is |
+|---|---|
+| HI | drain of XPH, always 1 |
+| LO | drain of XNH, always 0 |
+
+The cell is four sites wide, 1.92 um by 3.78 um (7.26 um2), as wide as the kit's sg13g2_tiehi, which gives one constant where ours gives both.
+
+### Power-up
+
+`signoff sim signoff/fothar.toml tie_powerup --corner tt,ss,ff --at rise=10n,100u` and the same with `--at temp=-40,125` ramp the supply of the extracted cell from 0 V in 10 ns or 100 us and hold it for 100 us, with 5 fF on each output. With the 10 ns ramp:
+
+| corner | temperature (C) | HI below VDD at the ramp's end (mV) | LO at the ramp's end (mV) | NL settled (mV) | NH below VDD, settled (mV) | supply power, last 10 us (pW) |
+|---|---|---|---|---|---|---|
+| tt | 25 | 2.50 | 0.15 | 51.7 | 24.4 | 27.90 |
+| tt | -40 | 3.08 | 0.19 | 135.8 | 99.5 | 12.97 |
+| tt | 125 | 2.09 | 0.13 | 2.7 | 1.0 | 51.24 |
+| ss | -40 | 140.3 | 1.07 | 188.7 | 148.4 | 1.82 |
+| ss | 125 | 3.84 | 0.21 | 4.6 | 0.9 | 7.09 |
+| ff | -40 | 1.55 | 0.10 | 112.3 | 77.6 | 94.47 |
+| ff | 125 | 1.49 | 0.10 | 2.8 | 1.3 | 350.74 |
+
+- 100 ns after the ramp both outputs are within 0.5 uV of their rails at every corner and temperature, and they stay there.
+- At ss, -40 C the supply couples NL up through XPH's gate while it rises, and the cold diode drains it slowly, so HI trails VDD by 140 mV when the ramp ends.
+- With the 100 us ramp both outputs are within 0.13 uV of their rails when the ramp ends, and every node settles within 1 mV of where it does after the fast ramp.
+
+### Leakage
+
+The supply current is the gate current of XPH and XNH, whose gates see nearly the whole supply, returned to the rails through the diodes. Every channel has almost no voltage across it, so no subthreshold current flows from VDD to VSS. A schematic probe with 0 V sources in series with the two gates at tt, 25 C reads 11.7 pA out of XPH's gate and 13.4 pA into XNH's, together the whole 25.1 pA of supply current. Gate current follows the corner's oxide and the supply more than the temperature, so ss leaks least, as the kit's tie cells do.
+
+| corner | Liberty (pW) | tie_powerup, last 10 us (pW) | sg13g2_tiehi plus sg13g2_tielo, kit Liberty (pW) |
+|---|---|---|---|
+| tt | 27.90 | 27.90 | 58.07 + 57.85 |
+| ss | 7.09 | 7.09 | 14.34 + 12.60 |
+| ff | 94.47 | 94.47 | 230.88 + 246.50 |
+
+The Liberty figure is VDD times the supply current at the operating point of the extracted cell with its outputs open (Characterisation), and the power-up run, a transient of the same netlist, gives the same figure to 0.01%. signoff's arcs check finds no arc of the tie to simulate and so does not compare its leakage (`signoff run signoff/fothar.toml --only arcs`). Two tests stand in: tie-transient repeats the comparison with the power-up transient at tt against the committed Liberty, and tie-kit runs the characteriser's deck on the kit's sg13g2_tiehi and sg13g2_tielo, whose Liberty figures it meets within 0.2% at every corner.
 
 ## Study
 
@@ -655,7 +703,7 @@ Every layout is drawn by a Magic Tcl script (mag/CELL.tcl) that places boxes thr
 |---|---|---|
 | N+ diffusion above y = 1.44 um | 0.55 um from the side edges | kit cells carry N-well 0.24 um over their edge from y = 1.75 um |
 | gate | 0.33 um from the tie strip | pSD.i and pSD.j |
-| last PMOS diffusion | 0.13 um from the edge, end squared | its pSD merges with the kit's over the edge without a notch |
+| last PMOS diffusion | 0.13 um from the edge, its end reaching 0.12 um above and below the gates' strip | Magic grows pSD 0.30 um around a gate and 0.18 um around bare diffusion, so the implant stays level to the edge and merges with the neighbour's without a notch |
 
 | cell | width (um) | area (um2) | wiring (fF) |
 |---|---|---|---|
@@ -663,8 +711,10 @@ Every layout is drawn by a Magic Tcl script (mag/CELL.tcl) that places boxes thr
 | fothar_mcml_xor2_1 | 26.88 | 101.6 | 28.8 |
 | fothar_mcml_fanout2_1 | 20.64 | 78.0 | 19.0 |
 | fothar_mcml_bias_1 | 66.24 | 250.4 | 46.0 |
+| fothar_tie_1 | 1.92 | 7.3 | 1.49 |
 | fothar_fill_1 | 0.48 | 1.8 | 0.06 |
 | sg13g2_and2_1 plus sg13g2_nand2_1 | | 16.3 | |
+| sg13g2_tiehi plus sg13g2_tielo | | 14.5 | |
 
 Areas and wiring are signoff's lvs and pex figures. The voltage-mode AND2 was 13.44 um wide with 13.5 fF of wiring (50.8 um2); its two receivers double the cell. It misses its 30 um2 goal further: the tail (4 x 2 / 1) and the 2 um tree devices take the full row height, so the PMOS loads stand in columns of their own. Loads above the NMOS tree, as in the kit's cells, leave the tree 1.25 um of height, and pairs that narrow miss the off-branch limit (study_speed_narrow), so that floorplan waits for a tail refolded into 1.33 um fingers with a matching unit in the bias cell.
 
@@ -675,6 +725,8 @@ The XOR2 is the AND2's layout with a tree of seven contacts in one strip (S2, Y_
 Each output pin of the AND2, the XOR2 and the fan-out cell is a 0.16 um Metal1 column, too narrow for a Via1 of its own, with Metal2 wiring of the cell on most of its length. Each therefore carries a Via1 under a Metal2 landing pad of at least Metal2's least area, placed where the cell's own Metal2 leaves room, and the LEF offers each pin's top layer only (`lef write -toplayer`): Magic's abstract has no cut layers, so a router's Via1 on the Metal1 of a pin that also has Metal2 would land on the cell's own Via1 (D40). In the AND2 and XOR2 the tail's wire climbs from track 0.62 to track 1.04 over the receiver of B, so that the pads at the outer ends of B and B_N are free of Metal2 (D39). The AND2 and XOR2 scripts share their receivers, tail and pins through tcl/mcml.tcl.
 
 The fan-out cell runs tails, output pairs and receiver, with the receiver's loads in one PMOS row above its pair devices. Its pair devices are three 1 um fingers each, so XXA and XXAN are mirror images rather than copies; QA and QA_N carry 3.01 and 2.90 fF of wiring to other nets and 1.83 fF between them.
+
+The tie cell holds its NMOS devices on one strip (NL, VSS, LO) and its PMOS devices on another (HI, VDD, NH), and the two gate columns run from one strip up through the other, so XNL and XPH share the NL poly and XPL and XNH the NH poly. The poly contact of each diode node sits between the strips. HI and LO are Metal1 columns 0.29 um wide and 1.54 and 1.24 um long, so a Via1 lands anywhere along them. The PMOS strip runs out to 0.13 um from both edges, with ends 0.12 um taller than the strip on each side (design review, D39).
 
 The bias cell is as wide as its parts: the 49 um rppd resistor is four series rows of 12.25 um, and the NMOS mirrors, replica and OTA pair take the full height. Magic writes rppd without the EXTBlock layer that marks it as a resistor, so `make` adds EXTBlock around each resistor's body and heads (klayout/extblock.py) and signoff judges the GDS that `make` writes.
 
@@ -695,6 +747,8 @@ The MCML cells are characterised as a block uses them, with current-mode pins:
 - Leakage is VDD times the current out of the cell's VSS pin in each legal state, that is its own tails. The bias cell's leakage is its whole supply power, the reference mirror included.
 - Signal input capacitance is the small-signal value at the operating point, from an AC run at 1 MHz with each pin held by a current source (50 uA on the pin that carries its pair's current, none on the other), the mean over every state. VBN, VBP, IREF and ITAIL are fed through an AC source from a copy of the fixture's voltage.
 - Each edge runs from the operating point. An edge that follows another 6 ns later is up to 6% faster, because the wire that has just gone idle is still rising through its clamp, so the tables hold the slower case.
+
+The tie cell has no inputs and so no arcs. Its Liberty entry gives each output its constant as the function ("1" on HI, "0" on LO), the area from the LEF and the leakage, VDD times the supply current of an operating point on the extracted cell with both outputs open. The characteriser fails if either output lies more than 10% of VDD from its rail, as signoff's logic judges it. Its Verilog model assigns the constants and has no `specify` block: signoff's liberty check compares `specify` delays only for cells with inputs, so the model without one passes (`signoff run signoff/fothar.toml --only drawn,logic,liberty`).
 
 tcl/chain.tcl compares the committed Liberty with a second simulation: three extracted AND2 in a chain through A or through B, each stage from one gate's receiver to the next one's, with 1 and 20 fF wires at each corner. It interpolates each delay and output slew table at the chain's own input slew and wire, and fails where one differs by more than signoff's 5% or 2 ps. It stands in for signoff's arcs, which cannot time these pins (What signoff can judge). Its tests (tests/chain.test) check the interpolation by hand, each bound just inside and just past, the worst error in both orders and missing or garbled tables.
 
@@ -732,7 +786,7 @@ The plan's budget table with the steps measured so far; "8 cores" and "2 cores" 
 | `make check`: our tests, the chain check and `signoff run` | 62 tests, one of which repeats `make views` on a clone; 72 chain comparisons; spec 366 s, arcs 167 s, faults 273 s and logic 62 s of signoff | | 14 min 19 s | |
 | `.ci/run` in all | | 78.6 min | 17 min 13 s | |
 
-The rows with 8 cores are the clean-clone run of .ci/run at 8ba57c1, with an empty HOME. The XOR2 adds 40 decks at each corner, two side states for each of its pairs: its first characterisation took 213 decks and 530 s, the first corner while another CI run shared the machine. Since the voltage-mode AND2 the characterisation has grown five times (wires up to 160 fF lengthen each run, and every deck carries a standard load AND2) and signoff's logic and arcs hold each vector 50 ns, so .ci/run takes 17 min where it took 4.6. The table grows with each characterised cell.
+The rows with 8 cores are the clean-clone run of .ci/run at 8ba57c1, with an empty HOME. The XOR2 adds 40 decks at each corner, two side states for each of its pairs: its first characterisation took 213 decks and 530 s, the first corner while another CI run shared the machine. Since the voltage-mode AND2 the characterisation has grown five times (wires up to 160 fF lengthen each run, and every deck carries a standard load AND2) and signoff's logic and arcs hold each vector 50 ns, so .ci/run takes 17 min where it took 4.6. The table grows with each characterised cell. The tie cell adds one operating-point deck at each corner: `make views` on this branch characterised 216 decks in 538 s, with our tests sharing the machine for part of it.
 
 ## Rules for cells not built yet
 
