@@ -786,7 +786,7 @@ The plan's budget table with the steps measured so far; "8 cores" and "2 cores" 
 | `make check`: our tests, the chain check and `signoff run` | 62 tests, one of which repeats `make views` on a clone; 72 chain comparisons; spec 366 s, arcs 167 s, faults 273 s and logic 62 s of signoff | | 14 min 19 s | |
 | `.ci/run` in all | | 78.6 min | 17 min 13 s | |
 
-The rows with 8 cores are the clean-clone run of .ci/run at 8ba57c1, with an empty HOME. The XOR2 adds 40 decks at each corner, two side states for each of its pairs: its first characterisation took 213 decks and 530 s, the first corner while another CI run shared the machine. Since the voltage-mode AND2 the characterisation has grown five times (wires up to 160 fF lengthen each run, and every deck carries a standard load AND2) and signoff's logic and arcs hold each vector 50 ns, so .ci/run takes 17 min where it took 4.6. The table grows with each characterised cell. The tie cell adds one operating-point deck at each corner: `make views` on this branch characterised 216 decks in 538 s, with our tests sharing the machine for part of it.
+The rows with 8 cores are the clean-clone run of .ci/run at 8ba57c1, with an empty HOME. The XOR2 adds 40 decks at each corner, two side states for each of its pairs: its first characterisation took 213 decks and 530 s, the first corner while another CI run shared the machine. Since the voltage-mode AND2 the characterisation has grown five times (wires up to 160 fF lengthen each run, and every deck carries a standard load AND2) and signoff's logic and arcs hold each vector 50 ns, so .ci/run takes 17 min where it took 4.6. The table grows with each characterised cell. The tie cell adds one operating-point deck at each corner: `make views` on this branch characterised 216 decks in 497 s with no other run on the machine.
 
 ## Rules for cells not built yet
 
