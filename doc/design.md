@@ -155,7 +155,7 @@ The cell is four sites wide, 1.92 um by 3.78 um (7.26 um2), as wide as the kit's
 
 ### Leakage
 
-The supply current is the gate current of XPH and XNH, whose gates see nearly the whole supply, returned to the rails through the diodes. Every channel has almost no voltage across it, so no subthreshold current flows from VDD to VSS. A schematic probe with 0 V sources in series with the two gates at tt, 25 C reads 11.7 pA out of XPH's gate and 13.4 pA into XNH's, together the whole 25.1 pA of supply current. Gate current follows the corner's oxide and the supply more than the temperature, so ss leaks least, as the kit's tie cells do.
+The supply current is the gate current of XPH and XNH, whose gates see nearly the whole supply, returned to the rails through the diodes. Every channel has almost no voltage across it, so no subthreshold current flows from VDD to VSS. study_tie_gates places a copy of the schematic's devices, with a 0 V source in series with each output device's gate, beside the schematic cell (`signoff sim signoff/fothar.toml study_tie_gates --schematic --corner tt,ss,ff`). At tt 11.7 pA leaves XPH's gate and 13.4 pA enters XNH's, together the cell's whole 25.07 pA, and the two gates add up to the cell's current at ss and ff too. The ss corner, with the lowest supply, leaks least even at 125 C, as the kit's tie cells do.
 
 | corner | Liberty (pW) | tie_powerup, last 10 us (pW) | sg13g2_tiehi plus sg13g2_tielo, kit Liberty (pW) |
 |---|---|---|---|
