@@ -722,11 +722,11 @@ The AND2 runs, left to right, receiver of A, tree, receiver of B and tail. Each 
 
 The XOR2 is the AND2's layout with a tree of seven contacts in one strip (S2, Y_N, S1, Y, S2, T, S1 between gates QA, QA_N, QA, QA_N, QB_N and QB), one site wider; Y and Y_N each pass under both S1 and S2 and carry 0.52 fF of wiring each.
 
-Each output pin of the AND2, the XOR2 and the fan-out cell is a 0.16 um Metal1 column, too narrow for a Via1 of its own, with Metal2 wiring of the cell on most of its length. Each therefore carries a Via1 under a Metal2 landing pad of at least Metal2's least area, placed where the cell's own Metal2 leaves room, and the LEF offers each pin's top layer only (`lef write -toplayer`): Magic's abstract has no cut layers, so a router's Via1 on the Metal1 of a pin that also has Metal2 would land on the cell's own Via1 (D40). In the AND2 and XOR2 the tail's wire climbs from track 0.62 to track 1.04 over the receiver of B, so that the pads at the outer ends of B and B_N are free of Metal2 (D39). The AND2 and XOR2 scripts share their receivers, tail and pins through tcl/mcml.tcl.
+Each output pin of the AND2, the XOR2 and the fan-out cell is a 0.16 um Metal1 column, too narrow for a Via1 of its own, with Metal2 wiring of the cell on most of its length. Each therefore carries a Via1 under a Metal2 landing pad of at least Metal2's least area, placed where the cell's own Metal2 leaves room (D40), and the LEF offers each pin's top layer only (`lef write -toplayer`): Magic's abstract has no cut layers, so a router's Via1 on the Metal1 of a pin that also has Metal2 would land on the cell's own Via1 (D41). In the AND2 and XOR2 the tail's wire climbs from track 0.62 to track 1.04 over the receiver of B, so that the pads at the outer ends of B and B_N are free of Metal2 (D39). The AND2 and XOR2 scripts share their receivers, tail and pins through tcl/mcml.tcl.
 
 The fan-out cell runs tails, output pairs and receiver, with the receiver's loads in one PMOS row above its pair devices. Its pair devices are three 1 um fingers each, so XXA and XXAN are mirror images rather than copies; QA and QA_N carry 3.01 and 2.90 fF of wiring to other nets and 1.83 fF between them.
 
-The tie cell holds its NMOS devices on one strip (NL, VSS, LO) and its PMOS devices on another (HI, VDD, NH), and the two gate columns run from one strip up through the other, so XNL and XPH share the NL poly and XPL and XNH the NH poly. The poly contact of each diode node sits between the strips. HI and LO are Metal1 columns 0.29 um wide and 1.54 and 1.24 um long, so a Via1 lands anywhere along them. The PMOS strip runs out to 0.13 um from both edges, with ends 0.12 um taller than the strip on each side (design review, D39).
+The tie cell holds its NMOS devices on one strip (NL, VSS, LO) and its PMOS devices on another (HI, VDD, NH), and the two gate columns run from one strip up through the other, so XNL and XPH share the NL poly and XPL and XNH the NH poly. The poly contact of each diode node sits between the strips. HI and LO are Metal1 columns 0.29 um wide and 1.54 and 1.24 um long, so a Via1 lands anywhere along them. The PMOS strip runs out to 0.13 um from both edges, with ends 0.12 um taller than the strip on each side (design review, D42).
 
 The bias cell is as wide as its parts: the 49 um rppd resistor is four series rows of 12.25 um, and the NMOS mirrors, replica and OTA pair take the full height. Magic writes rppd without the EXTBlock layer that marks it as a resistor, so `make` adds EXTBlock around each resistor's body and heads (klayout/extblock.py) and signoff judges the GDS that `make` writes.
 
