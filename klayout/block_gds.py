@@ -1,3 +1,4 @@
+import os
 import sys
 
 import klayout.db as db
@@ -11,8 +12,9 @@ if "--" not in arguments:
     sys.exit("block_gds.py: separate the LEF files from the cell GDS files with --")
 split = arguments.index("--")
 definition, layer_map, output = arguments[:3]
-lefs = arguments[3:split]
-cells = arguments[split + 1:]
+# The reader takes relative LEF and GDS paths from the DEF's folder.
+lefs = [os.path.abspath(path) for path in arguments[3:split]]
+cells = [os.path.abspath(path) for path in arguments[split + 1:]]
 if not lefs or not cells:
     sys.exit("block_gds.py: give at least one LEF file and one cell GDS file")
 
@@ -36,4 +38,4 @@ if empty:
     sys.exit(f"block_gds.py: no layout for {', '.join(empty)}")
 
 layout.write(output)
-print(f"block_gds.py: {top.name} with {len(placed)} kinds of cell in {output}")
+print(f"block_gds.py: {top.name} with {len(placed)} kinds of cell, vias included, in {output}")
