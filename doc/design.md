@@ -774,6 +774,53 @@ Typical Liberty at 10 fF: ours at its first grid point, whose input slew is the 
 
 B is 8% slower than A on either edge, so the later of two signals still belongs on A, though by less than in the voltage-mode AND2 (22 and 35%). The AND2's area is 99.8 um2 against the kit's 9.1.
 
+## Routed block
+
+The block is a 4-bit MCML ripple-carry adder, fothar_adder4, written as structural Verilog by block/adder.tcl, because differential logic cannot be synthesised from single-rail RTL. Each bit has two XOR2 (propagate and sum), an AND2 for generate, an AND2 for transfer, and an AND2 for the carry OR, which takes both pairs and gives its output with each pair swapped (!C = !G & !T). Every net of more than one sink goes through a fan-out cell, four for each bit (A, B, propagate and carry). Two bias cells each feed two bits, 18 gates. The CMOS tie's HI and LO are brought out to the ports TIE_HI and TIE_LO until the DICE configuration register takes them.
+
+| port | pins | kind |
+|---|---|---|
+| A0 to A3, B0 to B3, CI | each with its X_N | MCML input pairs |
+| S0 to S3, CO | each with its X_N | MCML output pairs |
+| IREF0, ITAIL0, IREF1, ITAIL1 | | reference currents of the two bias cells |
+| TIE_HI, TIE_LO | | CMOS constants |
+
+block/flow.tcl runs OpenROAD on the kit's technology LEF and our LEF (CoreSite comes from the kit's cell LEF, but no kit cell is placed):
+
+- a square core at 50% utilisation with 6 um to the die edge, and the kit flow's track pitches;
+- a power grid of Metal1 rails along the rows and TopMetal1 straps 2.2 um wide every 30 um, with the block's VDD and VSS pins on TopMetal1;
+- pins on Metal3 and Metal4, each pair's two pins side by side;
+- global and detailed placement, fothar_fill_1 in every gap, and routing on Metal2 to Metal5. The script fails if the detailed router leaves any violation.
+
+No buffering, resizing or clock tree runs, because a CMOS buffer on one wire of a pair would break it; the block's LVS against our netlist would show such an insertion. klayout/block_gds.py writes the GDS from the routed DEF, taking each cell from its own GDS.
+
+| figure | value |
+|---|---|
+| cells | 39: 16 fan-out cells, 12 AND2, 8 XOR2, 2 bias cells, 1 tie |
+| fill cells | 1884 |
+| cell area | 3766.7 um2 |
+| core | 86.40 x 83.16 um, 7185.0 um2, 52.4% used |
+| die | 98.71 x 98.71 um |
+| routed check | the kit's DRC with no violation, LVS with 732 devices matched |
+
+The figures are from `make block` and `signoff run --only routed` at f774b10; the route takes 1 min 24 s on 8 cores. tests/block.test simulates the netlist on our Verilog models with their specify delays over all 512 cases of A, B and CI, and the fault adder_or_unswapped (a carry OR whose output pair is not swapped) fails every case.
+
+### Pair lengths
+
+The router places the two wires of a pair independently (report section 5.3.2), so we measure them from the routed DEF with block/pairs.tcl (`make pairs`); the method and its check against OpenROAD's own reading of the ODB are in the note Pair lengths of the routed block. Of the 61 pairs, 54 differ by more than 1 um and 7 by more than 5 um, and the median difference is 2.7 um. The largest:
+
+| pair | X (um) | X_N (um) | X - X_N (um) |
+|---|---|---|---|
+| A1 | 84.150 | 74.550 | +9.600 |
+| P3_T | 11.730 | 18.700 | -6.970 |
+| P1_T | 7.050 | 13.180 | -6.130 |
+| A3_G | 12.040 | 5.980 | +6.060 |
+| C3 | 23.565 | 29.550 | -5.985 |
+| T1 | 20.440 | 25.555 | -5.115 |
+| P0_S | 27.420 | 32.500 | -5.080 |
+
+Of the input and output ports, 13 of 14 have the true wire longer, by 1.26 to 9.60 um, because each pair's pins sit in the order X, X_N on the block's edge and on the cells. The delay difference that these lengths make, from extracted parasitics, is not computed yet.
+
 ## CI and budgets
 
 The plan's budget table with the steps measured so far; "8 cores" and "2 cores" are wall times on this machine, the latter under `taskset -c 0,1`.
