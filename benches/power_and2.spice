@@ -40,6 +40,17 @@ foreach mhz 10 20 50 100 200 500 1000
   let kit_uw_{$mhz}mhz = -1e6 * supply * kit_avg
   print mcml_uw_{$mhz}mhz kit_uw_{$mhz}mhz
 
+  * SWING AT THE END
+  * The MCML chain draws the same power whether it switches or not, so each
+  * frequency also gives the swing at the eleventh receiver and at the kit
+  * chain's tenth wire.
+  let last = v(x11.qb) - v(x11.qb_n)
+  meas tran last_pp pp last from=$&from to=$&to
+  meas tran kit_last_pp pp v(k10) from=$&from to=$&to
+  let mcml_swing_v_{$mhz}mhz = last_pp / 2
+  let kit_swing_v_{$mhz}mhz = kit_last_pp
+  print mcml_swing_v_{$mhz}mhz kit_swing_v_{$mhz}mhz
+
   * CROSSING
   * The first frequency step over which the kit chain's power rises past the
   * MCML chain's, interpolated linearly in frequency.
