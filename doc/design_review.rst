@@ -51,7 +51,7 @@ First plan
      - The spike ratio of 5 fails at ss, where the kit chain's current falls.
      - medium
      - The binding spike rows are judged at tt; the other corners are stretch rows.
-     - Not built yet: spikes_and2 at every corner (pending).
+     - spikes_and2 after extraction at tt, ss and ff: ratios of 8.25, 5.98 and 11.98, so it holds at ss and the 50 uA tail stands (design notes, Supply spikes and power against the kit).
    * - R8
      - Tall-template rings at the cell edge fail DRC beside single-height cells.
      - high

@@ -774,6 +774,58 @@ Typical Liberty at 10 fF: ours at its first grid point, whose input slew is the 
 
 B is 8% slower than A on either edge, so the later of two signals still belongs on A, though by less than in the voltage-mode AND2 (22 and 35%). The AND2's area is 99.8 um2 against the kit's 9.1.
 
+## Supply spikes and power against the kit
+
+The MCML report makes its case for the family with supply spikes about 20 times smaller than those of standard CMOS for a 2-input (N)AND, and with less power than CMOS above some frequency, 200 to 420 MHz for its (N)AND (the MCML report, sections 7.6 and 10). We measure both on our extracted AND2 against the kit's sg13g2_nand2_1, whose netlist signoff extracts from the kit's layout.
+
+The two benches share one circuit (benches/and2_chains.inc):
+
+- Eleven fothar_mcml_and2_1 are chained through B, with a constant 1 on each A pair from one tail, and the chain is driven by a bare tree at the MCML levels as in cascade_and2. The eleventh gate only receives.
+- Eleven sg13g2_nand2_1 are chained through B with A tied high, driven directly by the ideal source.
+- Each wire between gates and each input wire carries 20 fF. Both chains follow one ideal square wave with 50 ps edges.
+- Each chain has its own VDD source and the bias cell a third, so a chain's source carries that chain's gates alone. Note that the MCML source carries 23 tails: eleven gates, eleven constants and the driving tree.
+
+spikes_and2 runs six periods at 100 MHz with a step limit of 2 ps and reads the peak-to-peak current of each source over the last four. `ratio` is the kit chain's over the MCML chain's. power_and2 reads the mean power of each source over whole periods after at least 20 ns of settling, from 10 MHz to 1 GHz, and the swing at the end of each chain. `crossover_ghz` is interpolated linearly between the two frequencies around the first one at which the kit chain's power rises past the MCML chain's, and is printed as a failed measure when the sweep holds no such point.
+
+### Spikes
+
+`signoff sim signoff/fothar.toml spikes_and2 --corner tt,ss,ff --samples 0` on commit 8519247, each corner at its own temperature:
+
+| corner | MCML peak-to-peak (uA) | kit peak-to-peak (uA) | ratio | MCML mean (uA) | kit mean (uA) |
+|---|---|---|---|---|---|
+| tt, 25 C | 30.3 | 249.8 | 8.25 | 1186.0 | 33.1 |
+| ss, 125 C | 26.3 | 157.2 | 5.98 | 1119.8 | 29.7 |
+| ff, -40 C | 33.4 | 400.6 | 11.98 | 1256.5 | 36.7 |
+
+- spikes_and2 (at least 5 at tt) is met, and so is spikes_and2_corners at every corner. The report's 20 (spikes_and2_report) is missed at every corner.
+- The review expected the ratio to fall to about 4.4 at ss (design review, R7). The extracted chains keep 5.98 there, so the 50 uA tail stands.
+- The MCML chain's current ripples by 2.3 to 2.7% of its mean, while the kit chain's peak-to-peak is 5 to 11 times its mean.
+- With a step limit of 1 ps (`--corner tt --at step_ps=1`, same commit) the tt figures move by under 0.1% (ratio 8.24, 30.3 and 249.7 uA).
+
+The mean currents are checked by hand:
+
+- MCML chain: 23 tails at the bias bench's 50.6 uA (Characterisation) give 1164 uA at tt, 1.9% under the 1186 uA simulated. At ss and ff the simulated mean is 48.7 and 54.6 uA per tail, against bias_tail's 45.7 to 54.3 uA over the corners at -40 and 125 C.
+- Kit chain: ten wires of 20 fF plus the B pin's Liberty capacitance (2.98, 2.79 and 3.20 fF), charged once per period, give C V^2 f of 27.6, 24.6 and 30.6 uA at 100 MHz. Adding the Liberty's internal energy of B to Y at each stage's own slew (135, 213 and 93 ps) gives 33.1, 29.5 and 36.8 uA against the 33.1, 29.7 and 36.7 uA simulated.
+
+### Power
+
+`signoff sim signoff/fothar.toml power_and2 --corner tt --samples 0` on commit 1649b41:
+
+| frequency (MHz) | MCML chain (uW) | kit chain (uW) | MCML swing at the end (V) | kit swing at the end (V) |
+|---|---|---|---|---|
+| 10 | 1423.9 | 4.0 | 0.512 | 1.211 |
+| 20 | 1423.8 | 8.0 | 0.512 | 1.213 |
+| 50 | 1423.6 | 20.0 | 0.511 | 1.214 |
+| 100 | 1423.2 | 39.9 | 0.510 | 1.214 |
+| 200 | 1422.4 | 79.5 | 0.507 | 1.216 |
+| 500 | 1419.8 | 198.3 | 0.493 | 1.217 |
+| 1000 | 1418.4 | 392.5 | 0.246 | 1.211 |
+
+- There is no crossing in the sweep, so the run prints `crossover_ghz = failed` and the stretch row power_and2_crossover (at most 0.42 GHz) is missed.
+- The kit chain takes 0.40 uW per MHz, about 36 fJ per gate and period. It would reach the MCML chain's 1.42 mW near 3.6 GHz. Even one gate's own tail (62 uW at tt) is matched by one kit stage only near 1.7 GHz. In the report the CMOS gates ran at 2.5 V, where the energy per edge is about four times that at 1.2 V while a tail's power only doubles.
+- The MCML chain stops switching between 500 MHz and 1 GHz: at 1 GHz the swing at the eleventh receiver is 0.25 V, under the 0.45 V of cascade_and2_swing. Its power at 1 GHz is that of a chain that no longer works.
+- The MCML chain's power is the hand figure of the spikes run (1186 uA x 1.2 V = 1423 uW), and the kit chain's 39.9 uW at 100 MHz is the 33.1 uA of the hand calculation above.
+
 ## Routed block
 
 The block is a 4-bit MCML ripple-carry adder, fothar_adder4, written as structural Verilog by block/adder.tcl, because differential logic cannot be synthesised from single-rail RTL. Each bit has two XOR2 (propagate and sum), an AND2 for generate, an AND2 for transfer, and an AND2 for the carry OR, which takes both pairs and gives its output with each pair swapped (!C = !G & !T). Every net of more than one sink goes through a fan-out cell, four for each bit (A, B, propagate and carry). Two bias cells each feed two bits, 18 gates. The CMOS tie's HI and LO are brought out to the ports TIE_HI and TIE_LO until the DICE configuration register takes them.
@@ -834,6 +886,8 @@ The plan's budget table with the steps measured so far; "8 cores" and "2 cores" 
 | `.ci/run` in all | | 78.6 min | 17 min 13 s | |
 
 The rows with 8 cores are the clean-clone run of .ci/run at 8ba57c1, with an empty HOME. The XOR2 adds 40 decks at each corner, two side states for each of its pairs: its first characterisation took 213 decks and 530 s, the first corner while another CI run shared the machine. Since the voltage-mode AND2 the characterisation has grown five times (wires up to 160 fF lengthen each run, and every deck carries a standard load AND2) and signoff's logic and arcs hold each vector 50 ns, so .ci/run takes 17 min where it took 4.6. The table grows with each characterised cell. The tie cell adds one operating-point deck at each corner: `make views` on this branch characterised 216 decks in 497 s with no other run on the machine.
+
+spikes_and2 and power_and2 add four ngspice runs to the spec check (spikes_and2 at each corner, since its stretch row is judged at all three, and power_and2 at tt), each of 5.4 to 6.0 CPU minutes in `signoff sim` with other runs on the machine.
 
 ## Rules for cells not built yet
 
