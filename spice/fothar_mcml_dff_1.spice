@@ -27,10 +27,10 @@ XPM M VBP VDD VDD sg13_lv_pmos w=1u l=0.13u
 XPMN M_N VBP VDD VDD sg13_lv_pmos w=1u l=0.13u
 XDM M M VDD VDD sg13_lv_pmos w=2u l=0.2u
 XDMN M_N M_N VDD VDD sg13_lv_pmos w=2u l=0.2u
-XMT M_N QD MT VSS sg13_lv_nmos w=2u l=0.13u
-XMTN M QD_N MT VSS sg13_lv_nmos w=2u l=0.13u
-XMH M_N M MH VSS sg13_lv_nmos w=2u l=0.13u
-XMHN M M_N MH VSS sg13_lv_nmos w=2u l=0.13u
+XMT M_N QD MT VSS sg13_lv_nmos w=1.5u l=0.13u
+XMTN M QD_N MT VSS sg13_lv_nmos w=1.5u l=0.13u
+XMH M_N M MH VSS sg13_lv_nmos w=1.5u l=0.13u
+XMHN M M_N MH VSS sg13_lv_nmos w=1.5u l=0.13u
 XMC MT QC_N TM VSS sg13_lv_nmos w=2u l=0.13u
 XMCN MH QC TM VSS sg13_lv_nmos w=2u l=0.13u
 XTM TM VBN VSS VSS sg13_lv_nmos w=2u l=1u m=4
@@ -41,10 +41,10 @@ XPS S VBP VDD VDD sg13_lv_pmos w=1u l=0.13u
 XPSN S_N VBP VDD VDD sg13_lv_pmos w=1u l=0.13u
 XDS S S VDD VDD sg13_lv_pmos w=2u l=0.2u
 XDSN S_N S_N VDD VDD sg13_lv_pmos w=2u l=0.2u
-XST S_N M ST VSS sg13_lv_nmos w=2u l=0.13u
-XSTN S M_N ST VSS sg13_lv_nmos w=2u l=0.13u
-XSH S_N S SH VSS sg13_lv_nmos w=2u l=0.13u
-XSHN S S_N SH VSS sg13_lv_nmos w=2u l=0.13u
+XST S_N M ST VSS sg13_lv_nmos w=1.5u l=0.13u
+XSTN S M_N ST VSS sg13_lv_nmos w=1.5u l=0.13u
+XSH S_N S SH VSS sg13_lv_nmos w=1.5u l=0.13u
+XSHN S S_N SH VSS sg13_lv_nmos w=1.5u l=0.13u
 XSC ST QC TS VSS sg13_lv_nmos w=2u l=0.13u
 XSCN SH QC_N TS VSS sg13_lv_nmos w=2u l=0.13u
 XTS TS VBN VSS VSS sg13_lv_nmos w=2u l=1u m=4
