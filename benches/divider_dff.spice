@@ -27,17 +27,14 @@ cq Q 0 5f
 cq_n Q_N 0 5f
 
 * KICK
-* The cell has no reset and sits at its balanced point from the operating
-* point, so 50 uA drawn from Q for 0.3 ns, before the first clock edge,
-* sets a state while the master is transparent.
+* The operating point is balanced, so 50 uA is drawn from Q for 0.3 ns
+* while the master is transparent, before the first clock edge.
 ikick Q 0 pulse(0 {kick * 50u} 0 20p 20p 260p 1)
 
 .control
-* Each run holds 24 clock periods, and the last 8 are judged. The divider
-* works at a clock when the output crosses zero once per period there and
-* keeps half the swing of the 500 MHz run. Crossings are counted on the
-* raw time points. Figures that outlive a run are kept in variables,
-* because each run starts a plot of its own.
+* A clock works when, over the last 8 of its 24 periods, the output crosses
+* zero once per period and keeps half the 500 MHz swing. Figures that
+* outlive a run are kept in variables, because each run opens a new plot.
 set runs = 24
 set window = 8
 

@@ -22,7 +22,6 @@ XKC QC VDD CLK VSS sg13_lv_nmos w=0.5u l=0.13u
 XKCN QC_N VDD CLK_N VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * MASTER
-* Transparent while CLK is 0.
 XPM M VBP VDD VDD sg13_lv_pmos w=1u l=0.13u
 XPMN M_N VBP VDD VDD sg13_lv_pmos w=1u l=0.13u
 XDM M M VDD VDD sg13_lv_pmos w=2u l=0.2u
@@ -36,7 +35,6 @@ XMCN MH QC TM VSS sg13_lv_nmos w=2u l=0.13u
 XTM TM VBN VSS VSS sg13_lv_nmos w=2u l=1u m=4
 
 * SLAVE
-* Transparent while CLK is 1.
 XPS S VBP VDD VDD sg13_lv_pmos w=1u l=0.13u
 XPSN S_N VBP VDD VDD sg13_lv_pmos w=1u l=0.13u
 XDS S S VDD VDD sg13_lv_pmos w=2u l=0.2u

@@ -1,6 +1,6 @@
 # Fothar design notes
 
-Fothar's MCML cells steer a constant tail current between two PMOS loads, so their supply current stays flat; the DICE cells store each bit on four interlocked nodes. This note records the decisions behind the first MCML cells, fothar_mcml_and2_1, fothar_mcml_fanout2_1 and fothar_mcml_bias_1, and the CMOS tie cell fothar_tie_1, the runs that back them, their characterisation and CI budget, and the rules that cells not built yet must follow. The review findings and their status are in the design review.
+Fothar's MCML cells steer a constant tail current between two PMOS loads, so their supply current stays flat; the DICE cells store each bit on four interlocked nodes. This note records the decisions behind the first MCML cells, fothar_mcml_and2_1, fothar_mcml_fanout2_1, fothar_mcml_bias_1 and the schematic of fothar_mcml_dff_1, and the CMOS tie cell fothar_tie_1, the runs that back them, their characterisation and CI budget, and the rules that cells not built yet must follow. The review findings and their status are in the design review.
 
 ## Supply and signal levels
 
@@ -73,6 +73,113 @@ The swing rows hold, and 30 mismatch samples keep 0.441 V at least. The delay mi
 ## Fan-out cell
 
 fothar_mcml_fanout2_1 serves a current-mode net of two sinks (Fan-out at the receiver). It has one receiver on A, A_N, as the AND2 has, and for each output pair Y1, Y1_N and Y2, Y2_N a differential pair of 2 / 0.13 um gated by QA and QA_N with its own 4 x 2 / 1 um tail, so each output carries a full tail. Y1 and Y2 are 1 while A is 1. The four-output cell of the study is not drawn yet.
+
+## MCML flip-flop
+
+fothar_mcml_dff_1 is the report's master-slave flip-flop (section 7.3.3, figure 28) with the current-mode pins of the other MCML cells. It exists as a schematic only. A receiver on D and one on CLK are the AND2's receivers, and the CLK receiver's load nodes QC and QC_N drive the clock pairs of both latches. Each latch has its own 4 x 2 / 1 um tail on VBN, a clock pair, a tracking pair and a cross-coupled hold pair, with the AND2's loads on its two nodes. The master (M, M_N) tracks the D receiver while CLK is 0 and holds while CLK is 1, and the slave (S, S_N) tracks the master while CLK is 1. An output pair on S and S_N with a third tail draws its current from Q or Q_N, so Q and Q_N are tree drains as the AND2's Y and Y_N are. Q takes the value of D at the rising edge of CLK, and the cell draws three tails, 150 uA.
+
+| device | role | W / L (um) |
+|---|---|---|
+| XPD, XDD, XXD, XKD and their _N twins | receiver of D, as the AND2's | 1 / 0.13, 2 / 0.2, 3 / 0.13, 0.5 / 0.13 |
+| XPC, XDC, XXC, XKC and their _N twins | receiver of CLK | as the receiver of D |
+| XPM, XPMN, XDM, XDMN | master loads, triode on VBP and diode | 1 / 0.13, 2 / 0.2 |
+| XMT, XMTN | master tracking pair, gates QD and QD_N | 1.5 / 0.13 |
+| XMH, XMHN | master hold pair, each gated by the other node | 1.5 / 0.13 |
+| XMC, XMCN | master clock pair, gates QC_N and QC | 2 / 0.13 |
+| XTM | master tail, gate VBN | 4 x 2 / 1 |
+| XPS, XPSN, XDS, XDSN | slave loads | 1 / 0.13, 2 / 0.2 |
+| XST, XSTN | slave tracking pair, gates M and M_N | 1.5 / 0.13 |
+| XSH, XSHN | slave hold pair | 1.5 / 0.13 |
+| XSC, XSCN | slave clock pair, gates QC and QC_N | 2 / 0.13 |
+| XTS | slave tail | 4 x 2 / 1 |
+| XO, XON | output pair, gates S and S_N, drains Q_N and Q | 2 / 0.13 |
+| XTO | output tail | 4 x 2 / 1 |
+
+| pin | what it is |
+|---|---|
+| D, D_N, CLK, CLK_N | sources of a receiver's pair device and clamp; D is 1 while the driving cell draws its tail current from D_N |
+| Q, Q_N | drains of the output pair; Q is 1 while the cell's output tail enters through Q_N |
+| VBN, VBP | tail and load bias from the bias cell |
+
+The cell has no reset in this release.
+
+### Divider bench
+
+benches/divider_dff wires the flip-flop as a divide-by-two, Q on D_N and Q_N on D, with 5 fF from each wire to ground. The divided output is read where the cell turns it into a voltage, at its own D receiver (QD less QD_N). The clock comes from an ideal differential source at the MCML levels through cascade_and2's bare tree into CLK and CLK_N, and one bias cell with the reference of the other benches feeds the tree and the cell. Each run starts from the operating point, which is balanced, and 50 uA is drawn from Q for 0.3 ns before the first clock edge, as the report kicks its divider (section 7.3.3).
+
+- swing_v is half the peak-to-peak of QD less QD_N over the last 8 of 24 periods of a 500 MHz clock.
+- A clock works when, over the last 8 of 24 periods, the output crosses zero once per period and keeps half the swing of the 500 MHz run. fmax_ghz is found in one ngspice run. The clock rises in steps of 0.5 GHz to 4 GHz and of 25% above, and the interval between the last clock that works and the first that fails is then halved to 31 MHz. If the divider fails at 500 MHz, or works up to 20 GHz, nothing is printed and the row fails.
+- divides_unkicked applies the same test to the last 8 of 40 periods at 500 MHz without the kick.
+
+Above its highest clock the divider keeps most of its swing but stops dividing by two (4 crossings in 8 periods at 2.5 GHz, tt, 25 C, with 2 um latch pairs), so the crossing count decides, not the swing.
+
+### Options studied
+
+A current-mode output needs a tail that the stored state steers at every moment. A latch's tail is steered by the clock between its tracking and hold pairs, so a flip-flop of two tails must end both halves of its slave on Q and Q_N, and the slave, having no load of its own, must read its stored bit from the two output wires. That is the one two-tail arrangement we found. We compared it on the schematics with an output pair and third tail behind a slave with its own loads, in several sizes. The receivers are the same in every design.
+
+| design | latch pairs (tracking, hold) | clock pairs | latch tails and loads | gate area (um2) | tails (uA) |
+|---|---|---|---|---|---|
+| three tails, 2 um | 2 / 0.13 | 2 / 0.13 | 4 x 2 / 1, the AND2's loads | 33.70 | 150 |
+| three tails, 1.5 um (chosen) | 1.5 / 0.13 | 2 / 0.13 | as above | 33.18 | 150 |
+| three tails, 1 um | 1 / 0.13 | 2 / 0.13 | as above | 32.66 | 150 |
+| three tails, 1 um, long clock pair | 1 / 0.13 | 2 / 0.2 | as above | 33.22 | 150 |
+| three tails, half-current latches | 2 / 0.13 | 2 / 0.13 | 2 x 2 / 1, loads of half width | 24.64 | 100 |
+| two tails | 2 / 0.13 | 2 / 0.13 | slave without loads, its hold pair gated by Q and Q_N | 24.12 | 100 |
+
+Gate area is the sum of W x L over every device, the two receivers' 3.94 um2 included. Each tail takes 8 um2, so the tails decide the area.
+
+Divider swing in V and highest clock in GHz:
+
+| corner | 2 um | 1.5 um (chosen) | 1 um | 1 um, long clock pair | half-current latches |
+|---|---|---|---|---|---|
+| tt, -40 C | 0.518 / 2.25 | 0.517 / 2.38 | 0.516 / 2.50 | 0.518 / 2.28 | 0.516 / 1.66 |
+| tt, 125 C | 0.507 / 1.94 | 0.506 / 2.09 | 0.505 / 2.25 | 0.501 / 2.09 | 0.506 / 1.50 |
+| ss, -40 C | 0.503 / 2.34 | 0.503 / 2.50 | 0.503 / 2.63 | 0.499 / 0.84 | 0.501 / 1.81 |
+| ss, 125 C | 0.517 / 1.94 | 0.516 / 2.06 | 0.515 / 2.19 | 0.509 / 2.09 | 0.516 / 1.50 |
+| ff, -40 C | 0.532 / 2.03 | 0.531 / 2.16 | 0.530 / 2.31 | 0.530 / 2.13 | 0.531 / 1.53 |
+| ff, 125 C | 0.505 / 1.91 | 0.504 / 2.06 | 0.503 / 2.22 | 0.501 / 2.09 | 0.504 / 1.50 |
+
+Current of each latch's off clock device over its tail at 125 C, at the end of a 10 ns clock phase (the master's with CLK at 1, the slave's with CLK at 0). The two latches agree within 0.001%.
+
+| corner | 2 um | 1.5 um (chosen) | 1 um | 1 um, long clock pair | half-current latches |
+|---|---|---|---|---|---|
+| tt (%) | 0.243 | 0.420 | 1.118 | 3.945 | 0.077 |
+| ss (%) | 0.098 | 0.176 | 0.491 | 2.348 | 0.028 |
+| ff (%) | 0.357 | 0.609 | 1.569 | 4.864 | 0.115 |
+
+- The two-tail design does not divide at any corner. Its slave's hold pair is gated at the wire levels, up to 0.71 V below VDD (Current-mode nets), while its tracking pair is gated at the load levels, and the slave's clock pair cannot steer between the two. Its off clock device carries 44 to 77% of the slave's tail. Its master alone keeps 0.37 to 0.51 V.
+- The off clock device's gate is at QC's low level and its source at the tail node, so whatever lowers the tail node raises its current. Narrower latch pairs need more gate-source voltage, and so does a longer clock device. The 0.2 um clock pair raised the ratio to 4.9% instead of cutting it, and at ss, -40 C it left the divider working only up to 0.84 GHz.
+- The half-current latches save 9 um2 and 50 uA but reach only 1.50 to 1.81 GHz, because the pairs' capacitance stays while the current halves.
+- The swing depends little on the design, and every three-tail design keeps 0.50 to 0.53 V.
+
+We chose the three tails with 1.5 um latch pairs. It is the one design that keeps the divider above the 2 GHz stretch at every corner and temperature (2.06 to 2.50 GHz) with the off-branch ratio within 1% (0.61% at ff, 125 C), and it is smaller than the 2 um design, which misses 2 GHz at 125 C. The 1 um pairs are faster but exceed 1% at tt and ff, 125 C. The table of cells in Fothar architecture counts two tails for the flip-flop, and a current-mode Q takes the third.
+
+### Results of the chosen schematic
+
+`signoff sim signoff/fothar.toml divider_dff --schematic --samples 0`, which runs the rows' corners and temperatures:
+
+| corner | temperature | swing_v (V) | fmax_ghz | divides_unkicked |
+|---|---|---|---|---|
+| tt | -40 C | 0.517 | 2.38 | 1 |
+| tt | 25 C | 0.513 | 2.25 | 1 |
+| tt | 125 C | 0.506 | 2.09 | 1 |
+| ss | -40 C | 0.503 | 2.50 | 1 |
+| ss | 125 C | 0.516 | 2.06 | 1 |
+| ff | -40 C | 0.531 | 2.16 | 1 |
+| ff | 125 C | 0.504 | 2.06 | 1 |
+
+divider_dff_swing (at least 0.45 V) holds on the schematic by 53 mV and divider_dff_fmax (2 GHz, stretch) by 63 MHz. The figures equal those of the study's 1.5 um design. The divider also starts without the kick at every corner, but on nominal devices its operating point is balanced to the printed 10 uV (QD, M and S each equal to its complement), so that start rests on the simulator's rounding, which each hold phase amplifies. A block that needs a known phase waits for a reset, which this release does not have.
+
+The nine runs took 43 to 61 s each, 3 min 18 s in all with `-j 4` on a shared machine.
+
+| figures | command | commit |
+|---|---|---|
+| study, three tails | `signoff sim signoff/fothar.toml study_dff --schematic --samples 0 --corner tt,ss,ff --at temp=-40,125 --at tails=3`, with `--at pair_w=1.5`, `--at pair_w=1`, `--at pair_w=1 --at clock_l=0.2` or `--at latch_m=2 --at load_scale=0.5` added | 8861c2d |
+| study, two tails | the same with `--at tails=2` | 8861c2d |
+| crossing counts at tt, 25 C | `signoff sim signoff/fothar.toml study_dff --schematic --samples 0 --corner tt --at temp=25 --at tails=3,2` | 8861c2d |
+| results of the chosen schematic | `signoff sim signoff/fothar.toml divider_dff --schematic --samples 0` | 120aff0 |
+
+benches/study_dff holds the designs of the study (benches/study_dff.inc) in the divider bench, and reads each latch's off clock device and tail by name, so it runs on schematics only. Still open are the layout, the offratio_dff command bench on the extracted cell, the divider under mismatch, and the flip-flop's qcrit, spikes and power rows (signoff/pending).
 
 ## Bias cell
 
