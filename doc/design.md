@@ -174,10 +174,10 @@ The nine runs took 43 to 61 s each, 3 min 18 s in all with `-j 4` on a shared ma
 
 | figures | command | commit |
 |---|---|---|
-| study, three tails | `signoff sim signoff/fothar.toml study_dff --schematic --samples 0 --corner tt,ss,ff --at temp=-40,125 --at tails=3`, with `--at pair_w=1.5`, `--at pair_w=1`, `--at pair_w=1 --at clock_l=0.2` or `--at latch_m=2 --at load_scale=0.5` added | 8861c2d |
-| study, two tails | the same with `--at tails=2` | 8861c2d |
-| crossing counts at tt, 25 C | `signoff sim signoff/fothar.toml study_dff --schematic --samples 0 --corner tt --at temp=25 --at tails=3,2` | 8861c2d |
-| results of the chosen schematic | `signoff sim signoff/fothar.toml divider_dff --schematic --samples 0` | 120aff0 |
+| study, three tails | `signoff sim signoff/fothar.toml study_dff --schematic --samples 0 --corner tt,ss,ff --at temp=-40,125 --at tails=3`, with `--at pair_w=1.5`, `--at pair_w=1`, `--at pair_w=1 --at clock_l=0.2` or `--at latch_m=2 --at load_scale=0.5` added | ddf0a94 |
+| study, two tails | the same with `--at tails=2` | ddf0a94 |
+| crossing counts at tt, 25 C | `signoff sim signoff/fothar.toml study_dff --schematic --samples 0 --corner tt --at temp=25 --at tails=3,2` | ddf0a94 |
+| results of the chosen schematic | `signoff sim signoff/fothar.toml divider_dff --schematic --samples 0` | 36ae5ac |
 
 benches/study_dff holds the designs of the study (benches/study_dff.inc) in the divider bench, and reads each latch's off clock device and tail by name, so it runs on schematics only. Still open are the layout, the offratio_dff command bench on the extracted cell, the divider under mismatch, and the flip-flop's qcrit, spikes and power rows (signoff/pending).
 
