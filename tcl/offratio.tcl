@@ -203,7 +203,7 @@ proc offratio::ratios {currents} {
 # receiver. The master is read at the end of the phase with CLK at 1 and the
 # slave at the end of the last one. Each latch then holds a 1 while its
 # tracking pair is steered to 0, as in a divider, which raises the off
-# device's drain and gives about half as much again as an unchanged D.
+# device's drain and so its current.
 proc offratio::dff_deck {cell} {
     variable root
     set netlist $::env(SIGNOFF_NETLIST)

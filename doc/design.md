@@ -179,7 +179,32 @@ The nine runs took 43 to 61 s each, 3 min 18 s in all with `-j 4` on a shared ma
 | crossing counts at tt, 25 C | `signoff sim signoff/fothar.toml study_dff --schematic --samples 0 --corner tt --at temp=25 --at tails=3,2` | ddf0a94 |
 | results of the chosen schematic | `signoff sim signoff/fothar.toml divider_dff --schematic --samples 0` | 36ae5ac |
 
-benches/study_dff holds the designs of the study (benches/study_dff.inc) in the divider bench, and reads each latch's off clock device and tail by name, so it runs on schematics only. Still open are the layout, the offratio_dff command bench on the extracted cell, the divider under mismatch, and the flip-flop's qcrit, spikes and power rows (signoff/pending).
+benches/study_dff holds the designs of the study (benches/study_dff.inc) in the divider bench, and reads each latch's off clock device and tail by name, so it runs on schematics only. Still open are the layout, the extracted runs of divider_dff, offratio_dff and spikes_dff, the divider under mismatch, and the flip-flop's qcrit row (signoff/pending).
+
+### Off-branch current of the latches
+
+offratio_dff is a command bench of tcl/offratio.tcl, as offratio_and2 is (Off-branch current after extraction), so it reads the cell that signoff hands it, the schematic under `--schematic` and the extracted cell otherwise. In that netlist it finds each latch's clock pair by its gates, QC and QC_N, and its source on the latch's tail node, and the tail's fingers by VBN and the same node. The off clock device's drain and the tail are moved behind 0 V sources. The finder works on the schematic's device names and on a flat netlist of renumbered fingers in any order. Both devices of each clock pair must be found, so the layout must label QC, QC_N, TM and TS.
+
+| latch | tail node | off device | read while |
+|---|---|---|---|
+| master | TM | gated by QC_N (XMC) | CLK is 1 |
+| slave | TS | gated by QC (XSC) | CLK is 0 |
+
+CLK and D come from two AND2 gates fed by the bias cell, each with A at 1 and B steered by a bare tree, and Q feeds a receiver. CLK is 0, 1 and 0 for 10 ns each, and D falls from 1 to 0 2 ns after the rising edge. Each latch therefore holds a 1 while its tracking pair is steered to 0, as in the divider, which raises the off device's drain and so its current. Each latch is read at the end of its phase, and ratio_pct is the larger of the two ratios. The driving AND2 and the bias cell are the extracted ones in build/extracted, as in offratio_and2, so `make` must have run first.
+
+`signoff sim signoff/fothar.toml offratio_dff --schematic --samples 0` on commit c6adff3, against the study's 1.5 um design (Options studied):
+
+| corner, 125 C | master (%) | slave (%) | study_dff (%) |
+|---|---|---|---|
+| tt | 0.443 | 0.440 | 0.420 |
+| ss | 0.211 | 0.210 | 0.176 |
+| ff | 0.616 | 0.612 | 0.609 |
+
+- offratio_dff (at most 1%) holds on the schematic, with 0.38 points to spare at ff.
+- At ff the bench and the study agree within 1.1%, and at tt within 5.5%. At ss the bench reads 20% more, though only 0.035 points. The study clocked the cell from a bare tree and let D follow Q, while the bench drives CLK and D from AND2 gates.
+- The two latches differ by under 0.004 points, the master being the larger at every corner.
+
+tests/offratio.test checks the finder on the schematic and on a hand-written flat netlist of the flip-flop (tests/cases/offratio/dff.spice), with the devices in another order, without a clock device, with a garbled line, and the larger ratio with either latch ahead.
 
 ## Bias cell
 
@@ -883,7 +908,7 @@ B is 8% slower than A on either edge, so the later of two signals still belongs 
 
 ## Supply spikes and power against the kit
 
-The MCML report makes its case for the family with supply spikes about 20 times smaller than those of standard CMOS for a 2-input (N)AND, and with less power than CMOS above some frequency, 200 to 420 MHz for its (N)AND (the MCML report, sections 7.6 and 10). We measure both on our extracted AND2 against the kit's sg13g2_nand2_1, whose netlist signoff extracts from the kit's layout.
+The MCML report makes its case for the family with supply spikes about 20 times smaller than those of standard CMOS for a 2-input (N)AND, and with less power than CMOS above some frequency, 200 to 420 MHz for its (N)AND (the MCML report, sections 7.6 and 10). We measure both on our extracted AND2 against the kit's sg13g2_nand2_1, whose netlist signoff extracts from the kit's layout. The spikes of the flip-flop are measured the same way against sg13g2_dfrbpq_1, on the schematic until its layout is drawn (Flip-flop dividers).
 
 The two benches share one circuit (benches/and2_chains.inc):
 
@@ -932,6 +957,36 @@ The mean currents are checked by hand:
 - The kit chain takes 0.40 uW per MHz, about 36 fJ per gate and period. It would reach the MCML chain's 1.42 mW near 3.6 GHz. Even one gate's own tail (62 uW at tt) is matched by one kit stage only near 1.7 GHz. In the report the CMOS gates ran at 2.5 V, where the energy per edge is about four times that at 1.2 V while a tail's power only doubles.
 - The MCML chain stops switching between 500 MHz and 1 GHz: at 1 GHz the swing at the eleventh receiver is 0.25 V, under the 0.45 V of cascade_and2_swing. Its power at 1 GHz is that of a chain that no longer works.
 - The MCML chain's power is the hand figure of the spikes run (1186 uA x 1.2 V = 1423 uW), and the kit chain's 39.9 uW at 100 MHz is the 33.1 uA of the hand calculation above.
+
+### Flip-flop dividers
+
+spikes_dff compares the two flip-flops as divide-by-two, each on its own supply and with 5 fF on each wire:
+
+- fothar_mcml_dff_1 is wired as in divider_dff, Q on D_N and Q_N on D, clocked through a bare tree at the MCML levels and kicked at the start.
+- sg13g2_dfrbpq_1 has Q fed back to D through sg13g2_inv_1 on the same supply, and RESET_B tied to that supply. The ideal source drives CLK directly.
+- Both clocks follow one 500 MHz square wave with 50 ps edges. The kit flip-flop divides at 500 MHz at every corner, so no lower clock is needed.
+- The bare tree has no supply of its own, but its tail is drawn through the CLK receiver from the MCML divider's source, as a driving gate's tail would be. The MCML source therefore carries four tails: the two latches', the output pair's (drawn through the D receiver, because Q drives D_N) and the clock tree's.
+
+The deck runs 16 clock periods with a step limit of 2 ps and reads the last eight, four whole output periods. Each divider must cross zero once per clock period in that window, or `ratio` is not printed and the row fails.
+
+`signoff sim signoff/fothar.toml spikes_dff --schematic --corner tt,ss,ff --samples 0` on commit 99364c8, each corner at its own temperature:
+
+| corner | MCML peak-to-peak (uA) | kit peak-to-peak (uA) | ratio | MCML mean (uA) | kit mean (uA) |
+|---|---|---|---|---|---|
+| tt, 25 C | 19.2 | 264.4 | 13.73 | 203.7 | 23.5 |
+| ss, 125 C | 17.4 | 159.2 | 9.13 | 192.1 | 20.9 |
+| ff, -40 C | 20.9 | 429.4 | 20.54 | 215.7 | 26.5 |
+
+- spikes_dff (at least 5 at tt) and spikes_dff_corners are met on the schematics, by a wider margin than the AND2 chain's. The MCML divider's current ripples by 9 to 10% of its mean, where the AND2 chain's ripples by 2.3 to 2.7%.
+- With a step limit of 1 ps (`--corner tt --at step_ps=1`, same commit) the ratio is 13.73, from 19.25 and 264.35 uA.
+- Under `--schematic` the kit cells are simulated from their schematics too. study_kit_divider holds the kit divider alone, and on the kit's extracted cells (`signoff sim signoff/fothar.toml study_kit_divider --corner tt,ss,ff --samples 0` on commit 9df5a71) it gives 258.6, 153.8 and 425.9 uA peak to peak, 0.8 to 3.4% under the schematic figures, and 26.9, 24.1 and 29.8 uA mean, 12 to 16% over them. Against the same MCML figures the ratio would be 13.4, 8.8 and 20.4.
+
+The mean currents are checked by hand:
+
+- MCML divider: the bias bench on the schematics gives 50.60, 47.58 and 53.67 uA per tail at tt, 25 C, ss, 125 C and ff, -40 C (`signoff sim signoff/fothar.toml bias --schematic --samples 0 --corner tt,ss,ff`, with `--at temp=25` for tt, on commit 99364c8). Four tails give 202.4, 190.3 and 214.7 uA, 0.5 to 1.0% under the simulated mean.
+- Kit divider: Q carries 5 fF and the inverter's input (2.87 fF at tt), D carries 5 fF and the flip-flop's D pin (1.42 fF), and each is charged once per output period, which gives C V^2 f of 4.29, 3.79 and 4.81 uA at 250 MHz. The Liberty's internal energy per output period is read at a clock slew of 30 ps (20 to 80% of the 50 ps edge) and at the tables' own output slews. It covers both clock edges in each of the two states with D opposite to Q, the rise and fall of Q, the D pin and the inverter (3 fJ), and comes to 112.8, 91.8 and 140.7 fJ. In all this gives 27.8, 25.0 and 31.5 uA, 3.5 to 5.6% over the extracted kit divider and 18 to 20% over the schematic one. The Liberty was characterised with the cells' wiring, so it is the extracted run that checks it.
+
+At 500 MHz the MCML divider takes 244 uW at tt against 32 uW for the kit divider on its extracted cells.
 
 ## Routed block
 
@@ -994,7 +1049,7 @@ The plan's budget table with the steps measured so far; "8 cores" and "2 cores" 
 
 The rows with 8 cores are the clean-clone run of .ci/run at 8ba57c1, with an empty HOME. The XOR2 adds 40 decks at each corner, two side states for each of its pairs: its first characterisation took 213 decks and 530 s, the first corner while another CI run shared the machine. Since the voltage-mode AND2 the characterisation has grown five times (wires up to 160 fF lengthen each run, and every deck carries a standard load AND2) and signoff's logic and arcs hold each vector 50 ns, so .ci/run takes 17 min where it took 4.6. The table grows with each characterised cell. The tie cell adds one operating-point deck at each corner: `make views` on this branch characterised 216 decks in 497 s with no other run on the machine.
 
-spikes_and2 and power_and2 add four ngspice runs to the spec check (spikes_and2 at each corner, since its stretch row is judged at all three, and power_and2 at tt), each of 5.4 to 6.0 CPU minutes in `signoff sim` with other runs on the machine.
+spikes_and2 and power_and2 add four ngspice runs to the spec check (spikes_and2 at each corner, since its stretch row is judged at all three, and power_and2 at tt), each of 5.4 to 6.0 CPU minutes in `signoff sim` with other runs on the machine. spikes_dff adds three runs of about 32 s on the schematics and offratio_dff three of about 6 s.
 
 ## Rules for cells not built yet
 
