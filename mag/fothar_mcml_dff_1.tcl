@@ -6,10 +6,13 @@ draw::begin fothar_mcml_dff_1 $width
 draw::frame $width 3.25 9 10
 
 # CLOCK AND BIAS TRACKS
-# QC, QC_N and VBN pass over a latch whose every Metal2 track is taken, so
-# they run on Metal3 and drop to Metal2 only where they land.
+# QC, QC_N, VBP and VBN pass over a latch whose every Metal2 track is taken,
+# so they run on Metal3 and drop to Metal2 only where they land. VBP on
+# Metal2 would run beside M's exit alone and load M with 2 fF more than M_N,
+# and VBP on Metal3 next to QC_N loaded it with 7 fF more than QC.
 set track_qc 0.62
-set track_qc_n 2.34
+set track_qc_n 1.46
+set track_vbp 2.80
 set track_vbn 3.22
 
 proc via2 {x y} {
@@ -36,12 +39,14 @@ proc drop3 {x y1 y2} {
 # contact and X_N on track_upper_n from its hold gate, so the two outputs
 # start 0.26 um apart. Returns the places the top level wires to.
 proc latch_half {axis side} {
-    global track_s1 track_cross_n track_cross
+    global track_cross_n track_cross track_vbp
 
     # VBP contact on the triode gate, down to the VBP track
     draw::polycontact [at $axis $side 1.48] 2.895
     mirrored metal1 $axis $side 1.40 1.775 1.56 2.895
     via_at $axis $side 1.48 $track_cross
+    via2 [at $axis $side 1.48] $track_cross
+    drop3 [at $axis $side 1.48] $track_cross $track_vbp
 
     # Triode load, turned, its gate joined to the VBP contact
     draw::stack p [leftmost $axis $side 1.79 2.79] 2.49 1.0 {{c X} {g 0.13} {c VDD}}
@@ -158,7 +163,6 @@ proc clock_tail {start} {
         draw::via $x $y
         via2 $x $y
     }
-    drop3 $near $track_cross_n $track_qc_n
 
     return [dict create near $near far $far vbn $vbn x_vbn $x_vbn \
         first [draw::middle $strip c0] last [draw::middle $strip c6] end [dict get $strip end]]
@@ -247,15 +251,18 @@ via2 $tap_qc $track_cross
 drop3 $tap_qc $track_cross $track_qc
 track3 $track_qc $tap_qc [dict get $clock_m far]
 via2 $turn_qc_n $track_cross_n
-drop3 $turn_qc_n $track_cross_n $track_qc_n
 track3 $track_qc_n $turn_qc_n [dict get $clock_m near]
-drop3 [dict get $clock_s near] $track_cross_n $track_qc_n
 track3 $track_vbn [dict get $clock_m x_vbn] $x_vbn_o
-track $track_cross $drop_d $drop_c
+foreach x [list $drop_d $drop_c] {
+    via2 $x $track_cross
+    drop3 $x $track_cross $track_vbp
+}
+track3 $track_vbp $drop_d $drop_c
 
 # OUTPUT LANDINGS
-draw::landing [draw::middle $pair c0] 1.25 0.50 0.29
-draw::landing [draw::middle $pair c2] 1.25 0.50 0.29
+# Between the Metal3 of QC and QC_N, so that a router's Via2 fits too
+draw::landing [draw::middle $pair c0] 1.185 0.29 0.50
+draw::landing [draw::middle $pair c2] 1.185 0.29 0.50
 
 # PINS
 set number 1
