@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below are the project's own: the first plan's review (R1 to R12), the second review of the plan (S1 to S4), what the first cells showed while they were designed and drawn (D1 to D10), the review of the landed AND2's speed (D11 and D12), the review of the bias cell at the resistor corners, in its box and under load (D13 to D16), what the first characterisation showed (D17 to D20), the study of the report's low-impedance pair (D21 to D25, F4a to F4d, and P1 to P7 from one reading of the chosen design), the drawn AND2 with its receivers and the fan-out cell (D26 to D33), the bias cell's second reference (F5 and D34 to D37), the XOR2 (D38), the first routed block (D39 to D41) and the CMOS tie cell (D42). Each names the run or test that covers it, or the issue of the later cell that will.
+The findings below are the project's own: the first plan's review (R1 to R12), the second review of the plan (S1 to S4), what the first cells showed while they were designed and drawn (D1 to D10), the review of the landed AND2's speed (D11 and D12), the review of the bias cell at the resistor corners, in its box and under load (D13 to D16), what the first characterisation showed (D17 to D20), the study of the report's low-impedance pair (D21 to D25, F4a to F4d, and P1 to P7 from one reading of the chosen design), the drawn AND2 with its receivers and the fan-out cell (D26 to D33), the bias cell's second reference (F5 and D34 to D37), the XOR2 (D38), the first routed block (D39 to D41), the CMOS tie cell (D42) and the drawn MCML flip-flop (D43 to D45). Each names the run or test that covers it, or the issue of the later cell that will.
 
 Severity: high means a binding row or a cell's function fails without the fix; medium means a margin or a figure of the datasheet; low means a corner case of a row or of a neighbour.
 
@@ -478,3 +478,32 @@ Tie cell
      - high
      - The ends reach 0.12 um above and below the strip (2.28 to 3.42 um for a strip from 2.40 to 3.30 um), so the implant spans 2.10 to 3.60 um across the cell. The keep-out table of the design notes now gives the height too.
      - abutment in signoff run: no violation on 150 junctions in 16 rows.
+
+MCML flip-flop
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - D43
+     - The first drawn flip-flop ran VBP on Metal2 beside the exit of M over the whole master. M carried 10.4 fF and M_N 8.3 fF after extraction, and S 8.9 fF against 7.3 fF for S_N.
+     - medium
+     - VBP runs on Metal3 and drops to each triode contact, so the exits of M and M_N see the same neighbours. The pairs now carry 8.54 and 8.10 fF, and 7.02 and 7.09 fF.
+     - pex in signoff run, and the node sums of the extracted netlist in the design notes (Layout).
+   * - D44
+     - With VBP on Metal3 at 1.88 um, 0.42 um from QC_N along the whole cell, QC_N carried 15.6 fF (7.6 fF of it to VBP) against 9.0 fF for QC.
+     - medium
+     - VBP moved to 2.80 um on Metal3, away from both clock wires. QC and QC_N now carry 8.95 and 9.72 fF.
+     - pex in signoff run.
+   * - D45
+     - After extraction the divider's highest clock is 1.41 to 1.75 GHz at every corner at -40 and 125 C, against 2.06 to 2.50 GHz on the schematic, so the stretch row divider_dff_fmax (2 GHz) is missed. The swing holds (0.507 V at least).
+     - medium
+     - None yet. The cell adds 81.6 fF of wiring; a shorter floorplan, with the clock receiver between the latches, waits for a way to take M and M_N across a receiver.
+     - divider_dff in signoff sim, on the extracted cell.
+

@@ -76,7 +76,7 @@ fothar_mcml_fanout2_1 serves a current-mode net of two sinks (Fan-out at the rec
 
 ## MCML flip-flop
 
-fothar_mcml_dff_1 is the report's master-slave flip-flop (section 7.3.3, figure 28) with the current-mode pins of the other MCML cells. It exists as a schematic only. A receiver on D and one on CLK are the AND2's receivers, and the CLK receiver's load nodes QC and QC_N drive the clock pairs of both latches. Each latch has its own 4 x 2 / 1 um tail on VBN, a clock pair, a tracking pair and a cross-coupled hold pair, with the AND2's loads on its two nodes. The master (M, M_N) tracks the D receiver while CLK is 0 and holds while CLK is 1, and the slave (S, S_N) tracks the master while CLK is 1. An output pair on S and S_N with a third tail draws its current from Q or Q_N, so Q and Q_N are tree drains as the AND2's Y and Y_N are. Q takes the value of D at the rising edge of CLK, and the cell draws three tails, 150 uA.
+fothar_mcml_dff_1 is the report's master-slave flip-flop (section 7.3.3, figure 28) with the current-mode pins of the other MCML cells. Its layout is described under Layout. A receiver on D and one on CLK are the AND2's receivers, and the CLK receiver's load nodes QC and QC_N drive the clock pairs of both latches. Each latch has its own 4 x 2 / 1 um tail on VBN, a clock pair, a tracking pair and a cross-coupled hold pair, with the AND2's loads on its two nodes. The master (M, M_N) tracks the D receiver while CLK is 0 and holds while CLK is 1, and the slave (S, S_N) tracks the master while CLK is 1. An output pair on S and S_N with a third tail draws its current from Q or Q_N, so Q and Q_N are tree drains as the AND2's Y and Y_N are. Q takes the value of D at the rising edge of CLK, and the cell draws three tails, 150 uA.
 
 | device | role | W / L (um) |
 |---|---|---|
@@ -179,7 +179,7 @@ The nine runs took 43 to 61 s each, 3 min 18 s in all with `-j 4` on a shared ma
 | crossing counts at tt, 25 C | `signoff sim signoff/fothar.toml study_dff --schematic --samples 0 --corner tt --at temp=25 --at tails=3,2` | ddf0a94 |
 | results of the chosen schematic | `signoff sim signoff/fothar.toml divider_dff --schematic --samples 0` | 36ae5ac |
 
-benches/study_dff holds the designs of the study (benches/study_dff.inc) in the divider bench, and reads each latch's off clock device and tail by name, so it runs on schematics only. Still open are the layout, the extracted runs of divider_dff, offratio_dff and spikes_dff, the divider under mismatch, and the flip-flop's qcrit row (signoff/pending).
+benches/study_dff holds the designs of the study (benches/study_dff.inc) in the divider bench, and reads each latch's off clock device and tail by name, so it runs on schematics only. Still open are the flip-flop's Liberty and logic check, the divider under mismatch, and its qcrit row (signoff/pending).
 
 ### Off-branch current of the latches
 
@@ -205,6 +205,22 @@ CLK and D come from two AND2 gates fed by the bias cell, each with A at 1 and B 
 - The two latches differ by under 0.004 points, the master being the larger at every corner.
 
 tests/offratio.test checks the finder on the schematic and on a hand-written flat netlist of the flip-flop (tests/cases/offratio/dff.spice), with the devices in another order, without a clock device, with a garbled line, and the larger ratio with either latch ahead.
+
+### Results after extraction
+
+`signoff sim signoff/fothar.toml divider_dff --samples 0` on the extracted cell of commit 9d97689:
+
+| corner | temperature | swing_v (V) | fmax_ghz | divides_unkicked |
+|---|---|---|---|---|
+| tt | -40 C | 0.526 | 1.63 | 1 |
+| tt | 25 C | 0.520 | 1.56 | 1 |
+| tt | 125 C | 0.511 | 1.44 | 1 |
+| ss | -40 C | 0.507 | 1.75 | 1 |
+| ss | 125 C | 0.519 | 1.41 | 1 |
+| ff | -40 C | 0.541 | 1.50 | 1 |
+| ff | 125 C | 0.509 | 1.44 | 1 |
+
+The swing holds and grows by 4 to 10 mV, so divider_dff_swing is met by 57 mV. The highest clock falls by 26 to 32% against the schematic, to 1.41 to 1.75 GHz, and the stretch row divider_dff_fmax (2 GHz) is missed at every corner. The layout adds 81.6 fF of wiring, about 8 fF on each latch node and 9 to 10 fF on QC and QC_N, against the tens of femtofarads of gate that the schematic's nodes carry. The nine runs took 3 min 52 s with `-j 4`.
 
 ## Bias cell
 
@@ -843,6 +859,7 @@ Every layout is drawn by a Magic Tcl script (mag/CELL.tcl) that places boxes thr
 | fothar_mcml_xor2_1 | 26.88 | 101.6 | 28.8 |
 | fothar_mcml_fanout2_1 | 20.64 | 78.0 | 19.0 |
 | fothar_mcml_bias_1 | 66.24 | 250.4 | 46.0 |
+| fothar_mcml_dff_1 | 59.04 | 223.2 | 81.6 |
 | fothar_tie_1 | 1.92 | 7.3 | 1.49 |
 | fothar_fill_1 | 0.48 | 1.8 | 0.06 |
 | sg13g2_and2_1 plus sg13g2_nand2_1 | | 16.3 | |
@@ -857,6 +874,19 @@ The XOR2 is the AND2's layout with a tree of seven contacts in one strip (S2, Y_
 Each output pin of the AND2, the XOR2 and the fan-out cell is a 0.16 um Metal1 column, too narrow for a Via1 of its own, with Metal2 wiring of the cell on most of its length. Each therefore carries a Via1 under a Metal2 landing pad of at least Metal2's least area, placed where the cell's own Metal2 leaves room (D40), and the LEF offers each pin's top layer only (`lef write -toplayer`): Magic's abstract has no cut layers, so a router's Via1 on the Metal1 of a pin that also has Metal2 would land on the cell's own Via1 (D41). In the AND2 and XOR2 the tail's wire climbs from track 0.62 to track 1.04 over the receiver of B, so that the pads at the outer ends of B and B_N are free of Metal2 (D39). The AND2 and XOR2 scripts share their receivers, tail and pins through tcl/mcml.tcl.
 
 The fan-out cell runs tails, output pairs and receiver, with the receiver's loads in one PMOS row above its pair devices. Its pair devices are three 1 um fingers each, so XXA and XXAN are mirror images rather than copies; QA and QA_N carry 3.01 and 2.90 fF of wiring to other nets and 1.83 fF between them.
+
+The flip-flop runs, left to right, receiver of D, master, slave, output pair with its tail, and receiver of CLK, 123 sites in all. Each latch is mirrored about the middle of its pair row, which holds the tracking and hold devices as single 1.5 um fingers (sources, X, centre source, X_N, sources), with a turned triode load and a two-finger diode load in a well on either side. Its clock devices sit at the two ends of its tail strip, and each clock gate is taken by poly past the end of the strip to a contact where its Metal1 can come down. The two receivers are the AND2's, the one of CLK mirrored at the right edge, so the pins run D, D_N, Q_N, Q, CLK_N, CLK. Q and Q_N carry landing pads as the AND2's outputs do, between the Metal3 of QC and QC_N.
+
+Every Metal2 track over a latch is taken by its own wiring and by the pairs that pass from one stage to the next, so QC, QC_N, VBP and VBN run on Metal3 (0.62, 1.46, 2.80 and 3.22 um) and drop to Metal2 where they land. With VBP on Metal2 beside M's exit, M carried 10.4 fF and M_N 8.3 fF, and with VBP on Metal3 next to QC_N, QC_N carried 15.6 fF against 9.0 fF for QC (design review, D43 and D44). The extracted nodes now carry:
+
+| pair | true node (fF) | complement (fF) | between them (fF) |
+|---|---|---|---|
+| M, M_N | 8.54 | 8.10 | 3.69 |
+| S, S_N | 7.02 | 7.09 | 3.02 |
+| QD, QD_N | 6.50 | 5.89 | 2.78 |
+| QC, QC_N | 8.95 | 9.72 | 3.36 |
+
+These are the sums of the capacitors on each node in the netlist of `signoff extract signoff/fothar.toml fothar_mcml_dff_1` at 9d97689, and the width, area and wiring come from `signoff run signoff/fothar.toml --only drc,lvs,abutment,pex,lef,original` at the same commit, in which every item of the flip-flop passes.
 
 The tie cell holds its NMOS devices on one strip (NL, VSS, LO) and its PMOS devices on another (HI, VDD, NH), and the two gate columns run from one strip up through the other, so XNL and XPH share the NL poly and XPL and XNH the NH poly. The poly contact of each diode node sits between the strips. HI and LO are Metal1 columns 0.29 um wide and 1.54 and 1.24 um long, so a Via1 lands anywhere along them. The PMOS strip runs out to 0.13 um from both edges, with ends 0.12 um taller than the strip on each side (design review, D42).
 
