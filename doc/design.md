@@ -220,7 +220,7 @@ tests/offratio.test checks the finder on the schematic and on a hand-written fla
 | ff | -40 C | 0.541 | 1.50 | 1 |
 | ff | 125 C | 0.509 | 1.44 | 1 |
 
-The swing holds and grows by 4 to 10 mV, so divider_dff_swing is met by 57 mV. The highest clock falls by 26 to 32% against the schematic, to 1.41 to 1.75 GHz, and the stretch row divider_dff_fmax (2 GHz) is missed at every corner. The layout adds 81.6 fF of wiring, about 8 fF on each latch node and 9 to 10 fF on QC and QC_N, against the tens of femtofarads of gate that the schematic's nodes carry. The nine runs took 3 min 52 s with `-j 4`.
+The swing holds and grows by 3 to 10 mV, so divider_dff_swing is met by 57 mV. The highest clock falls by 30 to 32% against the schematic, to 1.41 to 1.75 GHz, and the stretch row divider_dff_fmax (2 GHz) is missed at every corner. The layout adds 81.6 fF of wiring, 7 to 8.5 fF of it on each latch node and 9 to 10 fF on QC and QC_N. The nine runs took 3 min 52 s with `-j 4`.
 
 ## Bias cell
 
