@@ -222,6 +222,8 @@ tests/offratio.test checks the finder on the schematic and on a hand-written fla
 
 The swing holds and grows by 3 to 10 mV, so divider_dff_swing is met by 57 mV. The highest clock falls by 30 to 32% against the schematic, to 1.41 to 1.75 GHz, and the stretch row divider_dff_fmax (2 GHz) is missed at every corner. The layout adds 81.6 fF of wiring, 7 to 8.5 fF of it on each latch node and 9 to 10 fF on QC and QC_N. The nine runs took 3 min 52 s with `-j 4`.
 
+On the same extracted cell, `signoff sim signoff/fothar.toml offratio_dff --samples 0` gives the larger latch ratio at 125 C as 0.471% at tt, 0.228% at ss and 0.670% at ff (the master's; the slave's is within 0.005 points), and `signoff sim signoff/fothar.toml spikes_dff --corner tt,ss,ff --samples 0` gives spike ratios of 15.17, 10.16 and 23.44 (the MCML divider's 17.0, 15.1 and 18.2 uA peak-to-peak against the kit's 258.6, 153.8 and 425.9 uA). Both rows are met after extraction, on commit 067f508 with the layout of 9d97689.
+
 ## Bias cell
 
 The cell takes two reference currents, both sunk from the cell by the chip's bias block (Reference currents). ITAIL, constant, is sunk through a diode-connected PMOS whose mirror feeds the VBN diode, a unit of the tail device, at 13.25 uA; the ratio carries a 6% trim that centres the tail range. IREF, which follows rppd, is sunk through a second diode whose cascoded mirror sinks 20 uA through a 49 um rppd resistor, so VREF sits at VDD less 0.51 V whatever the supply. A replica of half a gate (half-width loads, a 1.75 / 0.13 um device for half the receiver's pair device and clamp, upper and lower device on at VDD, two of the four tail fingers) and a symmetrical OTA set VBP so that the replica's output reaches VREF. The OTA has a push-pull output stage, because the weakest corner needs VBP near ground, below the reach of a five-transistor OTA. VBP has 0.1 pF to VDD, which makes it the dominant pole of that loop.
