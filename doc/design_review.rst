@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below are the project's own: the first plan's review (R1 to R12), the second review of the plan (S1 to S4), what the first cells showed while they were designed and drawn (D1 to D10), the review of the landed AND2's speed (D11 and D12), the review of the bias cell at the resistor corners, in its box and under load (D13 to D16), what the first characterisation showed (D17 to D20), the study of the report's low-impedance pair (D21 to D25, F4a to F4d, and P1 to P7 from one reading of the chosen design), the drawn AND2 with its receivers and the fan-out cell (D26 to D33), the bias cell's second reference (F5 and D34 to D37), the XOR2 (D38), the first routed block (D39 to D41), the CMOS tie cell (D42) and the drawn MCML flip-flop (D43 to D45). Each names the run or test that covers it, or the issue of the later cell that will.
+The findings below are the project's own: the first plan's review (R1 to R12), the second review of the plan (S1 to S4), what the first cells showed while they were designed and drawn (D1 to D10), the review of the landed AND2's speed (D11 and D12), the review of the bias cell at the resistor corners, in its box and under load (D13 to D16), what the first characterisation showed (D17 to D20), the study of the report's low-impedance pair (D21 to D25, F4a to F4d, and P1 to P7 from one reading of the chosen design), the drawn AND2 with its receivers and the fan-out cell (D26 to D33), the bias cell's second reference (F5 and D34 to D37), the XOR2 (D38), the first routed block (D39 to D41), the CMOS tie cell (D42) and the drawn MCML flip-flop (D43 to D46). Each names the run or test that covers it, or the issue of the later cell that will.
 
 Severity: high means a binding row or a cell's function fails without the fix; medium means a margin or a figure of the datasheet; low means a corner case of a row or of a neighbour.
 
@@ -26,7 +26,7 @@ First plan
      - The swing after ten gates cannot stay at 95% in 30 of 30 mismatch samples at the area goal, because the PMOS triode load is near saturation.
      - high
      - keep_pct is judged at nominal and the mismatch row bounds swing_last_v at 0.40 V. We also found the load itself to be the main lever (D1) and added a diode load; tail, load and lower pair were sized by the 30-sample run.
-     - cascade_and2 with 30 samples on the schematics (least 0.440 V) and cascade_and2_swing_mc after extraction in signoff run (least 0.422 V).
+     - cascade_and2 with 30 samples on the schematics (least 0.440 V); after extraction, signoff run in the clean-clone CI at 93fc110: cascade_and2_swing_mc least 0.425 V and cascade_xor2_swing_mc least 0.441 V in 30 samples, keep_pct 99.8% at least at every corner and temperature.
    * - R3
      - The DICE flip-flop's transparent slave captures a glitch of the master node that feeds it at the clock edge.
      - high
@@ -36,7 +36,7 @@ First plan
      - A least swing of 0.45 V breaks the 1% off-branch limit at ff, 125 C.
      - high
      - Least swing 0.48 V (bias_swing); a longer lower-pair channel was allowed but not needed: the drawn lower pair gives 0.58% at 0.45 V and 0.21% at 0.50 V at ff, 125 C.
-     - study_offratio on the schematics at ss and ff, 125 C, swings 0.45, 0.475 and 0.5 V (design notes, Off-branch current), on the voltage-mode AND2; offratio_and2 and offratio_xor2 in signoff run after extraction, driven by a real gate fed by the bias cell: at most 0.69% at ff, 125 C.
+     - study_offratio on the schematics at ss and ff, 125 C, swings 0.45, 0.475 and 0.5 V (design notes, Off-branch current), on the voltage-mode AND2; offratio_and2 and offratio_xor2 in signoff run after extraction, driven by a real gate fed by the bias cell: 0.687% and 0.688% at ff, 125 C in the clean-clone CI at 93fc110; offratio_dff on the extracted flip-flop (`signoff sim`, tree of 067f508): 0.670% at ff, 125 C.
    * - R5
      - Characterisation and qcrit run counts overrun the CI budget.
      - medium
@@ -46,7 +46,7 @@ First plan
      - 250 ps per stage at 20 fF has no margin at ss, -40 C.
      - high
      - The tail current is held at 45 to 55 uA by the bias cell (45.8 uA at ss, -40 C, 1.08 V). The delay is still missed at every corner (D4).
-     - bias_tail in signoff run (45.8 uA at ss, -40 C); cascade_and2 on the schematics and after extraction (design notes, After extraction).
+     - bias_tail in signoff run (45.7 to 54.3 uA in the clean-clone CI at 93fc110); cascade_and2 on the schematics and after extraction (design notes, After extraction): 298 ps at ss, -40 C and 298 to 332 ps over the corners in the same CI, still open against 250 ps.
    * - R7
      - The spike ratio of 5 fails at ss, where the kit chain's current falls.
      - medium
@@ -76,7 +76,7 @@ First plan
      - The off-branch bench cannot probe an extracted device by name.
      - medium
      - offratio becomes a command bench that finds the device by its nets.
-     - tcl/offratio.tcl, the command bench of offratio_and2 and offratio_xor2 in signoff run, and tests/offratio.test (a shuffled device order, a missing device, a garbled line, fingers on two drains).
+     - tcl/offratio.tcl, the command bench of offratio_and2 and offratio_xor2 in signoff run (clean-clone CI at 93fc110) and of offratio_dff, and tests/offratio.test (a shuffled device order, a missing device, a garbled line, fingers on two drains, and for the flip-flop renumbered fingers, a missing clock device and the larger latch in both orders).
 
 Second review of the plan
 -------------------------
@@ -506,4 +506,8 @@ MCML flip-flop
      - medium
      - None yet. The cell adds 81.6 fF of wiring; a shorter floorplan, with the clock receiver between the latches, waits for a way to take M and M_N across a receiver.
      - divider_dff in signoff sim, on the extracted cell.
-
+   * - D46
+     - The flip-flop cannot be routed yet. In a block of one fothar_mcml_dff_1 and a bias cell, OpenROAD's detailed router spent about 6 min on pin access and then ended at "Init gr pin query" with exit status 0, no route and no ODB; the adder took 1 min 24 s in all. An accumulator of five flip-flops (branch acc, with its netlist generator, model and a 64-addition testbench) had not left pin access after 15 min.
+     - high
+     - None yet. The flip-flop's LEF is the first with Metal3, in its OBS and in the VBN and VBP pins, and the cause is not found. The block keeps the adder, and routed stays open for the flip-flop.
+     - Not covered: signoff/pending fothar:routed:uses/fothar_mcml_dff_1.

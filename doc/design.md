@@ -222,7 +222,7 @@ tests/offratio.test checks the finder on the schematic and on a hand-written fla
 
 The swing holds and grows by 3 to 10 mV, so divider_dff_swing is met by 57 mV. The highest clock falls by 30 to 32% against the schematic, to 1.41 to 1.75 GHz, and the stretch row divider_dff_fmax (2 GHz) is missed at every corner. The layout adds 81.6 fF of wiring, 7 to 8.5 fF of it on each latch node and 9 to 10 fF on QC and QC_N. The nine runs took 3 min 52 s with `-j 4`.
 
-On the same extracted cell, `signoff sim signoff/fothar.toml offratio_dff --samples 0` gives the larger latch ratio at 125 C as 0.471% at tt, 0.228% at ss and 0.670% at ff (the master's; the slave's is within 0.005 points), and `signoff sim signoff/fothar.toml spikes_dff --corner tt,ss,ff --samples 0` gives spike ratios of 15.17, 10.16 and 23.44 (the MCML divider's 17.0, 15.1 and 18.2 uA peak-to-peak against the kit's 258.6, 153.8 and 425.9 uA). Both rows are met after extraction, on commit 067f508 with the layout of 9d97689.
+On the same extracted cell, `signoff sim signoff/fothar.toml offratio_dff --samples 0` gives the larger latch ratio at 125 C as 0.471% at tt, 0.228% at ss and 0.670% at ff (the master's; the slave's is within 0.005 points), and `signoff sim signoff/fothar.toml spikes_dff --corner tt,ss,ff --samples 0` gives spike ratios of 15.17, 10.16 and 23.44 (the MCML divider's 17.0, 15.1 and 18.2 uA peak-to-peak against the kit's 258.6, 153.8 and 425.9 uA). Both rows are met after extraction, on commit 067f508 with the layout of 9d97689. The flip-flop is not in the routed block yet, because OpenROAD's detailed router does not get past its pin access (design review, D46).
 
 ## Bias cell
 
@@ -857,9 +857,9 @@ Every layout is drawn by a Magic Tcl script (mag/CELL.tcl) that places boxes thr
 
 | cell | width (um) | area (um2) | wiring (fF) |
 |---|---|---|---|
-| fothar_mcml_and2_1 | 26.40 | 99.8 | 27.2 |
-| fothar_mcml_xor2_1 | 26.88 | 101.6 | 28.8 |
-| fothar_mcml_fanout2_1 | 20.64 | 78.0 | 19.0 |
+| fothar_mcml_and2_1 | 26.40 | 99.8 | 28.2 |
+| fothar_mcml_xor2_1 | 26.88 | 101.6 | 30.1 |
+| fothar_mcml_fanout2_1 | 20.64 | 78.0 | 19.4 |
 | fothar_mcml_bias_1 | 66.24 | 250.4 | 46.0 |
 | fothar_mcml_dff_1 | 59.04 | 223.2 | 81.6 |
 | fothar_tie_1 | 1.92 | 7.3 | 1.49 |
@@ -867,7 +867,7 @@ Every layout is drawn by a Magic Tcl script (mag/CELL.tcl) that places boxes thr
 | sg13g2_and2_1 plus sg13g2_nand2_1 | | 16.3 | |
 | sg13g2_tiehi plus sg13g2_tielo | | 14.5 | |
 
-Areas and wiring are signoff's lvs and pex figures. The voltage-mode AND2 was 13.44 um wide with 13.5 fF of wiring (50.8 um2); its two receivers double the cell. It misses its 30 um2 goal further: the tail (4 x 2 / 1) and the 2 um tree devices take the full row height, so the PMOS loads stand in columns of their own. Loads above the NMOS tree, as in the kit's cells, leave the tree 1.25 um of height, and pairs that narrow miss the off-branch limit (study_speed_narrow), so that floorplan waits for a tail refolded into 1.33 um fingers with a matching unit in the bias cell.
+Areas and wiring are signoff's lvs and pex figures, from the clean-clone CI at 93fc110 and, for the flip-flop, from its own drawn checks at 9d97689. The voltage-mode AND2 was 13.44 um wide with 13.5 fF of wiring (50.8 um2); its two receivers double the cell. It misses its 30 um2 goal further: the tail (4 x 2 / 1) and the 2 um tree devices take the full row height, so the PMOS loads stand in columns of their own. Loads above the NMOS tree, as in the kit's cells, leave the tree 1.25 um of height, and pairs that narrow miss the off-branch limit (study_speed_narrow), so that floorplan waits for a tail refolded into 1.33 um fingers with a matching unit in the bias cell.
 
 The AND2 runs, left to right, receiver of A, tree, receiver of B and tail. Each receiver is mirrored about its own centre line: the pair device is four 0.75 um fingers with the drains in the middle, the diode load two 1 um fingers, and the triode load and clamp are turned so that their current runs up the cell. QA and QA_N carry 4.90 and 4.80 fF of wiring and QB and QB_N 4.94 and 5.00 fF, each with about 2 fF between the two nodes of its pair. The pins are on Metal1 in the order A, A_N, Y_N, Y, B_N, B, each input pin on the inner source column of its own pair device.
 
