@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] .. tcl files.tcl]
+
 namespace eval pairs {
     variable wiring {ROUTED FIXED COVER NOSHIELD}
     variable orientations {N S E W FN FS FE FW}
@@ -5,13 +7,7 @@ namespace eval pairs {
 
 # READING
 proc pairs::slurp {path} {
-    if {![file isfile $path]} {
-        error "no DEF at $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
+    return [files::text $path "DEF at"]
 }
 
 proc pairs::units {text} {

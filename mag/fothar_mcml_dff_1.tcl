@@ -115,6 +115,23 @@ proc latch {axis spanning centre} {
         spanning [draw::middle $row c0] centre [draw::middle $row c2]]
 }
 
+# VBN strap over a tail's gates, taken up to VBN's Metal3 track at its
+# middle. Returns the span of the strap.
+proc tail_bias {strip keys} {
+    global track_vbn
+    foreach key $keys {
+        set bias($key) [draw::gatecontact [dict get $strip $key] 2.48]
+    }
+    set vbn [list [expr {[lindex $bias([lindex $keys 0]) 0] - 0.15}] \
+        [expr {[lindex $bias([lindex $keys end]) 0] + 0.15}]]
+    draw::rect metal1 [lindex $vbn 0] 2.645 [lindex $vbn 1] 2.955
+    set x [expr {([lindex $vbn 0] + [lindex $vbn 1]) / 2.0}]
+    draw::rect metal1 [expr {$x - 0.145}] 2.80 [expr {$x + 0.145}] $track_vbn
+    draw::via $x $track_vbn
+    via2 $x $track_vbn
+    return $vbn
+}
+
 # CLOCK PAIR AND TAIL
 # One strip: the clock device on the spanning net (near end), the four
 # 2 / 1 tail fingers, and the clock device on the centre net (far end). Each
@@ -140,15 +157,8 @@ proc clock_tail {start} {
     track $track_cross_n [draw::middle $strip c1] [draw::middle $strip c5]
 
     # Tail bias
-    foreach key {g1 g2 g3 g4} {
-        set bias($key) [draw::gatecontact [dict get $strip $key] 2.48]
-    }
-    set vbn [list [expr {[lindex $bias(g1) 0] - 0.15}] [expr {[lindex $bias(g4) 0] + 0.15}]]
-    draw::rect metal1 [lindex $vbn 0] 2.645 [lindex $vbn 1] 2.955
+    set vbn [tail_bias $strip {g1 g2 g3 g4}]
     set x_vbn [expr {([lindex $vbn 0] + [lindex $vbn 1]) / 2.0}]
-    draw::rect metal1 [expr {$x_vbn - 0.145}] 2.80 [expr {$x_vbn + 0.145}] $track_vbn
-    draw::via $x_vbn $track_vbn
-    via2 $x_vbn $track_vbn
 
     # Clock gates
     set near [expr {$start - 0.255}]
@@ -227,15 +237,8 @@ foreach key {c1 c3} {
 }
 draw::via [draw::middle $pair c1] $track_tail
 track $track_tail [draw::middle $pair c1] [draw::middle $tail c4]
-foreach key {g0 g1 g2 g3} {
-    set bias($key) [draw::gatecontact [dict get $tail $key] 2.48]
-}
-set vbn_o [list [expr {[lindex $bias(g0) 0] - 0.15}] [expr {[lindex $bias(g3) 0] + 0.15}]]
-draw::rect metal1 [lindex $vbn_o 0] 2.645 [lindex $vbn_o 1] 2.955
+set vbn_o [tail_bias $tail {g0 g1 g2 g3}]
 set x_vbn_o [expr {([lindex $vbn_o 0] + [lindex $vbn_o 1]) / 2.0}]
-draw::rect metal1 [expr {$x_vbn_o - 0.145}] 2.80 [expr {$x_vbn_o + 0.145}] $track_vbn
-draw::via $x_vbn_o $track_vbn
-via2 $x_vbn_o $track_vbn
 
 # RECEIVER OF CLK
 set axis_c [expr {$width - 3.695}]
