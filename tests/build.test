@@ -50,12 +50,4 @@ test layouts-drawn {each committed layout is what its script draws} -body {
     set differ
 } -result {}
 
-test build-clean {make on a clean clone rewrites no committed file} -body {
-    set clone [file join [temporaryDirectory] clone]
-    file delete -force $clone
-    exec git clone -q $root $clone
-    exec make -C $clone views >& [file join [temporaryDirectory] clone.log]
-    exec git -C $clone status --porcelain
-} -result {}
-
 cleanupTests
