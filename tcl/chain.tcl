@@ -234,27 +234,78 @@ proc chain::worst {results} {
     return $worst
 }
 
-# MAIN
-# Every corner's committed Liberty against chains of the extracted cells.
-proc chain::main {argv} {
-    variable root
-    variable wires
+# RUNS
+# --corner NAME and --cell NAME, each as often as needed, narrow the runs
+# to those corners and cells; without them every case runs at every corner.
+proc chain::options {argv corners} {
     variable cases
-    if {[llength $argv] != 0} {
-        error "usage: tclsh tcl/chain.tcl"
+    set known [dict create corner {} cell {}]
+    foreach corner $corners {
+        dict lappend known corner [dict get $corner name]
     }
-    set corners [corners::read [file join $root signoff fothar.limits.toml]]
+    foreach case $cases {
+        dict lappend known cell [lindex $case 0]
+    }
+    set chosen [dict create corner {} cell {}]
+    while {[llength $argv] > 0} {
+        set argv [lassign $argv option]
+        if {$option ni {--corner --cell}} {
+            error "usage: tclsh tcl/chain.tcl ?--corner NAME? ?--cell NAME? ..."
+        }
+        if {[llength $argv] == 0} {
+            error "$option needs a name"
+        }
+        set argv [lassign $argv name]
+        set key [string range $option 2 end]
+        if {$name ni [dict get $known $key]} {
+            error "no $key $name among [lsort -unique [dict get $known $key]]"
+        }
+        dict lappend chosen $key $name
+    }
+    foreach key {corner cell} {
+        if {[llength [dict get $chosen $key]] == 0} {
+            dict set chosen $key [dict get $known $key]
+        }
+    }
+    return $chosen
+}
+
+# Corner, cell, input pin, output pin and wire of each run chosen.
+proc chain::runs {argv corners} {
+    variable cases
+    variable wires
+    set chosen [chain::options $argv $corners]
     set runs {}
     foreach corner $corners {
+        if {[dict get $corner name] ni [dict get $chosen corner]} {
+            continue
+        }
         foreach case $cases {
             lassign $case cell pin output
+            if {$cell ni [dict get $chosen cell]} {
+                continue
+            }
             foreach wire $wires {
-                set name chain.$cell.[string tolower $pin].[format %g [expr {$wire * 1e15}]]
-                set folder [characterise::folder $corner $name]
-                characterise::write $folder [chain::deck $corner $cell $pin $output $wire]
-                lappend runs [list $corner $cell $pin $output $wire $folder]
+                lappend runs [list $corner $cell $pin $output $wire]
             }
         }
+    }
+    return $runs
+}
+
+# MAIN
+# The committed Liberty of each corner chosen against chains of the
+# extracted cells.
+proc chain::main {argv} {
+    variable root
+    set corners [corners::read [file join $root signoff fothar.limits.toml]]
+    set runs {}
+    foreach run [chain::runs $argv $corners] {
+        lassign $run corner cell pin output wire
+        set name chain.$cell.[string tolower $pin].[format %g [expr {$wire * 1e15}]]
+        set folder [characterise::folder $corner $name]
+        characterise::write $folder [chain::deck $corner $cell $pin $output $wire]
+        lappend runs [list {*}$run $folder]
     }
     set folders {}
     foreach run $runs {

@@ -68,6 +68,46 @@ test worst-earlier {a larger error given first stays the worst} -body {
     dict get [chain::worst [list [dict create error 3.0] [dict create error -1.0]]] error
 } -result 3.0
 
+# RUNS
+set corners [list [dict create name tt] [dict create name ss] [dict create name ff]]
+
+proc chosen {argv corners} {
+    set names {}
+    foreach run [chain::runs $argv $corners] {
+        lassign $run corner cell pin output wire
+        lappend names "[dict get $corner name] $cell $pin [format %g [expr {$wire * 1e15}]]"
+    }
+    return $names
+}
+
+test runs-all {without options every case runs at every corner} -body {
+    llength [chain::runs {} $corners]
+} -result [expr {3 * [llength $chain::cases] * [llength $chain::wires]}]
+
+test runs-narrowed {one corner and one cell give that cell's cases there} -body {
+    chosen {--corner ss --cell fothar_mcml_and2_1} $corners
+} -result {{ss fothar_mcml_and2_1 A 1} {ss fothar_mcml_and2_1 A 20} {ss fothar_mcml_and2_1 B 1} {ss fothar_mcml_and2_1 B 20}}
+
+test runs-two-corners {a corner given twice over runs at both, in the specification's order} -body {
+    lmap name [chosen {--corner ff --corner tt --cell fothar_mcml_fanout2_1} $corners] {lindex $name 0}
+} -result {tt tt ff ff}
+
+test runs-unknown-corner {a corner that the specification does not name fails} -body {
+    chain::runs {--corner typical} $corners
+} -returnCodes error -result {no corner typical among ff ss tt}
+
+test runs-unknown-cell {a cell without cases fails} -body {
+    chain::runs {--cell fothar_mcml_dff_1} $corners
+} -returnCodes error -match glob -result {no cell fothar_mcml_dff_1 among *}
+
+test runs-missing-name {an option without its name fails} -body {
+    chain::runs {--corner tt --cell} $corners
+} -returnCodes error -result {--cell needs a name}
+
+test runs-unknown-option {an option that is not known fails} -body {
+    chain::runs {--corners tt} $corners
+} -returnCodes error -match glob -result {usage: *}
+
 # CHECK
 set library [dict create \
     tables [dict create \
