@@ -10,6 +10,12 @@ namespace eval characterise {
     variable start 1e-10
     variable settle 2e-9
     variable settle_per_farad 6e4
+    # Largest time step. At 20 ps a delay or slew moves by at most 0.3%
+    # from a run at 5 ps, but the trapezoid of a measure over the supply
+    # current misses up to 3% of an edge's energy, so the supply charge is
+    # integrated by a capacitor in the circuit instead.
+    variable largest_step 2e-11
+    variable charge_scale 1e-12
     variable frequency 1e6
     # Each output pair feeds the B pair of this cell, the slower of its two,
     # with A held at 1.
@@ -247,13 +253,14 @@ proc characterise::run {prefix description pair dir transitions wire capacitance
     variable start
     variable settle
     variable settle_per_farad
+    variable largest_step
     set slew $cells::drive_slew
     set lines {}
     foreach output [characterise::output_pins $description] {
         lappend lines "alter c[characterise::node $output] = [format %.6g $capacitance]"
     }
     set stop [expr {$start + $slew / 0.6 + $settle + $settle_per_farad * ($wire + $capacitance)}]
-    set step [expr {min($slew / 0.6 / 10, 1e-11)}]
+    set step [expr {min($slew / 0.6 / 10, $largest_step)}]
     lappend lines [format "tran %.6g %.6g 0 %.6g" $step $stop $step]
     # Measure to one step short of the stop, which ngspice may miss by a
     # rounding error.
@@ -271,7 +278,7 @@ proc characterise::run {prefix description pair dir transitions wire capacitance
         lappend lines {*}$measures
         lappend names {*}$more
     }
-    lappend lines "meas tran ${prefix}_charge_vdd integ i(vvdd) from=0 to=[format %.6g $stop]"
+    lappend lines {*}[characterise::charge_measure ${prefix}_charge_vdd vvdd $stop]
     lappend lines "meas tran ${prefix}_current_vdd find i(vvdd) at=[format %.6g $stop]"
     lappend lines "let ${prefix}_window = [format %.6g $stop]"
     lappend names ${prefix}_charge_vdd ${prefix}_current_vdd ${prefix}_window
@@ -280,6 +287,21 @@ proc characterise::run {prefix description pair dir transitions wire capacitance
     }
     lappend lines "destroy all"
     return [join $lines \n]
+}
+
+# The charge through a voltage source since the run began, integrated on a
+# capacitor of charge_scale farads, so that it holds at any time step.
+proc characterise::integrator {source} {
+    variable charge_scale
+    return [list "bcharge_$source 0 charge_$source i=i($source)" \
+        "ccharge_$source charge_$source 0 [format %g $charge_scale]" \
+        ".ic v(charge_$source)=0"]
+}
+
+proc characterise::charge_measure {name source time} {
+    variable charge_scale
+    return [list "meas tran $name find v(charge_$source) at=[format %.6g $time]" \
+        "let $name = $name * [format %g $charge_scale]"]
 }
 
 # The output pair that holds a pin, true pin first.
@@ -367,7 +389,7 @@ proc characterise::mcml_decks {corner cell description} {
             set folder [characterise::folder $corner $name]
             set text [list [characterise::header $corner $name]]
             lappend text [characterise::cell_netlist $cell] [characterise::instance $cell $description]
-            lappend text "vvdd vdd 0 {vdd}" "vvss vss 0 0" [characterise::fixture]
+            lappend text "vvdd vdd 0 {vdd}" {*}[characterise::integrator vvdd] "vvss vss 0 0" [characterise::fixture]
             lappend text [characterise::inputs $description $levels $pair $dir $wire $side]
             lappend text [characterise::receivers $description]
             lappend text .control

@@ -274,6 +274,30 @@ test hand-pins {VDD times the VSS current, each pin's capacitance in both states
         [near [measures::get $values fothar_test_load_vbn_capacitance] 4e-15 0.01]
 } -result {1 1 1 1 1 1 1}
 
+# A 50 uA supply current with a Gaussian pulse of 100 uA and 50 ps on top,
+# at the characteriser's largest step: 1.2 V times the pulse's 8.862 fC
+# (100 uA times 50 ps times the root of pi) is 10.635 fJ.
+test energy-hand {supply energy beyond the settled power, by the charge integrator} -body {
+    set folder [characterise::folder $test_corner energy]
+    set step $characterise::largest_step
+    characterise::write $folder [join [list \
+        [characterise::header $test_corner energy] \
+        "vvdd vdd 0 {vdd}" {*}[characterise::integrator vvdd] \
+        "rload vdd 0 24k" \
+        "bedge vdd 0 i=100u * exp(-((time - 1n) / 50p)^2)" \
+        .control \
+        "tran $step 3.02n 0 $step" \
+        {*}[characterise::charge_measure e_charge_vdd vvdd 3e-9] \
+        "meas tran e_current_vdd find i(vvdd) at=3n" \
+        "let e_window = 3n" \
+        "print e_charge_vdd >> measures.txt" \
+        "print e_current_vdd >> measures.txt" \
+        "print e_window >> measures.txt" \
+        .endc .end] \n]
+    pool::run [list $folder] 1
+    near [characterise::energy [characterise::measured $folder] e 1.2] 10.635e-15 0.005
+} -result 1
+
 test pool-failure {a deck that ngspice cannot read fails the pool} -body {
     set folder [characterise::folder $test_corner broken]
     characterise::write $folder "broken\n.include [file join $cases absent.spice]\n.end"
