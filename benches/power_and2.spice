@@ -21,14 +21,14 @@ foreach mhz 10 20 50 100 200 500 1000
 
   * SETTLING AND WINDOW
   * At least 20 ns of settling and a window of whole periods, at least two
-  * and at least 40 ns. The small offsets keep ceil from rounding 20.000001 up.
+  * and at least 20 ns. The small offsets keep ceil from rounding 20.000001 up.
   let skip = ceil(20n / period - 0.001)
-  let count = ceil(40n / period - 0.001)
+  let count = ceil(20n / period - 0.001)
   if count < 2
     let count = 2
   end
   let stop = 1n + (skip + count) * period
-  let step = period / 200
+  let step = max(period / 200, 10p)
   tran $&step $&stop
   let from = 0.5n + skip * period
   let to = from + count * period

@@ -1,5 +1,5 @@
 * spikes_and2: peak-to-peak supply current of eleven extracted MCML AND2 in a chain against eleven sg13g2_nand2_1, {cload} fF on every wire, both chains driven by one square wave of the given period
-.param cload=20 period=10n step_ps=2
+.param cload=20 period=10n step_ps=4
 
 * STIMULUS
 vin IN 0 pulse({vdd - 0.5} {vdd} 1n 50p 50p {period / 2 - 50p} {period})
@@ -14,12 +14,14 @@ vin_kit K0 0 pulse(0 {vdd} 1n 50p 50p {period / 2 - 50p} {period})
 .control
 * The step limit of step_ps resolves the kit gates' edges, whose current peaks
 * last a few tens of ps.
-let stop = 6 * period + 1n
+let stop = 3 * period + 1n
 tran $&step $&stop 0 $&step
 
-* WHOLE PERIODS AFTER SETTLING
+* ONE PERIOD AFTER SETTLING
+* Both chains repeat each period after the second, so one period gives the
+* peaks of four.
 let from = 2 * period + 0.5n
-let to = 6 * period + 0.5n
+let to = 3 * period + 0.5n
 meas tran mcml_pp pp i(vdd_mcml) from=$&from to=$&to
 meas tran kit_pp pp i(vdd_kit) from=$&from to=$&to
 meas tran mcml_avg avg i(vdd_mcml) from=$&from to=$&to
