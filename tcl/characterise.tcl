@@ -290,12 +290,15 @@ proc characterise::run {prefix description pair dir transitions wire capacitance
 }
 
 # The charge through a voltage source since the run began, integrated on a
-# capacitor of charge_scale farads, so that it holds at any time step.
+# capacitor of charge_scale farads, so that it holds at any time step. The
+# current starts after the operating point, and the resistor gives the node
+# a level there; without it every DC method fails and ngspice falls back to a
+# transient operating point at twice the cost.
 proc characterise::integrator {source} {
     variable charge_scale
-    return [list "bcharge_$source 0 charge_$source i=i($source)" \
+    return [list "bcharge_$source 0 charge_$source i=i($source) * (time > 0)" \
         "ccharge_$source charge_$source 0 [format %g $charge_scale]" \
-        ".ic v(charge_$source)=0"]
+        "rcharge_$source charge_$source 0 1e12"]
 }
 
 proc characterise::charge_measure {name source time} {

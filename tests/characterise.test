@@ -298,6 +298,13 @@ test energy-hand {supply energy beyond the settled power, by the charge integrat
     near [characterise::energy [characterise::measured $folder] e 1.2] 10.635e-15 0.005
 } -result 1
 
+test energy-operating-point {the integrator leaves the operating point to a DC method} -body {
+    set handle [open [file join $characterise::root build characterise [dict get $test_corner name] energy deck.log]]
+    set log [read $handle]
+    close $handle
+    string first "Transient op" $log
+} -result -1
+
 test pool-failure {a deck that ngspice cannot read fails the pool} -body {
     set folder [characterise::folder $test_corner broken]
     characterise::write $folder "broken\n.include [file join $cases absent.spice]\n.end"
