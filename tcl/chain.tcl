@@ -96,7 +96,7 @@ proc chain::deck {corner cell pin output wire} {
         if {$dir eq "fall"} {
             lappend lines "alter @vin\[pwl\] = [chain::edge $from $to]" "alter @vin_n\[pwl\] = [chain::edge $to $from]"
         }
-        lappend lines [format "tran 5p %g 0 5p" $stop]
+        lappend lines [format "tran 10p %g 0 10p" $stop]
         set out_dir [dict get [characterise::event $description $tested $dir $side] \
             [lindex [characterise::output_pair $description $output] 0]]
         if {$output ne [lindex [characterise::output_pair $description $output] 0]} {

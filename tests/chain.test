@@ -128,6 +128,11 @@ test check-units {slews in ns and wires in pF against a chain in seconds and far
     list [llength $results] [dict get [lindex $results 0] pass] [format %.3g [dict get [lindex $results 0] expected]]
 } -result {4 1 3.5e-10}
 
+test check-garbled-slew {an output slew whose thresholds were crossed out of order fails} -body {
+    set results [chain::check $library [dict replace $values rise_output -1.3e-12] fothar_mcml_and2_1 B Y 11e-15]
+    dict get [lindex $results 1] pass
+} -result 0
+
 test check-missing-table {an arc missing from the Liberty fails} -body {
     chain::check $library $values fothar_mcml_and2_1 A Y 11e-15
 } -returnCodes error -result {no cell_rise of fothar_mcml_and2_1 Y from A in the Liberty}
