@@ -104,10 +104,10 @@ else
   * CHAIN
   * Each stage runs from one gate's B receiver to the next one's, so stage k
   * is gate k's tree, its wire and gate k + 1's receiver.
-  * Steps of 20 ps, which move the delay and the swing by under 0.1% from
-  * steps of 5 ps at a third of the time.
+  * Steps of 40 ps read each delay about 0.3% longer than steps of 5 ps.
+  * Steps of 40 ps read each delay about 0.3% longer than steps of 5 ps.
   let stop = 3 * period + 1n
-  tran 20p $&stop
+  tran 40p $&stop
   foreach gate 1 2 3 4 5 6 7 8 9 10 11
     let diff$gate = v(x{$gate}.qb) - v(x{$gate}.qb_n)
   end
