@@ -16,6 +16,9 @@ namespace eval characterise {
     # integrated by a capacitor in the circuit instead.
     variable largest_step 2e-11
     variable charge_scale 1e-12
+    # Largest move of the fixture's VBN or VBP between the operating points
+    # of the pins deck, whose DC bias cannot depend on the pins' states.
+    variable bias_tolerance 1e-3
     variable frequency 1e6
     # Each output pair feeds the B pair of this cell, the slower of its two,
     # with A held at 1.
@@ -35,7 +38,9 @@ proc characterise::header {corner title} {
     lappend lines ".lib [file join $models cornerDIO.lib] dio_$process"
     lappend lines ".temp [dict get $corner temp]"
     lappend lines ".param vdd=[dict get $corner vdd]"
-    lappend lines ".option method=gear reltol=1e-4"
+    # Direct Newton iteration never finds the operating point of a deck with
+    # the bias cell, so noopiter starts ngspice at gmin stepping.
+    lappend lines ".option method=gear reltol=1e-4 noopiter"
     return [join $lines \n]
 }
 
@@ -439,6 +444,7 @@ proc characterise::pins_deck {corner mcml bias} {
     set text [list [characterise::header $corner $name]]
     lappend text "vvss vss 0 0" [characterise::fixture]
     set control {}
+    set point 0
     dict for {cell description} $mcml {
         set pins [concat {*}[dict get $description pairs]]
         set outputs [characterise::output_pins $description]
@@ -457,7 +463,8 @@ proc characterise::pins_deck {corner mcml bias} {
                     lappend control "alter i${cell}_[characterise::node $pin] dc = [format %.6g $current]"
                 }
             }
-            lappend control op
+            lappend control op {*}[characterise::bias_point $point]
+            incr point
             set name ${cell}_state${state_index}
             lappend control "let $name = [dict get $corner vdd] * i(vvss_$cell)"
             lappend control "print $name >> measures.txt"
@@ -472,7 +479,8 @@ proc characterise::pins_deck {corner mcml bias} {
     }
     dict for {cell description} $bias {
         lappend text {*}[characterise::probed $cell [dict get $description ports] [dict get $description inputs] {}]
-        lappend control op
+        lappend control op {*}[characterise::bias_point $point]
+        incr point
         set name ${cell}_supply
         lappend control "let $name = -[dict get $corner vdd] * i(vvdd_$cell)"
         lappend control "print $name >> measures.txt"
@@ -483,6 +491,43 @@ proc characterise::pins_deck {corner mcml bias} {
     lappend text .control {*}$control .endc .end
     characterise::write $folder [join $text \n]
     return $folder
+}
+
+# The fixture's bias voltages at one operating point of the pins deck.
+proc characterise::bias_point {point} {
+    set lines {}
+    foreach node {vbn vbp} {
+        lappend lines "let point${point}_$node = v($node)" "print point${point}_$node >> measures.txt"
+    }
+    return $lines
+}
+
+# The number of operating points in the pins deck: one for each state of
+# each MCML cell and one for each bias cell.
+proc characterise::operating_points {mcml bias} {
+    set count [dict size $bias]
+    dict for {cell description} $mcml {
+        incr count [llength [characterise::all_sides [dict get $description pairs] {}]]
+    }
+    return $count
+}
+
+# Direct Newton iteration from the operating point before can settle the
+# bias cell's loop at a second solution, and the capacitances of that state
+# are then read at the wrong bias. Every point must hold the first one's VBN
+# and VBP.
+proc characterise::bias_steady {values count} {
+    variable bias_tolerance
+    foreach node {vbn vbp} {
+        set first [measures::get $values point0_$node]
+        for {set point 1} {$point < $count} {incr point} {
+            set value [measures::get $values point${point}_$node]
+            if {abs($value - $first) > $bias_tolerance} {
+                error [format "the fixture's %s is %.4f V at operating point %d of the pins deck and %.4f V at the first" \
+                    [string toupper $node] $value $point $first]
+            }
+        }
+    }
 }
 
 # Supply power of each tie cell and the level of each of its outputs, by
@@ -859,9 +904,12 @@ proc characterise::main {argv} {
         dict for {cell description} $cells::mcml {
             lappend folders {*}[characterise::mcml_decks $corner $cell $description]
         }
-        lappend folders [characterise::pins_deck $corner $cells::mcml $cells::bias]
+        set pins [characterise::pins_deck $corner $cells::mcml $cells::bias]
+        lappend folders $pins
         lappend folders [characterise::tie_deck $corner $cells::tie]
         pool::run $folders $jobs
+        characterise::bias_steady [characterise::measured $pins] \
+            [characterise::operating_points $cells::mcml $cells::bias]
         set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
         puts [format "characterised %s at %s: %d decks, %.1f s on %d jobs" \
             [join [concat [dict keys $cells::mcml] [dict keys $cells::bias] [dict keys $cells::tie]] { and }] \

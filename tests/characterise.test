@@ -305,6 +305,45 @@ test energy-operating-point {the integrator leaves the operating point to a DC m
     string first "Transient op" $log
 } -result -1
 
+test hand-pins-bias {the pins deck prints the fixture's bias at each of its operating points} -body {
+    set values [characterise::measured [file join $characterise::root build characterise [dict get $test_corner name] pins]]
+    characterise::bias_steady $values [characterise::operating_points [dict create fothar_test_load $test_description] {}]
+    list [expr {[measures::get $values point1_vbn]}] [expr {[measures::get $values point1_vbp]}]
+} -result {0.5 0.3}
+
+# BIAS POINTS
+proc bias_points {vbn vbp} {
+    set values [dict create]
+    set point 0
+    foreach n $vbn p $vbp {
+        dict set values point${point}_vbn $n
+        dict set values point${point}_vbp $p
+        incr point
+    }
+    return $values
+}
+
+test bias-steady-within {VBP 0.9 mV off at a later point stands} -body {
+    characterise::bias_steady [bias_points {0.444 0.444 0.444} {0.4158 0.4158 0.4167}] 3
+} -result {}
+
+test bias-steady-past {VBP 1.1 mV off at a later point fails} -body {
+    characterise::bias_steady [bias_points {0.444 0.444 0.444} {0.4158 0.4158 0.4169}] 3
+} -returnCodes error -result {the fixture's VBP is 0.4169 V at operating point 2 of the pins deck and 0.4158 V at the first}
+
+test bias-steady-first {a first point off the others fails at the second} -body {
+    characterise::bias_steady [bias_points {0.446 0.444 0.444} {0.4158 0.4158 0.4158}] 3
+} -returnCodes error -result {the fixture's VBN is 0.4440 V at operating point 1 of the pins deck and 0.4460 V at the first}
+
+test bias-steady-missing {a point that the deck did not print fails} -body {
+    characterise::bias_steady [bias_points {0.444 0.444} {0.4158 0.4158}] 3
+} -returnCodes error -result {measure point2_vbn is missing}
+
+test operating-points {a state for each pair combination and one for each bias cell} -body {
+    characterise::operating_points [dict create and2 [dict create pairs {{A A_N} {B B_N}}] fanout [dict create pairs {{A A_N}}]] \
+        [dict create bias {}]
+} -result 7
+
 test pool-failure {a deck that ngspice cannot read fails the pool} -body {
     set folder [characterise::folder $test_corner broken]
     characterise::write $folder "broken\n.include [file join $cases absent.spice]\n.end"
