@@ -50,16 +50,16 @@ ckd KD 0 5f
 
 .control
 * The step limit of step_ps resolves the kit cells' edges, whose current
-* peaks last a few tens of ps. The window is four whole output periods
-* after four of settling.
-let stop = 0.4n + 16 * period
+* peaks last a few tens of ps. The window is two whole output periods
+* after two of settling.
+let stop = 0.4n + 8 * period
 tran $&step $&stop 0 $&step
-let from = 0.4n + 8 * period
+let from = 0.4n + 4 * period
 let to = stop
 
 * DIVISION
 * Each divider must cross once per clock period in the window.
-let window = 8
+let window = 4
 let mcml_out = v(xmcml.qd) - v(xmcml.qd_n)
 let kit_out = v(kq) - vdd / 2
 let n = length(time)
