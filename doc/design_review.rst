@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below are the project's own: the first plan's review (R1 to R12), the second review of the plan (S1 to S4), what the first cells showed while they were designed and drawn (D1 to D10), the review of the landed AND2's speed (D11 and D12), the review of the bias cell at the resistor corners, in its box and under load (D13 to D16), what the first characterisation showed (D17 to D20), the study of the report's low-impedance pair (D21 to D25, F4a to F4d, and P1 to P7 from one reading of the chosen design), the drawn AND2 with its receivers and the fan-out cell (D26 to D33), the bias cell's second reference (F5 and D34 to D37), the XOR2 (D38), the first routed block (D39 to D41), the CMOS tie cell (D42) and the drawn MCML flip-flop (D43 to D46). Each names the run or test that covers it, or the issue of the later cell that will.
+The findings below are the project's own: the first plan's review (R1 to R12), the second review of the plan (S1 to S4), what the first cells showed while they were designed and drawn (D1 to D10), the review of the landed AND2's speed (D11 and D12), the review of the bias cell at the resistor corners, in its box and under load (D13 to D16), what the first characterisation showed (D17 to D20), the study of the report's low-impedance pair (D21 to D25, F4a to F4d, and P1 to P7 from one reading of the chosen design), the drawn AND2 with its receivers and the fan-out cell (D26 to D33), the bias cell's second reference (F5 and D34 to D37), the XOR2 (D38), the first routed block (D39 to D41), the CMOS tie cell (D42), the drawn MCML flip-flop (D43 to D46) and the cost of the proof (F6 and D47 to D52). Each names the run or test that covers it, or the issue of the later cell that will.
 
 Severity: high means a binding row or a cell's function fails without the fix; medium means a margin or a figure of the datasheet; low means a corner case of a row or of a neighbour.
 
@@ -71,7 +71,7 @@ First plan
      - Built views written into committed paths make rebuilt compare a file with itself.
      - high
      - Every view is built under build/ and copied only by make release-views. The fault swap_and2_inputs remakes only the AND2's GDS and extraction.
-     - Test build-clean (make on a clean clone leaves git status clean); rebuilt of lef/fothar.lef, lib/*.lib and verilog/fothar.v; the fault swap_and2_inputs, caught by arcs in signoff run.
+     - The step of .ci/run that fails when `make views` leaves git status unclean (D47); rebuilt of lef/fothar.lef, lib/*.lib and verilog/fothar.v; the fault swap_and2_inputs, caught by tcl/chain.tcl in signoff's faults.
    * - R12
      - The off-branch bench cannot probe an extracted device by name.
      - medium
@@ -511,3 +511,54 @@ MCML flip-flop
      - high
      - None yet. The flip-flop's LEF is the first with Metal3, in its OBS and in the VBN and VBP pins, and the cause is not found. The block keeps the adder, and routed stays open for the flip-flop.
      - Not covered: signoff/pending fothar:routed:uses/fothar_mcml_dff_1.
+
+Cost of the proof
+-----------------
+
+F6 carries the number of the finding it answers in the review of the current-mode cells, the two references and the first routed block. The runs named here are in the design notes (CI and budgets).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - F6
+     - A clean clone of b50ffa3 took 39 min and 180 CPU-min on 8 cores for six cells, about five times the plan's estimate per cell, so the finished library would not fit 60 min on 2 cores.
+     - high
+     - D47 to D49 below, and shorter bench runs with the same rows, corners, samples and grid points: cascades at 40 ps steps, spikes_and2 over one period at 4 ps steps, spikes_dff over two output periods after two of settling, power_and2 over 20 ns windows with steps of at least 10 ps, the chain check at 10 ps steps. Every figure of every spec run moved by at most 0.74%, but one of power_and2 at ss (1.41% on a swing of 0.076 V, where the chain no longer switches at 1 GHz). Every check judges the same number of items, and passes the same number, as at b50ffa3.
+     - The clean-clone runs of .ci/run at b50ffa3 and at the head of this change, with each check's item count from report.json.
+   * - D47
+     - The test build-clean repeated `make views` on a clone (7.2 min) only to find a view that the build writes into a committed path, where rebuilt would compare the file with itself (R11).
+     - medium
+     - The test is gone. .ci/run fails right after `make views` when `git status --porcelain` prints anything, and names the files.
+     - Every clean-clone run of .ci/run.
+   * - D48
+     - The fault swap_and2_inputs ran the whole chain check twice, on the clean copy and on the faulted one (120 comparisons each), 410 to 493 s.
+     - medium
+     - tcl/chain.tcl takes --corner and --cell, and the fault runs the AND2's 16 comparisons at tt, every one of which the swap misses by more than 5%.
+     - signoff faults in the clean-clone run; tests runs-* of tests/chain.test.
+   * - D49
+     - At 20 ps steps the characteriser's `meas integ` of the supply current misses up to 2.8% of an edge's energy, because the trapezoid spans the current peaks.
+     - medium
+     - The supply charge is integrated on a capacitor in the deck, within 0.33% of a 5 ps run. The capacitor node first had no DC path, every DC method failed and ngspice found each operating point by a transient at twice the cost; a 1 Tohm resistor fixes it.
+     - Tests energy-hand (10.635 fJ by hand) and energy-operating-point of tests/characterise.test.
+   * - D50
+     - The XOR2's fall energy from A at tt, 20 fF wire and 1 fF load, moved by 9.6% when the characteriser went from 10 to 20 ps steps, while every delay moved by at most 0.57%.
+     - low
+     - None. The two side states of A give delays within 0.3% of each other and energies 9.6% apart, and the table keeps the energy of the slower one, as it keeps its delay and slew.
+     - Comparison of the Liberty files of b50ffa3 and 135fee7 in the design notes (Characterisation).
+   * - D51
+     - Under the swapped AND2 the chain check printed output slews of -1.3 to -18.6 ps, thresholds crossed out of order, as differences from the table rather than as failed measures.
+     - low
+     - None needed: such a figure always differs from a positive table by more than 5%, so the comparison fails. A test holds that.
+     - Test check-garbled-slew of tests/chain.test.
+   * - D52
+     - In the pins deck each operating point started by direct Newton iteration from the one before. In the fan-out cell's second state at tt it settled the fixture's bias cell at a second solution, VBP 0.458 V against 0.416 V, so the Liberty gave A_N 7.26 fF where A has 5.93 fF (10.8 fF in that state against 8.1 fF) and VBP 3.14 fF against 3.55 fF. No check compared it.
+     - medium
+     - Every operating point starts at gmin stepping (noopiter), which finds the cold-start solution, and the characteriser fails when the fixture's VBN or VBP at any operating point of the pins deck is more than 1 mV from the first. The deck as it was fails that check at its tenth operating point. The committed Liberty now gives 5.93 and 5.91 fF.
+     - Tests hand-pins-bias, bias-steady-within, bias-steady-past, bias-steady-first, bias-steady-missing and operating-points of tests/characterise.test; the check itself in every characterisation.
+

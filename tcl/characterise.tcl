@@ -512,10 +512,9 @@ proc characterise::operating_points {mcml bias} {
     return $count
 }
 
-# Direct Newton iteration from the operating point before can settle the
-# bias cell's loop at a second solution, and the capacitances of that state
-# are then read at the wrong bias. Every point must hold the first one's VBN
-# and VBP.
+# An operating point reached from the one before can settle the bias cell's
+# loop at a second solution, and the capacitances of that state are then
+# read at the wrong bias. Every point must hold the first one's VBN and VBP.
 proc characterise::bias_steady {values count} {
     variable bias_tolerance
     foreach node {vbn vbp} {

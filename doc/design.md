@@ -910,11 +910,13 @@ The MCML cells are characterised as a block uses them, with current-mode pins:
 - Internal energy is written on each output pin: the supply energy of the edge beyond the supply power at the end of the run. No C VDD^2 is taken off, because the output wires are charged by the receiver that they feed and not from the cell's supply. A power tool counts each edge on both output pins (D20).
 - Leakage is VDD times the current out of the cell's VSS pin in each legal state, that is its own tails. The bias cell's leakage is its whole supply power, the reference mirror included.
 - Signal input capacitance is the small-signal value at the operating point, from an AC run at 1 MHz with each pin held by a current source (50 uA on the pin that carries its pair's current, none on the other), the mean over every state. VBN, VBP, IREF and ITAIL are fed through an AC source from a copy of the fixture's voltage.
+- Every operating point starts at gmin stepping (`noopiter`), because direct Newton iteration never converges on a deck with the bias cell. From the state before, it once settled the bias cell at a second solution (design review, D52), so the characteriser fails when the fixture's VBN or VBP at any operating point of the pins deck lies more than 1 mV from the first.
 - Each edge runs from the operating point. An edge that follows another 6 ns later is up to 6% faster, because the wire that has just gone idle is still rising through its clamp, so the tables hold the slower case.
+- Each run steps at most 20 ps. The supply charge of an edge is read from a 1 pF capacitor that integrates the VDD source's current in the deck, because the trapezoid of a `meas integ` over 20 ps steps misses up to 2.8% of an edge's energy where the integrator misses 0.33% (the characteriser's deck of the AND2's B fall at tt on a 1 fF wire, from the clean-clone run at b50ffa3, run again at 5 and 20 ps). Delays and slews of that deck moved by at most 0.26% from 5 to 20 ps. A 1 Tohm resistor holds that node at the operating point; without it every DC method fails and ngspice finds the operating point by a transient, which doubled its cost.
 
 The tie cell has no inputs and so no arcs. Its Liberty entry gives each output its constant as the function ("1" on HI, "0" on LO), the area from the LEF and the leakage, VDD times the supply current of an operating point on the extracted cell with both outputs open. The characteriser fails if either output lies more than 10% of VDD from its rail, as signoff's logic judges it. Its Verilog model assigns the constants and has no `specify` block: signoff's liberty check compares `specify` delays only for cells with inputs, so the model without one passes (`signoff run signoff/fothar.toml --only drawn,logic,liberty`).
 
-tcl/chain.tcl compares the committed Liberty with a second simulation: three extracted AND2 in a chain through A or through B, each stage from one gate's receiver to the next one's, with 1 and 20 fF wires at each corner. It interpolates each delay and output slew table at the chain's own input slew and wire, and fails where one differs by more than signoff's 5% or 2 ps. It stands in for signoff's arcs, which cannot time these pins (What signoff can judge). Its tests (tests/chain.test) check the interpolation by hand, each bound just inside and just past, the worst error in both orders and missing or garbled tables.
+tcl/chain.tcl compares the committed Liberty with a second simulation: three extracted AND2 in a chain through A or through B, each stage from one gate's receiver to the next one's, with 1 and 20 fF wires at each corner. It interpolates each delay and output slew table at the chain's own input slew and wire, and fails where one differs by more than signoff's 5% or 2 ps. It stands in for signoff's arcs, which cannot time these pins (What signoff can judge). Its tests (tests/chain.test) check the interpolation by hand, each bound just inside and just past, the worst error in both orders and missing or garbled tables. `--corner` and `--cell` narrow it to some corners and cells, as the swap_and2_inputs fault uses it; its tests cover each option, a corner or cell that is not known and an option without its name.
 
 The bias pins' capacitance and the bias cell's leakage are figures that signoff does not simulate again, and on the current-mode cells so are the delays, slews, energy and signal pin capacitance (What signoff can judge). The test hand-pins finds 2 and 3 fF on 2 and 3 fF pin capacitors in both states and 4 fF on a 4 fF bias pin capacitor by the AC methods, and 60 uW on a 50 uA tail, and the bias bench (`signoff sim signoff/fothar.toml bias --samples 0`, at each corner's own temperature) gives the same bias cell leakage as the Liberty files:
 
@@ -1069,19 +1071,99 @@ Of the input and output ports, 13 of 14 have the true wire longer, by 1.26 to 9.
 
 ## CI and budgets
 
-The plan's budget table with the steps measured so far; "8 cores" and "2 cores" are wall times on this machine, the latter under `taskset -c 0,1`.
+.ci/run builds every view (`make views`), fails when the build has changed a file of the repository, and runs `make check`: our tests, the chain check and `signoff run`. The review of the current-mode cells (F6) found the proof five times dearer per cell than the plan's estimate, so we cut its cost without judging less. Every check of signoff judges the same items as at b50ffa3 and passes the same number, and no row of the specification changed:
 
-| step | runs | CPU | 8 cores | 2 cores |
+| check | items | passed |
+|---|---|---|
+| lock, rebuilt, faults | 2, 5, 1 | all |
+| drc, abutment, lvs, pex, lef, original | 13, 7, 20, 13, 27, 12 | 7, 1, 14, 7, 21, 6 |
+| routed | 15 | 8 |
+| logic, liberty, arcs | 84, 115, 392 | 62, 94, 86 |
+| spec, goals | 23, 6 | 15, 0 |
+
+### Steps
+
+Wall times of .ci/run on a clean clone with an empty HOME and nothing else on the machine's 8 cores. The b50ffa3 column is the review's run, in which another job held four cores for part of the time. Signoff runs its checks side by side, so their times do not add up. CPU-min is user and system time of the whole step.
+
+| step | b50ffa3 | 1e62f78 |
+|---|---|---|
+| `make views` | 7 min 21 s, 29 CPU-min | 7 min 38 s, 28 CPU-min |
+| of which characterisation, 216 decks | 375 s | 348 s |
+| our tests | 7 min 15 s (build-clean repeated `make views`) | under 20 s |
+| chain check, 120 comparisons | 30 s | about 40 s |
+| `signoff run` | 29.5 min | about 11 min |
+| of which spec | 1024 s | 640 s |
+| of which faults | 410 s | 40 s |
+| .ci/run in all | 39 min 2 s, 180 CPU-min | 19 min 40 s, 96 CPU-min |
+
+On two cores (`taskset -c 0,1`) the characterisation at 1e62f78 takes 13 min 41 s and 24 CPU-min, and a whole `signoff run` at 07a1737, whose benches and checks are those of 1e62f78, takes 35 min 34 s and 66 CPU-min. With `make views`' other steps, our tests and the chain check, .ci/run takes about 57 min on two cores for the library of today.
+
+Characterisation at 1e62f78 on two cores, as the sum of its ngspice runs:
+
+| cell | decks per corner | tt | ss | ff |
 |---|---|---|---|---|
-| characterisation, AND2, fan-out and bias cell, one corner | 31 decks: 20 for the AND2 and 10 for the fan-out cell, of 5 transients each, and a pins deck | | 45 to 61 s | |
-| characterisation, three corners | 93 decks | | 164 s | 14.9 min, with other runs on the same two cores |
-| `make views` on a clean clone: GDS, LEF and extraction of four cells, characterisation | | 12.0 min | 2 min 54 s | |
-| `make check`: our tests, the chain check and `signoff run` | 62 tests, one of which repeats `make views` on a clone; 72 chain comparisons; spec 366 s, arcs 167 s, faults 273 s and logic 62 s of signoff | | 14 min 19 s | |
-| `.ci/run` in all | | 78.6 min | 17 min 13 s | |
+| fothar_mcml_and2_1 | 20 | 130 s | 112 s | 141 s |
+| fothar_mcml_xor2_1 | 40 | 288 s | 231 s | 271 s |
+| fothar_mcml_fanout2_1 | 10 | 69 s | 91 s | 74 s |
+| pins deck: pin capacitance, leakage, bias cell | 1 | 21 s | 18 s | 22 s |
+| ties deck | 1 | under 1 s | 1 s | under 1 s |
 
-The rows with 8 cores are the clean-clone run of .ci/run at 8ba57c1, with an empty HOME. The XOR2 adds 40 decks at each corner, two side states for each of its pairs: its first characterisation took 213 decks and 530 s, the first corner while another CI run shared the machine. Since the voltage-mode AND2 the characterisation has grown five times (wires up to 160 fF lengthen each run, and every deck carries a standard load AND2) and signoff's logic and arcs hold each vector 50 ns, so .ci/run takes 17 min where it took 4.6. The table grows with each characterised cell. The tie cell adds one operating-point deck at each corner: `make views` on this branch characterised 216 decks in 497 s with no other run on the machine.
+One deck, the XOR2's A rise at tt on a 40 fF wire, takes 8.5 s at b50ffa3 and 5.6 s now, alone on one core. On 8 cores the characterisation gains less than its decks do (375 s at b50ffa3, 348 s now), because eight ngspice runs at once each run about half as fast as one alone on this machine.
 
-spikes_and2 and power_and2 add four ngspice runs to the spec check (spikes_and2 at each corner, since its stretch row is judged at all three, and power_and2 at tt), each of 5.4 to 6.0 CPU minutes in `signoff sim` with other runs on the machine. spikes_dff adds three runs of about 32 s on the schematics and offratio_dff three of about 6 s.
+### What changed
+
+- The test build-clean built the views a second time on a clone. .ci/run now checks `git status --porcelain` after `make views` (design review, D47).
+- The fault swap_and2_inputs runs the chain check on the AND2 at tt alone (D48).
+- The characteriser steps at 20 ps where it stepped at 10 ps, integrates the supply charge on a capacitor (D49) and starts each operating point at gmin stepping (D52).
+- The chain check steps at 10 ps where it stepped at 5 ps. Its 120 figures moved by at most 0.09% between the two on the same build.
+- The spec benches run shorter, with the same rows, corners, temperatures, samples and printed figures:
+
+| bench | runs | CPU per run at b50ffa3 | now | change |
+|---|---|---|---|---|
+| cascade_and2 | 39 | 94 s | 22 s | steps of 40 ps for 5 ps |
+| cascade_xor2 | 36 | 100 s | 24 s | the same |
+| power_and2 | 3 | 491 s | 278 s | windows of 20 ns for 40 ns, steps of at least 10 ps |
+| spikes_and2 | 3 | 420 s | 120 s | one period after two of settling for four, steps of 4 ps for 2 ps |
+| divider_dff | 9 | 45 s | 45 s | none |
+| spikes_dff | 3 | 44 s | 25 s | two output periods after two of settling for four after four (after 1e62f78) |
+| bias, offratio_and2, offratio_xor2, offratio_dff | 6, 33, 3, 3 | under 5 s | under 5 s | none |
+
+CPU per run is one ngspice run alone on one core, at tt (the cascades at tt, -40 C), on the decks that signoff wrote in the clean-clone run at b50ffa3, as they were and with the change. We compared every figure that every run of the spec printed, at every corner, temperature and sample, between the clean-clone runs at b50ffa3 and 07a1737:
+
+| bench | figures | largest change |
+|---|---|---|
+| cascade_and2 | 195 | 0.41% (skew_rise_ps at tt, -40 C); delay_ps 0.33% longer |
+| cascade_xor2 | 180 | 0.39% (skew_rise_ps, sample 2) |
+| spikes_and2 | 15 | 0.74% (ratio at ff); 0.36% at tt |
+| power_and2 | 84 | 0.61% at tt; 1.41% at ss, on mcml_swing_v_1000mhz, a swing of 0.076 V where the chain no longer switches |
+| spikes_dff, at tt, ss and ff on the decks of b50ffa3 with the shorter window | 21 | 0.056% (ratio at ss) |
+| bias, divider_dff, offratio | 81 | none |
+
+The characteriser's delays and slews moved by at most 0.57% and its energies by at most 0.96% (Liberty files of b50ffa3 and 135fee7), but one XOR2 entry whose side states swapped (D50) and the fan-out cell's pins at tt (D52).
+
+### Projection for the finished library
+
+Today's library is measured; the cells still to come are estimated from the cost of their kind. CPU minutes on two cores:
+
+| part | cells | CPU-min | basis |
+|---|---|---|---|
+| today's library | 7 | 97 | measured: `make views` 27 (characterisation 24), our tests and the chain check 4, `signoff run` 66 |
+| MCML flip-flop: Liberty, logic and arcs | 1 | 38 | per corner 10 clock-to-Q decks, 12 bisections of about 10 runs and 2 pulse-width searches, each run twice an AND2 deck |
+| hardened MCML flip-flop: Liberty, divider_hdff, qcrit_mcml_hdff | 1 | 146 | the same Liberty at four times an AND2 deck; the divider at twice divider_dff; 8 nodes, 2 phases, 3 corners, 12 runs of 6 s |
+| DICE latch and flip-flop: Liberty, qcrit, spacing, cut_dice_feedback | 2 | 53 | CMOS runs of about 1 s; the flip-flop's strike time at 10 points before each closing edge |
+| qcrit_mcml_dff and qcrit_kit_dfrbpq | | 19 | 4 nodes, 2 phases, 3 corners, 12 runs of 3 s and of 1 s |
+| MCML tie, four-output fan-out, tall fill and tap | 4 | 14 | the fan-out cell's characterisation and chain cases twice, drawn checks |
+| block with registers and tall cells, abutment of 13 row cells | | 8 | twice the adder's route; abutment pairs growing with the square of the row cells |
+| finished library | 14 | about 375 | |
+
+That is about 190 min on two cores and 50 min on eight, where the bound is 60, so the finished library misses the two-core bound by about 130 min. Closing it needs about two thirds less, and we see these levers, none of which judges less:
+
+- a qcrit search that brackets the critical charge in one run, with strikes of rising charge on a node that recovers between them, in place of a run per step (about 60 CPU-min);
+- constraint searches that start from the neighbouring point's answer with a bracket of a few picoseconds, so that each takes 4 to 5 runs rather than 10 (about 40 CPU-min);
+- MCML runs that end a fixed time after the edge rather than six time constants of the largest wire after it, which needs an edge energy read over a window of fixed length (about a third of every MCML deck, 40 CPU-min with the flip-flops);
+- power_and2 with its supply charge integrated as the characteriser does, so that its kit chain can step at 20 ps (about 5 CPU-min).
+
+Even with all four the finished library needs about 115 min on two cores. The rest would have to come from the hardened flip-flop, whose Liberty and qcrit are 146 of the 375 CPU-min.
 
 ## Rules for cells not built yet
 
