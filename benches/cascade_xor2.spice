@@ -107,7 +107,6 @@ else
   * Each stage runs from one gate's B receiver to the next one's, so stage k
   * is gate k's tree, its wire and gate k + 1's receiver.
   * Steps of 40 ps read each delay about 0.3% longer than steps of 5 ps.
-  * Steps of 40 ps read each delay about 0.3% longer than steps of 5 ps.
   let stop = 3 * period + 1n
   tran 40p $&stop
   foreach gate 1 2 3 4 5 6 7 8 9 10 11
