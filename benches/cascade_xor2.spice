@@ -24,7 +24,7 @@ XT Y_N VBN VSS VSS sg13_lv_nmos w=2u l=1u m=4
 
 * STIMULUS
 * Loads above 20 fF lengthen the period, so that each stage settles and
-* the eleventh still shows its third edge inside the run.
+* the eleventh still shows its second rising edge inside the run.
 .param period={10n + max(0, cload - 20) * 0.3n}
 .if (sweep == 1)
 vin IN 0 pwl(0 {vdd - 0.5} 100n {vdd - 0.5} 600n {vdd} 1100n {vdd - 0.5})
@@ -107,7 +107,7 @@ else
   * Each stage runs from one gate's B receiver to the next one's, so stage k
   * is gate k's tree, its wire and gate k + 1's receiver.
   * Steps of 40 ps read each delay about 0.3% longer than steps of 5 ps.
-  let stop = 3 * period + 1n
+  let stop = 2 * period + 1n
   tran 40p $&stop
   foreach gate 1 2 3 4 5 6 7 8 9 10 11
     let diff$gate = v(x{$gate}.qb) - v(x{$gate}.qb_n)
@@ -115,18 +115,18 @@ else
   let delay_sum = 0
   foreach gate 3 4 5 6 7 8 9 10
     let last = $gate - 1
-    meas tran rise trig diff$&last val=0 rise=3 targ diff$gate val=0 rise=3
+    meas tran rise trig diff$&last val=0 rise=2 targ diff$gate val=0 rise=2
     meas tran fall trig diff$&last val=0 fall=2 targ diff$gate val=0 fall=2
     let delay_sum = delay_sum + rise + fall
   end
   let delay_ps = 1e12 * delay_sum / 16
   * SKEW STAGE
-  meas tran skew_rise trig diff6 val=0 rise=3 targ diff7 val=0 rise=3
+  meas tran skew_rise trig diff6 val=0 rise=2 targ diff7 val=0 rise=2
   meas tran skew_fall trig diff6 val=0 fall=2 targ diff7 val=0 fall=2
   let skew_rise_ps = 1e12 * skew_rise
   let skew_fall_ps = 1e12 * skew_fall
-  let from = 2 * period + 0.5n
-  let to = 3 * period + 0.5n
+  let from = period + 0.5n
+  let to = 2 * period + 0.5n
   meas tran first_pp pp diff2 from=$&from to=$&to
   meas tran last_pp pp diff11 from=$&from to=$&to
   let swing_last_v = last_pp / 2
