@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below are the project's own: the first plan's review (R1 to R12), the second review of the plan (S1 to S4), what the first cells showed while they were designed and drawn (D1 to D10), the review of the landed AND2's speed (D11 and D12), the review of the bias cell at the resistor corners, in its box and under load (D13 to D16), what the first characterisation showed (D17 to D20), the study of the report's low-impedance pair (D21 to D25, F4a to F4d, and P1 to P7 from one reading of the chosen design), the drawn AND2 with its receivers and the fan-out cell (D26 to D33), the bias cell's second reference (F5 and D34 to D37), the XOR2 (D38), the first routed block (D39 to D41), the CMOS tie cell (D42), the drawn MCML flip-flop (D43 to D46) and the cost of the proof (F6 and D47 to D52). Each names the run or test that covers it, or the issue of the later cell that will.
+The findings below are the project's own: the first plan's review (R1 to R12), the second review of the plan (S1 to S4), what the first cells showed while they were designed and drawn (D1 to D10), the review of the landed AND2's speed (D11 and D12), the review of the bias cell at the resistor corners, in its box and under load (D13 to D16), what the first characterisation showed (D17 to D20), the study of the report's low-impedance pair (D21 to D25, F4a to F4d, and P1 to P7 from one reading of the chosen design), the drawn AND2 with its receivers and the fan-out cell (D26 to D33), the bias cell's second reference (F5 and D34 to D37), the XOR2 (D38), the first routed block (D39 to D41), the CMOS tie cell (D42), the drawn MCML flip-flop (D43 to D46) and the cost of the proof (F6 and D47 to D54). Each names the run or test that covers it, or the issue of the later cell that will.
 
 Severity: high means a binding row or a cell's function fails without the fix; medium means a margin or a figure of the datasheet; low means a corner case of a row or of a neighbour.
 
@@ -529,8 +529,8 @@ F6 carries the number of the finding it answers in the review of the current-mod
    * - F6
      - A clean clone of b50ffa3 took 39 min and 180 CPU-min on 8 cores for six cells, about five times the plan's estimate per cell, so the finished library would not fit 60 min on 2 cores.
      - high
-     - D47 to D49 below, and shorter bench runs with the same rows, corners, samples and grid points: cascades at 40 ps steps, spikes_and2 over one period at 4 ps steps, spikes_dff over two output periods after two of settling, power_and2 over 20 ns windows with steps of at least 10 ps, the chain check at 10 ps steps. Every figure of every spec run moved by at most 0.74%, but one of power_and2 at ss (1.41% on a swing of 0.076 V, where the chain no longer switches at 1 GHz). Every check judges the same number of items, and passes the same number, as at b50ffa3.
-     - The clean-clone runs of .ci/run at b50ffa3 and at the head of this change, with each check's item count from report.json.
+     - D47 to D49 below, the views built with two jobs, and shorter bench runs with the same rows, corners, samples and grid points: cascades at 40 ps steps over the second period of the input, spikes_and2 over one period at 4 ps steps, spikes_dff over two output periods after two of settling, power_and2 over 20 ns windows with steps of at least 10 ps, the chain check at 10 ps steps. Every figure of every spec run moved by at most 0.74%, but one of power_and2 at ss (1.41% on a swing of 0.076 V, where the chain no longer switches at 1 GHz), and reading the cascades in the second period moved theirs by at most 0.035% more. Every check judges the same number of items, and passes the same number, as at b50ffa3.
+     - The clean-clone runs of .ci/run at b50ffa3 and at 542d61a (16 min 25 s, 85 CPU-min), with each check's item count from report.json.
    * - D47
      - The test build-clean repeated `make views` on a clone (7.2 min) only to find a view that the build writes into a committed path, where rebuilt would compare the file with itself (R11).
      - medium
@@ -561,4 +561,14 @@ F6 carries the number of the finding it answers in the review of the current-mod
      - medium
      - Every operating point starts at gmin stepping (noopiter), which finds the cold-start solution, and the characteriser fails when the fixture's VBN or VBP at any operating point of the pins deck is more than 1 mV from the first. The deck as it was fails that check at its tenth operating point. The committed Liberty now gives 5.93 and 5.91 fF.
      - Tests hand-pins-bias, bias-steady-within, bias-steady-past, bias-steady-first, bias-steady-missing and operating-points of tests/characterise.test; the check itself in every characterisation.
+   * - D53
+     - power_and2's swing of the MCML chain at 1 GHz is not steady after 20 ns of settling: with 10 ns it read 11.6% higher at ff (0.343 V against 0.308 V) and 2.6% at ss, where at tt it moved by 0.20%. At ss and ff the chain at 1 GHz no longer switches fully and its swing decays over tens of ns.
+     - low
+     - None yet. The figure is printed beside the power and judged by no row; power_and2_crossover, a stretch row, reads the power, which moved by at most 0.20%. The bench keeps 20 ns of settling.
+     - The runs of power_and2 at each frequency on the decks of the clean-clone run at b605836, in the design notes (CI and budgets).
+   * - D54
+     - spikes_and2 reads the kit chain's peak-to-peak supply current in one period at 4 ps steps. The same run read in the second period instead of the third gave 8.2% more at tt, 11.6% at ss and 5.8% at ff, while the MCML chain's moved by 0.4%: the kit chain's current peaks are narrower than a few steps, so each period samples them differently.
+     - low
+     - None yet. spikes_and2 at tt reads 8.27 against a bound of at least 5, and the stretch row at ss 6.01, so an 8 to 12% spread does not change a verdict today. The bench keeps the third period.
+     - The same runs, in the design notes (CI and budgets).
 

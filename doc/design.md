@@ -1085,16 +1085,18 @@ Of the input and output ports, 13 of 14 have the true wire longer, by 1.26 to 9.
 
 Wall times of .ci/run on a clean clone with an empty HOME and nothing else on the machine's 8 cores. The b50ffa3 column is the review's run, in which another job held four cores for part of the time. Signoff runs its checks side by side, so their times do not add up. CPU-min is user and system time of the whole step.
 
-| step | b50ffa3 | 1e62f78 |
-|---|---|---|
-| `make views` | 7 min 21 s, 29 CPU-min | 7 min 38 s, 28 CPU-min |
-| of which characterisation, 216 decks | 375 s | 348 s |
-| our tests | 7 min 15 s (build-clean repeated `make views`) | under 20 s |
-| chain check, 120 comparisons | 30 s | about 40 s |
-| `signoff run` | 29.5 min | about 11 min |
-| of which spec | 1024 s | 640 s |
-| of which faults | 410 s | 40 s |
-| .ci/run in all | 39 min 2 s, 180 CPU-min | 19 min 40 s, 96 CPU-min |
+| step | b50ffa3 | 1e62f78 | 542d61a |
+|---|---|---|---|
+| `make views` | 7 min 21 s, 29 CPU-min | 7 min 38 s, 28 CPU-min | 6 min 16 s, 29 CPU-min (two jobs) |
+| of which characterisation, 216 decks | 375 s | 348 s | 365 s |
+| our tests | 7 min 15 s (build-clean repeated `make views`) | under 20 s | under 20 s |
+| chain check, 120 comparisons | 30 s | about 40 s | about 40 s |
+| `signoff run` | 29.5 min | about 11 min | about 9 min |
+| of which spec | 1024 s | 640 s | 526 s |
+| of which faults | 410 s | 40 s | 40 s |
+| .ci/run in all | 39 min 2 s, 180 CPU-min | 19 min 40 s, 96 CPU-min | 16 min 25 s, 85 CPU-min |
+
+`make check` (our tests, the chain check and `signoff run`) took 10 min 9 s and 56 CPU-min at 542d61a. Four runs of the code of 1e62f78 to b605836 took 19 min 7 s to 20 min 8 s and 93 to 96.5 CPU-min, so the 542d61a column is one run of a spread of about 5%.
 
 On two cores (`taskset -c 0,1`) the characterisation at 1e62f78 takes 13 min 41 s and 24 CPU-min, and a whole `signoff run` at 07a1737, whose benches and checks are those of 1e62f78, takes 35 min 34 s and 66 CPU-min. With `make views`' other steps, our tests and the chain check, .ci/run takes about 57 min on two cores for the library of today.
 
@@ -1113,6 +1115,7 @@ One deck, the XOR2's A rise at tt on a 40 fF wire, takes 8.5 s at b50ffa3 and 5.
 ### What changed
 
 - The test build-clean built the views a second time on a clone. .ci/run now checks `git status --porcelain` after `make views` (design review, D47).
+- .ci/run builds the views with two jobs, so that the block's route (about 1 min) runs beside the characterisation (542d61a).
 - The fault swap_and2_inputs runs the chain check on the AND2 at tt alone (D48).
 - The characteriser steps at 20 ps where it stepped at 10 ps, integrates the supply charge on a capacitor (D49) and starts each operating point at gmin stepping (D52).
 - The chain check steps at 10 ps where it stepped at 5 ps. Its 120 figures moved by at most 0.09% between the two on the same build.
@@ -1120,7 +1123,7 @@ One deck, the XOR2's A rise at tt on a 40 fF wire, takes 8.5 s at b50ffa3 and 5.
 
 | bench | runs | CPU per run at b50ffa3 | now | change |
 |---|---|---|---|---|
-| cascade_and2 | 39 | 94 s | 22 s | steps of 40 ps for 5 ps |
+| cascade_and2 | 39 | 94 s | 22 s | steps of 40 ps for 5 ps; at 542d61a the second period for the third |
 | cascade_xor2 | 36 | 100 s | 24 s | the same |
 | power_and2 | 3 | 491 s | 278 s | windows of 20 ns for 40 ns, steps of at least 10 ps |
 | spikes_and2 | 3 | 420 s | 120 s | one period after two of settling for four, steps of 4 ps for 2 ps |
@@ -1139,6 +1142,15 @@ CPU per run is one ngspice run alone on one core, at tt (the cascades at tt, -40
 | spikes_dff, at tt, ss and ff on the decks of b50ffa3 with the shorter window | 21 | 0.056% (ratio at ss) |
 | bias, divider_dff, offratio | 81 | none |
 
+At 542d61a the cascades read their delays, skews and swings in the second period of the input, where they read them in the third, and stop a period earlier. Alone on one core, on the decks of the clean-clone run at b605836, cascade_and2 at tt, -40 C took 14.7 s before and 11.2 s after, and cascade_xor2 14.6 s and 10.5 s. Over all 75 cascade runs of that run (every corner, temperature and sample), rerun with the change, no figure moved by more than 0.035% (skew_rise_ps); delay_ps moved by at most 0.017%, swing_last_v by 0.004% and keep_pct by 0.016%.
+
+Two further cuts were measured on the same decks and not taken, because they move figures by more than 1%:
+
+| cut | CPU at tt | largest change |
+|---|---|---|
+| power_and2 settling for 10 ns where it settles for 20 ns | 300 s to 243 s, its seven frequencies run side by side | 0.20% at tt, 2.6% at ss and 11.6% at ff, all on mcml_swing_v_1000mhz (design review, D53) |
+| spikes_and2 reading the second period for the third | 118 s to 78 s | kit_pp_ua 8.2% at tt, 11.6% at ss, 5.8% at ff (D54) |
+
 The characteriser's delays and slews moved by at most 0.57% and its energies by at most 0.96% (Liberty files of b50ffa3 and 135fee7), but one XOR2 entry whose side states swapped (D50) and the fan-out cell's pins at tt (D52).
 
 ### Projection for the finished library
@@ -1147,23 +1159,23 @@ Today's library is measured; the cells still to come are estimated from the cost
 
 | part | cells | CPU-min | basis |
 |---|---|---|---|
-| today's library | 7 | 97 | measured: `make views` 27 (characterisation 24), our tests and the chain check 4, `signoff run` 66 |
+| today's library | 7 | 92 | measured: `make views` 27 (characterisation 24), our tests and the chain check 4, `signoff run` 66 at 07a1737, less 5 for the cascades' shorter runs at 542d61a (75 runs, 3.8 s each alone) |
 | MCML flip-flop: Liberty, logic and arcs | 1 | 38 | per corner 10 clock-to-Q decks, 12 bisections of about 10 runs and 2 pulse-width searches, each run twice an AND2 deck |
 | hardened MCML flip-flop: Liberty, divider_hdff, qcrit_mcml_hdff | 1 | 146 | the same Liberty at four times an AND2 deck; the divider at twice divider_dff; 8 nodes, 2 phases, 3 corners, 12 runs of 6 s |
 | DICE latch and flip-flop: Liberty, qcrit, spacing, cut_dice_feedback | 2 | 53 | CMOS runs of about 1 s; the flip-flop's strike time at 10 points before each closing edge |
 | qcrit_mcml_dff and qcrit_kit_dfrbpq | | 19 | 4 nodes, 2 phases, 3 corners, 12 runs of 3 s and of 1 s |
 | MCML tie, four-output fan-out, tall fill and tap | 4 | 14 | the fan-out cell's characterisation and chain cases twice, drawn checks |
 | block with registers and tall cells, abutment of 13 row cells | | 8 | twice the adder's route; abutment pairs growing with the square of the row cells |
-| finished library | 14 | about 375 | |
+| finished library | 14 | about 370 | |
 
-That is about 190 min on two cores and 50 min on eight, where the bound is 60, so the finished library misses the two-core bound by about 130 min. Closing it needs about two thirds less, and we see these levers, none of which judges less:
+That is about 185 min on two cores and 50 min on eight, where the bound is 60, so the finished library misses the two-core bound by about 125 min. Closing it needs about two thirds less, and we see these levers, none of which judges less:
 
 - a qcrit search that brackets the critical charge in one run, with strikes of rising charge on a node that recovers between them, in place of a run per step (about 60 CPU-min);
 - constraint searches that start from the neighbouring point's answer with a bracket of a few picoseconds, so that each takes 4 to 5 runs rather than 10 (about 40 CPU-min);
 - MCML runs that end a fixed time after the edge rather than six time constants of the largest wire after it, which needs an edge energy read over a window of fixed length (about a third of every MCML deck, 40 CPU-min with the flip-flops);
 - power_and2 with its supply charge integrated as the characteriser does, so that its kit chain can step at 20 ps (about 5 CPU-min).
 
-Even with all four the finished library needs about 115 min on two cores. The rest would have to come from the hardened flip-flop, whose Liberty and qcrit are 146 of the 375 CPU-min.
+Even with all four the finished library needs about 110 min on two cores. The rest would have to come from the hardened flip-flop, whose Liberty and qcrit are 146 of the 370 CPU-min.
 
 ## Rules for cells not built yet
 
