@@ -1,19 +1,29 @@
 set kit $::env(PDK_ROOT)/ihp-sg13g2
-set design fothar_adder4
-set output build/block
+
+# A test deck names its own design, netlist, output folder and utilization.
+proc setting {name default} {
+    if {[info exists ::env($name)]} {
+        return $::env($name)
+    }
+    return $default
+}
+set design [setting FLOW_DESIGN fothar_adder4]
+set output [setting FLOW_OUTPUT build/block]
+set netlist [setting FLOW_NETLIST $output/$design.v]
+set utilization [setting FLOW_UTILIZATION 50]
 
 # INPUTS
 read_lef $kit/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 # The kit defines CoreSite only beside its own cells, none of which is used.
 read_lef $kit/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 read_lef build/lef/fothar.lef
-read_verilog $output/$design.v
+read_verilog $netlist
 link_design $design
 
 # FLOORPLAN
 # MCML cells are long and wide pins sit low in them, so half the core is
 # left free for the pairs' wires.
-initialize_floorplan -site CoreSite -utilization 50 -aspect_ratio 1 -core_space 6
+initialize_floorplan -site CoreSite -utilization $utilization -aspect_ratio 1 -core_space 6
 make_tracks Metal1 -x_offset 0 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
 make_tracks Metal2 -x_offset 0 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
 make_tracks Metal3 -x_offset 0 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
@@ -52,8 +62,11 @@ check_placement
 
 # ROUTING
 global_route
-detailed_route -output_drc $output/route_drc.rpt -verbose 0
+set start [clock milliseconds]
+detailed_route -output_drc $output/route_drc.rpt -verbose 1
+puts [format "detailed_route: %.1f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
 set violations [detailed_route_num_drvs]
+puts "detailed_route: $violations violations"
 if {$violations > 0} {
     error "detailed_route left $violations violations, see $output/route_drc.rpt"
 }

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below are the project's own: the first plan's review (R1 to R12), the second review of the plan (S1 to S4), what the first cells showed while they were designed and drawn (D1 to D10), the review of the landed AND2's speed (D11 and D12), the review of the bias cell at the resistor corners, in its box and under load (D13 to D16), what the first characterisation showed (D17 to D20), the study of the report's low-impedance pair (D21 to D25, F4a to F4d, and P1 to P7 from one reading of the chosen design), the drawn AND2 with its receivers and the fan-out cell (D26 to D33), the bias cell's second reference (F5 and D34 to D37), the XOR2 (D38), the first routed block (D39 to D41), the CMOS tie cell (D42), the drawn MCML flip-flop (D43 to D46) and the cost of the proof (F6 and D47 to D54). Each names the run or test that covers it, or the issue of the later cell that will.
+The findings below are the project's own: the first plan's review (R1 to R12), the second review of the plan (S1 to S4), what the first cells showed while they were designed and drawn (D1 to D10), the review of the landed AND2's speed (D11 and D12), the review of the bias cell at the resistor corners, in its box and under load (D13 to D16), what the first characterisation showed (D17 to D20), the study of the report's low-impedance pair (D21 to D25, F4a to F4d, and P1 to P7 from one reading of the chosen design), the drawn AND2 with its receivers and the fan-out cell (D26 to D33), the bias cell's second reference (F5 and D34 to D37), the XOR2 (D38), the first routed block (D39 to D41), the CMOS tie cell (D42), the drawn MCML flip-flop (D43 to D46), the cost of the proof (F6 and D47 to D54) and the review of the flip-flop's pin access and of the chain check's reach (D55 to D58). Each names the run or test that covers it, or the issue of the later cell that will.
 
 Severity: high means a binding row or a cell's function fails without the fix; medium means a margin or a figure of the datasheet; low means a corner case of a row or of a neighbour.
 
@@ -343,7 +343,7 @@ Drawn AND2 with receivers and the fan-out cell
    * - D27
      - signoff's arcs force each current-mode input pin to the levels and time each output pin by its own voltage, so its ngspice figures are not a block's: a forced pin carries 40 to 81 uA, an output that goes idle takes tens of ns to reach its level, and charge over swing at a forced pin reads 174 to 212 fF where the pin's capacitance is 4.7 to 5.7 fF.
      - high
-     - Its items stay open with reasons that start with 'tool:'. tcl/chain.tcl stands in: every delay and slew table of the AND2 (A and B to Y) and of the fan-out cell (A to Y1) against chains of the extracted cells at 1 and 20 fF, at each corner, within signoff's 5% or 2 ps.
+     - Its items stay open with reasons that start with 'tool:'. tcl/chain.tcl stands in: every delay and slew table of the AND2 and the XOR2 (A and B to Y) and of the fan-out cell (A to Y1) against chains of the extracted cells, at each corner at every row and column of the tables and between grid points (D57), within signoff's 5% or 2 ps.
      - tcl/chain.tcl and tests/chain.test; the swap_and2_inputs fault, caught by tcl/chain.tcl.
    * - D28
      - signoff's logic failed the drawn cells: with its default step of about 2 ns a wire that has just gone idle reads 0.62 to 0.88 V, under the lowest 1 of VDD less 0.42 V, because it rises through its clamp for tens of ns (0.727 V at 2.3 ns and 0.784 V at 10 ns at tt).
@@ -509,8 +509,8 @@ MCML flip-flop
    * - D46
      - The flip-flop cannot be routed yet. In a block of one fothar_mcml_dff_1 and a bias cell, OpenROAD's detailed router spent about 6 min on pin access and then ended at "Init gr pin query" with exit status 0, no route and no ODB; the adder took 1 min 24 s in all. An accumulator of five flip-flops (branch acc, with its netlist generator, model and a 64-addition testbench) had not left pin access after 15 min.
      - high
-     - None yet. The flip-flop's LEF is the first with Metal3, in its OBS and in the VBN and VBP pins, and the cause is not found. The block keeps the adder, and routed stays open for the flip-flop.
-     - Not covered: signoff/pending fothar:routed:uses/fothar_mcml_dff_1.
+     - VBN and VBP were pins over their whole Metal3 tracks, 26.6 and 42.5 um, and OpenROAD checked every access point of one against every point of its neighbours. They are now Metal5 landings and the tracks are OBS (D56). The block keeps the adder until the accumulator's register, and routed stays open for the flip-flop.
+     - Test block-registers of tests/block.test; signoff/pending fothar:routed:uses/fothar_mcml_dff_1.
 
 Cost of the proof
 -----------------
@@ -571,4 +571,39 @@ F6 carries the number of the finding it answers in the review of the current-mod
      - low
      - None yet. spikes_and2 at tt reads 8.27 against a bound of at least 5, and the stretch row at ss 6.01, so an 8 to 12% spread does not change a verdict today. The bench keeps the third period.
      - The same runs, in the design notes (CI and budgets).
+
+Pin access and the chain check's reach
+--------------------------------------
+
+D55 to D58 answer the review of main at b50ffa3, which measured the flip-flop's pin access and drew tables for the chain check to miss. The runs are in the design notes (Pin landings, Characterisation, CI and budgets).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 8 26 16
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - D55
+     - The chain check timed the XOR2 with its other pair at 1 only, while each table kept the delay and the slew of the slower of the two side states. At ff the XOR2's B to Y fall_transition of the slower state (A at 0) lay 3.9% and 4.4% above the chain's at the grid points 20 and 40 fF; between them the interpolation added about 1%, and at the review's point of 28.6 fF, wire and load alike, the table was 5.03% above the chain.
+     - medium
+     - The characteriser keeps the greater slew of the two states with the slower state's delay, energy and input slew, and the chain runs both states and compares the same way. The XOR2's slews in the committed Liberty rose by up to 4.0%; no other entry moved.
+     - Tests slowest-slew-later, slowest-slew-earlier of tests/characterise.test and check-states, check-states-reversed, deck-states, runs-probes of tests/chain.test; the chain check in every CI run.
+   * - D56
+     - With the flip-flop's VBN and VBP as Metal4 pads of 0.29 x 0.52 um over their tracks, pin access of four flip-flops and a bias cell still took 83 s of CPU. Pins of the input receivers alone cost 11 s, the bias pads alone 10 s, both together 69 s.
+     - high
+     - Metal5 pads of the same size on a Via3 and Via4 stack, the Metal4 under them in OBS: 22 s, 0 violations. The rule, a pin is a landing and a strap is OBS, is in the design notes for every cell.
+     - Test block-registers of tests/block.test, which routes the test deck by the flow and fails on any violation.
+   * - D57
+     - The chain check timed one wire for input and load alike, 1 and 20 fF, and so read each table near rows 0 and 1 and columns 0 and 3 only: an entry raised by 10% in row 0, column 3 moved its figure by 0.5%, and eight tables each with one entry raised by 10% all passed.
+     - high
+     - The input wire and the load are apart. Each corner reads every row and every column of each table at the grid points, shifted so that the three corners read 15 of a table's 25 entries, and two points lie between grid points on both axes. An entry at a point that a corner reads, raised by 10%, fails the check.
+     - Tests points-rows-0 to points-rows-2, points-entries, points-between, check-raised, check-load of tests/chain.test.
+   * - D58
+     - The AND2's, XOR2's, fan-out cell's and bias cell's bias pins are straps of 4.4 to 12.6 um, not landings; the adder's pin access takes 73 s of CPU on one thread.
+     - low
+     - None yet: each cell is redrawn with landings for its bias pins, and its Liberty characterised again.
+     - signoff/pending plan:pin_landings_and2, plan:pin_landings_xor2, plan:pin_landings_fanout2, plan:pin_landings_bias.
 

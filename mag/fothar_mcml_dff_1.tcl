@@ -21,6 +21,18 @@ proc via2 {x y} {
     draw::rect via2 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
 }
 
+# A Via3 and a Via4 stacked on a Metal3 track under a Metal5 pad of least
+# area, on a Metal4 track of the block.
+proc landing5 {x y} {
+    draw::rect metal3 [expr {$x - 0.145}] [expr {$y - 0.105}] [expr {$x + 0.145}] [expr {$y + 0.105}]
+    foreach layer {metal4 metal5} {
+        draw::rect $layer [expr {$x - 0.145}] [expr {$y - 0.26}] [expr {$x + 0.145}] [expr {$y + 0.26}]
+    }
+    foreach via {via3 via4} {
+        draw::rect $via [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+    }
+}
+
 proc track3 {y x1 x2} {
     draw::rect metal3 [expr {min($x1, $x2) - 0.145}] [expr {$y - 0.105}] \
         [expr {max($x1, $x2) + 0.145}] [expr {$y + 0.105}]
@@ -278,8 +290,17 @@ foreach {name key} {Q c2 Q_N c0} {
     draw::pin $name metal1 [expr {$x - 0.08}] 0.50 [expr {$x + 0.08}] 2.46 $number signal output
     incr number
 }
-lassign [dict get $clock_m vbn] left right
-draw::pin VBN metal1 $left 2.645 $right 2.955 7
-draw::pin VBP metal1 [expr {$axis_d - 0.08}] 2.98 [expr {$axis_d + 0.08}] 3.38 8
+
+# BIAS LANDINGS
+# VBN and VBP are pins on Metal5 pads over their Metal3 tracks, which the
+# abstract makes OBS. With the whole tracks as pins OpenROAD's pin access
+# took minutes for each orientation, and with Metal4 pads still half a
+# minute (design notes, Pin landings).
+set x_vbn 34.56
+set x_vbp 29.76
+landing5 $x_vbn $track_vbn
+landing5 $x_vbp $track_vbp
+draw::pin VBN metal5 [expr {$x_vbn - 0.145}] [expr {$track_vbn - 0.26}] [expr {$x_vbn + 0.145}] [expr {$track_vbn + 0.26}] 7
+draw::pin VBP metal5 [expr {$x_vbp - 0.145}] [expr {$track_vbp - 0.26}] [expr {$x_vbp + 0.145}] [expr {$track_vbp + 0.26}] 8
 
 draw::finish fothar_mcml_dff_1

@@ -3,12 +3,18 @@ source [file join $here characterise.tcl]
 
 namespace eval chain {
     variable root [file dirname $here]
-    # Edge of the ideal source, and the end of each run.
+    # Edge of the ideal source.
     variable edge_at 1e-9
-    variable stop 5e-9
-    # The wires at which the stages are timed: the table's first load, where
-    # the A and B arcs differ most, and the cascade benches' 20 fF.
-    variable wires {1e-15 20e-15}
+    # Time step of the runs, as the characteriser's.
+    variable step 20e-12
+    # Input wire and load of the points between the grid's, in farads: each
+    # lies between two grid points on both axes.
+    variable between {{7e-15 30e-15} {30e-15 7e-15}}
+    # Corner, cell, pin and points of a case that a review of the tables
+    # found past 5% between the grid's: input wire and load alike.
+    variable probes {
+        {ff fothar_mcml_xor2_1 B {{26.6e-15 26.6e-15} {28.6e-15 28.6e-15}}}
+    }
     # Cell, input pin and output pin of each stage timed.
     variable cases {
         {fothar_mcml_and2_1 A Y}
@@ -22,25 +28,51 @@ namespace eval chain {
     variable least 2e-12
 }
 
+# POINTS
+# Input wire and load of each run at the corner of the given place in the
+# specification's list: every grid wire once, each with the grid load
+# shifted by the corner's place, so that each corner's tables are read at
+# every row and every column and the corners together read different
+# entries; then the points between the grid's.
+proc chain::points {place} {
+    variable between
+    set wires $cells::wires
+    set loads $cells::loads
+    set count [expr {max([llength $wires], [llength $loads])}]
+    set points {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend points [list [lindex $wires [expr {$index % [llength $wires]}]] \
+            [lindex $loads [expr {($index + $place) % [llength $loads]}]]]
+    }
+    return [concat $points $between]
+}
+
+# The end of a point's run, by the characteriser's rule, so that the chain
+# reads the levels at which the tables' thresholds were set.
+proc chain::stop {wire load} {
+    variable edge_at
+    return [expr {$edge_at + $cells::drive_slew / 0.6 + $characterise::settle \
+        + $characterise::settle_per_farad * ($wire + $load)}]
+}
+
 # DECK
 # The cell under test takes its input pair through a wire from a standard
 # tree, the other pairs held at 1 by standard trees with steady gates. Each
 # edge of the input is timed against the output's edge that the cell's
-# logic gives under that side state. Each
-# of its output pairs drives a chain of two AND2 through B, A held at 1, the
-# second with its outputs on VDD, every wire of the given capacitance. The
+# logic gives under that side state. Each of its output pairs drives a
+# chain of two AND2 through B, A held at 1, the second with its outputs on
+# VDD; the cell's output wire and the first AND2's carry the load. The
 # stage runs from the cell's own receiver of pin to the B receiver of the
 # AND2 that output feeds, as a table's arc runs from its cell's receiver to
-# the one it feeds.
-proc chain::deck {corner cell pin output wire} {
+# the one it feeds. One deck runs every point, its wires set by alter.
+proc chain::deck {corner cell pin output points} {
     variable edge_at
-    variable stop
-    set and2 fothar_mcml_and2_1
+    variable step
     set description [dict get $cells::mcml $cell]
     set levels [characterise::levels $corner]
     set high [dict get $levels high]
     set low [dict get $levels low]
-    set lines [list [characterise::header $corner "$cell from $pin to $output, [format %g [expr {$wire * 1e15}]] fF"]]
+    set lines [list [characterise::header $corner "$cell from $pin to $output"]]
     lappend lines [characterise::cell_netlist $cell] "vvdd vdd 0 {vdd}" "vvss vss 0 0" [characterise::fixture]
 
     # SOURCE
@@ -50,11 +82,14 @@ proc chain::deck {corner cell pin output wire} {
     lappend lines [chain::source vin g_in $low $high] [chain::source vin_n g_in_n $high $low]
     lappend lines "vhigh g_high 0 $high" "vlow g_low 0 $low"
     lappend lines "xtree g_in g_in_n in in_n vbn 0 standard_tree"
-    lappend lines [chain::wire in $wire]
+    lappend lines [chain::wire in 1e-15]
+    set wired {in}
+    set loaded {}
 
     # CELL UNDER TEST
+    # Each other pair is held by a standard tree whose gate sources each
+    # side state sets.
     set nodes [dict create VBN vbn VBP vbp VDD vdd VSS vss]
-    set side [dict create]
     foreach pair [dict get $description pairs] {
         lassign $pair true complement
         if {$true eq $pin} {
@@ -63,10 +98,10 @@ proc chain::deck {corner cell pin output wire} {
             dict set nodes $complement in_n
         } else {
             set node [characterise::node $true]
-            dict set side $true 1
             dict set nodes $true t_$node
             dict set nodes $complement t_${node}_n
-            lappend lines "xtie_$node g_high g_low t_$node t_${node}_n vbn 0 standard_tree"
+            lappend lines "vside_$node g_$node 0 $high" "vside_${node}_n g_${node}_n 0 $low"
+            lappend lines "xtie_$node g_$node g_${node}_n t_$node t_${node}_n vbn 0 standard_tree"
         }
     }
     foreach output_pair [dict get $description outputs] {
@@ -74,10 +109,11 @@ proc chain::deck {corner cell pin output wire} {
         set node [characterise::node $true]
         dict set nodes $true o_$node
         dict set nodes $complement o_${node}_n
-        lappend lines [chain::wire o_$node $wire]
+        lappend lines [chain::wire o_$node 1e-15]
         lappend lines {*}[chain::and2 ${node}_2 o_$node o_${node}_n w_$node w_${node}_n]
-        lappend lines [chain::wire w_$node $wire]
+        lappend lines [chain::wire w_$node 1e-15]
         lappend lines {*}[chain::and2 ${node}_3 w_$node w_${node}_n vdd vdd]
+        lappend loaded o_$node w_$node
     }
     set ports {}
     foreach port [dict get $description ports] {
@@ -86,38 +122,62 @@ proc chain::deck {corner cell pin output wire} {
     lappend lines "x1 [join $ports] $cell"
 
     # MEASURES
+    # Each point runs under each side state that sensitises the pin, and its
+    # measures are named by point, state and the output's edge.
     lassign [dict get $description receivers $pin] true complement
     set first "v(x1.[characterise::node $true]) - v(x1.[characterise::node $complement])"
-    lassign [dict get $cells::mcml $and2 receivers B] true complement
+    lassign [dict get $cells::mcml fothar_mcml_and2_1 receivers B] true complement
     set gate x[characterise::node $output]_2
     set second "v($gate.[characterise::node $true]) - v($gate.[characterise::node $complement])"
     lappend lines .control
-    foreach dir {rise fall} from [list $low $high] to [list $high $low] {
-        if {$dir eq "fall"} {
-            lappend lines "alter @vin\[pwl\] = [chain::edge $from $to]" "alter @vin_n\[pwl\] = [chain::edge $to $from]"
+    set index 0
+    foreach point $points {
+        lassign $point wire load
+        foreach node $wired {
+            lappend lines [format "alter c$node = %g" $wire] [format "alter c${node}_n = %g" $wire]
         }
-        lappend lines [format "tran 10p %g 0 10p" $stop]
-        set out_dir [dict get [characterise::event $description $tested $dir $side] \
-            [lindex [characterise::output_pair $description $output] 0]]
-        if {$output ne [lindex [characterise::output_pair $description $output] 0]} {
-            set out_dir [characterise::opposite $out_dir]
+        foreach node $loaded {
+            lappend lines [format "alter c$node = %g" $load] [format "alter c${node}_n = %g" $load]
         }
-        foreach index {1 2} wave [list $first $second] edge [list $dir $out_dir] {
-            lappend lines "let wave$index = $wave"
-            lappend lines [format "meas tran start$index find wave$index at=%g" [expr {$edge_at - 1e-10}]]
-            lappend lines [format "meas tran end$index find wave$index at=%g" [expr {$stop - 1e-11}]]
-            foreach {kind share} {first 0.2 middle 0.5 second 0.8} {
-                lappend lines "let level = start$index + $share * (end$index - start$index)"
-                lappend lines "meas tran $kind$index when wave$index=\$&level $edge=1"
+        set stop [chain::stop $wire $load]
+        set state 0
+        foreach side [characterise::side_states $description $tested] {
+            dict for {side_pin value} $side {
+                set node [characterise::node $side_pin]
+                lappend lines "alter vside_$node = [expr {$value ? $high : $low}]" \
+                    "alter vside_${node}_n = [expr {$value ? $low : $high}]"
             }
+            foreach dir {rise fall} from [list $low $high] to [list $high $low] {
+                lappend lines "alter @vin\[pwl\] = [chain::edge $from $to]" "alter @vin_n\[pwl\] = [chain::edge $to $from]"
+                lappend lines [format "tran %g %g 0 %g" $step $stop $step]
+                set out_dir [dict get [characterise::event $description $tested $dir $side] \
+                    [lindex [characterise::output_pair $description $output] 0]]
+                if {$output ne [lindex [characterise::output_pair $description $output] 0]} {
+                    set out_dir [characterise::opposite $out_dir]
+                }
+                # Measure to one step short of the stop, which ngspice may miss
+                # by a rounding error.
+                foreach wave_index {1 2} wave [list $first $second] edge [list $dir $out_dir] {
+                    lappend lines "let wave$wave_index = $wave"
+                    lappend lines [format "meas tran start$wave_index find wave$wave_index at=%g" [expr {$edge_at - 1e-10}]]
+                    lappend lines [format "meas tran end$wave_index find wave$wave_index at=%g" [expr {$stop - $step}]]
+                    foreach {kind share} {first 0.2 middle 0.5 second 0.8} {
+                        lappend lines "let level = start$wave_index + $share * (end$wave_index - start$wave_index)"
+                        lappend lines "meas tran $kind$wave_index when wave$wave_index=\$&level $edge=1"
+                    }
+                }
+                set prefix p${index}_s${state}_$out_dir
+                lappend lines "let ${prefix}_delay = middle2 - middle1"
+                lappend lines "let ${prefix}_input = second1 - first1"
+                lappend lines "let ${prefix}_output = second2 - first2"
+                foreach name [list ${prefix}_delay ${prefix}_input ${prefix}_output] {
+                    lappend lines "print $name >> measures.txt"
+                }
+                lappend lines "destroy all"
+            }
+            incr state
         }
-        lappend lines "let ${out_dir}_delay = middle2 - middle1"
-        lappend lines "let ${out_dir}_input = second1 - first1"
-        lappend lines "let ${out_dir}_output = second2 - first2"
-        foreach name [list ${out_dir}_delay ${out_dir}_input ${out_dir}_output] {
-            lappend lines "print $name >> measures.txt"
-        }
-        lappend lines "destroy all"
+        incr index
     }
     lappend lines .endc .end
     return [join $lines \n]
@@ -201,26 +261,59 @@ proc chain::compare {table simulated} {
         error [expr {100.0 * $difference / $simulated}] pass [expr {abs($difference) <= $allowed}]]
 }
 
-# Each delay and output slew of a chain's run against the Liberty tables of
-# the cell's arc from pin to output, at the chain's own input slew and wire.
-# The tables are in ns and pF.
-proc chain::check {library values cell pin output wire} {
+# Each delay and output slew of a chain's point against the Liberty tables
+# of the cell's arc from pin to output, at the point's input slew and load.
+# prefixes name the point's measures under each side state; as the
+# characteriser does, the state of greatest delay gives the delay and the
+# input slew, and the greatest output slew of all states is the slew. The
+# tables are in ns and pF.
+proc chain::check {library values prefixes cell pin output wire load} {
     set tables [dict get $library tables]
     set indices [dict get $library indices]
     set results {}
     foreach dir {rise fall} delay_table {cell_rise cell_fall} slew_table {rise_transition fall_transition} {
-        set input [measures::get $values ${dir}_input]
-        foreach {table measure} [list $delay_table ${dir}_delay $slew_table ${dir}_output] {
+        set delay {}
+        set slew {}
+        foreach prefix $prefixes {
+            set state_delay [measures::get $values ${prefix}${dir}_delay]
+            if {$delay eq "" || $state_delay > $delay} {
+                set delay $state_delay
+                set input [measures::get $values ${prefix}${dir}_input]
+            }
+            set state_slew [measures::get $values ${prefix}${dir}_output]
+            if {$slew eq "" || $state_slew > $slew} {
+                set slew $state_slew
+            }
+        }
+        if {$delay eq ""} {
+            error "no side state for $cell $output from $pin"
+        }
+        foreach table [list $delay_table $slew_table] simulated [list $delay $slew] {
             set key [list $cell $output $pin $table]
             if {![dict exists $tables $key]} {
                 error "no $table of $cell $output from $pin in the Liberty"
             }
-            set value [chain::interpolate [dict get $tables $key] [dict get $indices $key] [expr {$input * 1e9}] [expr {$wire * 1e12}]]
-            lappend results [dict merge [dict create cell $cell pin $pin output $output wire $wire name $table] \
-                [chain::compare [expr {$value * 1e-9}] [measures::get $values $measure]]]
+            set value [chain::interpolate [dict get $tables $key] [dict get $indices $key] [expr {$input * 1e9}] [expr {$load * 1e12}]]
+            lappend results [dict merge [dict create cell $cell pin $pin output $output wire $wire load $load name $table] \
+                [chain::compare [expr {$value * 1e-9}] $simulated]]
         }
     }
     return $results
+}
+
+# Measure prefixes of a point under each side state of the pin.
+proc chain::prefixes {cell pin index} {
+    set description [dict get $cells::mcml $cell]
+    foreach pair [dict get $description pairs] {
+        if {[lindex $pair 0] eq $pin} {
+            set states [llength [characterise::side_states $description $pair]]
+        }
+    }
+    set prefixes {}
+    for {set state 0} {$state < $states} {incr state} {
+        lappend prefixes p${index}_s${state}_
+    }
+    return $prefixes
 }
 
 # The result of greatest error, by size.
@@ -270,13 +363,16 @@ proc chain::options {argv corners} {
     return $chosen
 }
 
-# Corner, cell, input pin, output pin and wire of each run chosen.
+# Corner, cell, input pin, output pin and points of each run chosen.
 proc chain::runs {argv corners} {
     variable cases
-    variable wires
+    variable probes
     set chosen [chain::options $argv $corners]
     set runs {}
+    set place 0
     foreach corner $corners {
+        set points [chain::points $place]
+        incr place
         if {[dict get $corner name] ni [dict get $chosen corner]} {
             continue
         }
@@ -285,9 +381,14 @@ proc chain::runs {argv corners} {
             if {$cell ni [dict get $chosen cell]} {
                 continue
             }
-            foreach wire $wires {
-                lappend runs [list $corner $cell $pin $output $wire]
+            set case_points $points
+            foreach probe $probes {
+                lassign $probe probe_corner probe_cell probe_pin more
+                if {[list $probe_corner $probe_cell $probe_pin] eq [list [dict get $corner name] $cell $pin]} {
+                    lappend case_points {*}$more
+                }
             }
+            lappend runs [list $corner $cell $pin $output $case_points]
         }
     }
     return $runs
@@ -301,10 +402,9 @@ proc chain::main {argv} {
     set corners [corners::read [file join $root signoff fothar.limits.toml]]
     set runs {}
     foreach run [chain::runs $argv $corners] {
-        lassign $run corner cell pin output wire
-        set name chain.$cell.[string tolower $pin].[format %g [expr {$wire * 1e15}]]
-        set folder [characterise::folder $corner $name]
-        characterise::write $folder [chain::deck $corner $cell $pin $output $wire]
+        lassign $run corner cell pin output points
+        set folder [characterise::folder $corner chain.$cell.[string tolower $pin]]
+        characterise::write $folder [chain::deck $corner $cell $pin $output $points]
         lappend runs [list {*}$run $folder]
     }
     set folders {}
@@ -316,23 +416,29 @@ proc chain::main {argv} {
     set all {}
     set libraries [dict create]
     foreach run $runs {
-        lassign $run corner cell pin output wire folder
-        set name [dict get $corner name]
-        if {![dict exists $libraries $name]} {
-            dict set libraries $name [liberty::read [file join $root lib [dict get $corner library].lib]]
+        lassign $run corner cell pin output points folder
+        set corner_name [dict get $corner name]
+        if {![dict exists $libraries $corner_name]} {
+            dict set libraries $corner_name [liberty::read [file join $root lib [dict get $corner library].lib]]
         }
+        set library [dict get $libraries $corner_name]
         set values [characterise::measured $folder]
-        foreach result [chain::check [dict get $libraries $name] $values $cell $pin $output $wire] {
-            dict with result {
-                puts [format "%s %s %s to %s at %g fF, %s: Liberty %.1f ps, chain %.1f ps, %+.1f%%%s" \
-                    [dict get $corner name] $cell $pin $output [expr {$wire * 1e15}] $name \
-                    [expr {$expected * 1e12}] [expr {$simulated * 1e12}] \
-                    $error [expr {$pass ? "" : " differs"}]]
+        set index 0
+        foreach point $points {
+            lassign $point wire load
+            foreach result [chain::check $library $values [chain::prefixes $cell $pin $index] $cell $pin $output $wire $load] {
+                dict with result {
+                    puts [format "%s %s %s to %s, %g fF wire, %g fF load, %s: Liberty %.1f ps, chain %.1f ps, %+.1f%%%s" \
+                        $corner_name $cell $pin $output [expr {$wire * 1e15}] [expr {$load * 1e15}] $name \
+                        [expr {$expected * 1e12}] [expr {$simulated * 1e12}] \
+                        $error [expr {$pass ? "" : " differs"}]]
+                }
+                lappend all $result
+                if {![dict get $result pass]} {
+                    incr failed
+                }
             }
-            lappend all $result
-            if {![dict get $result pass]} {
-                incr failed
-            }
+            incr index
         }
     }
     set worst [chain::worst $all]

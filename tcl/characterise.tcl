@@ -671,7 +671,8 @@ proc characterise::input_slews {tables output pin out_dir} {
 }
 
 # Tables of one MCML cell at one corner: per output pin and edge, the
-# slowest side state's delay, slew, energy and input slew at each grid point.
+# slowest side state's delay, energy and input slew and the greatest slew at
+# each grid point.
 # Both pins of a pair share the timing of their common crossing.
 proc characterise::mcml_cell {corner cell description area} {
     variable root
@@ -785,12 +786,21 @@ proc characterise::positive {cell port value} {
     return $value
 }
 
-# Keeps the entry of the slowest side state: delay, slew and energy of the
-# state whose delay is the greatest.
+# Keeps the entry of the slowest side state, the one whose delay is the
+# greatest, with the greatest slew of all states. The XOR2's two states give
+# delays within 0.3% and output slews up to 4% apart, so a slew taken with
+# the delay would follow whichever state a rounding makes the slower.
 proc characterise::slowest {tables key entry} {
-    if {![dict exists $tables $key] || [lindex $entry 0] > [lindex [dict get $tables $key] 0]} {
+    if {![dict exists $tables $key]} {
         dict set tables $key $entry
+        return $tables
     }
+    set kept [dict get $tables $key]
+    set slew [expr {max([lindex $kept 1], [lindex $entry 1])}]
+    if {[lindex $entry 0] > [lindex $kept 0]} {
+        set kept $entry
+    }
+    dict set tables $key [lreplace $kept 1 1 $slew]
     return $tables
 }
 

@@ -45,5 +45,34 @@ test block-summary {output without the bench's last line fails} -body {
     summary "fail: A=1 B=2 CI=0"
 } -returnCodes error -match glob -result {no summary from the testbench*}
 
+# PIN ACCESS
+# Four flip-flops on one bias cell, routed by the block's own flow with its
+# router defaults. The flow fails on any violation left after routing.
+test block-registers {four flip-flops in N and FS rows route clean} -body {
+    set work [file join [temporaryDirectory] block registers4]
+    file delete -force $work
+    file mkdir $work
+    set log [file join $work flow.log]
+    set ::env(FLOW_DESIGN) fothar_registers4
+    set ::env(FLOW_NETLIST) [file join $cases registers4.v]
+    set ::env(FLOW_OUTPUT) $work
+    set ::env(FLOW_UTILIZATION) 20
+    cd $root
+    set code [catch {exec openroad -no_init -exit [file join $root block flow.tcl] > $log 2>@1} message]
+    foreach name {FLOW_DESIGN FLOW_NETLIST FLOW_OUTPUT FLOW_UTILIZATION} {
+        unset ::env($name)
+    }
+    set text [read [set handle [open $log]]][close $handle]
+    if {$code} {
+        error "the flow failed: [string range $text end-2000 end]"
+    }
+    regexp {detailed_route: ([\d.]+) s} $text -> seconds
+    puts "block-registers: detailed_route $seconds s"
+    set def [read [set handle [open [file join $work fothar_registers4.def]]]][close $handle]
+    set placed [regexp -all -inline -line {register\d+ fothar_mcml_dff_1 \+ PLACED \( -?\d+ -?\d+ \) (\S+)} $def]
+    list [regexp -inline {detailed_route: \d+ violations} $text] [expr {[llength $placed] / 2}] \
+        [lsort -unique [lmap {line orientation} $placed {set orientation}]]
+} -result {{{detailed_route: 0 violations}} 4 {FS N}}
+
 file delete -force [file join [temporaryDirectory] block]
 cleanupTests

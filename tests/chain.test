@@ -68,29 +68,74 @@ test worst-earlier {a larger error given first stays the worst} -body {
     dict get [chain::worst [list [dict create error 3.0] [dict create error -1.0]]] error
 } -result 3.0
 
+# POINTS
+proc indices {grid values} {
+    lsort -integer -unique [lmap value $values {lsearch -exact $grid $value}]
+}
+
+foreach place {0 1 2} {
+    test points-rows-$place "the grid points of corner $place reach every row and every column" -body {
+        set grid [lrange [chain::points $place] 0 end-[llength $chain::between]]
+        list [indices $cells::wires [lmap point $grid {lindex $point 0}]] \
+            [indices $cells::loads [lmap point $grid {lindex $point 1}]]
+    } -result {{0 1 2 3 4} {0 1 2 3 4}}
+}
+
+test points-entries {the three corners read fifteen different entries} -body {
+    set entries {}
+    foreach place {0 1 2} {
+        foreach point [lrange [chain::points $place] 0 end-[llength $chain::between]] {
+            lassign $point wire load
+            lappend entries [lsearch -exact $cells::wires $wire],[lsearch -exact $cells::loads $load]
+        }
+    }
+    llength [lsort -unique $entries]
+} -result 15
+
+test points-between {each point off the grid lies strictly between grid points on both axes} -body {
+    lmap point $chain::between {
+        lassign $point wire load
+        format "%.3f %.3f" [lindex [chain::bracket $cells::wires $wire] 1] [lindex [chain::bracket $cells::loads $load] 1]
+    }
+} -result {{0.316 0.500} {0.500 0.400}}
+
+test stop-rule {a point's run ends by the characteriser's rule} -body {
+    format %.4g [chain::stop 20e-15 5e-15]
+} -result 4.917e-09
+
 # RUNS
 set corners [list [dict create name tt] [dict create name ss] [dict create name ff]]
 
 proc chosen {argv corners} {
     set names {}
     foreach run [chain::runs $argv $corners] {
-        lassign $run corner cell pin output wire
-        lappend names "[dict get $corner name] $cell $pin [format %g [expr {$wire * 1e15}]]"
+        lassign $run corner cell pin output points
+        lappend names "[dict get $corner name] $cell $pin [llength $points]"
     }
     return $names
 }
 
 test runs-all {without options every case runs at every corner} -body {
     llength [chain::runs {} $corners]
-} -result [expr {3 * [llength $chain::cases] * [llength $chain::wires]}]
+} -result [expr {3 * [llength $chain::cases]}]
 
 test runs-narrowed {one corner and one cell give that cell's cases there} -body {
     chosen {--corner ss --cell fothar_mcml_and2_1} $corners
-} -result {{ss fothar_mcml_and2_1 A 1} {ss fothar_mcml_and2_1 A 20} {ss fothar_mcml_and2_1 B 1} {ss fothar_mcml_and2_1 B 20}}
+} -result {{ss fothar_mcml_and2_1 A 7} {ss fothar_mcml_and2_1 B 7}}
+
+test runs-place {a corner narrowed alone keeps its own points} -body {
+    lindex [chain::runs {--corner ff --cell fothar_mcml_and2_1} $corners] 0 4 0
+} -result {1e-15 10e-15}
+
+test runs-probes {the XOR2's B at ff carries the review's two points past the corner's own} -body {
+    lmap run [chain::runs {--corner ff --cell fothar_mcml_xor2_1} $corners] {
+        list [lindex $run 2] [llength [lindex $run 4]] [lindex $run 4 end]
+    }
+} -result {{A 7 {30e-15 7e-15}} {B 9 {28.6e-15 28.6e-15}}}
 
 test runs-two-corners {a corner given twice over runs at both, in the specification's order} -body {
     lmap name [chosen {--corner ff --corner tt --cell fothar_mcml_fanout2_1} $corners] {lindex $name 0}
-} -result {tt tt ff ff}
+} -result {tt ff}
 
 test runs-unknown-corner {a corner that the specification does not name fails} -body {
     chain::runs {--corner typical} $corners
@@ -108,6 +153,34 @@ test runs-unknown-option {an option that is not known fails} -body {
     chain::runs {--corners tt} $corners
 } -returnCodes error -match glob -result {usage: *}
 
+# DECK
+set deck [chain::deck [dict create name tt process tt res typ temp 25 vdd 1.2] \
+    fothar_mcml_and2_1 B Y {{1e-15 5e-15} {160e-15 40e-15}}]
+
+test deck-wires {each point sets the input wire apart from the load} -body {
+    regexp -all -line {^alter c\S+ = .*$} $deck
+} -result 12
+
+test deck-alters {the second point's input wire is 160 fF and its loads 40 fF} -body {
+    set lines [regexp -all -inline -line {^alter c\S+ = .*$} $deck]
+    lrange $lines 6 end
+} -result {{alter cin = 1.6e-13} {alter cin_n = 1.6e-13} {alter co_y = 4e-14} {alter co_y_n = 4e-14} {alter cw_y = 4e-14} {alter cw_y_n = 4e-14}}
+
+test deck-stops {each point runs to its own stop, rise and fall} -body {
+    regexp -all -inline -line {^tran .*$} $deck
+} -result {{tran 2e-11 3.77667e-09 0 2e-11} {tran 2e-11 3.77667e-09 0 2e-11} {tran 2e-11 1.54167e-08 0 2e-11} {tran 2e-11 1.54167e-08 0 2e-11}}
+
+test deck-names {each point's measures carry its own prefix} -body {
+    lsort -unique [regexp -all -inline {p\d_s\d_(?:rise|fall)_delay} $deck]
+} -result {p0_s0_fall_delay p0_s0_rise_delay p1_s0_fall_delay p1_s0_rise_delay}
+
+test deck-states {the XOR2's B runs with A at 0 and at 1, each point and edge} -body {
+    set xor2 [chain::deck [dict create name tt process tt res typ temp 25 vdd 1.2] \
+        fothar_mcml_xor2_1 B Y {{1e-15 5e-15}}]
+    list [regexp -all -inline -line {^alter vside_a = .*$} $xor2] [regexp -all -line {^tran } $xor2] \
+        [lsort [regexp -all -inline {p0_s\d_(?:rise|fall)_delay} [join [regexp -all -inline -line {^let p.*$} $xor2]]]]
+} -result {{{alter vside_a = 0.7} {alter vside_a = 1.2}} 4 {p0_s0_fall_delay p0_s0_rise_delay p0_s1_fall_delay p0_s1_rise_delay}}
+
 # CHECK
 set library [dict create \
     tables [dict create \
@@ -120,26 +193,72 @@ set library [dict create \
         {fothar_mcml_and2_1 Y B rise_transition} {{0.1 0.3} {0.001 0.021}} \
         {fothar_mcml_and2_1 Y B cell_fall} {{0.1 0.3} {0.001 0.021}} \
         {fothar_mcml_and2_1 Y B fall_transition} {{0.1 0.3} {0.001 0.021}}]]
-set values [dict create rise_delay 0.35e-9 rise_input 0.2e-9 rise_output 0.2e-9 \
-    fall_delay 0.35e-9 fall_input 0.2e-9 fall_output 0.2e-9]
+set values [dict create p0_s0_rise_delay 0.35e-9 p0_s0_rise_input 0.2e-9 p0_s0_rise_output 0.2e-9 \
+    p0_s0_fall_delay 0.35e-9 p0_s0_fall_input 0.2e-9 p0_s0_fall_output 0.2e-9]
 
-test check-units {slews in ns and wires in pF against a chain in seconds and farads} -body {
-    set results [chain::check $library $values fothar_mcml_and2_1 B Y 11e-15]
+test check-units {slews in ns and loads in pF against a chain in seconds and farads} -body {
+    set results [chain::check $library $values p0_s0_ fothar_mcml_and2_1 B Y 1e-15 11e-15]
     list [llength $results] [dict get [lindex $results 0] pass] [format %.3g [dict get [lindex $results 0] expected]]
 } -result {4 1 3.5e-10}
 
+test check-load {the load, not the input wire, picks the column} -body {
+    set results [chain::check $library $values p0_s0_ fothar_mcml_and2_1 B Y 21e-15 1e-15]
+    format %.3g [dict get [lindex $results 0] expected]
+} -result 3e-10
+
+test check-raised {an entry at the point raised by 10% fails} -body {
+    set raised [dict get $library tables]
+    set slower [dict create p0_s0_rise_delay 0.5e-9 p0_s0_rise_input 0.3e-9 p0_s0_rise_output 0.2e-9 \
+        p0_s0_fall_delay 0.5e-9 p0_s0_fall_input 0.3e-9 p0_s0_fall_output 0.2e-9]
+    set before [lmap result [chain::check $library $slower p0_s0_ fothar_mcml_and2_1 B Y 1e-15 21e-15] {dict get $result pass}]
+    dict set raised {fothar_mcml_and2_1 Y B cell_fall} {{0.2 0.3} {0.4 0.55}}
+    set after [lmap result [chain::check [dict replace $library tables $raised] $slower p0_s0_ fothar_mcml_and2_1 B Y 1e-15 21e-15] {dict get $result pass}]
+    list $before $after
+} -result {{1 1 1 1} {1 1 0 1}}
+
+# Two side states: the second slower by delay and at a later input slew,
+# the first with the greater output slew.
+set states [dict merge $values [dict create p0_s1_rise_delay 0.45e-9 p0_s1_rise_input 0.3e-9 p0_s1_rise_output 0.18e-9 \
+    p0_s1_fall_delay 0.45e-9 p0_s1_fall_input 0.3e-9 p0_s1_fall_output 0.18e-9]]
+
+proc simulated {results} {
+    lmap result $results {format %.3g [dict get $result simulated]}
+}
+
+test check-states {the slower state gives the delay and the input slew, the greatest slew of both the slew} -body {
+    set results [chain::check $library $states {p0_s0_ p0_s1_} fothar_mcml_and2_1 B Y 1e-15 11e-15]
+    list [simulated $results] [format %.3g [dict get [lindex $results 0] expected]]
+} -result {{4.5e-10 2e-10 4.5e-10 2e-10} 4.5e-10}
+
+test check-states-reversed {the same states given in the other order give the same figures} -body {
+    set results [chain::check $library $states {p0_s1_ p0_s0_} fothar_mcml_and2_1 B Y 1e-15 11e-15]
+    list [simulated $results] [format %.3g [dict get [lindex $results 0] expected]]
+} -result {{4.5e-10 2e-10 4.5e-10 2e-10} 4.5e-10}
+
+test check-no-state {a point without side states fails} -body {
+    chain::check $library $values {} fothar_mcml_and2_1 B Y 1e-15 11e-15
+} -returnCodes error -result {no side state for fothar_mcml_and2_1 Y from B}
+
 test check-garbled-slew {an output slew whose thresholds were crossed out of order fails} -body {
-    set results [chain::check $library [dict replace $values rise_output -1.3e-12] fothar_mcml_and2_1 B Y 11e-15]
+    set results [chain::check $library [dict replace $values p0_s0_rise_output -1.3e-12] p0_s0_ fothar_mcml_and2_1 B Y 1e-15 11e-15]
     dict get [lindex $results 1] pass
 } -result 0
 
 test check-missing-table {an arc missing from the Liberty fails} -body {
-    chain::check $library $values fothar_mcml_and2_1 A Y 11e-15
+    chain::check $library $values p0_s0_ fothar_mcml_and2_1 A Y 1e-15 11e-15
 } -returnCodes error -result {no cell_rise of fothar_mcml_and2_1 Y from A in the Liberty}
 
 test check-missing-measure {a chain without its fall delay fails} -body {
-    chain::check $library [dict remove $values fall_delay] fothar_mcml_and2_1 B Y 11e-15
-} -returnCodes error -result {measure fall_delay is missing}
+    chain::check $library [dict remove $values p0_s0_fall_delay] p0_s0_ fothar_mcml_and2_1 B Y 1e-15 11e-15
+} -returnCodes error -result {measure p0_s0_fall_delay is missing}
+
+test check-other-point {a point's measures are not read for another's} -body {
+    chain::check $library $values p1_s0_ fothar_mcml_and2_1 B Y 1e-15 11e-15
+} -returnCodes error -result {measure p1_s0_rise_delay is missing}
+
+test prefixes-states {the XOR2's pins run under two side states, the AND2's under one} -body {
+    list [chain::prefixes fothar_mcml_and2_1 B 3] [chain::prefixes fothar_mcml_xor2_1 A 3] [chain::prefixes fothar_mcml_fanout2_1 A 0]
+} -result {p3_s0_ {p3_s0_ p3_s1_} p0_s0_}
 
 test read-garbled {a table without its indices fails to read} -body {
     set path [file join [temporaryDirectory] garbled.lib]

@@ -217,6 +217,16 @@ test slowest-earlier {a faster state given second is dropped} -body {
     characterise::slowest $tables key {1e-10 5e-11 -1e-15}
 } -result {key {2e-10 6e-11 -2e-15}}
 
+test slowest-slew-later {a faster state's greater slew, given second, is kept with the slower state's delay} -body {
+    set tables [characterise::slowest {} key {2e-10 5e-11 -2e-15}]
+    characterise::slowest $tables key {1e-10 7e-11 -1e-15}
+} -result {key {2e-10 7e-11 -2e-15}}
+
+test slowest-slew-earlier {a faster state's greater slew, given first, is kept with the slower state's delay} -body {
+    set tables [characterise::slowest {} key {1e-10 7e-11 -1e-15}]
+    characterise::slowest $tables key {2e-10 5e-11 -2e-15}
+} -result {key {2e-10 7e-11 -2e-15}}
+
 test sense-and2 {the complement pins take the opposite sense} -body {
     list [characterise::sense $and2 {A A_N} A Y] [characterise::sense $and2 {A A_N} A_N Y] \
         [characterise::sense $and2 {B B_N} B Y_N] [characterise::sense $and2 {B B_N} B_N Y_N]

@@ -861,13 +861,13 @@ Every layout is drawn by a Magic Tcl script (mag/CELL.tcl) that places boxes thr
 | fothar_mcml_xor2_1 | 26.88 | 101.6 | 30.1 |
 | fothar_mcml_fanout2_1 | 20.64 | 78.0 | 19.4 |
 | fothar_mcml_bias_1 | 66.24 | 250.4 | 46.0 |
-| fothar_mcml_dff_1 | 59.04 | 223.2 | 81.6 |
+| fothar_mcml_dff_1 | 59.04 | 223.2 | 81.7 |
 | fothar_tie_1 | 1.92 | 7.3 | 1.49 |
 | fothar_fill_1 | 0.48 | 1.8 | 0.06 |
 | sg13g2_and2_1 plus sg13g2_nand2_1 | | 16.3 | |
 | sg13g2_tiehi plus sg13g2_tielo | | 14.5 | |
 
-Areas and wiring are signoff's lvs and pex figures, from the clean-clone CI at 93fc110 and, for the flip-flop, from its own drawn checks at 9d97689. The voltage-mode AND2 was 13.44 um wide with 13.5 fF of wiring (50.8 um2); its two receivers double the cell. It misses its 30 um2 goal further: the tail (4 x 2 / 1) and the 2 um tree devices take the full row height, so the PMOS loads stand in columns of their own. Loads above the NMOS tree, as in the kit's cells, leave the tree 1.25 um of height, and pairs that narrow miss the off-branch limit (study_speed_narrow), so that floorplan waits for a tail refolded into 1.33 um fingers with a matching unit in the bias cell.
+Areas and wiring are signoff's lvs and pex figures, from the clean-clone CI at 93fc110 and, for the flip-flop with its Metal5 landings, from `signoff run signoff/fothar.toml --only drc,lvs,pex,lef,abutment,original,routed` on the change that drew them. The voltage-mode AND2 was 13.44 um wide with 13.5 fF of wiring (50.8 um2); its two receivers double the cell. It misses its 30 um2 goal further: the tail (4 x 2 / 1) and the 2 um tree devices take the full row height, so the PMOS loads stand in columns of their own. Loads above the NMOS tree, as in the kit's cells, leave the tree 1.25 um of height, and pairs that narrow miss the off-branch limit (study_speed_narrow), so that floorplan waits for a tail refolded into 1.33 um fingers with a matching unit in the bias cell.
 
 The AND2 runs, left to right, receiver of A, tree, receiver of B and tail. Each receiver is mirrored about its own centre line: the pair device is four 0.75 um fingers with the drains in the middle, the diode load two 1 um fingers, and the triode load and clamp are turned so that their current runs up the cell. QA and QA_N carry 4.90 and 4.80 fF of wiring and QB and QB_N 4.94 and 5.00 fF, each with about 2 fF between the two nodes of its pair. The pins are on Metal1 in the order A, A_N, Y_N, Y, B_N, B, each input pin on the inner source column of its own pair device.
 
@@ -879,7 +879,7 @@ The fan-out cell runs tails, output pairs and receiver, with the receiver's load
 
 The flip-flop runs, left to right, receiver of D, master, slave, output pair with its tail, and receiver of CLK, 123 sites in all. Each latch is mirrored about the middle of its pair row, which holds the tracking and hold devices as single 1.5 um fingers (sources, X, centre source, X_N, sources), with a turned triode load and a two-finger diode load in a well on either side. Its clock devices sit at the two ends of its tail strip, and each clock gate is taken by poly past the end of the strip to a contact where its Metal1 can come down. The two receivers are the AND2's, the one of CLK mirrored at the right edge, so the pins run D, D_N, Q_N, Q, CLK_N, CLK. Q and Q_N carry landing pads as the AND2's outputs do, between the Metal3 of QC and QC_N.
 
-Every Metal2 track over a latch is taken by its own wiring and by the pairs that pass from one stage to the next, so QC, QC_N, VBP and VBN run on Metal3 (0.62, 1.46, 2.80 and 3.22 um) and drop to Metal2 where they land. With VBP on Metal2 beside M's exit, M carried 10.4 fF and M_N 8.3 fF, and with VBP on Metal3 next to QC_N, QC_N carried 15.6 fF against 9.0 fF for QC (design review, D43 and D44). The extracted nodes now carry:
+Every Metal2 track over a latch is taken by its own wiring and by the pairs that pass from one stage to the next, so QC, QC_N, VBP and VBN run on Metal3 (0.62, 1.46, 2.80 and 3.22 um) and drop to Metal2 where they land. VBN and VBP are pins on Metal5 landings over their tracks (Pin landings). With VBP on Metal2 beside M's exit, M carried 10.4 fF and M_N 8.3 fF, and with VBP on Metal3 next to QC_N, QC_N carried 15.6 fF against 9.0 fF for QC (design review, D43 and D44). The extracted nodes now carry:
 
 | pair | true node (fF) | complement (fF) | between them (fF) |
 |---|---|---|---|
@@ -896,6 +896,31 @@ The bias cell is as wide as its parts: the 49 um rppd resistor is four series ro
 
 The bias cell keeps the template's well outline. Every PMOS sits in the upper band with its diffusion ending 3.30 um up: the swing reference mirror (XP1 and XP3 on one strip, XP4 beside them) on an IREF poly bar, the tail reference mirror (XP5 and XP2, two strips of the same form 0.21 um apart) on an ITAIL bar of its own, and the replica loads and the VBP capacitor as strips on one VBP bar. The N-well reaches down to 1.39 um at the lowest, under the capacitor, so no part of it is more than 3 um tall and the kit derives no nBuLay in the cell. No nBuLay:block is drawn, and every layer stays within the kit's own overhang past the cell's box (N-well 0.24 um at the sides and 0.39 um above, pSD 0.18 um below and 0.05 um at the sides, where the kit's reaches 0.07 um). The ITAIL mirror added 5.28 um of width.
 
+### Pin landings
+
+A router reaches a pin through access points that it places on the pin's shapes, and OpenROAD checks each point of a pin against the points of the pins beside it in the cell, with the cell's OBS. So a pin is a landing, a pad or a short column that offers a few points, and a strap that carries a net along the cell is OBS. This is the rule for every cell; Magic's `lef write -toplayer` makes the top layer of each pin's net its pin and the rest OBS, so a landing is drawn on a layer above the strap.
+
+The flip-flop's VBN and VBP run on Metal3 tracks 26.6 and 42.5 um long. They are now pins on Metal5 pads of 0.29 x 0.52 um, on a Via3 and Via4 stack at x = 34.56 um (VBN) and 29.76 um (VBP), on Metal4 tracks of the block; the Metal3 tracks and the Metal4 pads under the Metal5 go to OBS. The test deck tests/cases/block/registers4.v, four flip-flops on one bias cell, goes through block/flow.tcl with its router defaults at 20% utilisation, and its flip-flops land in N and FS rows (test block-registers). Times are OpenROAD's CPU time on one thread, from the flow's log at `-verbose 1`:
+
+| VBN and VBP pins | pin access | detailed_route in all | violations |
+|---|---|---|---|
+| the Metal3 tracks (lef/fothar.lef at 2c18a0d) | 18 min 7 s | 18 min 14 s | 0 |
+| Metal4 pads of 0.29 x 0.52 um over the tracks | 83 s | 87 s | 0 |
+| Metal5 pads of 0.29 x 0.52 um (this change) | 22 s | 26 s | 0 |
+
+The Metal4 pads were not enough. On the four flip-flops without the bias cell and with the Metal4 pads, pin access took 1 s with only Q and Q_N connected, 11 s with D, CLK and Q, 10 s with VBN, VBP and Q, and 69 s with all of them; with Metal5 pads it took 12 s.
+
+The other cells break the rule with their bias pins, and the adder's pin access takes 73 s at this change, out of a route of 96 s (CPU, `make block`'s netlist through the same flow):
+
+| cell | pin | shape on its top layer |
+|---|---|---|
+| fothar_mcml_and2_1, fothar_mcml_xor2_1 | VBP | two Metal2 straps over 12.1 um, 13 rectangles |
+| | VBN | one Metal1 strap of 4.44 um |
+| fothar_mcml_fanout2_1 | VBN | one Metal1 strap of 9.96 um |
+| fothar_mcml_bias_1 | VBN, VBP | Metal1 over 6.96 um, Metal2 over 6.44 um |
+
+Each is a row of signoff/pending until its cell is redrawn. The input pins of the receivers, Metal1 combs 2.95 um wide, are the same in every MCML cell and stay: with them alone the flip-flop's pin access took 11 s.
+
 ## Characterisation
 
 tcl/characterise.tcl writes build/lib/CORNER.lib from ngspice runs on the netlists that `signoff extract` writes, and tcl/verilog.tcl writes build/verilog/fothar.v from the typical Liberty, each `specify` delay being the table's middle entry. `make` runs both; `make release-views` copies them to lib/ and verilog/. The characteriser reads the corners from the specification's `[[corner]]` tables and names each file and library after the corner's `lib` entry. Each deck runs in its own folder under build/characterise, one thread per ngspice run, as many at once as `nproc` gives.
@@ -911,12 +936,13 @@ The MCML cells are characterised as a block uses them, with current-mode pins:
 - Leakage is VDD times the current out of the cell's VSS pin in each legal state, that is its own tails. The bias cell's leakage is its whole supply power, the reference mirror included.
 - Signal input capacitance is the small-signal value at the operating point, from an AC run at 1 MHz with each pin held by a current source (50 uA on the pin that carries its pair's current, none on the other), the mean over every state. VBN, VBP, IREF and ITAIL are fed through an AC source from a copy of the fixture's voltage.
 - Every operating point starts at gmin stepping (`noopiter`), because direct Newton iteration never converges on a deck with the bias cell. From the state before, it once settled the bias cell at a second solution (design review, D52), so the characteriser fails when the fixture's VBN or VBP at any operating point of the pins deck lies more than 1 mV from the first.
+- Where a pin has two side states that sensitise it (the XOR2's), each table keeps the delay, energy and input slew of the slower state and the greater output slew of the two. The two states' delays lie within 0.3% and their slews up to 4% apart, so a slew taken with the delay followed whichever state came out slower (design review, D55).
 - Each edge runs from the operating point. An edge that follows another 6 ns later is up to 6% faster, because the wire that has just gone idle is still rising through its clamp, so the tables hold the slower case.
 - Each run steps at most 20 ps. The supply charge of an edge is read from a 1 pF capacitor that integrates the VDD source's current in the deck, because the trapezoid of a `meas integ` over 20 ps steps misses up to 2.8% of an edge's energy where the integrator misses 0.33% (the characteriser's deck of the AND2's B fall at tt on a 1 fF wire, from the clean-clone run at b50ffa3, run again at 5 and 20 ps). Delays and slews of that deck moved by at most 0.26% from 5 to 20 ps. A 1 Tohm resistor holds that node at the operating point; without it every DC method fails and ngspice finds the operating point by a transient, which doubled its cost.
 
 The tie cell has no inputs and so no arcs. Its Liberty entry gives each output its constant as the function ("1" on HI, "0" on LO), the area from the LEF and the leakage, VDD times the supply current of an operating point on the extracted cell with both outputs open. The characteriser fails if either output lies more than 10% of VDD from its rail, as signoff's logic judges it. Its Verilog model assigns the constants and has no `specify` block: signoff's liberty check compares `specify` delays only for cells with inputs, so the model without one passes (`signoff run signoff/fothar.toml --only drawn,logic,liberty`).
 
-tcl/chain.tcl compares the committed Liberty with a second simulation: three extracted AND2 in a chain through A or through B, each stage from one gate's receiver to the next one's, with 1 and 20 fF wires at each corner. It interpolates each delay and output slew table at the chain's own input slew and wire, and fails where one differs by more than signoff's 5% or 2 ps. It stands in for signoff's arcs, which cannot time these pins (What signoff can judge). Its tests (tests/chain.test) check the interpolation by hand, each bound just inside and just past, the worst error in both orders and missing or garbled tables. `--corner` and `--cell` narrow it to some corners and cells, as the swap_and2_inputs fault uses it; its tests cover each option, a corner or cell that is not known and an option without its name.
+tcl/chain.tcl compares the committed Liberty with a second simulation: the extracted cell, its input pair driven by a standard tree through a wire and each output pair feeding two extracted AND2 in a chain through B, each stage timed from the cell's receiver to the next one's. The input wire and the load are set apart. At each corner every grid wire runs once, each with the grid load shifted by the corner's place in the specification (tt: 1 and 1, 20 and 5, 40 and 10, 80 and 20, 160 and 40 fF; ss one load further, ff two), so that each corner's tables are read at every row and every column and the three corners read 15 of the 25 entries of a table. Two points lie between grid points on both axes, a 7 fF wire with a 30 fF load and a 30 fF wire with a 7 fF load, and the XOR2's B at ff also runs the two points at which a review of the tables found slews past 5% (26.6 and 28.6 fF, wire and load alike). Each run ends by the characteriser's rule and steps at 20 ps as it does, so that the levels that set the thresholds are read at the same time after the edge. A pin with two side states (the XOR2's) runs under both, and, as in the tables, the slower state gives the delay and the input slew and the greater of the two output slews is the slew. The chain interpolates each delay and output slew table at its own input slew and load, and fails where one differs by more than signoff's 5% or 2 ps. It stands in for signoff's arcs, which cannot time these pins (What signoff can judge). Its tests (tests/chain.test) check the interpolation by hand, each bound just inside and just past, an entry raised by 10% at a point, the worst error and the slower state in both orders, the points of each corner and the decks' wires, stops and side states, and missing or garbled tables and measures. `--corner` and `--cell` narrow it to some corners and cells, as the swap_and2_inputs fault uses it; its tests cover each option, a corner or cell that is not known and an option without its name.
 
 The bias pins' capacitance and the bias cell's leakage are figures that signoff does not simulate again, and on the current-mode cells so are the delays, slews, energy and signal pin capacitance (What signoff can judge). The test hand-pins finds 2 and 3 fF on 2 and 3 fF pin capacitors in both states and 4 fF on a 4 fF bias pin capacitor by the AC methods, and 60 uW on a 50 uA tail, and the bias bench (`signoff sim signoff/fothar.toml bias --samples 0`, at each corner's own temperature) gives the same bias cell leakage as the Liberty files:
 
