@@ -47,6 +47,7 @@ test layouts-drawn {each committed layout is what its script draws} -body {
             lappend differ $cell
         }
     }
+    file delete -force $work
     set differ
 } -result {}
 

@@ -867,7 +867,7 @@ Every layout is drawn by a Magic Tcl script (mag/CELL.tcl) that places boxes thr
 | sg13g2_and2_1 plus sg13g2_nand2_1 | | 16.3 | |
 | sg13g2_tiehi plus sg13g2_tielo | | 14.5 | |
 
-Areas and wiring are signoff's lvs and pex figures, from the clean-clone CI at 93fc110 and, for the flip-flop with its Metal5 landings, from `signoff run signoff/fothar.toml --only drc,lvs,pex,lef,abutment,original,routed` on the change that drew them. The voltage-mode AND2 was 13.44 um wide with 13.5 fF of wiring (50.8 um2); its two receivers double the cell. It misses its 30 um2 goal further: the tail (4 x 2 / 1) and the 2 um tree devices take the full row height, so the PMOS loads stand in columns of their own. Loads above the NMOS tree, as in the kit's cells, leave the tree 1.25 um of height, and pairs that narrow miss the off-branch limit (study_speed_narrow), so that floorplan waits for a tail refolded into 1.33 um fingers with a matching unit in the bias cell.
+Areas and wiring are signoff's lvs and pex figures, from the clean-clone CI at 93fc110 and, for the flip-flop with its Metal5 landings, from `signoff run signoff/fothar.toml --only drc,lvs,pex,lef,abutment,original,routed` at 694849e. The voltage-mode AND2 was 13.44 um wide with 13.5 fF of wiring (50.8 um2); its two receivers double the cell. It misses its 30 um2 goal further: the tail (4 x 2 / 1) and the 2 um tree devices take the full row height, so the PMOS loads stand in columns of their own. Loads above the NMOS tree, as in the kit's cells, leave the tree 1.25 um of height, and pairs that narrow miss the off-branch limit (study_speed_narrow), so that floorplan waits for a tail refolded into 1.33 um fingers with a matching unit in the bias cell.
 
 The AND2 runs, left to right, receiver of A, tree, receiver of B and tail. Each receiver is mirrored about its own centre line: the pair device is four 0.75 um fingers with the drains in the middle, the diode load two 1 um fingers, and the triode load and clamp are turned so that their current runs up the cell. QA and QA_N carry 4.90 and 4.80 fF of wiring and QB and QB_N 4.94 and 5.00 fF, each with about 2 fF between the two nodes of its pair. The pins are on Metal1 in the order A, A_N, Y_N, Y, B_N, B, each input pin on the inner source column of its own pair device.
 
