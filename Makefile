@@ -11,7 +11,7 @@ LIBERTY = $(patsubst lib/%,build/lib/%,$(shell sed -n 's/^lib = \["\(.*\)"\]$$/\
 ifneq ($(words $(LIBERTY)),$(shell grep -c '^lib *=' signoff/fothar.limits.toml))
 $(error signoff/fothar.limits.toml has a corner's lib in a form this Makefile does not read: lib = ["lib/NAME.lib"])
 endif
-CHARACTERISER = $(addprefix tcl/,characterise.tcl cells.tcl corners.tcl files.tcl measures.tcl pool.tcl liberty.tcl)
+CHARACTERISER = $(addprefix tcl/,characterise.tcl cells.tcl corners.tcl files.tcl measures.tcl pool.tcl liberty.tcl flop.tcl)
 
 .PHONY: all views layouts release-views check test chain block pairs clean
 .DELETE_ON_ERROR:
@@ -53,12 +53,12 @@ build/verilog/fothar.v: build/lib/fothar_typ_1p20V_25C.lib tcl/verilog.tcl tcl/f
 
 # BLOCK
 KIT = $(PDK_ROOT)/ihp-sg13g2
-BLOCK = build/block/fothar_adder4
+BLOCK = build/block/fothar_accumulator4
 
 block: $(BLOCK).gds
 
-$(BLOCK).v: block/adder.tcl
-	tclsh block/adder.tcl $@
+$(BLOCK).v: block/accumulator.tcl block/adder.tcl
+	tclsh block/accumulator.tcl $@
 
 $(BLOCK).odb: $(BLOCK).v block/flow.tcl build/lef/fothar.lef
 	openroad -no_init -exit block/flow.tcl > build/block/flow.log 2>&1 || { tail -20 build/block/flow.log; exit 1; }

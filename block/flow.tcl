@@ -7,7 +7,7 @@ proc setting {name default} {
     }
     return $default
 }
-set design [setting FLOW_DESIGN fothar_adder4]
+set design [setting FLOW_DESIGN fothar_accumulator4]
 set output [setting FLOW_OUTPUT build/block]
 set netlist [setting FLOW_NETLIST $output/$design.v]
 set utilization [setting FLOW_UTILIZATION 50]

@@ -607,3 +607,58 @@ D55 to D58 answer the review of main at b50ffa3, which measured the flip-flop's 
      - None yet: each cell is redrawn with landings for its bias pins, and its Liberty characterised again.
      - signoff/pending plan:pin_landings_and2, plan:pin_landings_xor2, plan:pin_landings_fanout2, plan:pin_landings_bias.
 
+
+The flip-flop's Liberty and the accumulator
+-------------------------------------------
+
+D59 to D66 were found while characterising fothar_mcml_dff_1 and building the accumulator (issue 5). The runs are in the design notes (MCML flip-flop, Liberty).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 8 26 16
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - D59
+     - At a plain operating point the closed latch of the flip-flop sits at its balance point (S less S_N at 0.25 mV with the clock low at tt), and `.nodeset` does not move it, because the operating point starts at gmin stepping. A run from that point stores whatever the first edge's numerical noise gives.
+     - high
+     - Each characterisation run holds the closed latch at the complement of the level under test by `.ic`, which ngspice keeps during the operating point and releases at the start of the transient; the open latch follows the data or the other latch. With the preset the runs are 4 to 6 ns long where a preset by two clock edges made them 10 to 26 ns.
+     - Tests flop-deck of tests/chain.test; every clock-to-Q run checks the direction of its output edge (characterise::edge).
+   * - D60
+     - A clock pulse whose gate turns back at 97% of its swing never takes the clock receiver across zero (its peak is -19 mV), yet the slave flips, slowly: S crosses zero 1.2 ns and Q 1.5 ns after the pulse begins (the deck of the high pulse at tt, run once with a flat top of -10.9 ps). A pulse search judged on the stored level alone found no least pulse above zero width at the timing point.
+     - medium
+     - Pulse searches judge a capture as setup and hold do, by Q crossing half its swing within 10% more than its clock-to-Q with an ample pulse, counted from the gate edge that opens the slave. The least high pulse is then 152 ps and the least low pulse 102 ps at the clock receiver, at tt.
+     - Test flop-pulse-shape of tests/characterise.test; the search fails when its crossing is not found (flop-answer-unmeasured).
+   * - D61
+     - Up to 40 fF the clock receiver sets the clock slew, since its load nodes drive four clock-pair gates: 1 and 20 fF give 408.4 and 407.3 ps at tt, so the slews do not grow and cannot index a table.
+     - low
+     - The clock-to-Q tables have four rows, for the 1, 40, 80 and 160 fF wires.
+     - Tests flop-clock-slews-level and flop-clock-slews-falling of tests/characterise.test.
+   * - D62
+     - The Verilog model clocked on `posedge CLK` and checked CLK against CLK_N: when a fan-out cell's model updates CLK before CLK_N in the same time step, the pair reads 1 and 1 at the edge and the register stores x.
+     - medium
+     - The model clocks on the rise of CLK & ~CLK_N, the Liberty's clocked_on, so that an edge counts once both pins have moved.
+     - Test block-accumulator of tests/block.test, whose clock reaches the registers through fan-out cells.
+   * - D63
+     - The specification's setup and hold tables have one axis of three data slews at the middle clock slew, as issue 5 asks for cost, where the second review of the plan asks for a clock-slew axis with at least the fastest and the slowest slews (S-rules, clock_slew_axis).
+     - low
+     - None yet: each constraint deck runs at the 40 fF clock wire. A second clock wire doubles the four constraint decks, about 4 CPU-min for the three corners.
+     - signoff/pending review:clock_slew_axis.
+   * - D64
+     - The flip-flop's VBN pad (D56) reached 3.48 um up the cell, 0.30 um from the rail. Where a TopMetal1 strap of the block's power grid crosses a rail, pdngen stacks vias down to Metal1 with a Metal5 landing 0.31 um either side of the rail and Metal4 0.145 um either side. In the accumulator register0 sat under a strap: its VBN pad touched that Metal5 and shorted VBN0 to VDD, and its Metal4 lay 0.155 um from the stack's. The router reported no violation, and block-registers, which counts only the router's violations, passed; signoff's routed check found it by LVS (570 nets against 571) and DRC (M4.b, M5.a).
+     - high
+     - VBN's Via3 stays on its Metal3 track and a Metal4 strap takes it down to a Via4 under a pad centred 2.95 um up, so every Metal4 and Metal5 shape of the cell keeps 0.21 um from the stacks in N and FS rows. tcl/rails.tcl measures that distance for every cell of the built LEF, on Metal2 to Metal5.
+     - tests/rails.test: cases just inside and just past on both rails, the least gap in both orders, a missing and a garbled LEF, and the built library; the LEF of 694849e gives the dff's Metal5 at -0.010 um and its Metal4 at 0.155 um.
+   * - D65
+     - The chain check's constraint cases place D so that the receivers' crossings lie the table's constraint apart at data wires between the grid's. With the data axis at 1, 40 and 160 fF the cell failed at the table's hold on a 20 fF wire at tt (-75.1 ps for D's fall, -77.0 ps for its rise): the hold rises faster than the straight line between 1 and 40 fF.
+     - medium
+     - The data axis has four wires, 1, 20, 40 and 160 fF, and the chain check runs at 10 and 80 fF.
+     - The chain check in every CI run; tests constraint-* of tests/chain.test.
+   * - D66
+     - Between the grid's data wires the flip-flop fails at its hold table's value in 8 of the chain check's 12 hold cases: on the 10 fF wire at every corner, D's fall and rise (tables -80.1 and -82.8 ps at tt, -63.3 and -60.9 ps at ss, -113.5 and -117.2 ps at ff), and on the 80 fF wire at ff (-95.0 and -94.1 ps). The data receiver's slew falls from 1 to 10 fF (299.8 to 293.4 ps for D's rise at tt) before the wire sets it, so the 10 fF point lies below the table's first slew, where the table runs on along its steep first segment; at ff the hold also bends between 40 and 160 fF. Setup passes in all 12 cases.
+     - medium
+     - None yet: a hold table that holds at every slew needs its first point below the receiver's least slew and a point between 40 and 160 fF, or a margin on each entry. The cases stay in the chain check as listed misses.
+     - The chain check's constraint cases in every CI run; signoff/pending plan:chain_hold_dff.

@@ -21,16 +21,15 @@ proc via2 {x y} {
     draw::rect via2 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
 }
 
-# A Via3 and a Via4 stacked on a Metal3 track under a Metal5 pad of least
-# area, on a Metal4 track of the block.
-proc landing5 {x y} {
+# A Via3 on a Metal3 track and a Metal4 strap down to a Via4 under a
+# Metal5 pad of least area centred at pad, on a Metal4 track of the block.
+proc landing5 {x y pad} {
     draw::rect metal3 [expr {$x - 0.145}] [expr {$y - 0.105}] [expr {$x + 0.145}] [expr {$y + 0.105}]
-    foreach layer {metal4 metal5} {
-        draw::rect $layer [expr {$x - 0.145}] [expr {$y - 0.26}] [expr {$x + 0.145}] [expr {$y + 0.26}]
-    }
-    foreach via {via3 via4} {
-        draw::rect $via [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
-    }
+    draw::rect via3 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+    draw::rect metal4 [expr {$x - 0.145}] [expr {min($y - 0.15, $pad - 0.26)}] \
+        [expr {$x + 0.145}] [expr {max($y + 0.15, $pad + 0.26)}]
+    draw::rect via4 [expr {$x - 0.10}] [expr {$pad - 0.10}] [expr {$x + 0.10}] [expr {$pad + 0.10}]
+    draw::rect metal5 [expr {$x - 0.145}] [expr {$pad - 0.26}] [expr {$x + 0.145}] [expr {$pad + 0.26}]
 }
 
 proc track3 {y x1 x2} {
@@ -296,11 +295,16 @@ foreach {name key} {Q c2 Q_N c0} {
 # abstract makes OBS. With the whole tracks as pins OpenROAD's pin access
 # took minutes for each orientation, and with Metal4 pads still half a
 # minute (design notes, Pin landings).
+# Every pad keeps 0.21 um from the Metal5 that the block's power grid
+# stacks 0.31 um either side of a rail, in N and FS rows alike, so VBN's pad
+# sits below its track: on the track it touched that stack and shorted VBN
+# to VDD (design review, D64).
 set x_vbn 34.56
 set x_vbp 29.76
-landing5 $x_vbn $track_vbn
-landing5 $x_vbp $track_vbp
-draw::pin VBN metal5 [expr {$x_vbn - 0.145}] [expr {$track_vbn - 0.26}] [expr {$x_vbn + 0.145}] [expr {$track_vbn + 0.26}] 7
+set pad_vbn 2.95
+landing5 $x_vbn $track_vbn $pad_vbn
+landing5 $x_vbp $track_vbp $track_vbp
+draw::pin VBN metal5 [expr {$x_vbn - 0.145}] [expr {$pad_vbn - 0.26}] [expr {$x_vbn + 0.145}] [expr {$pad_vbn + 0.26}] 7
 draw::pin VBP metal5 [expr {$x_vbp - 0.145}] [expr {$track_vbp - 0.26}] [expr {$x_vbp + 0.145}] [expr {$track_vbp + 0.26}] 8
 
 draw::finish fothar_mcml_dff_1

@@ -63,6 +63,29 @@ set cells::mcml {
     }
 }
 
+# FLIP-FLOPS
+# data and clock: the pairs that the flip-flop stores from and is clocked
+# by, true pin first; it stores on the clock's rising edge. latches: the
+# load nodes of the master and the slave, the node that is high while the
+# latch holds 1 first. state: the Liberty names of the stored bit and its
+# complement.
+set cells::flop {
+    fothar_mcml_dff_1 {
+        ports {D D_N CLK CLK_N Q Q_N VBN VBP VDD VSS}
+        pairs {{D D_N} {CLK CLK_N}}
+        data {D D_N}
+        clock {CLK CLK_N}
+        receivers {D {QD QD_N} CLK {QC QC_N}}
+        latches {master {M M_N} slave {S S_N}}
+        outputs {{Q Q_N}}
+        bias {VBN VBP}
+        state {IQ IQN}
+        next_state "D&!D_N"
+        clocked_on "CLK&!CLK_N"
+        function {Q IQ Q_N IQN}
+    }
+}
+
 set cells::bias {
     fothar_mcml_bias_1 {
         ports {IREF ITAIL VBN VBP VDD VSS}

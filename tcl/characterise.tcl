@@ -1,5 +1,5 @@
 set here [file dirname [file normalize [info script]]]
-foreach part {files corners measures pool cells liberty} {
+foreach part {files corners measures pool cells liberty flop} {
     source [file join $here $part.tcl]
 }
 
@@ -909,24 +909,37 @@ proc characterise::main {argv} {
     set all_start [clock milliseconds]
     foreach corner $corners {
         set start [clock milliseconds]
+        # The flip-flops' searches run longest, so they start first.
         set folders {}
+        dict for {cell description} $cells::flop {
+            foreach kind {setup hold high low} {
+                foreach dir {rise fall} {
+                    lappend folders [flop::search_deck $corner $cell $description $kind $dir]
+                }
+            }
+            lappend folders {*}[flop::clock_decks $corner $cell $description]
+        }
         dict for {cell description} $cells::mcml {
             lappend folders {*}[characterise::mcml_decks $corner $cell $description]
         }
-        set pins [characterise::pins_deck $corner $cells::mcml $cells::bias]
+        set current [dict merge $cells::mcml $cells::flop]
+        set pins [characterise::pins_deck $corner $current $cells::bias]
         lappend folders $pins
         lappend folders [characterise::tie_deck $corner $cells::tie]
         pool::run $folders $jobs
         characterise::bias_steady [characterise::measured $pins] \
-            [characterise::operating_points $cells::mcml $cells::bias]
+            [characterise::operating_points $current $cells::bias]
         set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
         puts [format "characterised %s at %s: %d decks, %.1f s on %d jobs" \
-            [join [concat [dict keys $cells::mcml] [dict keys $cells::bias] [dict keys $cells::tie]] { and }] \
+            [join [concat [dict keys $cells::mcml] [dict keys $cells::flop] [dict keys $cells::bias] [dict keys $cells::tie]] { and }] \
             [dict get $corner name] [llength $folders] $seconds $jobs]
         incr all_decks [llength $folders]
         set library {}
         dict for {cell description} $cells::mcml {
             lappend library [characterise::mcml_cell $corner $cell $description [characterise::area $areas $cell]]
+        }
+        dict for {cell description} $cells::flop {
+            lappend library [flop::cell $corner $cell $description [characterise::area $areas $cell]]
         }
         dict for {cell description} $cells::bias {
             lappend library [characterise::bias_cell $corner $cell $description [characterise::area $areas $cell]]
@@ -938,7 +951,8 @@ proc characterise::main {argv} {
             lappend library [dict create name $cell area [characterise::area $areas $cell] fill 1]
         }
         set path [file join $output [dict get $corner library].lib]
-        liberty::write $path [dict get $corner library] $corner $cells::slews $cells::loads $library
+        liberty::write $path [dict get $corner library] $corner $cells::slews $cells::loads $library \
+            [lrange $cells::slews 0 [expr {[llength $flop::data_wires] - 1}]]
     }
     set seconds [expr {([clock milliseconds] - $all_start) / 1000.0}]
     puts [format "characterisation: %d decks, %.1f s" $all_decks $seconds]

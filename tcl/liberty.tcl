@@ -42,6 +42,17 @@ proc liberty::table {name template rows scale slews loads indent} {
     return [join $lines \n]
 }
 
+# A table of one row by the constrained pin's slew, in seconds.
+proc liberty::vector {name template values scale slews indent} {
+    if {[llength $values] != [llength $slews]} {
+        error "$name has [llength $values] values for [llength $slews] slews"
+    }
+    return [join [list "$indent$name ($template) \{" \
+        "$indent  index_1 ([liberty::index $slews 1]);" \
+        "$indent  values ([liberty::index $values $scale]);" \
+        "$indent\}"] \n]
+}
+
 # An arc's own input slews, in ns, where it has them, else the template's.
 proc liberty::arc_slews {arc index slews} {
     variable time
@@ -64,9 +75,14 @@ proc liberty::pin {pin slews loads} {
     if {[dict exists $pin capacitance]} {
         lappend lines "      capacitance : [liberty::number [expr {[dict get $pin capacitance] * $capacitance}]];"
     }
-    foreach key {fanout_load max_fanout} {
+    foreach key {clock fanout_load max_fanout} {
         if {[dict exists $pin $key]} {
             lappend lines "      $key : [dict get $pin $key];"
+        }
+    }
+    foreach key {min_pulse_width_high min_pulse_width_low} {
+        if {[dict exists $pin $key]} {
+            lappend lines "      $key : [liberty::number [expr {[dict get $pin $key] * $time}]];"
         }
     }
     if {[dict exists $pin max_capacitance]} {
@@ -80,9 +96,25 @@ proc liberty::pin {pin slews loads} {
             lappend lines "      timing () \{"
             lappend lines "        related_pin : \"[dict get $arc related]\";"
             lappend lines "        timing_sense : [dict get $arc sense];"
-            lappend lines "        timing_type : combinational;"
+            if {[dict exists $arc type]} {
+                lappend lines "        timing_type : [dict get $arc type];"
+            } else {
+                lappend lines "        timing_type : combinational;"
+            }
             foreach name {cell_rise rise_transition cell_fall fall_transition} index {rise_index rise_index fall_index fall_index} {
                 lappend lines [liberty::table $name delay_template [dict get $arc $name] $time [liberty::arc_slews $arc $index $slews] $loads "        "]
+            }
+            lappend lines "      \}"
+        }
+    }
+    if {[dict exists $pin constraints]} {
+        foreach arc [dict get $pin constraints] {
+            lappend lines "      timing () \{"
+            lappend lines "        related_pin : \"[dict get $arc related]\";"
+            lappend lines "        timing_type : [dict get $arc type];"
+            foreach name {rise_constraint fall_constraint} index {rise_index fall_index} {
+                lappend lines [liberty::vector $name constraint_template [dict get $arc $name] $time \
+                    [liberty::arc_slews $arc $index {}] "        "]
             }
             lappend lines "      \}"
         }
@@ -125,6 +157,13 @@ proc liberty::cell {cell slews loads} {
             lappend lines "    \}"
         }
     }
+    if {[dict exists $cell ff]} {
+        set ff [dict get $cell ff]
+        lappend lines "    ff ([dict get $ff state], [dict get $ff state_n]) \{"
+        lappend lines "      clocked_on : \"[dict get $ff clocked_on]\";"
+        lappend lines "      next_state : \"[dict get $ff next_state]\";"
+        lappend lines "    \}"
+    }
     if {[dict exists $cell pins]} {
         foreach pin [dict get $cell pins] {
             lappend lines [liberty::pin $pin $slews $loads]
@@ -134,8 +173,9 @@ proc liberty::cell {cell slews loads} {
     return [join $lines \n]
 }
 
-# One library file for one corner. Slews in seconds, loads in farads.
-proc liberty::write {path library corner slews loads cells} {
+# One library file for one corner. Slews in seconds, loads in farads; a
+# constraint template is written where constraint_slews holds its index.
+proc liberty::write {path library corner slews loads cells {constraint_slews {}}} {
     variable time
     variable capacitance
     set slew_index [liberty::index $slews $time]
@@ -195,6 +235,12 @@ proc liberty::write {path library corner slews loads cells} {
         "    index_1 ($slew_index);" \
         "    index_2 ($load_index);" \
         "  \}"]
+    if {[llength $constraint_slews] > 0} {
+        lappend text "  lu_table_template (constraint_template) \{" \
+            "    variable_1 : constrained_pin_transition;" \
+            "    index_1 ([liberty::index $constraint_slews $time]);" \
+            "  \}"
+    }
     foreach cell $cells {
         lappend text [liberty::cell $cell $scaled_slews $scaled_loads]
     }
@@ -207,7 +253,8 @@ proc liberty::write {path library corner slews loads cells} {
 # READER
 # Reads what liberty::write writes: the library's name, each cell's area
 # and each timing table with its two indices, as dicts keyed by cell, pin,
-# related pin and table.
+# related pin and table. A constraint table's key names it by its timing
+# type, as setup_rising.rise_constraint, and holds its one row.
 proc liberty::read {path} {
     set lines [split [files::text $path "Liberty file"] \n]
     set result [dict create tables {} indices {} areas {} pins {}]
@@ -215,6 +262,7 @@ proc liberty::read {path} {
     set cell ""
     set pin ""
     set related ""
+    set type ""
     set table ""
     set rows {}
     set number 0
@@ -235,6 +283,17 @@ proc liberty::read {path} {
         } elseif {[regexp {^direction : (\S+);$} $line -> direction]} {
             dict set result pins $cell $pin $direction
         } elseif {[regexp {^related_pin : "(\S+)";$} $line -> related]} {
+        } elseif {[regexp {^timing_type : (\S+);$} $line -> type]} {
+        } elseif {[regexp {^(rise_constraint|fall_constraint) \(} $line -> name]} {
+            set table $type.$name
+            set indices {}
+        } elseif {$table ne "" && [regexp {^values \("([^"]*)"\);$} $line -> row]} {
+            if {$cell eq "" || $pin eq "" || $related eq ""} {
+                error "$path:$number: $table outside a timing group"
+            }
+            dict set result tables [list $cell $pin $related $table] [list [liberty::numbers $row $path $number]]
+            dict set result indices [list $cell $pin $related $table] $indices
+            set table ""
         } elseif {[regexp {^(cell_rise|cell_fall|rise_transition|fall_transition|rise_power|fall_power) \(} $line -> table]} {
             set rows {}
             set indices {}

@@ -5,9 +5,11 @@ foreach part {files liberty cells} {
 
 namespace eval verilog {}
 
-# A Tcl expression of the true pins as a Verilog expression.
+# A Tcl expression of the true pins as a Verilog expression of their
+# values.
 proc verilog::expression {text} {
-    return [string map {$ "" && & || | ! ~} $text]
+    regsub -all {\$(\w+)} $text {\1_value} text
+    return [string map {&& & || | ! ~} $text]
 }
 
 # Each specify delay is the typical table's entry at the middle slew and
@@ -30,17 +32,20 @@ proc verilog::mcml {library cell description} {
         lappend inputs {*}$pair
     }
     lappend inputs {*}[dict get $description bias]
-    set legal {}
-    foreach pair [dict get $description pairs] {
-        lappend legal "([lindex $pair 0] ^ [lindex $pair 1])"
-    }
-    set lines [list "// [verilog::summary $cell]: pairs that are not complementary give x." \
+    # A pair that is not complementary reads as x, and the output follows
+    # as far as the logic lets it: an AND2 with one pair at 0 gives 0
+    # whatever its other pair holds, as its tree does.
+    set lines [list "// [verilog::summary $cell]: a pair that is not complementary reads as x." \
         "`celldefine" "module $cell ([join $signals {, }]);"]
     set outputs [concat {*}[dict get $description outputs]]
     lappend lines "\tinput [join $inputs {, }];" "\toutput [join $outputs {, }];" ""
-    lappend lines "\twire legal = [join $legal { & }];" ""
+    foreach pair [dict get $description pairs] {
+        lassign $pair true complement
+        lappend lines "\twire ${true}_value = ($true ^ $complement) === 1'b1 ? $true : 1'bx;"
+    }
+    lappend lines ""
     dict for {output expression} [dict get $description logic] {
-        lappend lines "\tassign $output = legal === 1'b1 ? [verilog::expression $expression] : 1'bx;"
+        lappend lines "\tassign $output = [verilog::expression $expression];"
     }
     lappend lines "" "\tspecify"
     foreach output $outputs {
@@ -54,6 +59,54 @@ proc verilog::mcml {library cell description} {
     }
     lappend lines "\tendspecify" "endmodule" "`endcelldefine"
     return [join $lines \n]
+}
+
+# A flip-flop with no reset: it starts unknown and stores on the rise of
+# the clock pair's function, as the Liberty's clocked_on; a data pair that
+# is not complementary at the edge stores x. Its specify delays are the
+# clock-to-Q tables' middle entries, and its setup and hold the middle
+# entries of the constraint tables.
+proc verilog::flop {library cell description} {
+    set signals [lsearch -all -inline -not -regexp [dict get $description ports] {^(VDD|VSS)$}]
+    lassign [dict get $description data] data data_n
+    lassign [dict get $description clock] clock clock_n
+    lassign [lindex [dict get $description outputs] 0] output output_n
+    set inputs [concat [dict get $description data] [dict get $description clock] [dict get $description bias]]
+    set lines [list "// [verilog::summary $cell]: stores $data as $clock rises and $clock_n falls; a data pair that is not complementary stores x." \
+        "`celldefine" "module $cell ([join $signals {, }]);"]
+    lappend lines "\tinput [join $inputs {, }];" "\toutput $output, $output_n;" "\treg state;" ""
+    # The edge counts once both pins of the clock pair have moved, whichever
+    # of them a simulator updates first.
+    lappend lines "\twire clock = $clock & ~$clock_n;" \
+        "\talways @(posedge clock)" \
+        "\t\tstate <= ($data ^ $data_n) === 1'b1 ? $data : 1'bx;" \
+        "\tassign $output = state;" "\tassign $output_n = ~state;" ""
+    lappend lines "\tspecify"
+    foreach pin [list $output $output_n] {
+        set rise [verilog::delay $library $cell $pin $clock cell_rise]
+        set fall [verilog::delay $library $cell $pin $clock cell_fall]
+        set polarity [expr {$pin eq $output ? "+" : "-"}]
+        lappend lines "\t\t(posedge $clock => ($pin ${polarity}: $data)) = ($rise, $fall);"
+    }
+    foreach pin [list $data $data_n] {
+        foreach edge {posedge negedge} name {rise_constraint fall_constraint} {
+            set setup [verilog::middle $library $cell $pin $clock setup_rising.$name]
+            set hold [verilog::middle $library $cell $pin $clock hold_rising.$name]
+            lappend lines "\t\t\$setuphold(posedge $clock, $edge $pin, $setup, $hold);"
+        }
+    }
+    lappend lines "\tendspecify" "endmodule" "`endcelldefine"
+    return [join $lines \n]
+}
+
+# The middle entry of a constraint table's row.
+proc verilog::middle {library cell pin related table} {
+    set key [list $cell $pin $related $table]
+    if {![dict exists $library tables $key]} {
+        error "no $table of $cell $pin to $related in the Liberty"
+    }
+    set row [lindex [dict get $library tables $key] 0]
+    return [lindex $row [expr {[llength $row] / 2}]]
 }
 
 proc verilog::summary {cell} {
@@ -105,6 +158,9 @@ proc verilog::main {argv} {
         "`timescale 1ns/1ps"] \n]]
     dict for {cell description} $cells::mcml {
         lappend parts [verilog::mcml $library $cell $description]
+    }
+    dict for {cell description} $cells::flop {
+        lappend parts [verilog::flop $library $cell $description]
     }
     dict for {cell description} $cells::bias {
         lappend parts [verilog::bias $cell $description]

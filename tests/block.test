@@ -7,20 +7,20 @@ file mkdir [temporaryDirectory]
 set cases [file join $root tests cases block]
 
 # SIMULATION
-# Icarus drops specify blocks unless -gspecify is given, and the bench's
-# wait would then prove nothing about the ripple.
-proc simulate {name script} {
+# Icarus drops specify blocks unless -gspecify is given, and the benches'
+# waits would then prove nothing about the ripple.
+proc simulate {name script bench} {
     set work [file join [temporaryDirectory] block $name]
     file delete -force $work
     file mkdir $work
-    exec tclsh $script [file join $work adder.v] 2>@1
-    exec iverilog -g2012 -gspecify -o [file join $work adder.vvp] \
-        [file join $::root verilog fothar.v] [file join $work adder.v] [file join $::cases adder_bench.v] 2>@1
-    return [exec vvp -n [file join $work adder.vvp] 2>@1]
+    exec tclsh $script [file join $work block.v] 2>@1
+    exec iverilog -g2012 -gspecify -o [file join $work block.vvp] \
+        [file join $::root verilog fothar.v] [file join $work block.v] [file join $::cases $bench.v] 2>@1
+    return [exec vvp -n [file join $work block.vvp] 2>@1]
 }
 
-proc summary {output} {
-    if {![regexp {adder_bench: (\d+) checked, (\d+) failed} $output -> checked failed]} {
+proc summary {bench output} {
+    if {![regexp "$bench: (\\d+) checked, (\\d+) failed" $output -> checked failed]} {
         error "no summary from the testbench:\n$output"
     }
     return [list $checked $failed]
@@ -28,7 +28,7 @@ proc summary {output} {
 
 # TESTS
 test block-adder {every case of the adder's netlist gives the sum on both wires} -body {
-    summary [simulate adder [file join $root block adder.tcl]]
+    summary adder_bench [simulate adder [file join $root block adder.tcl] adder_bench]
 } -result {512 0}
 
 test block-fault {a carry OR without its output swap is caught} -body {
@@ -37,13 +37,27 @@ test block-fault {a carry OR without its output swap is caught} -body {
     file mkdir [file join $copy block]
     file copy [file join $root block adder.tcl] [file join $copy block]
     exec patch -s -d $copy -p1 -i [file join $root tests faults adder_or_unswapped.patch]
-    lassign [summary [simulate fault [file join $copy block adder.tcl]]] checked failed
+    lassign [summary adder_bench [simulate fault [file join $copy block adder.tcl] adder_bench]] checked failed
     list $checked [expr {$failed > 0}]
 } -result {512 1}
 
 test block-summary {output without the bench's last line fails} -body {
-    summary "fail: A=1 B=2 CI=0"
+    summary adder_bench "fail: A=1 B=2 CI=0"
 } -returnCodes error -match glob -result {no summary from the testbench*}
+
+test block-accumulator {64 additions of the accumulator's netlist, registered on both wires} -body {
+    summary accumulator_bench [simulate accumulator [file join $root block accumulator.tcl] accumulator_bench]
+} -result {64 0}
+
+test block-accumulator-fault {the accumulator built on the adder with the carry fault is caught} -body {
+    set copy [file join [temporaryDirectory] block accumulator_or_unswapped]
+    file delete -force $copy
+    file mkdir [file join $copy block]
+    file copy [file join $root block adder.tcl] [file join $root block accumulator.tcl] [file join $copy block]
+    exec patch -s -d $copy -p1 -i [file join $root tests faults adder_or_unswapped.patch]
+    lassign [summary accumulator_bench [simulate accumulator_fault [file join $copy block accumulator.tcl] accumulator_bench]] checked failed
+    list $checked [expr {$failed > 0}]
+} -result {64 1}
 
 # PIN ACCESS
 # Four flip-flops on one bias cell, routed by the block's own flow with its

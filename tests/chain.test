@@ -142,8 +142,8 @@ test runs-unknown-corner {a corner that the specification does not name fails} -
 } -returnCodes error -result {no corner typical among ff ss tt}
 
 test runs-unknown-cell {a cell without cases fails} -body {
-    chain::runs {--cell fothar_mcml_dff_1} $corners
-} -returnCodes error -match glob -result {no cell fothar_mcml_dff_1 among *}
+    chain::runs {--cell fothar_mcml_bias_1} $corners
+} -returnCodes error -match glob -result {no cell fothar_mcml_bias_1 among *}
 
 test runs-missing-name {an option without its name fails} -body {
     chain::runs {--corner tt --cell} $corners
@@ -173,6 +173,122 @@ test deck-stops {each point runs to its own stop, rise and fall} -body {
 test deck-names {each point's measures carry its own prefix} -body {
     lsort -unique [regexp -all -inline {p\d_s\d_(?:rise|fall)_delay} $deck]
 } -result {p0_s0_fall_delay p0_s0_rise_delay p1_s0_fall_delay p1_s0_rise_delay}
+
+test flop-deck {one edge times Q's rise and fall in two copies, each slave holding the complement} -body {
+    set flop [chain::flop_deck [dict create name tt process tt res typ temp 25 vdd 1.2] \
+        fothar_mcml_dff_1 CLK Q {{1e-15 5e-15} {2e-14 1e-15}}]
+    list [regexp -all -inline -line {^\.ic .*$} $flop] [regexp -all -line {^tran } $flop] \
+        [regexp -all -inline -line {^alter cin_rise = .*$} $flop] \
+        [lsort [regexp -all -inline {p1_s0_(?:rise|fall)_delay} [join [regexp -all -inline -line {^let p.*$} $flop]]]]
+} -result {{{.ic v(x_rise.s)=0.7 v(x_rise.s_n)=1.2} {.ic v(x_fall.s)=1.2 v(x_fall.s_n)=0.7}} 2 {{alter cin_rise = 1e-15} {alter cin_rise = 2e-14}} {p1_s0_fall_delay p1_s0_rise_delay}}
+
+test flop-deck-pin {a flip-flop timed from its data pin fails} -body {
+    chain::flop_deck [dict create name tt process tt res typ temp 25 vdd 1.2] fothar_mcml_dff_1 D Q {{1e-15 5e-15}}
+} -returnCodes error -result {fothar_mcml_dff_1: the chain times Q from CLK only}
+
+test flop-prefixes {a flip-flop's point has one state} -body {
+    chain::prefixes fothar_mcml_dff_1 CLK 3
+} -result p3_s0_
+
+# CONSTRAINTS
+test constraint-table {a hold deck that stores 1 stands for D's fall after the edge} -body {
+    list [chain::constraint_table setup rise] [chain::constraint_table hold rise] [chain::constraint_table hold fall]
+} -result {{setup_rising.rise_constraint rise} {hold_rising.fall_constraint fall} {hold_rising.rise_constraint rise}}
+
+proc line {slews values slew} {
+    set slew_value $slew
+    set expression [string map [list slew_value $slew] [chain::line $slews $values slew_value]]
+    set expression [string map {" ge " " >= " " lt " " < " " and " " && "} $expression]
+    return [format %.4g [expr $expression]]
+}
+
+test constraint-line-between {a slew between the second and third points, by hand} -body {
+    line {0.3 0.4 1.0} {0.2 0.21 0.25} 0.7e-9
+} -result 2.3e-10
+
+test constraint-line-first {a slew between the first two points} -body {
+    line {0.3 0.4 1.0} {0.2 0.21 0.25} 0.35e-9
+} -result 2.05e-10
+
+test constraint-line-below {a slew below the grid follows the first two points} -body {
+    line {0.3 0.4 1.0} {0.2 0.21 0.25} 0.2e-9
+} -result 1.9e-10
+
+test constraint-line-above {a slew beyond the grid follows the last two} -body {
+    line {0.3 0.4 1.0} {0.2 0.21 0.25} 1.6e-9
+} -result 2.9e-10
+
+test constraint-line-count {a row with a value too few fails} -body {
+    chain::line {0.3 0.4 1.0} {0.2 0.21} s
+} -returnCodes error -result {a constraint row of 2 values for 3 slews}
+
+proc constraint_values {works short measured} {
+    set values [dict create]
+    foreach prefix {w0 w1} {
+        dict set values ${prefix}_slew 3e-10
+        dict set values ${prefix}_table 2e-10
+        dict set values ${prefix}_table_pass $works
+        dict set values ${prefix}_table_constraint $measured
+        dict set values ${prefix}_short_pass $short
+        dict set values ${prefix}_short_constraint 1.4e-10
+    }
+    return $values
+}
+
+test constraint-pass {works at the table's value and disturbed 30% short} -body {
+    lmap result [chain::constraint_check [constraint_values 1 0 2.001e-10] c setup rise] {dict get $result pass}
+} -result {1 1}
+
+test constraint-fails {a cell that fails at the table's value differs} -body {
+    lmap result [chain::constraint_check [constraint_values 0 0 2e-10] c setup rise] {dict get $result pass}
+} -result {0 0}
+
+test constraint-undisturbed {a cell that still works 30% short differs} -body {
+    lmap result [chain::constraint_check [constraint_values 1 1 2e-10] c setup rise] {dict get $result pass}
+} -result {0 0}
+
+test constraint-placed-within {a run placed 5% off the table's value stands} -body {
+    lmap result [chain::constraint_check [constraint_values 1 0 2.099e-10] c setup rise] {dict get $result pass}
+} -result {1 1}
+
+test constraint-placed-past {a run placed just past 5% off differs} -body {
+    lmap result [chain::constraint_check [constraint_values 1 0 2.101e-10] c setup rise] {dict get $result pass}
+} -result {0 0}
+
+test constraint-missing {a wire that the deck did not print fails} -body {
+    chain::constraint_check [dict remove [constraint_values 1 0 2e-10] w1_short_pass] c setup rise
+} -returnCodes error -result {measure w1_short_pass is missing}
+
+set listed {{tt hold fall 10e-15} {ff hold rise 80e-15}}
+
+test verdict-pass {an unlisted case that passes} -body {
+    chain::verdict [dict create kind hold dir fall wire 1e-14 pass 1] tt $listed
+} -result pass
+
+test verdict-miss {a listed case that fails is a miss: hold stored 1 is D's fall} -body {
+    chain::verdict [dict create kind hold dir rise wire 1e-14 pass 0] tt $listed
+} -result miss
+
+test verdict-unlisted {an unlisted case that fails differs} -body {
+    chain::verdict [dict create kind hold dir fall wire 1e-14 pass 0] tt $listed
+} -result differs
+
+test verdict-listed-passes {a listed case that passes differs, so that its row goes} -body {
+    chain::verdict [dict create kind hold dir fall wire 8e-14 pass 1] ff $listed
+} -result differs
+
+test verdict-other-corner {a miss listed at one corner is not one at another} -body {
+    chain::verdict [dict create kind hold dir rise wire 1e-14 pass 0] ss $listed
+} -result differs
+
+test constraint-deck {each wire runs its slew, then each trial twice} -body {
+    set library [dict create tables [dict create {fothar_mcml_dff_1 D CLK hold_rising.fall_constraint} {{-0.079 -0.07 -0.066 -0.038}}] \
+        indices [dict create {fothar_mcml_dff_1 D CLK hold_rising.fall_constraint} {{0.3 0.32 0.39 1.01}}]]
+    set deck [chain::constraint_deck [dict create name tt process tt res typ temp 25 vdd 1.2] \
+        fothar_mcml_dff_1 hold rise $library]
+    list [regexp -all -line {^tran } $deck] [regexp -all -inline -line {^alter cwire_d = .*$} $deck] \
+        [regexp -all -inline -line {^\.ic .*$} $deck]
+} -result {12 {{alter cwire_d = 1e-14} {alter cwire_d = 8e-14}} {{.ic v(xdut.s)=0.7 v(xdut.s_n)=1.2}}}
 
 test deck-states {the XOR2's B runs with A at 0 and at 1, each point and edge} -body {
     set xor2 [chain::deck [dict create name tt process tt res typ temp 25 vdd 1.2] \

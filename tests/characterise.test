@@ -463,9 +463,9 @@ test tie-transient {the tie's typical leakage is the settled supply power after 
 } -result 1
 
 # VERILOG
-test verilog-expression {Tcl logic as Verilog} -body {
+test verilog-expression {Tcl logic as Verilog over the pairs' values} -body {
     verilog::expression {!($A && $B)}
-} -result {~(A & B)}
+} -result {~(A_value & B_value)}
 
 test verilog-delay {the middle entry of the table} -body {
     set library [dict create tables [dict create {c Y A cell_rise} {{1 2 3} {4 5 6} {7 8 9}}]]
@@ -482,7 +482,130 @@ test verilog-tie {each output assigned its constant, no specify block} -body {
         [regexp {output HI, LO;} $text] [regexp {specify} $text]
 } -result {1 1 1 0}
 
-foreach name {units.lib order.lib first.lib second.lib twice.lib build} {
+# FLIP-FLOPS
+proc search {moved_pass moved_fail constraint} {
+    return [dict create s0_pass 1.2e-10 s0_fail 1.1e-10 s0_moved_pass $moved_pass \
+        s0_moved_fail $moved_fail s0_constraint $constraint]
+}
+
+test flop-answer {a bracket that moved at both ends gives its constraint} -body {
+    flop::answer [search 1 1 1.9e-10] deck s0
+} -result 1.9e-10
+
+test flop-answer-negative {a negative hold stands} -body {
+    flop::answer [search 1 1 -7.9e-11] deck s0
+} -result -7.9e-11
+
+test flop-answer-no-fail {a bracket whose failing end never moved fails} -body {
+    flop::answer [search 1 0 1.9e-10] deck s0
+} -returnCodes error -result {deck: the fail end of search s0 never moved, so its answer lies outside the bracket}
+
+test flop-answer-no-pass {a bracket whose passing end never moved fails} -body {
+    flop::answer [search 0 1 1.9e-10] deck s0
+} -returnCodes error -match glob -result {*pass end of search s0 never moved*}
+
+test flop-answer-unmeasured {a pass whose crossing was not found fails} -body {
+    flop::answer [search 1 1 -1] deck s0
+} -returnCodes error -result {deck: search s0 found no crossing to measure its constraint from}
+
+test flop-answer-missing {a search that the deck did not print fails} -body {
+    flop::answer [dict remove [search 1 1 1e-10] s0_constraint] deck s0
+} -returnCodes error -result {measure s0_constraint is missing}
+
+proc clock_tables {slews} {
+    set tables [dict create]
+    foreach wire_index $flop::clock_wires slew $slews {
+        foreach load_index [characterise::indices $cells::loads] {
+            dict set tables [list rise $wire_index $load_index] [list 4e-10 3e-10 1e-15 $slew]
+        }
+    }
+    return $tables
+}
+
+test flop-clock-slews {one slew for each clock wire, the mean over the loads} -body {
+    lmap slew [flop::clock_slews [clock_tables {4.1e-10 4.7e-10 6.4e-10 1.05e-9}] rise] {format %.4g $slew}
+} -result {4.1e-10 4.7e-10 6.4e-10 1.05e-09}
+
+test flop-clock-slews-level {a slew equal to the one before fails} -body {
+    flop::clock_slews [clock_tables {4.1e-10 4.1e-10 6.4e-10 1.05e-9}] rise
+} -returnCodes error -match glob -result {clock slews of the rise edge do not grow*}
+
+test flop-clock-slews-falling {a slew just below the one before fails} -body {
+    flop::clock_slews [clock_tables {4.1e-10 4.09e-10 6.4e-10 1.05e-9}] rise
+} -returnCodes error -match glob -result {clock slews of the rise edge do not grow*}
+
+test flop-rows {rows by clock wire, columns by load} -body {
+    set tables [clock_tables {4.1e-10 4.7e-10 6.4e-10 1.05e-9}]
+    dict set tables {rise 2 3} {5e-10 3e-10 1e-15 4.7e-10}
+    lindex [flop::rows $tables rise 0] 1
+} -result {4e-10 4e-10 4e-10 5e-10 4e-10}
+
+proc pulses {high_rise high_fall} {
+    set folder [file join [temporaryDirectory] build characterise test]
+    foreach dir {rise fall} width [list $high_rise $high_fall] {
+        file mkdir [file join $folder c.high.$dir]
+        set handle [open [file join $folder c.high.$dir measures.txt] w]
+        puts $handle "p0_pass = 1e-12\np0_fail = -4e-12\np0_moved_pass = 1\np0_moved_fail = 1\np0_constraint = $width"
+        close $handle
+    }
+}
+
+test flop-pulse-rise {the greater width, from the rise} -setup {
+    set root $characterise::root
+    set characterise::root [temporaryDirectory]
+    pulses 1.6e-10 1.5e-10
+} -body {
+    flop::pulse [dict create name test] c high
+} -cleanup {
+    set characterise::root $root
+} -result 1.6e-10
+
+test flop-pulse-fall {the greater width, from the fall} -setup {
+    set root $characterise::root
+    set characterise::root [temporaryDirectory]
+    pulses 1.5e-10 1.6e-10
+} -body {
+    flop::pulse [dict create name test] c high
+} -cleanup {
+    set characterise::root $root
+} -result 1.6e-10
+
+test flop-pulse-missing {a deck that left no measures fails} -setup {
+    set root $characterise::root
+    set characterise::root [temporaryDirectory]
+    pulses 1.5e-10 1.6e-10
+    file delete [file join [temporaryDirectory] build characterise test c.high.fall measures.txt]
+} -body {
+    flop::pulse [dict create name test] c high
+} -cleanup {
+    set characterise::root $root
+} -returnCodes error -match glob -result {no measures in *c.high.fall*}
+
+test flop-pulse-shape {a setting below zero turns the gate back at its share of the swing} -body {
+    set lines [flop::alter_pulse {CLK CLK_N} {0.7 1.2} 1e-10 -1e-10 [dict create vdd 1.2] clock]
+    list [lindex $lines 1] [lindex $lines 7] [lindex $lines end-1]
+} -result {{let clock_rise = 4.16667e-10 + (clock_setting - abs(clock_setting)) / 2} {let clock_peak = 0.7 + (1.2 - 0.7) * clock_rise / 4.16667e-10} {alter @vclk[pwl] = [ 0 0.7 $&clock_t0 0.7 $&clock_r0 $&clock_peak $&clock_t1 $&clock_peak $&clock_r1 0.7 ]}}
+
+test flop-steady {a pair without edges holds its level, the complement mirrored} -body {
+    flop::alter_pair {D D_N} {1.2} {} [dict create vdd 1.2] data
+} -result {{alter @vd[pwl] = [ 0 1.2 1 1.2 ]} {alter @vd_n[pwl] = [ 0 0.7 1 0.7 ]}}
+
+test liberty-vector-count {a constraint row with a value too few fails} -body {
+    liberty::vector rise_constraint constraint_template {1e-10 2e-10} 1e9 {0.29 0.32 0.44} ""
+} -returnCodes error -result {rise_constraint has 2 values for 3 slews}
+
+test liberty-constraint-read {constraint tables read back under their timing type} -body {
+    set path [file join [temporaryDirectory] flop.lib]
+    set arc [dict create related CLK type setup_rising rise_index {2.9e-10 3.2e-10 4.4e-10} \
+        fall_index {2.8e-10 3.1e-10 4.2e-10} rise_constraint {1.9e-10 2e-10 2.2e-10} fall_constraint {1.8e-10 1.9e-10 2.1e-10}]
+    set cell [dict create name c area 1 pins [list [dict create name D direction input constraints [list $arc]]]]
+    liberty::write $path test [dict create vdd 1.2 temp 25] $cells::slews $cells::loads [list $cell] [lrange $cells::slews 0 2]
+    set library [liberty::read $path]
+    list [dict get $library tables {c D CLK setup_rising.fall_constraint}] \
+        [dict get $library indices {c D CLK setup_rising.rise_constraint}]
+} -result {{{0.18 0.19 0.21}} {{0.29 0.32 0.44}}}
+
+foreach name {units.lib order.lib first.lib second.lib twice.lib flop.lib build} {
     file delete -force [file join [temporaryDirectory] $name]
 }
 cleanupTests

@@ -163,9 +163,9 @@ proc compare {def odb} {
 }
 
 test pairs-openroad {the routed block's pairs measure the same in OpenROAD} -body {
-    set block [file join $root build block fothar_adder4]
+    set block [file join $root build block fothar_accumulator4]
     lassign [compare $block.def $block.odb] count differ
     list $count $differ
-} -result {122 {}}
+} -result {180 {}}
 
 cleanupTests

@@ -3,16 +3,17 @@
 // tables' entries at the middle slew and load.
 `timescale 1ns/1ps
 
-// MCML AND2: pairs that are not complementary give x.
+// MCML AND2: a pair that is not complementary reads as x.
 `celldefine
 module fothar_mcml_and2_1 (A, A_N, B, B_N, Y, Y_N, VBN, VBP);
 	input A, A_N, B, B_N, VBN, VBP;
 	output Y, Y_N;
 
-	wire legal = (A ^ A_N) & (B ^ B_N);
+	wire A_value = (A ^ A_N) === 1'b1 ? A : 1'bx;
+	wire B_value = (B ^ B_N) === 1'b1 ? B : 1'bx;
 
-	assign Y = legal === 1'b1 ? A & B : 1'bx;
-	assign Y_N = legal === 1'b1 ? ~(A & B) : 1'bx;
+	assign Y = A_value & B_value;
+	assign Y_N = ~(A_value & B_value);
 
 	specify
 		(A => Y) = (0.267858, 0.271176);
@@ -27,16 +28,17 @@ module fothar_mcml_and2_1 (A, A_N, B, B_N, Y, Y_N, VBN, VBP);
 endmodule
 `endcelldefine
 
-// MCML XOR2: pairs that are not complementary give x.
+// MCML XOR2: a pair that is not complementary reads as x.
 `celldefine
 module fothar_mcml_xor2_1 (A, A_N, B, B_N, Y, Y_N, VBN, VBP);
 	input A, A_N, B, B_N, VBN, VBP;
 	output Y, Y_N;
 
-	wire legal = (A ^ A_N) & (B ^ B_N);
+	wire A_value = (A ^ A_N) === 1'b1 ? A : 1'bx;
+	wire B_value = (B ^ B_N) === 1'b1 ? B : 1'bx;
 
-	assign Y = legal === 1'b1 ? (A & ~B) | (~A & B) : 1'bx;
-	assign Y_N = legal === 1'b1 ? ~((A & ~B) | (~A & B)) : 1'bx;
+	assign Y = (A_value & ~B_value) | (~A_value & B_value);
+	assign Y_N = ~((A_value & ~B_value) | (~A_value & B_value));
 
 	specify
 		(A => Y) = (0.249254, 0.254447);
@@ -51,18 +53,18 @@ module fothar_mcml_xor2_1 (A, A_N, B, B_N, Y, Y_N, VBN, VBP);
 endmodule
 `endcelldefine
 
-// MCML FANOUT2: pairs that are not complementary give x.
+// MCML FANOUT2: a pair that is not complementary reads as x.
 `celldefine
 module fothar_mcml_fanout2_1 (A, A_N, Y1, Y1_N, Y2, Y2_N, VBN, VBP);
 	input A, A_N, VBN, VBP;
 	output Y1, Y1_N, Y2, Y2_N;
 
-	wire legal = (A ^ A_N);
+	wire A_value = (A ^ A_N) === 1'b1 ? A : 1'bx;
 
-	assign Y1 = legal === 1'b1 ? A : 1'bx;
-	assign Y1_N = legal === 1'b1 ? ~A : 1'bx;
-	assign Y2 = legal === 1'b1 ? A : 1'bx;
-	assign Y2_N = legal === 1'b1 ? ~A : 1'bx;
+	assign Y1 = A_value;
+	assign Y1_N = ~A_value;
+	assign Y2 = A_value;
+	assign Y2_N = ~A_value;
 
 	specify
 		(A => Y1) = (0.261469, 0.267303);
@@ -73,6 +75,30 @@ module fothar_mcml_fanout2_1 (A, A_N, Y1, Y1_N, Y2, Y2_N, VBN, VBP);
 		(A_N => Y2) = (0.261719, 0.267192);
 		(A => Y2_N) = (0.267192, 0.261719);
 		(A_N => Y2_N) = (0.267192, 0.261719);
+	endspecify
+endmodule
+`endcelldefine
+
+// MCML DFF: stores D as CLK rises and CLK_N falls; a data pair that is not complementary stores x.
+`celldefine
+module fothar_mcml_dff_1 (D, D_N, CLK, CLK_N, Q, Q_N, VBN, VBP);
+	input D, D_N, CLK, CLK_N, VBN, VBP;
+	output Q, Q_N;
+	reg state;
+
+	wire clock = CLK & ~CLK_N;
+	always @(posedge clock)
+		state <= (D ^ D_N) === 1'b1 ? D : 1'bx;
+	assign Q = state;
+	assign Q_N = ~state;
+
+	specify
+		(posedge CLK => (Q +: D)) = (0.434138, 0.438726);
+		(posedge CLK => (Q_N -: D)) = (0.438726, 0.434138);
+		$setuphold(posedge CLK, posedge D, 0.197532, -0.066107);
+		$setuphold(posedge CLK, negedge D, 0.191976, -0.065061);
+		$setuphold(posedge CLK, posedge D_N, 0.191976, -0.065061);
+		$setuphold(posedge CLK, negedge D_N, 0.197532, -0.066107);
 	endspecify
 endmodule
 `endcelldefine

@@ -7,9 +7,9 @@ Fothar is a standard-cell library for the IHP SG13G2 kit, for detector read-out 
 | command | what it does |
 |---|---|
 | `make` | builds every view under build/: GDS and LEF from mag/, the extracted netlists from `signoff extract`, Liberty at each corner from our characteriser, Verilog from the typical Liberty, and the routed block |
-| `make block` | builds the routed block alone: the adder's netlist from block/adder.tcl, placement and routing by block/flow.tcl in OpenROAD, and the merged GDS under build/block/ |
+| `make block` | builds the routed block alone: the accumulator's netlist from block/accumulator.tcl on the adder of block/adder.tcl, placement and routing by block/flow.tcl in OpenROAD, and the merged GDS under build/block/ |
 | `make check` | runs our tests (`tclsh tests/all.tcl`) and our chain check of the committed Liberty against the extracted cells (`tclsh tcl/chain.tcl`), then `signoff run signoff/fothar.toml`; fails when any fails |
-| `make pairs` | routes the block if needed and prints the length of both wires of every pair and their difference (`tclsh block/pairs.tcl build/block/fothar_adder4.def`); the study is described in doc/pairs.md |
+| `make pairs` | routes the block if needed and prints the length of both wires of every pair and their difference (`tclsh block/pairs.tcl build/block/fothar_accumulator4.def`); the study is described in doc/pairs.md |
 
 `make layouts` redraws the committed layouts mag/CELL.mag from their scripts mag/CELL.tcl, and `make release-views` copies built views to their committed places (lef/, lib/ and verilog/). Neither runs as part of `make` or `make check`.
 

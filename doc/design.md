@@ -222,7 +222,48 @@ tests/offratio.test checks the finder on the schematic and on a hand-written fla
 
 The swing holds and grows by 3 to 10 mV, so divider_dff_swing is met by 57 mV. The highest clock falls by 30 to 32% against the schematic, to 1.41 to 1.75 GHz, and the stretch row divider_dff_fmax (2 GHz) is missed at every corner. The layout adds 81.6 fF of wiring, 7 to 8.5 fF of it on each latch node and 9 to 10 fF on QC and QC_N. The nine runs took 3 min 52 s with `-j 4`.
 
-On the same extracted cell, `signoff sim signoff/fothar.toml offratio_dff --samples 0` gives the larger latch ratio at 125 C as 0.471% at tt, 0.228% at ss and 0.670% at ff (the master's; the slave's is within 0.005 points), and `signoff sim signoff/fothar.toml spikes_dff --corner tt,ss,ff --samples 0` gives spike ratios of 15.17, 10.16 and 23.44 (the MCML divider's 17.0, 15.1 and 18.2 uA peak-to-peak against the kit's 258.6, 153.8 and 425.9 uA). Both rows are met after extraction, on commit 067f508 with the layout of 9d97689. The flip-flop is not in the routed block yet, because OpenROAD's detailed router does not get past its pin access (design review, D46).
+On the same extracted cell, `signoff sim signoff/fothar.toml offratio_dff --samples 0` gives the larger latch ratio at 125 C as 0.471% at tt, 0.228% at ss and 0.670% at ff (the master's; the slave's is within 0.005 points), and `signoff sim signoff/fothar.toml spikes_dff --corner tt,ss,ff --samples 0` gives spike ratios of 15.17, 10.16 and 23.44 (the MCML divider's 17.0, 15.1 and 18.2 uA peak-to-peak against the kit's 258.6, 153.8 and 425.9 uA). Both rows are met after extraction, on commit 067f508 with the layout of 9d97689. The flip-flop is the accumulator's register in the routed block, with its bias pins as landings (Pin landings, Routed block).
+
+### Liberty
+
+tcl/flop.tcl characterises the flip-flop in the same run as the other MCML cells (Characterisation), with the same fixture, standard trees, standard load and timing points: the cell's own clock and data receivers, and the standard load's B receiver on Q.
+
+- Every run starts from a stored level: the closed latch is held at the complement of the level under test by `.ic` during the operating point and released at the start, because at a plain operating point a closed latch sits at its balance point (design review, D59). The clock rises once.
+- Clock-to-Q: one deck for each edge of Q and each clock wire of 1, 40, 80 and 160 fF, a run for each of the five loads. The 20 fF wire is left out because up to 40 fF the clock receiver sets the slew (D61). Energy is the supply energy of the edge beyond the power at the end of the run, as for the other MCML cells.
+- Setup and hold: one deck for each of setup and hold and each edge of D, with the clock on the 40 fF wire and 10 fF on Q, for data wires of 1, 20, 40 and 160 fF; with three wires the hold at 20 fF lay above the straight line between its neighbours (design review, D65). A capture counts where Q crosses half its swing within 10% more than its clock-to-Q with the data settled, and still holds its level 2.5 ns after the edge. The first run of a deck gives that clock-to-Q. Then each data wire is bisected inside the same ngspice process, the first over a data lead of -400 to 800 ps in 8 runs, each next one over 640 ps from the answer before it in 7 runs, because a longer wire only delays the data (review R5). The constraint is read at the receivers in the last passing run: the clock receiver's crossing less the data receiver's for setup, the reverse for hold. Each table is one row over the data receiver's slew on the four wires, which the setup deck measures by the characteriser's rule.
+- Minimum pulse width: one deck for each of a high and a low clock pulse and each stored level, the pulse's flat top bisected from -400 to 800 ps in 8 runs; below zero the gate turns back before it reaches the far level. A pulse counts where Q is captured as above, timed from the gate edge that opens the slave, and the clock receiver crosses zero both ways; its width is that of the receiver's pulse between the crossings (D60). min_pulse_width_high and _low are the greater of the two levels' on CLK, and the other way round on CLK_N.
+- Leakage and pin capacitance come from the pins deck, with the four states of D and CLK.
+- The Liberty has `ff (IQ, IQN)` with clocked_on "CLK&!CLK_N" and next_state "D&!D_N"; Q's function is IQ and Q_N's IQN. Q and Q_N carry rising_edge arcs from CLK, Q_N's rise being Q's fall, and D and D_N setup_rising and hold_rising tables to CLK, D_N's rise being D's fall. CLK and CLK_N carry `clock : true`.
+- tcl/verilog.tcl writes a model that stores D on the rise of CLK & ~CLK_N (D62), with the middle clock-to-Q entries as `specify` delays and `$setuphold` on each edge of D and D_N from the middle constraint entries. It starts unknown: the cell has no reset.
+
+The Liberty at each corner, at the 40 fF clock and data wires and 10 fF on Q (the constraint decks' point), from `make` on the code of this commit:
+
+| corner | clock slew (ps) | clock-to-Q rise, fall (ps) | Q slew rise, fall (ps) | setup D rise, fall (ps) | hold D rise, fall (ps) | least pulse high, low (ps) | leakage (uW) | CLK, D capacitance (fF) |
+|---|---|---|---|---|---|---|---|---|
+| tt, 25 C | 468 | 453, 457 | 302, 297 | 198, 192 | -66, -65 | 152, 103 | 183.4 | 8.5, 4.4 |
+| ss, 125 C | 482 | 482, 486 | 326, 321 | 219, 219 | -51, -49 | 123, 49 | 156.6 | 10.9, 7.0 |
+| ff, -40 C | 435 | 464, 468 | 276, 274 | 186, 185 | -97, -96 | 183, 162 | 215.7 | 4.8, 2.7 |
+
+- From the 1 fF to the 160 fF data wire setup grows by 6 to 24 ps and hold rises toward zero by 17 to 45 ps. Hold is negative at every corner: on the 40 fF data wire D may change 49 to 97 ps before the clock receiver's crossing.
+- From the 1 fF to the 160 fF clock wire, at 10 fF, the clock-to-Q falls by 17 to 24%. The slave starts to switch before its clock receiver crosses zero (D60), and the slower the clock's edge, the more of the switching lies before the crossing from which the arc is timed.
+- The leakage is the three tails: the bias bench's 50.60 uA at tt times three times 1.2 V gives 182.2 uW, 0.7% under the table.
+- The least pulses follow the tail current, which is lowest at ff (Reference currents): 183 ps high at ff against 123 ps at ss.
+
+### Against the kit's flip-flop
+
+| figure | fothar_mcml_dff_1 | sg13g2_dfrbpq_1 | run |
+|---|---|---|---|
+| area (um2) | 223.2 | 49.0 | our LEF; the kit's typical Liberty |
+| clock-to-Q at tt, rise and fall (ps) | 453, 457 | 220, 214 | our typical Liberty at its 40 fF clock wire (468 ps slew at the receiver) and 10 fF; the kit's interpolated at 97 ps clock slew and 10 fF |
+| setup at tt, D rise and fall (ps) | 198, 192 | 126, 121 | the same Liberty files, ours on the 40 fF data wire, the kit's at 97 ps data and clock slews |
+| supply power, clock at 100 MHz (uW) | 244.7 | 6.5 | `signoff sim signoff/fothar.toml spikes_dff --corner tt --at period=1e-8,1e-9 --samples 0` on the code of this commit: mean supply current times 1.2 V |
+| supply power, clock at 1 GHz (uW) | 243.1 | 64.3 | the same run |
+| supply current peak to peak, 100 MHz and 1 GHz (uA) | 17.9, 21.1 | 258.7, 258.5 | the same run: ratios 14.5 and 12.3 |
+| supply current peak to peak, 500 MHz (uA) | 17.0 | 258.6 | spikes_dff at 067f508 (Results after extraction): ratio 15.2 |
+
+- Both are dividers by two with 5 fF on each wire (Flip-flop dividers). The MCML power holds four tails, the two latches', the output pair's and the clock tree's, because a clock driven by an MCML gate carries that gate's tail.
+- The kit divider's power grows with the clock, 10.0 times from 100 MHz to 1 GHz; at that rate it would reach the MCML divider's only at about 3.8 GHz, above the MCML divider's highest clock of 1.41 to 1.75 GHz. The MCML flip-flop buys its flat supply current, 12 to 15 times steadier, with power at every clock the divider reaches.
+- The MCML cell is 4.6 times the kit's area and about twice its clock-to-Q. Its arcs run from its own clock receiver to the receiver that Q feeds, so they hold the output wire's delay, which a CMOS arc leaves to the net.
 
 ## Bias cell
 
@@ -906,11 +947,13 @@ The flip-flop's VBN and VBP run on Metal3 tracks 26.6 and 42.5 um long. They are
 |---|---|---|---|
 | the Metal3 tracks (lef/fothar.lef at 2c18a0d) | 18 min 7 s | 18 min 14 s | 0 |
 | Metal4 pads of 0.29 x 0.52 um over the tracks | 83 s | 87 s | 0 |
-| Metal5 pads of 0.29 x 0.52 um (this change) | 22 s | 26 s | 0 |
+| Metal5 pads of 0.29 x 0.52 um (694849e) | 22 s | 26 s | 0 |
+
+A landing also keeps clear of the block's power grid. Where a TopMetal1 strap crosses a rail, pdngen stacks vias from TopMetal1 to the Metal1 rail with a Metal5 landing 0.31 um either side of the rail, and Metal2 to Metal4 0.145 um either side (Metal3 0.10 um). The VBN pad first sat on its track, 3.22 um up, and reached 3.48 um: in the accumulator it touched such a stack and shorted VBN0 to VDD (design review, D64). VBN's Via3 now stays on the track and a Metal4 strap takes it down to a Via4 and the pad, centred 2.95 um up. tests/rails.test runs tcl/rails.tcl on the built LEF and fails where any cell's Metal2 to Metal5 comes within 0.21 um of a stack at either rail; at this change the least distances are 0.26 um (the flip-flop's Metal5), 0.265 um (its Metal4) and 0.255 um (the bias cell's Metal2).
 
 The Metal4 pads were not enough. On the four flip-flops without the bias cell and with the Metal4 pads, pin access took 1 s with only Q and Q_N connected, 11 s with D, CLK and Q, 10 s with VBN, VBP and Q, and 69 s with all of them; with Metal5 pads it took 12 s.
 
-The other cells break the rule with their bias pins, and the adder's pin access takes 73 s at this change, out of a route of 96 s (CPU, `make block`'s netlist through the same flow):
+The other cells break the rule with their bias pins, and the adder's pin access took 73 s at 694849e, out of a route of 96 s (CPU, `make block`'s netlist through the same flow):
 
 | cell | pin | shape on its top layer |
 |---|---|---|
@@ -940,9 +983,11 @@ The MCML cells are characterised as a block uses them, with current-mode pins:
 - Each edge runs from the operating point. An edge that follows another 6 ns later is up to 6% faster, because the wire that has just gone idle is still rising through its clamp, so the tables hold the slower case.
 - Each run steps at most 20 ps. The supply charge of an edge is read from a 1 pF capacitor that integrates the VDD source's current in the deck, because the trapezoid of a `meas integ` over 20 ps steps misses up to 2.8% of an edge's energy where the integrator misses 0.33% (the characteriser's deck of the AND2's B fall at tt on a 1 fF wire, from the clean-clone run at b50ffa3, run again at 5 and 20 ps). Delays and slews of that deck moved by at most 0.26% from 5 to 20 ps. A 1 Tohm resistor holds that node at the operating point; without it every DC method fails and ngspice finds the operating point by a transient, which doubled its cost.
 
+The flip-flop's clock-to-Q, setup, hold and pulse widths are characterised in the same run by tcl/flop.tcl (MCML flip-flop, Liberty).
+
 The tie cell has no inputs and so no arcs. Its Liberty entry gives each output its constant as the function ("1" on HI, "0" on LO), the area from the LEF and the leakage, VDD times the supply current of an operating point on the extracted cell with both outputs open. The characteriser fails if either output lies more than 10% of VDD from its rail, as signoff's logic judges it. Its Verilog model assigns the constants and has no `specify` block: signoff's liberty check compares `specify` delays only for cells with inputs, so the model without one passes (`signoff run signoff/fothar.toml --only drawn,logic,liberty`).
 
-tcl/chain.tcl compares the committed Liberty with a second simulation: the extracted cell, its input pair driven by a standard tree through a wire and each output pair feeding two extracted AND2 in a chain through B, each stage timed from the cell's receiver to the next one's. The input wire and the load are set apart. At each corner every grid wire runs once, each with the grid load shifted by the corner's place in the specification (tt: 1 and 1, 20 and 5, 40 and 10, 80 and 20, 160 and 40 fF; ss one load further, ff two), so that each corner's tables are read at every row and every column and the three corners read 15 of the 25 entries of a table. Two points lie between grid points on both axes, a 7 fF wire with a 30 fF load and a 30 fF wire with a 7 fF load, and the XOR2's B at ff also runs the two points at which a review of the tables found slews past 5% (26.6 and 28.6 fF, wire and load alike). Each run ends by the characteriser's rule and steps at 20 ps as it does, so that the levels that set the thresholds are read at the same time after the edge. A pin with two side states (the XOR2's) runs under both, and, as in the tables, the slower state gives the delay and the input slew and the greater of the two output slews is the slew. The chain interpolates each delay and output slew table at its own input slew and load, and fails where one differs by more than signoff's 5% or 2 ps. It stands in for signoff's arcs, which cannot time these pins (What signoff can judge). Its tests (tests/chain.test) check the interpolation by hand, each bound just inside and just past, an entry raised by 10% at a point, the worst error and the slower state in both orders, the points of each corner and the decks' wires, stops and side states, and missing or garbled tables and measures. `--corner` and `--cell` narrow it to some corners and cells, as the swap_and2_inputs fault uses it; its tests cover each option, a corner or cell that is not known and an option without its name.
+tcl/chain.tcl compares the committed Liberty with a second simulation: the extracted cell, its input pair driven by a standard tree through a wire and each output pair feeding two extracted AND2 in a chain through B, each stage timed from the cell's receiver to the next one's. The input wire and the load are set apart. At each corner every grid wire runs once, each with the grid load shifted by the corner's place in the specification (tt: 1 and 1, 20 and 5, 40 and 10, 80 and 20, 160 and 40 fF; ss one load further, ff two), so that each corner's tables are read at every row and every column and the three corners read 15 of the 25 entries of a table. Two points lie between grid points on both axes, a 7 fF wire with a 30 fF load and a 30 fF wire with a 7 fF load, and the XOR2's B at ff also runs the two points at which a review of the tables found slews past 5% (26.6 and 28.6 fF, wire and load alike). Each run ends by the characteriser's rule and steps at 20 ps as it does, so that the levels that set the thresholds are read at the same time after the edge. A pin with two side states (the XOR2's) runs under both, and, as in the tables, the slower state gives the delay and the input slew and the greater of the two output slews is the slew. The chain interpolates each delay and output slew table at its own input slew and load, and fails where one differs by more than signoff's 5% or 2 ps. The flip-flop's clock-to-Q tables run in the same way from its clock receiver: two copies of the cell, clocked through their own trees and wires by one source, hold D at 1 and at 0 with each slave preset to the complement by `.ic`, so that one edge times Q's rise and fall, each Q feeding the chain. For the flip-flop's setup and hold it runs both edges of D at 10 and 80 fF data wires, between the table's 1, 20, 40 and 160 fF: a run by the characteriser's rule times the data receiver's slew and its delay from the gate edge, the table is read at that slew, and D is placed so that the receivers' crossings lie the table's constraint apart, with a second run that moves D by what the first missed (the data's delay moves by about 3 ps with the clock edge beside it). The cell must capture there, as the characteriser judges a capture, and be disturbed 30% short of it, as signoff's arcs judge a constraint. It stands in for signoff's arcs, which cannot time these pins (What signoff can judge). Its tests (tests/chain.test) check the interpolation by hand, each bound just inside and just past, an entry raised by 10% at a point, the worst error and the slower state in both orders, the points of each corner and the decks' wires, stops and side states, and missing or garbled tables and measures. `--corner` and `--cell` narrow it to some corners and cells, as the swap_and2_inputs fault uses it; its tests cover each option, a corner or cell that is not known and an option without its name.
 
 The bias pins' capacitance and the bias cell's leakage are figures that signoff does not simulate again, and on the current-mode cells so are the delays, slews, energy and signal pin capacitance (What signoff can judge). The test hand-pins finds 2 and 3 fF on 2 and 3 fF pin capacitors in both states and 4 fF on a 4 fF bias pin capacitor by the AC methods, and 60 uW on a 50 uA tail, and the bias bench (`signoff sim signoff/fothar.toml bias --samples 0`, at each corner's own temperature) gives the same bias cell leakage as the Liberty files:
 
@@ -1050,12 +1095,14 @@ At 500 MHz the MCML divider takes 244 uW at tt against 32 uW for the kit divider
 
 ## Routed block
 
-The block is a 4-bit MCML ripple-carry adder, fothar_adder4, written as structural Verilog by block/adder.tcl, because differential logic cannot be synthesised from single-rail RTL. Each bit has two XOR2 (propagate and sum), an AND2 for generate, an AND2 for transfer, and an AND2 for the carry OR, which takes both pairs and gives its output with each pair swapped (!C = !G & !T). Every net of more than one sink goes through a fan-out cell, four for each bit (A, B, propagate and carry). Two bias cells each feed two bits, 18 gates. The CMOS tie's HI and LO are brought out to the ports TIE_HI and TIE_LO until the DICE configuration register takes them.
+The block is a 4-bit MCML accumulator, fothar_accumulator4, written as structural Verilog by block/accumulator.tcl on the ripple-carry adder of block/adder.tcl, because differential logic cannot be synthesised from single-rail RTL. Each bit of the adder has two XOR2 (propagate and sum), an AND2 for generate, an AND2 for transfer, and an AND2 for the carry OR, which takes both pairs and gives its output with each pair swapped (!C = !G & !T). Every net of more than one sink goes through a fan-out cell, four for each bit of the adder (A, B, propagate and carry).
+
+Each rising edge of CLK adds A and CI to the stored sum, or to zero while EN is 0, and stores the four sum bits and the carry in fothar_mcml_dff_1. The cell has no reset, so a user starts with EN at 0. Each stored bit goes out as R0 to R3 and, through a fan-out cell and an AND2 with its bit of EN, back to the adder's B. The clock pair reaches the five registers through four fan-out cells, CLK to two, each of those to two and one of the four to two more, and EN reaches the four AND2 through three. These are routed as signal pairs like every other net: no clock tree is built. Two bias cells each feed two bits, 31 and 25 gates. The CMOS tie's HI and LO are brought out to the ports TIE_HI and TIE_LO until the DICE configuration register takes them.
 
 | port | pins | kind |
 |---|---|---|
-| A0 to A3, B0 to B3, CI | each with its X_N | MCML input pairs |
-| S0 to S3, CO | each with its X_N | MCML output pairs |
+| A0 to A3, CI, EN, CLK | each with its X_N | MCML input pairs |
+| R0 to R3, RC | each with its X_N | MCML output pairs, the registers' |
 | IREF0, ITAIL0, IREF1, ITAIL1 | | reference currents of the two bias cells |
 | TIE_HI, TIE_LO | | CMOS constants |
 
@@ -1064,36 +1111,51 @@ block/flow.tcl runs OpenROAD on the kit's technology LEF and our LEF (CoreSite c
 - a square core at 50% utilisation with 6 um to the die edge, and the kit flow's track pitches;
 - a power grid of Metal1 rails along the rows and TopMetal1 straps 2.2 um wide every 30 um, with the block's VDD and VSS pins on TopMetal1;
 - pins on Metal3 and Metal4, each pair's two pins side by side;
-- global and detailed placement, fothar_fill_1 in every gap, and routing on Metal2 to Metal5. The script fails if the detailed router leaves any violation.
+- global and detailed placement, fothar_fill_1 in every gap, and routing on Metal2 to Metal5 with the router's defaults. The script fails if the detailed router leaves any violation.
 
 No buffering, resizing or clock tree runs, because a CMOS buffer on one wire of a pair would break it; the block's LVS against our netlist would show such an insertion. klayout/block_gds.py writes the GDS from the routed DEF, taking each cell from its own GDS.
 
 | figure | value |
 |---|---|
-| cells | 39: 16 fan-out cells, 12 AND2, 8 XOR2, 2 bias cells, 1 tie |
-| fill cells | 1884 |
-| cell area | 3766.7 um2 |
-| core | 86.40 x 83.16 um, 7185.0 um2, 52.4% used |
-| die | 98.71 x 98.71 um |
-| routed check | the kit's DRC with no violation, LVS with 732 devices matched |
+| cells | 59: 27 fan-out cells, 16 AND2, 8 XOR2, 5 flip-flops, 2 bias cells, 1 tie |
+| fill cells | 3056 |
+| cell area | 6139.9 um2 |
+| core | 110.40 x 105.84 um, 11684.7 um2, 52.5% used |
+| die | 122.82 x 122.82 um |
+| route | 0 violations; pin access 2 min 33 s of CPU, the whole detailed route 244 s on 8 cores |
+| routed check | ROUTED_CHECK |
 
-The figures are from `make block` and `signoff run --only routed` at f774b10; the route takes 1 min 24 s on 8 cores. tests/block.test simulates the netlist on our Verilog models with their specify delays over all 512 cases of A, B and CI, and the fault adder_or_unswapped (a carry OR whose output pair is not swapped) fails every case.
+The figures are from `make block` on the code of this commit. tests/block.test simulates the adder's netlist on our Verilog models with their specify delays over all 512 cases of A, B and CI, and the accumulator's over 64 clocked additions, with EN at 0 for the first and every sixteenth; the fault adder_or_unswapped (a carry OR whose output pair is not swapped) fails cases of both. Pin access took 73 s of CPU for the adder alone (Pin landings) and 153 s here. The AND2's, XOR2's, fan-out cell's and bias cell's bias pins are still straps (design review, D58), and four flip-flops with a bias cell take 22 s in the test deck; we have not measured how the 153 s split between the cells.
 
 ### Pair lengths
 
-The router places the two wires of a pair independently (report section 5.3.2), so we measure them from the routed DEF with block/pairs.tcl (`make pairs`); the method and its check against OpenROAD's own reading of the ODB are in the note Pair lengths of the routed block. Of the 61 pairs, 54 differ by more than 1 um and 7 by more than 5 um, and the median difference is 2.7 um. The largest:
+The router places the two wires of a pair independently (report section 5.3.2), so we measure them from the routed DEF with block/pairs.tcl (`make pairs`); the method and its check against OpenROAD's own reading of the ODB are in the note Pair lengths of the routed block. Of the 90 pairs of the accumulator, 73 differ by more than 1 um and 20 by more than 5 um, and the median difference is 2.5 um. The largest:
 
 | pair | X (um) | X_N (um) | X - X_N (um) |
 |---|---|---|---|
-| A1 | 84.150 | 74.550 | +9.600 |
-| P3_T | 11.730 | 18.700 | -6.970 |
-| P1_T | 7.050 | 13.180 | -6.130 |
-| A3_G | 12.040 | 5.980 | +6.060 |
-| C3 | 23.565 | 29.550 | -5.985 |
-| T1 | 20.440 | 25.555 | -5.115 |
-| P0_S | 27.420 | 32.500 | -5.080 |
+| C0_S | 34.055 | 24.700 | +9.355 |
+| K_A | 23.640 | 14.560 | +9.080 |
+| F2 | 26.730 | 18.460 | +8.270 |
+| T1 | 19.030 | 11.875 | +7.155 |
+| CI | 34.710 | 27.990 | +6.720 |
+| E0 | 27.070 | 20.860 | +6.210 |
+| RC | 64.080 | 70.220 | -6.140 |
 
-Of the input and output ports, 13 of 14 have the true wire longer, by 1.26 to 9.60 um, because each pair's pins sit in the order X, X_N on the block's edge and on the cells. The delay difference that these lengths make, from extracted parasitics, is not computed yet.
+The clock pairs, from the port to each register:
+
+| pair | from, to | X (um) | X_N (um) | X - X_N (um) |
+|---|---|---|---|---|
+| CLK | port, fan-out cell | 77.730 | 75.330 | +2.400 |
+| K_A | first fan-out cell, second | 23.640 | 14.560 | +9.080 |
+| K_B | first fan-out cell, third | 28.470 | 30.390 | -1.920 |
+| K0 | second, register 0 | 37.860 | 37.550 | +0.310 |
+| K1 | second, register 1 | 30.400 | 35.420 | -5.020 |
+| K2 | third, register 2 | 19.780 | 17.620 | +2.160 |
+| K3 | third, fourth fan-out cell | 19.110 | 20.910 | -1.800 |
+| K30 | fourth, register 3 | 7.055 | 11.020 | -3.965 |
+| K31 | fourth, carry register | 4.960 | 5.500 | -0.540 |
+
+Of the 12 input and output ports, 9 have the true wire longer, because each pair's pins sit in the order X, X_N on the block's edge and on the cells. The clock wires to the registers differ by up to 9.1 um on one pair; the delay difference that these lengths make, from extracted parasitics, is not computed yet. The figures are `make pairs` on the block of this commit.
 
 ## CI and budgets
 
@@ -1111,18 +1173,18 @@ Of the input and output ports, 13 of 14 have the true wire longer, by 1.26 to 9.
 
 Wall times of .ci/run on a clean clone with an empty HOME and nothing else on the machine's 8 cores. The b50ffa3 column is the review's run, in which another job held four cores for part of the time. Signoff runs its checks side by side, so their times do not add up. CPU-min is user and system time of the whole step.
 
-| step | b50ffa3 | 1e62f78 | 542d61a |
-|---|---|---|---|
-| `make views` | 7 min 21 s, 29 CPU-min | 7 min 38 s, 28 CPU-min | 6 min 16 s, 29 CPU-min (two jobs) |
-| of which characterisation, 216 decks | 375 s | 348 s | 365 s |
-| our tests | 7 min 15 s (build-clean repeated `make views`) | under 20 s | under 20 s |
-| chain check, 120 comparisons | 30 s | about 40 s | about 40 s |
-| `signoff run` | 29.5 min | about 11 min | about 9 min |
-| of which spec | 1024 s | 640 s | 526 s |
-| of which faults | 410 s | 40 s | 40 s |
-| .ci/run in all | 39 min 2 s, 180 CPU-min | 19 min 40 s, 96 CPU-min | 16 min 25 s, 85 CPU-min |
+| step | b50ffa3 | 1e62f78 | 542d61a | 694849e |
+|---|---|---|---|---|
+| `make views` | 7 min 21 s, 29 CPU-min | 7 min 38 s, 28 CPU-min | 6 min 16 s, 29 CPU-min (two jobs) | 6 min 30 s, 32.5 CPU-min |
+| of which characterisation, 216 decks | 375 s | 348 s | 365 s | |
+| our tests | 7 min 15 s (build-clean repeated `make views`) | under 20 s | under 20 s | about 40 s, block-registers included |
+| chain check | 30 s, 120 comparisons | about 40 s | about 40 s | 137 s, 428 comparisons |
+| `signoff run` | 29.5 min | about 11 min | about 9 min | about 14 min |
+| of which spec | 1024 s | 640 s | 526 s | 713 s |
+| of which faults | 410 s | 40 s | 40 s | 121 s |
+| .ci/run in all | 39 min 2 s, 180 CPU-min | 19 min 40 s, 96 CPU-min | 16 min 25 s, 85 CPU-min | 23 min 11 s, 118.6 CPU-min |
 
-`make check` (our tests, the chain check and `signoff run`) took 10 min 9 s and 56 CPU-min at 542d61a. Four runs of the code of 1e62f78 to b605836 took 19 min 7 s to 20 min 8 s and 93 to 96.5 CPU-min, so the 542d61a column is one run of a spread of about 5%.
+`make check` (our tests, the chain check and `signoff run`) took 10 min 9 s and 56 CPU-min at 542d61a and 16 min 40 s and 85 CPU-min at 694849e. Four runs of the code of 1e62f78 to b605836 took 19 min 7 s to 20 min 8 s and 93 to 96.5 CPU-min, so the 542d61a column is one run of a spread of about 5%.
 
 On two cores (`taskset -c 0,1`) the characterisation at 1e62f78 takes 13 min 41 s and 24 CPU-min, and a whole `signoff run` at 07a1737, whose benches and checks are those of 1e62f78, takes 35 min 34 s and 66 CPU-min. With `make views`' other steps, our tests and the chain check, .ci/run takes about 57 min on two cores for the library of today.
 
@@ -1178,6 +1240,14 @@ Two further cuts were measured on the same decks and not taken, because they mov
 | spikes_and2 reading the second period for the third | 118 s to 78 s | kit_pp_ua 8.2% at tt, 11.6% at ss, 5.8% at ff (D54) |
 
 The characteriser's delays and slews moved by at most 0.57% and its energies by at most 0.96% (Liberty files of b50ffa3 and 135fee7), but one XOR2 entry whose side states swapped (D50) and the fan-out cell's pins at tt (D52).
+
+The pin landings and the wider chain check (design review, D46 and D55 to D58) added to the run of 694849e:
+
+- the chain check runs 15 decks where it ran about 30, but each deck runs every point of its case at one corner with both side states of the XOR2, 428 comparisons in all: 137 s on 8 cores and 562 CPU-s where it took about 40 s and 3.7 CPU-min;
+- block-registers routes four flip-flops and a bias cell, about 30 s of our tests;
+- the fault swap_and2_inputs runs the wider chain check on the AND2 at tt, 121 s where it took 40 s.
+
+The spec took 713 s at 694849e against 526 s at 542d61a with the same benches, runs and figures. The machine itself was slower in that run: the reference deck cascade_and2 at tt, -40 C took 11.2 s alone on one core before it and 12.6 to 14.8 s an hour later. So the run of 694849e exceeds the 20 minutes and 90 CPU-min that we set for 8 cores by 3 min 11 s and 29 CPU-min; about 10 CPU-min of it are the chain check and the fault, and the rest follows the machine.
 
 ### Projection for the finished library
 

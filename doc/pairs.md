@@ -6,7 +6,7 @@ Every MCML signal of the block is routed as two signal nets, X and X_N, and the 
 
 `make pairs` routes the block if needed and prints the table, which is the output of
 
-    tclsh block/pairs.tcl build/block/fothar_adder4.def
+    tclsh block/pairs.tcl build/block/fothar_accumulator4.def
 
 Any routed DEF can be given instead. The table has one row for each pair, the largest absolute difference first, and ends with a line naming that pair.
 
@@ -29,7 +29,7 @@ The script stops with an error and a nonzero exit status on a missing file, a DE
 
 ## Check against OpenROAD
 
-tests/pairs.test compares the script with OpenROAD on build/block/fothar_adder4.def and .odb, so the block must be built before the tests. The test fails when either file is missing.
+tests/pairs.test compares the script with OpenROAD on build/block/fothar_accumulator4.def and .odb, so the block must be built before the tests. The test fails when either file is missing.
 
 - The centre line of each wire, read from the ODB with OpenROAD's wire decoder, must equal the script's length exactly on both nets of every pair.
 - OpenROAD's own measure (report_wire_length with -detailed_route) takes the long side less the short side of each shape. An end written with extension 0, as at a pin, therefore comes out half a wire width short, and a patch adds its long side less its short side. With those two terms added to the script's length, the measure must agree to the last digit OpenROAD prints.
