@@ -236,7 +236,9 @@ tcl/flop.tcl characterises the flip-flop in the same run as the other MCML cells
 - The Liberty has `ff (IQ, IQN)` with clocked_on "CLK&!CLK_N" and next_state "D&!D_N"; Q's function is IQ and Q_N's IQN. Q and Q_N carry rising_edge arcs from CLK, Q_N's rise being Q's fall, and D and D_N setup_rising and hold_rising tables to CLK, D_N's rise being D's fall. CLK and CLK_N carry `clock : true`.
 - tcl/verilog.tcl writes a model that stores D on the rise of CLK & ~CLK_N (D62), with the middle clock-to-Q entries as `specify` delays and `$setuphold` on each edge of D and D_N from the middle constraint entries. It starts unknown: the cell has no reset.
 
-The Liberty at each corner, at the 40 fF clock and data wires and 10 fF on Q (the constraint decks' point), from `make` on the code of this commit:
+The flip-flop's 16 decks at one corner, 8 of clock-to-Q, 4 searches of setup and hold and 4 of pulse width, run in 250 s under `taskset -c 0,1` with two jobs, 472 CPU-s (tt, the code of f11f348, on cores 0 and 1 while a `signoff run` held the other six). A setup deck runs 34 transients in one ngspice process, a hold deck 30, a pulse deck 9 and a clock-to-Q deck 5. The operating point, which gmin stepping finds, takes about 1.7 s of each run (the setup deck's circuit at tt, run alone).
+
+The Liberty at each corner, at the 40 fF clock and data wires and 10 fF on Q (the constraint decks' point), as committed at f11f348:
 
 | corner | clock slew (ps) | clock-to-Q rise, fall (ps) | Q slew rise, fall (ps) | setup D rise, fall (ps) | hold D rise, fall (ps) | least pulse high, low (ps) | leakage (uW) | CLK, D capacitance (fF) |
 |---|---|---|---|---|---|---|---|---|
@@ -247,7 +249,8 @@ The Liberty at each corner, at the 40 fF clock and data wires and 10 fF on Q (th
 - From the 1 fF to the 160 fF data wire setup grows by 6 to 24 ps and hold rises toward zero by 17 to 45 ps. Hold is negative at every corner: on the 40 fF data wire D may change 49 to 97 ps before the clock receiver's crossing.
 - From the 1 fF to the 160 fF clock wire, at 10 fF, the clock-to-Q falls by 17 to 24%. The slave starts to switch before its clock receiver crosses zero (D60), and the slower the clock's edge, the more of the switching lies before the crossing from which the arc is timed.
 - The leakage is the three tails: the bias bench's 50.60 uA at tt times three times 1.2 V gives 182.2 uW, 0.7% under the table.
-- The least pulses follow the tail current, which is lowest at ff (Reference currents): 183 ps high at ff against 123 ps at ss.
+- The least pulses are longest at ff, 183 ps high against 123 ps at ss; we have not looked for the cause.
+- The chain check finds the hold tables optimistic by a few ps below their first slew, at 10 fF, and between 40 and 160 fF at ff (design review, D66); setup holds at every point that it runs.
 
 ### Against the kit's flip-flop
 
@@ -256,7 +259,7 @@ The Liberty at each corner, at the 40 fF clock and data wires and 10 fF on Q (th
 | area (um2) | 223.2 | 49.0 | our LEF; the kit's typical Liberty |
 | clock-to-Q at tt, rise and fall (ps) | 453, 457 | 220, 214 | our typical Liberty at its 40 fF clock wire (468 ps slew at the receiver) and 10 fF; the kit's interpolated at 97 ps clock slew and 10 fF |
 | setup at tt, D rise and fall (ps) | 198, 192 | 126, 121 | the same Liberty files, ours on the 40 fF data wire, the kit's at 97 ps data and clock slews |
-| supply power, clock at 100 MHz (uW) | 244.7 | 6.5 | `signoff sim signoff/fothar.toml spikes_dff --corner tt --at period=1e-8,1e-9 --samples 0` on the code of this commit: mean supply current times 1.2 V |
+| supply power, clock at 100 MHz (uW) | 244.7 | 6.5 | `signoff sim signoff/fothar.toml spikes_dff --corner tt --at period=1e-8,1e-9 --samples 0` on the extracted cells of f11f348 but for the flip-flop's VBN pad, which sat on its track then (D64): mean supply current times 1.2 V |
 | supply power, clock at 1 GHz (uW) | 243.1 | 64.3 | the same run |
 | supply current peak to peak, 100 MHz and 1 GHz (uA) | 17.9, 21.1 | 258.7, 258.5 | the same run: ratios 14.5 and 12.3 |
 | supply current peak to peak, 500 MHz (uA) | 17.0 | 258.6 | spikes_dff at 067f508 (Results after extraction): ratio 15.2 |
@@ -1122,40 +1125,40 @@ No buffering, resizing or clock tree runs, because a CMOS buffer on one wire of 
 | cell area | 6139.9 um2 |
 | core | 110.40 x 105.84 um, 11684.7 um2, 52.5% used |
 | die | 122.82 x 122.82 um |
-| route | 0 violations; pin access 2 min 33 s of CPU, the whole detailed route 244 s on 8 cores |
-| routed check | ROUTED_CHECK |
+| route | 0 violations; pin access 2 min 32 s of CPU, the whole detailed route 253 s on 8 cores |
+| routed check | the kit's DRC with no violation, LVS with 1179 devices matched (signoff's routed check in CI at f11f348) |
 
-The figures are from `make block` on the code of this commit. tests/block.test simulates the adder's netlist on our Verilog models with their specify delays over all 512 cases of A, B and CI, and the accumulator's over 64 clocked additions, with EN at 0 for the first and every sixteenth; the fault adder_or_unswapped (a carry OR whose output pair is not swapped) fails cases of both. Pin access took 73 s of CPU for the adder alone (Pin landings) and 153 s here. The AND2's, XOR2's, fan-out cell's and bias cell's bias pins are still straps (design review, D58), and four flip-flops with a bias cell take 22 s in the test deck; we have not measured how the 153 s split between the cells.
+The figures are from `make block` at f11f348. tests/block.test simulates the adder's netlist on our Verilog models with their specify delays over all 512 cases of A, B and CI, and the accumulator's over 64 clocked additions, with EN at 0 for the first and every sixteenth; the fault adder_or_unswapped (a carry OR whose output pair is not swapped) fails cases of both. Pin access took 73 s of CPU for the adder alone (Pin landings) and 152 s here. The AND2's, XOR2's, fan-out cell's and bias cell's bias pins are still straps (design review, D58), and four flip-flops with a bias cell take 22 s in the test deck; we have not measured how the 152 s split between the cells.
 
 ### Pair lengths
 
-The router places the two wires of a pair independently (report section 5.3.2), so we measure them from the routed DEF with block/pairs.tcl (`make pairs`); the method and its check against OpenROAD's own reading of the ODB are in the note Pair lengths of the routed block. Of the 90 pairs of the accumulator, 73 differ by more than 1 um and 20 by more than 5 um, and the median difference is 2.5 um. The largest:
+The router places the two wires of a pair independently (report section 5.3.2), so we measure them from the routed DEF with block/pairs.tcl (`make pairs`); the method and its check against OpenROAD's own reading of the ODB are in the note Pair lengths of the routed block. Of the 90 pairs of the accumulator, 71 differ by more than 1 um and 20 by more than 5 um, and the median difference is 2.45 um. The largest:
 
 | pair | X (um) | X_N (um) | X - X_N (um) |
 |---|---|---|---|
-| C0_S | 34.055 | 24.700 | +9.355 |
-| K_A | 23.640 | 14.560 | +9.080 |
-| F2 | 26.730 | 18.460 | +8.270 |
-| T1 | 19.030 | 11.875 | +7.155 |
-| CI | 34.710 | 27.990 | +6.720 |
-| E0 | 27.070 | 20.860 | +6.210 |
-| RC | 64.080 | 70.220 | -6.140 |
+| R1 | 93.070 | 105.490 | -12.420 |
+| G2 | 21.370 | 30.825 | -9.455 |
+| T0 | 15.120 | 22.915 | -7.795 |
+| S3 | 10.710 | 2.940 | +7.770 |
+| F3 | 21.570 | 13.830 | +7.740 |
+| C0_S | 33.095 | 25.550 | +7.545 |
+| T1 | 18.070 | 10.915 | +7.155 |
 
 The clock pairs, from the port to each register:
 
 | pair | from, to | X (um) | X_N (um) | X - X_N (um) |
 |---|---|---|---|---|
-| CLK | port, fan-out cell | 77.730 | 75.330 | +2.400 |
-| K_A | first fan-out cell, second | 23.640 | 14.560 | +9.080 |
-| K_B | first fan-out cell, third | 28.470 | 30.390 | -1.920 |
-| K0 | second, register 0 | 37.860 | 37.550 | +0.310 |
-| K1 | second, register 1 | 30.400 | 35.420 | -5.020 |
+| CLK | port, first fan-out cell | 77.730 | 75.810 | +1.920 |
+| K_A | first fan-out cell, second | 20.020 | 15.400 | +4.620 |
+| K_B | first fan-out cell, third | 28.950 | 30.870 | -1.920 |
+| K0 | second, register 0 | 40.960 | 38.030 | +2.930 |
+| K1 | second, register 1 | 31.290 | 28.780 | +2.510 |
 | K2 | third, register 2 | 19.780 | 17.620 | +2.160 |
-| K3 | third, fourth fan-out cell | 19.110 | 20.910 | -1.800 |
-| K30 | fourth, register 3 | 7.055 | 11.020 | -3.965 |
+| K3 | third, fourth fan-out cell | 18.630 | 20.430 | -1.800 |
+| K30 | fourth, register 3 | 4.645 | 9.700 | -5.055 |
 | K31 | fourth, carry register | 4.960 | 5.500 | -0.540 |
 
-Of the 12 input and output ports, 9 have the true wire longer, because each pair's pins sit in the order X, X_N on the block's edge and on the cells. The clock wires to the registers differ by up to 9.1 um on one pair; the delay difference that these lengths make, from extracted parasitics, is not computed yet. The figures are `make pairs` on the block of this commit.
+Of the 12 input and output ports, 6 have the true wire longer, where 13 of the adder's 14 had; R1, the longest difference, runs 12.4 um more on its complement. The clock wires to the registers differ by up to 5.1 um on one pair, and registers 3 and the carry's take their clock one fan-out cell later than the others; the delay difference that these lengths make, from extracted parasitics, is not computed yet. The figures are `make pairs` on the block of f11f348.
 
 ## CI and budgets
 
@@ -1173,16 +1176,17 @@ Of the 12 input and output ports, 9 have the true wire longer, because each pair
 
 Wall times of .ci/run on a clean clone with an empty HOME and nothing else on the machine's 8 cores. The b50ffa3 column is the review's run, in which another job held four cores for part of the time. Signoff runs its checks side by side, so their times do not add up. CPU-min is user and system time of the whole step.
 
-| step | b50ffa3 | 1e62f78 | 542d61a | 694849e |
-|---|---|---|---|---|
-| `make views` | 7 min 21 s, 29 CPU-min | 7 min 38 s, 28 CPU-min | 6 min 16 s, 29 CPU-min (two jobs) | 6 min 30 s, 32.5 CPU-min |
-| of which characterisation, 216 decks | 375 s | 348 s | 365 s | |
-| our tests | 7 min 15 s (build-clean repeated `make views`) | under 20 s | under 20 s | about 40 s, block-registers included |
-| chain check | 30 s, 120 comparisons | about 40 s | about 40 s | 137 s, 428 comparisons |
-| `signoff run` | 29.5 min | about 11 min | about 9 min | about 14 min |
-| of which spec | 1024 s | 640 s | 526 s | 713 s |
-| of which faults | 410 s | 40 s | 40 s | 121 s |
-| .ci/run in all | 39 min 2 s, 180 CPU-min | 19 min 40 s, 96 CPU-min | 16 min 25 s, 85 CPU-min | 23 min 11 s, 118.6 CPU-min |
+| step | b50ffa3 | 1e62f78 | 542d61a | 694849e | f11f348 |
+|---|---|---|---|---|---|
+| `make views` | 7 min 21 s, 29 CPU-min | 7 min 38 s, 28 CPU-min | 6 min 16 s, 29 CPU-min (two jobs) | 6 min 30 s, 32.5 CPU-min | 15 min 26 s, 73.1 CPU-min |
+| of which characterisation | 375 s, 216 decks | 348 s | 365 s | | 913 s, 264 decks |
+| our tests | 7 min 15 s (build-clean repeated `make views`) | under 20 s | under 20 s | about 40 s, block-registers included | about 50 s |
+| chain check | 30 s, 120 comparisons | about 40 s | about 40 s | 137 s, 428 comparisons | about 5 min, 512 comparisons and 24 constraints |
+| `signoff run` | 29.5 min | about 11 min | about 9 min | about 14 min | about 19 min 15 s |
+| of which spec | 1024 s | 640 s | 526 s | 713 s | 1014 s |
+| of which arcs | 168 s | | | 284 s (at 2bcb879) | 506 s |
+| of which faults | 410 s | 40 s | 40 s | 121 s | 142 s |
+| .ci/run in all | 39 min 2 s, 180 CPU-min | 19 min 40 s, 96 CPU-min | 16 min 25 s, 85 CPU-min | 23 min 11 s, 118.6 CPU-min | 40 min 47 s, 203 CPU-min |
 
 `make check` (our tests, the chain check and `signoff run`) took 10 min 9 s and 56 CPU-min at 542d61a and 16 min 40 s and 85 CPU-min at 694849e. Four runs of the code of 1e62f78 to b605836 took 19 min 7 s to 20 min 8 s and 93 to 96.5 CPU-min, so the 542d61a column is one run of a spread of about 5%.
 
@@ -1249,29 +1253,39 @@ The pin landings and the wider chain check (design review, D46 and D55 to D58) a
 
 The spec took 713 s at 694849e against 526 s at 542d61a with the same benches, runs and figures. The machine itself was slower in that run: the reference deck cascade_and2 at tt, -40 C took 11.2 s alone on one core before it and 12.6 to 14.8 s an hour later. So the run of 694849e exceeds the 20 minutes and 90 CPU-min that we set for 8 cores by 3 min 11 s and 29 CPU-min; about 10 CPU-min of it are the chain check and the fault, and the rest follows the machine.
 
+The MCML flip-flop (issue 5) more than doubled the proof's cost at f11f348, with the same benches and rows of the specification and every earlier item judged as before:
+
+- The characterisation runs 16 more decks per corner, and they take 44 more CPU-min on 8 cores: the flip-flop's searches run 30 to 34 transients each, and each transient starts from an operating point found by gmin stepping, about 1.7 s (MCML flip-flop, Liberty). At one corner under `taskset -c 0,1` the flip-flop's 16 decks take 250 s and 7.9 CPU-min, so on two cores its three corners come to about 24 CPU-min.
+- The block is the accumulator, whose route takes 253 s where the adder's took about 96 s; it runs beside the characterisation.
+- The chain check adds the flip-flop's clock-to-Q (three decks) and 12 constraint decks of 12 runs each, about 5 min on 8 cores where it took 137 s.
+- signoff's arcs judge the flip-flop's setup, hold, delays, slews, energy and pin capacitance at three corners: 506 s where they took 284 s.
+
+The run of f11f348 is 40 min 47 s and 203 CPU-min on 8 cores, against the 20 min and 90 CPU-min that issue 23 set, and on two cores it comes to at least 100 min.
+
 ### Projection for the finished library
 
 Today's library is measured; the cells still to come are estimated from the cost of their kind. CPU minutes on two cores:
 
 | part | cells | CPU-min | basis |
 |---|---|---|---|
-| today's library | 7 | 92 | measured: `make views` 27 (characterisation 24), our tests and the chain check 4, `signoff run` 66 at 07a1737, less 5 for the cascades' shorter runs at 542d61a (75 runs, 3.8 s each alone) |
-| MCML flip-flop: Liberty, logic and arcs | 1 | 38 | per corner 10 clock-to-Q decks, 12 bisections of about 10 runs and 2 pulse-width searches, each run twice an AND2 deck |
+| today's library without the flip-flop's Liberty | 7 | 92 | measured: `make views` 27 (characterisation 24), our tests and the chain check 4, `signoff run` 66 at 07a1737, less 5 for the cascades' shorter runs at 542d61a (75 runs, 3.8 s each alone) |
+| MCML flip-flop: Liberty, logic, arcs, chain check, the accumulator | 1 | about 60 | characterisation 24 CPU-min on two cores (measured at one corner, above); the rest from the run of f11f348 on 8 cores, arcs and logic about 20 and the chain check's new decks about 15, counted as on 8 cores |
 | hardened MCML flip-flop: Liberty, divider_hdff, qcrit_mcml_hdff | 1 | 146 | the same Liberty at four times an AND2 deck; the divider at twice divider_dff; 8 nodes, 2 phases, 3 corners, 12 runs of 6 s |
 | DICE latch and flip-flop: Liberty, qcrit, spacing, cut_dice_feedback | 2 | 53 | CMOS runs of about 1 s; the flip-flop's strike time at 10 points before each closing edge |
 | qcrit_mcml_dff and qcrit_kit_dfrbpq | | 19 | 4 nodes, 2 phases, 3 corners, 12 runs of 3 s and of 1 s |
 | MCML tie, four-output fan-out, tall fill and tap | 4 | 14 | the fan-out cell's characterisation and chain cases twice, drawn checks |
 | block with registers and tall cells, abutment of 13 row cells | | 8 | twice the adder's route; abutment pairs growing with the square of the row cells |
-| finished library | 14 | about 370 | |
+| finished library | 14 | about 390 | |
 
-That is about 185 min on two cores and 50 min on eight, where the bound is 60, so the finished library misses the two-core bound by about 125 min. Closing it needs about two thirds less, and we see these levers, none of which judges less:
+That is about 195 min on two cores and 50 min on eight, where the bound is 60, so the finished library misses the two-core bound by about 135 min. Closing it needs about two thirds less, and we see these levers, none of which judges less:
 
 - a qcrit search that brackets the critical charge in one run, with strikes of rising charge on a node that recovers between them, in place of a run per step (about 60 CPU-min);
 - constraint searches that start from the neighbouring point's answer with a bracket of a few picoseconds, so that each takes 4 to 5 runs rather than 10 (about 40 CPU-min);
 - MCML runs that end a fixed time after the edge rather than six time constants of the largest wire after it, which needs an edge energy read over a window of fixed length (about a third of every MCML deck, 40 CPU-min with the flip-flops);
-- power_and2 with its supply charge integrated as the characteriser does, so that its kit chain can step at 20 ps (about 5 CPU-min).
+- power_and2 with its supply charge integrated as the characteriser does, so that its kit chain can step at 20 ps (about 5 CPU-min);
+- one operating point for each of the flip-flop's decks, reused by every transient of the deck: its 204 runs per corner each spend about 1.7 s on gmin stepping, 347 s of the 472 CPU-s that one corner takes (about 17 CPU-min for three corners, and as much again for the hardened flip-flop).
 
-Even with all four the finished library needs about 110 min on two cores. The rest would have to come from the hardened flip-flop, whose Liberty and qcrit are 146 of the 370 CPU-min.
+Even with all five the finished library needs about 105 min on two cores. The rest would have to come from the hardened flip-flop, whose Liberty and qcrit are 146 of the 390 CPU-min.
 
 ## Rules for cells not built yet
 
