@@ -630,7 +630,7 @@ D59 to D66 were found while characterising fothar_mcml_dff_1 and building the ac
    * - D60
      - A clock pulse whose gate turns back at 97% of its swing never takes the clock receiver across zero (its peak is -19 mV), yet the slave flips, slowly: S crosses zero 1.2 ns and Q 1.5 ns after the pulse begins (the deck of the high pulse at tt, run once with a flat top of -10.9 ps). A pulse search judged on the stored level alone found no least pulse above zero width at the timing point.
      - medium
-     - Pulse searches judge a capture as setup and hold do, by Q crossing half its swing within 10% more than its clock-to-Q with an ample pulse, counted from the gate edge that opens the slave. The least high pulse is then 152 ps and the least low pulse 102 ps at the clock receiver, at tt.
+     - Pulse searches judge a capture as setup and hold do, by Q crossing half its swing within 10% more than its clock-to-Q with an ample pulse, counted from the gate edge that opens the slave, and a pulse counts only where the clock receiver crosses zero both ways: at ss the low pulse whose flat top is 4.7 ps shorter than the least one still captured within that time without a crossing. The least high pulse is 152 ps and the least low pulse 103 ps at the clock receiver at tt, 123 and 49 ps at ss.
      - Test flop-pulse-shape of tests/characterise.test; the search fails when its crossing is not found (flop-answer-unmeasured).
    * - D61
      - Up to 40 fF the clock receiver sets the clock slew, since its load nodes drive four clock-pair gates: 1 and 20 fF give 408.4 and 407.3 ps at tt, so the slews do not grow and cannot index a table.

@@ -952,7 +952,7 @@ The flip-flop's VBN and VBP run on Metal3 tracks 26.6 and 42.5 um long. They are
 | Metal4 pads of 0.29 x 0.52 um over the tracks | 83 s | 87 s | 0 |
 | Metal5 pads of 0.29 x 0.52 um (694849e) | 22 s | 26 s | 0 |
 
-A landing also keeps clear of the block's power grid. Where a TopMetal1 strap crosses a rail, pdngen stacks vias from TopMetal1 to the Metal1 rail with a Metal5 landing 0.31 um either side of the rail, and Metal2 to Metal4 0.145 um either side (Metal3 0.10 um). The VBN pad first sat on its track, 3.22 um up, and reached 3.48 um: in the accumulator it touched such a stack and shorted VBN0 to VDD (design review, D64). VBN's Via3 now stays on the track and a Metal4 strap takes it down to a Via4 and the pad, centred 2.95 um up. tests/rails.test runs tcl/rails.tcl on the built LEF and fails where any cell's Metal2 to Metal5 comes within 0.21 um of a stack at either rail; at this change the least distances are 0.26 um (the flip-flop's Metal5), 0.265 um (its Metal4) and 0.255 um (the bias cell's Metal2).
+A landing also keeps clear of the block's power grid. Where a TopMetal1 strap crosses a rail, pdngen stacks vias from TopMetal1 to the Metal1 rail with a Metal5 landing 0.31 um either side of the rail, and Metal2 to Metal4 0.145 um either side (Metal3 0.10 um). The VBN pad first sat on its track, 3.22 um up, and reached 3.48 um: in the accumulator it touched such a stack and shorted VBN0 to VDD (design review, D64). VBN's Via3 now stays on the track and a Metal4 strap takes it down to a Via4 and the pad, centred 2.95 um up. tests/rails.test runs tcl/rails.tcl on the built LEF and fails where any cell's Metal2 to Metal5 comes within 0.21 um of a stack at either rail; at f11f348 the least distances are 0.26 um (the flip-flop's Metal5), 0.265 um (its Metal4) and 0.255 um (the bias cell's Metal2).
 
 The Metal4 pads were not enough. On the four flip-flops without the bias cell and with the Metal4 pads, pin access took 1 s with only Q and Q_N connected, 11 s with D, CLK and Q, 10 s with VBN, VBP and Q, and 69 s with all of them; with Metal5 pads it took 12 s.
 
