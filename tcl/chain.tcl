@@ -88,18 +88,13 @@ proc chain::deck {corner cell pin output points} {
     variable edge_at
     variable step
     set description [dict get $cells::mcml $cell]
-    set levels [characterise::levels $corner]
-    set high [dict get $levels high]
-    set low [dict get $levels low]
-    set lines [list [characterise::header $corner "$cell from $pin to $output"]]
-    lappend lines [characterise::cell_netlist $cell] "vvdd vdd 0 {vdd}" "vvss vss 0 0" [characterise::fixture]
+    lassign [dict values [characterise::levels $corner]] low high
 
     # SOURCE
     # Each edge runs from the operating point: an edge 6 ns after the one
     # before it is up to 6% faster, because the wire that has just gone idle
     # is still rising through its clamp, and the tables hold the slower case.
-    lappend lines [chain::source vin g_in $low $high] [chain::source vin_n g_in_n $high $low]
-    lappend lines "vhigh g_high 0 $high" "vlow g_low 0 $low"
+    set lines [chain::opening $corner $cell $pin $output]
     lappend lines "xtree g_in g_in_n in in_n vbn 0 standard_tree"
     lappend lines [chain::wire in 1e-15]
     set wired {in}
@@ -174,24 +169,7 @@ proc chain::deck {corner cell pin output points} {
                 if {$output ne [lindex [characterise::output_pair $description $output] 0]} {
                     set out_dir [characterise::opposite $out_dir]
                 }
-                # Measure to one step short of the stop, which ngspice may miss
-                # by a rounding error.
-                foreach wave_index {1 2} wave [list $first $second] edge [list $dir $out_dir] {
-                    lappend lines "let wave$wave_index = $wave"
-                    lappend lines [format "meas tran start$wave_index find wave$wave_index at=%g" [expr {$edge_at - 1e-10}]]
-                    lappend lines [format "meas tran end$wave_index find wave$wave_index at=%g" [expr {$stop - $step}]]
-                    foreach {kind share} {first 0.2 middle 0.5 second 0.8} {
-                        lappend lines "let level = start$wave_index + $share * (end$wave_index - start$wave_index)"
-                        lappend lines "meas tran $kind$wave_index when wave$wave_index=\$&level $edge=1"
-                    }
-                }
-                set prefix p${index}_s${state}_$out_dir
-                lappend lines "let ${prefix}_delay = middle2 - middle1"
-                lappend lines "let ${prefix}_input = second1 - first1"
-                lappend lines "let ${prefix}_output = second2 - first2"
-                foreach name [list ${prefix}_delay ${prefix}_input ${prefix}_output] {
-                    lappend lines "print $name >> measures.txt"
-                }
+                lappend lines {*}[chain::stage $first $second $dir $out_dir $stop p${index}_s${state}_$out_dir]
                 lappend lines "destroy all"
             }
             incr state
@@ -212,13 +190,8 @@ proc chain::flop_deck {corner cell pin output points} {
     variable edge_at
     variable step
     set description [dict get $cells::flop $cell]
-    set levels [characterise::levels $corner]
-    set high [dict get $levels high]
-    set low [dict get $levels low]
-    set lines [list [characterise::header $corner "$cell from $pin to $output"]]
-    lappend lines [characterise::cell_netlist $cell] "vvdd vdd 0 {vdd}" "vvss vss 0 0" [characterise::fixture]
-    lappend lines [chain::source vin g_in $low $high] [chain::source vin_n g_in_n $high $low]
-    lappend lines "vhigh g_high 0 $high" "vlow g_low 0 $low"
+    lassign [dict values [characterise::levels $corner]] low high
+    set lines [chain::opening $corner $cell $pin $output]
     if {$pin ne [lindex [dict get $description clock] 0] || $output ne [lindex [dict get $description outputs] 0 0]} {
         error "$cell: the chain times $output from [lindex [dict get $description clock] 0] only"
     }
@@ -273,22 +246,7 @@ proc chain::flop_deck {corner cell pin output points} {
             set gate x[characterise::node $output]_${dir}_2
             set first "v(x_$dir.[characterise::node $true]) - v(x_$dir.[characterise::node $complement])"
             set second "v($gate.[characterise::node $load_true]) - v($gate.[characterise::node $load_complement])"
-            foreach wave_index {1 2} wave [list $first $second] edge [list rise $dir] {
-                lappend lines "let wave$wave_index = $wave"
-                lappend lines [format "meas tran start$wave_index find wave$wave_index at=%g" [expr {$edge_at - 1e-10}]]
-                lappend lines [format "meas tran end$wave_index find wave$wave_index at=%g" [expr {$stop - $step}]]
-                foreach {kind share} {first 0.2 middle 0.5 second 0.8} {
-                    lappend lines "let level = start$wave_index + $share * (end$wave_index - start$wave_index)"
-                    lappend lines "meas tran $kind$wave_index when wave$wave_index=\$&level $edge=1"
-                }
-            }
-            set prefix p${index}_s0_$dir
-            lappend lines "let ${prefix}_delay = middle2 - middle1"
-            lappend lines "let ${prefix}_input = second1 - first1"
-            lappend lines "let ${prefix}_output = second2 - first2"
-            foreach name [list ${prefix}_delay ${prefix}_input ${prefix}_output] {
-                lappend lines "print $name >> measures.txt"
-            }
+            lappend lines {*}[chain::stage $first $second rise $dir $stop p${index}_s0_$dir]
         }
         lappend lines "destroy all"
         incr index
@@ -467,6 +425,44 @@ proc chain::constraint_check {values cell kind dir} {
         incr index
     }
     return $results
+}
+
+# The deck's title, the cell, its supplies, the fixture and the sources of
+# the input edge and of the steady levels.
+proc chain::opening {corner cell pin output} {
+    lassign [dict values [characterise::levels $corner]] low high
+    set lines [list [characterise::header $corner "$cell from $pin to $output"]]
+    lappend lines [characterise::cell_netlist $cell] "vvdd vdd 0 {vdd}" "vvss vss 0 0" [characterise::fixture]
+    lappend lines [chain::source vin g_in $low $high] [chain::source vin_n g_in_n $high $low]
+    lappend lines "vhigh g_high 0 $high" "vlow g_low 0 $low"
+    return $lines
+}
+
+# Measures of one stage in a run: each wave's crossings of 20%, 50% and
+# 80% between its level before the edge and at the end, and the stage's
+# delay and both slews under prefix.
+proc chain::stage {first second dir out_dir stop prefix} {
+    variable edge_at
+    variable step
+    set lines {}
+    # Measure to one step short of the stop, which ngspice may miss by a
+    # rounding error.
+    foreach wave_index {1 2} wave [list $first $second] edge [list $dir $out_dir] {
+        lappend lines "let wave$wave_index = $wave"
+        lappend lines [format "meas tran start$wave_index find wave$wave_index at=%g" [expr {$edge_at - 1e-10}]]
+        lappend lines [format "meas tran end$wave_index find wave$wave_index at=%g" [expr {$stop - $step}]]
+        foreach {kind share} {first 0.2 middle 0.5 second 0.8} {
+            lappend lines "let level = start$wave_index + $share * (end$wave_index - start$wave_index)"
+            lappend lines "meas tran $kind$wave_index when wave$wave_index=\$&level $edge=1"
+        }
+    }
+    lappend lines "let ${prefix}_delay = middle2 - middle1"
+    lappend lines "let ${prefix}_input = second1 - first1"
+    lappend lines "let ${prefix}_output = second2 - first2"
+    foreach name [list ${prefix}_delay ${prefix}_input ${prefix}_output] {
+        lappend lines "print $name >> measures.txt"
+    }
+    return $lines
 }
 
 # An AND2 of the chains, through B with A held at 1.

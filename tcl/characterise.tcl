@@ -759,22 +759,28 @@ proc characterise::mcml_cell {corner cell description area} {
             max_capacitance [lindex $cells::loads end] \
             function [dict get $description function $output] timing $timing power $power]
     }
+    return [dict create name $cell area $area states [characterise::leakage $cell $pairs $pin_values] pins $pins]
+}
+
+# Each legal state of the pairs as a Liberty condition, with its leakage
+# from the pins deck.
+proc characterise::leakage {cell pairs values} {
     set states {}
-    set state_index 0
-    foreach state [characterise::all_sides $pairs {}] {
+    set index 0
+    foreach side [characterise::all_sides $pairs {}] {
         set terms {}
         foreach pair $pairs {
             lassign $pair true complement
-            if {[dict get $state $true]} {
+            if {[dict get $side $true]} {
                 lappend terms $true !$complement
             } else {
                 lappend terms !$true $complement
             }
         }
-        lappend states [join $terms &] [measures::get $pin_values ${cell}_state$state_index]
-        incr state_index
+        lappend states [join $terms &] [measures::get $values ${cell}_state$index]
+        incr index
     }
-    return [dict create name $cell area $area states $states pins $pins]
+    return $states
 }
 
 # A small-signal capacitance that is not positive means the pin is not

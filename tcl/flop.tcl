@@ -683,22 +683,7 @@ proc flop::cell {corner cell description area} {
         lappend pins [dict create name $pin direction output max_fanout 1 \
             max_capacitance [lindex $cells::loads end] function $function timing $timing power $power]
     }
-    set leakage {}
-    set index 0
-    foreach side [characterise::all_sides $pairs {}] {
-        set terms {}
-        foreach pair $pairs {
-            lassign $pair true complement
-            if {[dict get $side $true]} {
-                lappend terms $true !$complement
-            } else {
-                lappend terms !$true $complement
-            }
-        }
-        lappend leakage [join $terms &] [measures::get $pin_values ${cell}_state$index]
-        incr index
-    }
-    return [dict create name $cell area $area states $leakage pins $pins \
+    return [dict create name $cell area $area states [characterise::leakage $cell $pairs $pin_values] pins $pins \
         ff [dict create state $state state_n $state_n \
             clocked_on [dict get $description clocked_on] next_state [dict get $description next_state]]]
 }
