@@ -662,3 +662,8 @@ D59 to D66 were found while characterising fothar_mcml_dff_1 and building the ac
      - medium
      - None yet: a hold table that holds at every slew needs its first point below the receiver's least slew and a point between 40 and 160 fF, or a margin on each entry. The cases stay in the chain check as listed misses.
      - The chain check's constraint cases in every CI run; signoff/pending plan:chain_hold_dff.
+   * - D67
+     - Without specify delays an MCML model's pair passes through x for a delta at each edge; the flip-flop's clock CLK & ~CLK_N counted a falling 0 to x as a rise and stored D.
+     - high
+     - The clock is high only while CLK is 1 and CLK_N is 0.
+     - Tests block-accumulator-zero-delay and block-clock-fanout-zero of tests/block.test.

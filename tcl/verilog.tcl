@@ -72,12 +72,13 @@ proc verilog::flop {library cell description} {
     lassign [dict get $description clock] clock clock_n
     lassign [lindex [dict get $description outputs] 0] output output_n
     set inputs [concat [dict get $description data] [dict get $description clock] [dict get $description bias]]
-    set lines [list "// [verilog::summary $cell]: stores $data as $clock rises and $clock_n falls; a data pair that is not complementary stores x." \
+    set lines [list "// [verilog::summary $cell]: stores $data as $clock rises and $clock_n falls; a data pair that is not complementary stores x, a clock pair that is not complementary stores nothing." \
         "`celldefine" "module $cell ([join $signals {, }]);"]
     lappend lines "\tinput [join $inputs {, }];" "\toutput $output, $output_n;" "\treg state;" ""
-    # The edge counts once both pins of the clock pair have moved, whichever
-    # of them a simulator updates first.
-    lappend lines "\twire clock = $clock & ~$clock_n;" \
+    # The clock is high only while its pair is known and complementary. A
+    # pair from an MCML model passes through x for a delta at each edge, and
+    # with the pins' plain AND a falling edge's 0 to x would count as a rise.
+    lappend lines "\twire clock = ($clock === 1'b1) && ($clock_n === 1'b0);" \
         "\talways @(posedge clock)" \
         "\t\tstate <= ($data ^ $data_n) === 1'b1 ? $data : 1'bx;" \
         "\tassign $output = state;" "\tassign $output_n = ~state;" ""

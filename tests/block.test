@@ -8,15 +8,22 @@ set cases [file join $root tests cases block]
 
 # SIMULATION
 # Icarus drops specify blocks unless -gspecify is given, and the benches'
-# waits would then prove nothing about the ripple.
-proc simulate {name script bench} {
+# waits would then prove nothing about the ripple. The zero-delay runs
+# check the models as a simulator without timing sees them.
+proc compile {name timing sources} {
+    set work [file join [temporaryDirectory] block $name]
+    set options [expr {$timing eq "specify" ? {-gspecify} : {}}]
+    exec iverilog -g2012 {*}$options -o [file join $work block.vvp] \
+        [file join $::root verilog fothar.v] {*}$sources 2>@1
+    return [exec vvp -n [file join $work block.vvp] 2>@1]
+}
+
+proc simulate {name script bench {timing specify}} {
     set work [file join [temporaryDirectory] block $name]
     file delete -force $work
     file mkdir $work
     exec tclsh $script [file join $work block.v] 2>@1
-    exec iverilog -g2012 -gspecify -o [file join $work block.vvp] \
-        [file join $::root verilog fothar.v] [file join $work block.v] [file join $::cases $bench.v] 2>@1
-    return [exec vvp -n [file join $work block.vvp] 2>@1]
+    return [compile $name $timing [list [file join $work block.v] [file join $::cases $bench.v]]]
 }
 
 proc summary {bench output} {
@@ -58,6 +65,19 @@ test block-accumulator-fault {the accumulator built on the adder with the carry 
     lassign [summary accumulator_bench [simulate accumulator_fault [file join $copy block accumulator.tcl] accumulator_bench]] checked failed
     list $checked [expr {$failed > 0}]
 } -result {64 1}
+
+test block-accumulator-zero-delay {64 additions of the accumulator's netlist without specify delays} -body {
+    summary accumulator_bench [simulate accumulator_zero_delay [file join $root block accumulator.tcl] accumulator_bench zero]
+} -result {64 0}
+
+foreach timing {specify zero} {
+    test block-clock-fanout-$timing "a flip-flop clocked through three fan-out cells stores on the rising clock only, $timing delay" -body {
+        set work [file join [temporaryDirectory] block clock_fanout_$timing]
+        file delete -force $work
+        file mkdir $work
+        summary clock_fanout_bench [compile clock_fanout_$timing $timing [list [file join $cases clock_fanout_bench.v]]]
+    } -result {4 0}
+}
 
 # PIN ACCESS
 # Four flip-flops on one bias cell, routed by the block's own flow with its

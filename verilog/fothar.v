@@ -79,14 +79,14 @@ module fothar_mcml_fanout2_1 (A, A_N, Y1, Y1_N, Y2, Y2_N, VBN, VBP);
 endmodule
 `endcelldefine
 
-// MCML DFF: stores D as CLK rises and CLK_N falls; a data pair that is not complementary stores x.
+// MCML DFF: stores D as CLK rises and CLK_N falls; a data pair that is not complementary stores x, a clock pair that is not complementary stores nothing.
 `celldefine
 module fothar_mcml_dff_1 (D, D_N, CLK, CLK_N, Q, Q_N, VBN, VBP);
 	input D, D_N, CLK, CLK_N, VBN, VBP;
 	output Q, Q_N;
 	reg state;
 
-	wire clock = CLK & ~CLK_N;
+	wire clock = (CLK === 1'b1) && (CLK_N === 1'b0);
 	always @(posedge clock)
 		state <= (D ^ D_N) === 1'b1 ? D : 1'bx;
 	assign Q = state;

@@ -234,7 +234,7 @@ tcl/flop.tcl characterises the flip-flop in the same run as the other MCML cells
 - Minimum pulse width: one deck for each of a high and a low clock pulse and each stored level, the pulse's flat top bisected from -400 to 800 ps in 8 runs; below zero the gate turns back before it reaches the far level. A pulse counts where Q is captured as above, timed from the gate edge that opens the slave, and the clock receiver crosses zero both ways; its width is that of the receiver's pulse between the crossings (D60). min_pulse_width_high and _low are the greater of the two levels' on CLK, and the other way round on CLK_N.
 - Leakage and pin capacitance come from the pins deck, with the four states of D and CLK.
 - The Liberty has `ff (IQ, IQN)` with clocked_on "CLK&!CLK_N" and next_state "D&!D_N"; Q's function is IQ and Q_N's IQN. Q and Q_N carry rising_edge arcs from CLK, Q_N's rise being Q's fall, and D and D_N setup_rising and hold_rising tables to CLK, D_N's rise being D's fall. CLK and CLK_N carry `clock : true`.
-- tcl/verilog.tcl writes a model that stores D on the rise of CLK & ~CLK_N (D62), with the middle clock-to-Q entries as `specify` delays and `$setuphold` on each edge of D and D_N from the middle constraint entries. It starts unknown: the cell has no reset.
+- tcl/verilog.tcl writes a model that stores D as CLK & ~CLK_N rises (D62), the clock counting as high only while the pair is known and complementary, so that a pair passing through x at a falling edge stores nothing in a simulation without delays; it has the middle clock-to-Q entries as `specify` delays and `$setuphold` on each edge of D and D_N from the middle constraint entries. It starts unknown: the cell has no reset.
 
 The flip-flop's 16 decks at one corner, 8 of clock-to-Q, 4 searches of setup and hold and 4 of pulse width, run in 250 s under `taskset -c 0,1` with two jobs, 472 CPU-s (tt, the code of f11f348, on cores 0 and 1 while a `signoff run` held the other six). A setup deck runs 34 transients in one ngspice process, a hold deck 30, a pulse deck 9 and a clock-to-Q deck 5. The operating point, which gmin stepping finds, takes about 1.7 s of each run (the setup deck's circuit at tt, run alone).
 
