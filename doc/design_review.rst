@@ -663,7 +663,12 @@ D59 to D66 were found while characterising fothar_mcml_dff_1 and building the ac
      - None yet: a hold table that holds at every slew needs its first point below the receiver's least slew and a point between 40 and 160 fF, or a margin on each entry. The cases stay in the chain check as listed misses.
      - The chain check's constraint cases in every CI run; signoff/pending plan:chain_hold_dff.
    * - D67
-     - Without specify delays an MCML model's pair passes through x for a delta at each edge; the flip-flop's clock CLK & ~CLK_N counted a falling 0 to x as a rise and stored D.
+     - Without delays an MCML model passes each pair through x for a delta per edge; the flip-flop's clock CLK & ~CLK_N took a falling 0 to x as a rise.
      - high
-     - The clock is high only while CLK is 1 and CLK_N is 0.
-     - Tests block-accumulator-zero-delay and block-clock-fanout-zero of tests/block.test.
+     - Clock high only while CLK is 1 and CLK_N 0.
+     - block-accumulator-zero-delay, block-clock-fanout-zero (tests/block.test).
+   * - D68
+     - The load index was the wire alone while every entry held the standard load's B pin; a timer, adding that pin, read arcs 6 to 11% slow.
+     - high
+     - Index is the wire plus that pin's Liberty capacitance.
+     - Chain check; committed-net-index (tests/chain.test).

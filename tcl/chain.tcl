@@ -42,6 +42,10 @@ namespace eval chain {
         {tt hold fall 10e-15} {tt hold rise 10e-15} {ss hold fall 10e-15} {ss hold rise 10e-15}
         {ff hold fall 10e-15} {ff hold rise 10e-15} {ff hold fall 80e-15} {ff hold rise 80e-15}
     }
+    # Cell and pin that each stage's output feeds, the B pair of the
+    # chain's first AND2. A timer reads a table at the wire plus this pin's
+    # Liberty capacitance, and so does the check.
+    variable receiver {fothar_mcml_and2_1 B}
     # signoff's bound for an arc against ngspice.
     variable share 0.05
     variable least 2e-12
@@ -91,9 +95,9 @@ proc chain::deck {corner cell pin output points} {
     lassign [dict values [characterise::levels $corner]] low high
 
     # SOURCE
-    # Each edge runs from the operating point: an edge 6 ns after the one
-    # before it is up to 6% faster, because the wire that has just gone idle
-    # is still rising through its clamp, and the tables hold the slower case.
+    # Each edge runs from the operating point, as the tables' edges do: an
+    # edge 6 ns after the one before it is faster, because the wire that has
+    # just gone idle is still rising through its clamp.
     set lines [chain::opening $corner $cell $pin $output]
     lappend lines "xtree g_in g_in_n in in_n vbn 0 standard_tree"
     lappend lines [chain::wire in 1e-15]
@@ -543,15 +547,26 @@ proc chain::compare {table simulated} {
         error [expr {100.0 * $difference / $simulated}] pass [expr {abs($difference) <= $allowed}]]
 }
 
+# The net's capacitance of a point, in farads: its load and the Liberty
+# capacitance of the receiving pin, in pF.
+proc chain::net {library load} {
+    variable receiver
+    if {![dict exists $library capacitances $receiver]} {
+        error "no capacitance of [join $receiver { }] in the Liberty"
+    }
+    return [expr {$load + [dict get $library capacitances $receiver] * 1e-12}]
+}
+
 # Each delay and output slew of a chain's point against the Liberty tables
-# of the cell's arc from pin to output, at the point's input slew and load.
-# prefixes name the point's measures under each side state; as the
-# characteriser does, the state of greatest delay gives the delay and the
-# input slew, and the greatest output slew of all states is the slew. The
-# tables are in ns and pF.
+# of the cell's arc from pin to output, at the point's input slew and net
+# capacitance. prefixes name the point's measures under each side state; as
+# the characteriser does, the state of greatest delay gives the delay and
+# the input slew, and the greatest output slew of all states is the slew.
+# The tables are in ns and pF.
 proc chain::check {library values prefixes cell pin output wire load} {
     set tables [dict get $library tables]
     set indices [dict get $library indices]
+    set net [chain::net $library $load]
     set results {}
     foreach dir {rise fall} delay_table {cell_rise cell_fall} slew_table {rise_transition fall_transition} {
         set delay {}
@@ -575,8 +590,8 @@ proc chain::check {library values prefixes cell pin output wire load} {
             if {![dict exists $tables $key]} {
                 error "no $table of $cell $output from $pin in the Liberty"
             }
-            set value [chain::interpolate [dict get $tables $key] [dict get $indices $key] [expr {$input * 1e9}] [expr {$load * 1e12}]]
-            lappend results [dict merge [dict create cell $cell pin $pin output $output wire $wire load $load name $table] \
+            set value [chain::interpolate [dict get $tables $key] [dict get $indices $key] [expr {$input * 1e9}] [expr {$net * 1e12}]]
+            lappend results [dict merge [dict create cell $cell pin $pin output $output wire $wire load $load net $net name $table] \
                 [chain::compare [expr {$value * 1e-9}] $simulated]]
         }
     }
@@ -735,8 +750,8 @@ proc chain::main {argv} {
             lassign $point wire load
             foreach result [chain::check $library $values [chain::prefixes $cell $pin $index] $cell $pin $output $wire $load] {
                 dict with result {
-                    puts [format "%s %s %s to %s, %g fF wire, %g fF load, %s: Liberty %.1f ps, chain %.1f ps, %+.1f%%%s" \
-                        $corner_name $cell $pin $output [expr {$wire * 1e15}] [expr {$load * 1e15}] $name \
+                    puts [format "%s %s %s to %s, %g fF wire, %g fF load, %.2f fF net, %s: Liberty %.1f ps, chain %.1f ps, %+.1f%%%s" \
+                        $corner_name $cell $pin $output [expr {$wire * 1e15}] [expr {$load * 1e15}] [expr {$net * 1e15}] $name \
                         [expr {$expected * 1e12}] [expr {$simulated * 1e12}] \
                         $error [expr {$pass ? "" : " differs"}]]
                 }

@@ -703,15 +703,10 @@ proc characterise::mcml_cell {corner cell description area} {
     set pins {}
     set pin_values [characterise::measured [file join $root build characterise [dict get $corner name] pins]]
     set pairs [dict get $description pairs]
-    set states [llength [characterise::all_sides $pairs {}]]
     foreach pair $pairs {
         foreach pin $pair {
-            set capacitances {}
-            for {set state 0} {$state < $states} {incr state} {
-                lappend capacitances [characterise::positive $cell $pin \
-                    [measures::get $pin_values ${cell}_[characterise::node $pin]_state${state}_capacitance]]
-            }
-            lappend pins [dict create name $pin direction input capacitance [characterise::mean $capacitances] fanout_load 1]
+            lappend pins [dict create name $pin direction input \
+                capacitance [characterise::input_capacitance $cell $pairs $pin $pin_values] fanout_load 1]
         }
     }
     foreach port [dict get $description bias] {
@@ -755,11 +750,36 @@ proc characterise::mcml_cell {corner cell description area} {
                     rise_power [dict get $table rise_power] fall_power [dict get $table fall_power]]
             }
         }
+        set loads [characterise::net_loads $description $output $pin_values]
         lappend pins [dict create name $output direction output max_fanout 1 \
-            max_capacitance [lindex $cells::loads end] \
+            loads $loads max_capacitance [lindex $loads end] \
             function [dict get $description function $output] timing $timing power $power]
     }
     return [dict create name $cell area $area states [characterise::leakage $cell $pairs $pin_values] pins $pins]
+}
+
+# An input pin's capacitance: the mean over the legal states of the pairs,
+# from the pins deck.
+proc characterise::input_capacitance {cell pairs pin values} {
+    set states [llength [characterise::all_sides $pairs {}]]
+    set capacitances {}
+    for {set state 0} {$state < $states} {incr state} {
+        lappend capacitances [characterise::positive $cell $pin \
+            [measures::get $values ${cell}_[characterise::node $pin]_state${state}_capacitance]]
+    }
+    return [characterise::mean $capacitances]
+}
+
+# The load index of an output's tables, the net's capacitance at each grid
+# load: the load beside the standard load and the standard load's pin that
+# the output feeds, B from a true pin and B_N from a complement.
+proc characterise::net_loads {description output values} {
+    variable load
+    set pairs [dict get $cells::mcml $load pairs]
+    lassign [lsearch -inline -index 0 $pairs B] true complement
+    set receiving [expr {$output eq [lindex [characterise::output_pair $description $output] 0] ? $true : $complement}]
+    set pin [characterise::input_capacitance $load $pairs $receiving $values]
+    return [lmap wire $cells::loads {expr {$wire + $pin}}]
 }
 
 # Each legal state of the pairs as a Liberty condition, with its leakage
@@ -956,8 +976,11 @@ proc characterise::main {argv} {
         foreach cell $cells::fill {
             lappend library [dict create name $cell area [characterise::area $areas $cell] fill 1]
         }
+        # The template's loads are those of a true output; every MCML
+        # table carries its own.
+        set net [characterise::net_loads [dict get $cells::mcml $characterise::load] Y [characterise::measured $pins]]
         set path [file join $output [dict get $corner library].lib]
-        liberty::write $path [dict get $corner library] $corner $cells::slews $cells::loads $library \
+        liberty::write $path [dict get $corner library] $corner $cells::slews $net $library \
             [lrange $cells::slews 0 [expr {[llength $flop::data_wires] - 1}]]
     }
     set seconds [expr {([clock milliseconds] - $all_start) / 1000.0}]

@@ -627,16 +627,10 @@ proc flop::cell {corner cell description area} {
     lassign [lindex [dict get $description outputs] 0] output output_n
     lassign [dict get $description state] state state_n
     set pairs [dict get $description pairs]
-    set states [llength [characterise::all_sides $pairs {}]]
     set capacitances [dict create]
     foreach pair $pairs {
         foreach pin $pair {
-            set values {}
-            for {set index 0} {$index < $states} {incr index} {
-                lappend values [characterise::positive $cell $pin \
-                    [measures::get $pin_values ${cell}_[characterise::node $pin]_state${index}_capacitance]]
-            }
-            dict set capacitances $pin [characterise::mean $values]
+            dict set capacitances $pin [characterise::input_capacitance $cell $pairs $pin $pin_values]
         }
     }
     # Constraints by the data pin's edge.
@@ -680,8 +674,9 @@ proc flop::cell {corner cell description area} {
         set power [list [dict create related $clock \
             rise_index [flop::clock_slews $tables $rise] fall_index [flop::clock_slews $tables $fall] \
             rise_power [flop::rows $tables $rise 2] fall_power [flop::rows $tables $fall 2]]]
+        set loads [characterise::net_loads $description $pin $pin_values]
         lappend pins [dict create name $pin direction output max_fanout 1 \
-            max_capacitance [lindex $cells::loads end] function $function timing $timing power $power]
+            loads $loads max_capacitance [lindex $loads end] function $function timing $timing power $power]
     }
     return [dict create name $cell area $area states [characterise::leakage $cell $pairs $pin_values] pins $pins \
         ff [dict create state $state state_n $state_n \

@@ -70,6 +70,9 @@ proc liberty::pin {pin slews loads} {
     variable time
     variable capacitance
     variable energy
+    if {[dict exists $pin loads]} {
+        set loads [lmap load [dict get $pin loads] {expr {$load * $capacitance}}]
+    }
     set lines [list "    pin ([dict get $pin name]) \{"]
     lappend lines "      direction : [dict get $pin direction];"
     if {[dict exists $pin capacitance]} {
@@ -196,7 +199,9 @@ proc liberty::write {path library corner slews loads cells {constraint_slews {}}
         "   at the receiver that it feeds: the differential voltage of that" \
         "   receiver's load nodes, with thresholds as shares of its swing from" \
         "   the level before the edge to the level at the end of the run. Each" \
-        "   MCML table has its own index_1, the input slews measured so. */" \
+        "   MCML table has its own index_1, the input slews measured so, and" \
+        "   its own index_2, the net's capacitance: the wire and the pin of the" \
+        "   standard load that the output feeds, B or B_N of an AND2. */" \
         "library ($library) \{" \
         "  delay_model : table_lookup;" \
         "  capacitive_load_unit (1,pf);" \
@@ -251,13 +256,14 @@ proc liberty::write {path library corner slews loads cells {constraint_slews {}}
 }
 
 # READER
-# Reads what liberty::write writes: the library's name, each cell's area
-# and each timing table with its two indices, as dicts keyed by cell, pin,
-# related pin and table. A constraint table's key names it by its timing
-# type, as setup_rising.rise_constraint, and holds its one row.
+# Reads what liberty::write writes: the library's name, each cell's area,
+# each pin's direction and capacitance, and each timing table with its two
+# indices, as dicts keyed by cell, pin, related pin and table. A constraint
+# table's key names it by its timing type, as setup_rising.rise_constraint,
+# and holds its one row.
 proc liberty::read {path} {
     set lines [split [files::text $path "Liberty file"] \n]
-    set result [dict create tables {} indices {} areas {} pins {}]
+    set result [dict create tables {} indices {} areas {} pins {} capacitances {}]
     set library ""
     set cell ""
     set pin ""
@@ -282,6 +288,11 @@ proc liberty::read {path} {
             set related ""
         } elseif {[regexp {^direction : (\S+);$} $line -> direction]} {
             dict set result pins $cell $pin $direction
+        } elseif {[regexp {^capacitance : (\S+);$} $line -> value]} {
+            if {$cell eq "" || $pin eq ""} {
+                error "$path:$number: a capacitance outside a pin"
+            }
+            dict set result capacitances [list $cell $pin] [liberty::numbers $value $path $number]
         } elseif {[regexp {^related_pin : "(\S+)";$} $line -> related]} {
         } elseif {[regexp {^timing_type : (\S+);$} $line -> type]} {
         } elseif {[regexp {^(rise_constraint|fall_constraint) \(} $line -> name]} {

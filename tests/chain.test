@@ -298,6 +298,7 @@ test deck-states {the XOR2's B runs with A at 0 and at 1, each point and edge} -
 } -result {{{alter vside_a = 0.7} {alter vside_a = 1.2}} 4 {p0_s0_fall_delay p0_s0_rise_delay p0_s1_fall_delay p0_s1_rise_delay}}
 
 # CHECK
+# The B pin's 5 fF puts each load 5 fF up the tables' load index.
 set library [dict create \
     tables [dict create \
         {fothar_mcml_and2_1 Y B cell_rise} {{0.2 0.3} {0.4 0.5}} \
@@ -305,10 +306,11 @@ set library [dict create \
         {fothar_mcml_and2_1 Y B cell_fall} {{0.2 0.3} {0.4 0.5}} \
         {fothar_mcml_and2_1 Y B fall_transition} {{0.2 0.2} {0.2 0.2}}] \
     indices [dict create \
-        {fothar_mcml_and2_1 Y B cell_rise} {{0.1 0.3} {0.001 0.021}} \
-        {fothar_mcml_and2_1 Y B rise_transition} {{0.1 0.3} {0.001 0.021}} \
-        {fothar_mcml_and2_1 Y B cell_fall} {{0.1 0.3} {0.001 0.021}} \
-        {fothar_mcml_and2_1 Y B fall_transition} {{0.1 0.3} {0.001 0.021}}]]
+        {fothar_mcml_and2_1 Y B cell_rise} {{0.1 0.3} {0.006 0.026}} \
+        {fothar_mcml_and2_1 Y B rise_transition} {{0.1 0.3} {0.006 0.026}} \
+        {fothar_mcml_and2_1 Y B cell_fall} {{0.1 0.3} {0.006 0.026}} \
+        {fothar_mcml_and2_1 Y B fall_transition} {{0.1 0.3} {0.006 0.026}}] \
+    capacitances [dict create {fothar_mcml_and2_1 B} 0.005]]
 set values [dict create p0_s0_rise_delay 0.35e-9 p0_s0_rise_input 0.2e-9 p0_s0_rise_output 0.2e-9 \
     p0_s0_fall_delay 0.35e-9 p0_s0_fall_input 0.2e-9 p0_s0_fall_output 0.2e-9]
 
@@ -321,6 +323,18 @@ test check-load {the load, not the input wire, picks the column} -body {
     set results [chain::check $library $values p0_s0_ fothar_mcml_and2_1 B Y 21e-15 1e-15]
     format %.3g [dict get [lindex $results 0] expected]
 } -result 3e-10
+
+test check-receiver {the receiving pin's capacitance adds to the load, as a timer reads the table} -body {
+    set larger [dict replace $library capacitances [dict create {fothar_mcml_and2_1 B} 0.015]]
+    lmap pins [list $library $larger] {
+        set results [chain::check $pins $values p0_s0_ fothar_mcml_and2_1 B Y 1e-15 1e-15]
+        list [format %.3g [dict get [lindex $results 0] expected]] [format %.3g [dict get [lindex $results 0] net]]
+    }
+} -result {{3e-10 6e-15} {3.5e-10 1.6e-14}}
+
+test check-no-receiver {a Liberty without the receiving pin's capacitance fails} -body {
+    chain::check [dict replace $library capacitances {}] $values p0_s0_ fothar_mcml_and2_1 B Y 1e-15 11e-15
+} -returnCodes error -result {no capacitance of fothar_mcml_and2_1 B in the Liberty}
 
 test check-raised {an entry at the point raised by 10% fails} -body {
     set raised [dict get $library tables]
@@ -386,5 +400,46 @@ test read-garbled {a table without its indices fails to read} -body {
     liberty::read $path
 } -returnCodes error -match glob -result {*cell_rise without its two indices}
 
-file delete -force [file join [temporaryDirectory] garbled.lib]
+proc small_liberty {capacitance} {
+    set path [file join [temporaryDirectory] small.lib]
+    set handle [open $path w]
+    puts $handle "library (test) \{\n  cell (c) \{\n    pin (A) \{\n      direction : input;\n      capacitance : $capacitance;\n    \}"
+    puts $handle "    pin (Y) \{\n      direction : output;\n      max_capacitance : 0.04;\n    \}\n  \}\n\}"
+    close $handle
+    return $path
+}
+
+test read-capacitance {an input's capacitance is read, an output's max_capacitance is not} -body {
+    dict get [liberty::read [small_liberty 0.0047]] capacitances
+} -result {{c A} 0.0047}
+
+test read-garbled-capacitance {a capacitance that is not a number fails to read} -body {
+    liberty::read [small_liberty 4.7fF]
+} -returnCodes error -match glob -result {*not a number: 4.7fF}
+
+# COMMITTED LIBERTY
+# Each output table's load index is the net's capacitance: its first entry
+# is the least wire of the grid plus the pin that the output feeds in the
+# characteriser's standard load, B for a true pin and B_N for a complement.
+test committed-net-index {every MCML output table starts its load index at the least wire and its receiving pin} -body {
+    set wrong {}
+    foreach corner [corners::read [file join $root signoff fothar.limits.toml]] {
+        set library [liberty::read [file join $root lib [dict get $corner library].lib]]
+        dict for {key loads} [dict get $library indices] {
+            lassign $key cell pin
+            if {[llength $loads] != 2} {
+                continue
+            }
+            set description [dict get [dict merge $cells::mcml $cells::flop] $cell]
+            set receiving [expr {$pin in [lmap pair [dict get $description outputs] {lindex $pair 0}] ? "B" : "B_N"}]
+            set least [expr {[lindex $cells::loads 0] * 1e12 + [dict get $library capacitances [list fothar_mcml_and2_1 $receiving]]}]
+            if {abs([lindex $loads 1 0] - $least) > 1e-6} {
+                lappend wrong "[dict get $corner name] $key [lindex $loads 1 0]"
+            }
+        }
+    }
+    llength $wrong
+} -result 0
+
+file delete -force [file join [temporaryDirectory] garbled.lib] [file join [temporaryDirectory] small.lib]
 cleanupTests

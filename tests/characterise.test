@@ -99,6 +99,17 @@ test liberty-index-order {rows by input slew, columns by load} -body {
         [dict get $library tables [list test_cell Y A cell_rise]]
 } -result {1 1 {{0.001 0.002 0.003} {0.011 0.012 0.013}}}
 
+test liberty-pin-loads {an output with its own loads indexes its tables by them, the template by the library's} -body {
+    set path [file join [temporaryDirectory] net.lib]
+    set pins [dict get $cell pins]
+    lset pins 1 [dict replace [lindex $pins 1] loads {6e-15 10e-15 15e-15}]
+    liberty::write $path test_net $corner $slews $loads [list [dict replace $cell pins $pins]]
+    set library [liberty::read $path]
+    list [lindex [dict get $library indices [list test_cell Y A cell_rise]] 1] \
+        [lindex [dict get $library indices [list test_cell Y A rise_power]] 1] \
+        [regexp {lu_table_template \(delay_template\) \{[^\}]*index_2 \("0.001, 0.005, 0.01"\);} [library_text $path]]
+} -result {{0.006 0.01 0.015} {0.006 0.01 0.015} 1}
+
 test liberty-row-count {a table with a row too few fails} -body {
     liberty::table cell_rise delay_template [lrange $rows 0 0] 1e9 $slews $loads ""
 } -returnCodes error -result {cell_rise has 1 rows for 2 slews}
@@ -283,6 +294,33 @@ test hand-pins {VDD times the VSS current, each pin's capacitance in both states
         [near [measures::get $values fothar_test_load_a_n_state1_capacitance] 3e-15 0.01] \
         [near [measures::get $values fothar_test_load_vbn_capacitance] 4e-15 0.01]
 } -result {1 1 1 1 1 1 1}
+
+# The standard load's B at 5 and 6 fF by state, B_N at 7 fF.
+set receiving [dict create]
+foreach state {0 1 2 3} {
+    dict set receiving fothar_mcml_and2_1_b_state${state}_capacitance [expr {$state % 2 ? 6e-15 : 5e-15}]
+    dict set receiving fothar_mcml_and2_1_b_n_state${state}_capacitance 7e-15
+}
+
+proc femto {values} {
+    lmap value $values {format %.4g [expr {$value * 1e15}]}
+}
+
+test net-loads-sides {a true output's net takes B, a complement's B_N, each as its mean over the states} -body {
+    list [femto [characterise::net_loads [dict get $cells::mcml fothar_mcml_and2_1] Y $receiving]] \
+        [femto [characterise::net_loads [dict get $cells::mcml fothar_mcml_and2_1] Y_N $receiving]] \
+        [femto [characterise::net_loads [dict get $cells::flop fothar_mcml_dff_1] Q_N $receiving]]
+} -result {{6.5 10.5 15.5 25.5 45.5} {8 12 17 27 47} {8 12 17 27 47}}
+
+test net-loads-missing {a pins deck without B_N's capacitance in a state fails} -body {
+    characterise::net_loads [dict get $cells::mcml fothar_mcml_fanout2_1] Y2_N \
+        [dict remove $receiving fothar_mcml_and2_1_b_n_state2_capacitance]
+} -returnCodes error -result {measure fothar_mcml_and2_1_b_n_state2_capacitance is missing}
+
+test net-loads-negative {a receiving pin whose capacitance is not positive fails} -body {
+    characterise::net_loads [dict get $cells::mcml fothar_mcml_and2_1] Y \
+        [dict replace $receiving fothar_mcml_and2_1_b_state1_capacitance -1e-16]
+} -returnCodes error -result {fothar_mcml_and2_1 B: capacitance -1e-16 is not positive}
 
 # A 50 uA supply current with a Gaussian pulse of 100 uA and 50 ps on top,
 # at the characteriser's largest step: 1.2 V times the pulse's 8.862 fC

@@ -238,7 +238,7 @@ tcl/flop.tcl characterises the flip-flop in the same run as the other MCML cells
 
 The flip-flop's 16 decks at one corner, 8 of clock-to-Q, 4 searches of setup and hold and 4 of pulse width, run in 250 s under `taskset -c 0,1` with two jobs, 472 CPU-s (tt, the code of f11f348, on cores 0 and 1 while a `signoff run` held the other six). A setup deck runs 34 transients in one ngspice process, a hold deck 30, a pulse deck 9 and a clock-to-Q deck 5. The operating point, which gmin stepping finds, takes about 1.7 s of each run (the setup deck's circuit at tt, run alone).
 
-The Liberty at each corner, at the 40 fF clock and data wires and 10 fF on Q (the constraint decks' point), as committed at f11f348:
+The Liberty at each corner at the constraint decks' point, the 40 fF clock and data wires and 10 fF of wire on Q, where Q's net with the B pin is 15.8, 17.9 and 13.8 fF; these entries are the same in the files of f11f348 and in those indexed by the net:
 
 | corner | clock slew (ps) | clock-to-Q rise, fall (ps) | Q slew rise, fall (ps) | setup D rise, fall (ps) | hold D rise, fall (ps) | least pulse high, low (ps) | leakage (uW) | CLK, D capacitance (fF) |
 |---|---|---|---|---|---|---|---|---|
@@ -257,7 +257,7 @@ The Liberty at each corner, at the 40 fF clock and data wires and 10 fF on Q (th
 | figure | fothar_mcml_dff_1 | sg13g2_dfrbpq_1 | run |
 |---|---|---|---|
 | area (um2) | 223.2 | 49.0 | our LEF; the kit's typical Liberty |
-| clock-to-Q at tt, rise and fall (ps) | 453, 457 | 220, 214 | our typical Liberty at its 40 fF clock wire (468 ps slew at the receiver) and 10 fF; the kit's interpolated at 97 ps clock slew and 10 fF |
+| clock-to-Q at tt, rise and fall (ps) | 435, 439 | 220, 214 | our typical Liberty at its 40 fF clock wire (468 ps slew at the receiver) and a net of 10 fF; the kit's interpolated at 97 ps clock slew and 10 fF |
 | setup at tt, D rise and fall (ps) | 198, 192 | 126, 121 | the same Liberty files, ours on the 40 fF data wire, the kit's at 97 ps data and clock slews |
 | supply power, clock at 100 MHz (uW) | 244.7 | 6.5 | `signoff sim signoff/fothar.toml spikes_dff --corner tt --at period=1e-8,1e-9 --samples 0` on the extracted cells of f11f348 but for the flip-flop's VBN pad, which sat on its track then (D64): mean supply current times 1.2 V |
 | supply power, clock at 1 GHz (uW) | 243.1 | 64.3 | the same run |
@@ -803,8 +803,8 @@ With the pair at the receiver, every MCML logic cell owns a receiver for each of
 
 The Liberty describes the pins as follows.
 
-- Output pins carry `max_fanout : 1` and input pins `fanout_load : 1`, so that a timer flags any net of two sinks. max_capacitance is the largest load of the characterised table.
-- The timing point of a pin pair is the crossing of its two wire voltages. A cell's arcs run from that crossing at its input pins to that crossing at its output pins, which are the receiving cell's input pins, so each arc holds the wire's own delay. Delay and transition tables are indexed by the input transition (20% to 80% of the wire swing) and the output net's capacitance (wire and receiving pin). The characteriser loads each output pair with a standard receiver and drives each input pair from a standard tree through a wire.
+- Output pins carry `max_fanout : 1` and input pins `fanout_load : 1`, so that a timer flags any net of two sinks. max_capacitance is the table's largest net capacitance.
+- Arcs are timed at receivers' load nodes, from the cell's own receiver through its output wire to the receiver it feeds, so each arc holds the wire's delay; the tables' load index is the output net's whole capacitance, wire and receiving pin, as a timer reads it (Characterisation).
 - Input capacitance is what the wire sees at the pin, from an AC run. Leakage is VDD times the cell's own tails in each state.
 
 The block flow writes fan-out cells where a net has more than one sink, ties unused outputs to VDD, routes each pair as two signal nets with no buffering or resizing, and places one bias cell per 512 gates at most (Fan-out).
@@ -976,7 +976,7 @@ The MCML cells are characterised as a block uses them, with current-mode pins:
 - Each MCML cell is fed by the bias cell and the reference block of signoff's fixture, on their own supply (design review, R10).
 - Each input pair is driven by a standard tree (the AND2's lower pair and tail) through a wire, the tree's gates ramping between VDD less 0.5 V and VDD in 250 ps. Each output pair feeds the B pair of an extracted AND2, with A held at 1, on the fixture's supply; that AND2 is the standard load.
 - The timing point of a pin pair is the crossing of the load nodes of the receiver that it feeds: the cell's own receiver for an input pair (QA and QA_N, for example), and the standard load's B receiver for an output pair. An arc therefore runs from the cell's receiver through its tree and output wire to the next receiver, and arcs add up along a path. Thresholds are 50% for delay and 20% and 80% for slew of each differential waveform's own swing, from the level before the edge to the level at the end of the run.
-- A receiver's load nodes settle in about 250 ps however fast its wire moves (250 to 255 ps at tt for gate ramps of 20 to 150 ps), so the input slew is set by the input wire: 1, 20, 40, 80 and 160 fF. Each table carries the input slews measured so as its own index_1, 250 to 920 ps at tt. Loads are 1, 5, 10, 20 and 40 fF on each output pin, beside the standard load. One deck for each input pair, edge and wire runs the five loads.
+- A receiver's load nodes settle in about 250 ps however fast its wire moves (250 to 255 ps at tt for gate ramps of 20 to 150 ps), so the input slew is set by the input wire: 1, 20, 40, 80 and 160 fF. Each table carries the input slews measured so as its own index_1, 250 to 920 ps at tt. Loads of 1, 5, 10, 20 and 40 fF sit on each output pin beside the standard load, and each table's load index is the net's capacitance: that load plus the Liberty capacitance of the standard load's pin that the output feeds, B from a true pin and B_N from a complement (5.76 and 6.05 fF at tt, so 6.76 to 45.76 fF from Y). One deck for each input pair, edge and wire runs the five loads.
 - A_N and B_N carry arcs too, of the opposite sense to A and B, with the same figures, since both pins of a pair share one crossing. The output functions are written over both pins of each pair, such as "(A&!A_N)&(B&!B_N)" for Y. Output pins carry `max_fanout : 1` and signal input pins `fanout_load : 1`.
 - Internal energy is written on each output pin: the supply energy of the edge beyond the supply power at the end of the run. No C VDD^2 is taken off, because the output wires are charged by the receiver that they feed and not from the cell's supply. A power tool counts each edge on both output pins (D20).
 - Leakage is VDD times the current out of the cell's VSS pin in each legal state, that is its own tails. The bias cell's leakage is its whole supply power, the reference mirror included.
@@ -990,7 +990,7 @@ The flip-flop's clock-to-Q, setup, hold and pulse widths are characterised in th
 
 The tie cell has no inputs and so no arcs. Its Liberty entry gives each output its constant as the function ("1" on HI, "0" on LO), the area from the LEF and the leakage, VDD times the supply current of an operating point on the extracted cell with both outputs open. The characteriser fails if either output lies more than 10% of VDD from its rail, as signoff's logic judges it. Its Verilog model assigns the constants and has no `specify` block: signoff's liberty check compares `specify` delays only for cells with inputs, so the model without one passes (`signoff run signoff/fothar.toml --only drawn,logic,liberty`).
 
-tcl/chain.tcl compares the committed Liberty with a second simulation: the extracted cell, its input pair driven by a standard tree through a wire and each output pair feeding two extracted AND2 in a chain through B, each stage timed from the cell's receiver to the next one's. The input wire and the load are set apart. At each corner every grid wire runs once, each with the grid load shifted by the corner's place in the specification (tt: 1 and 1, 20 and 5, 40 and 10, 80 and 20, 160 and 40 fF; ss one load further, ff two), so that each corner's tables are read at every row and every column and the three corners read 15 of the 25 entries of a table. Two points lie between grid points on both axes, a 7 fF wire with a 30 fF load and a 30 fF wire with a 7 fF load, and the XOR2's B at ff also runs the two points at which a review of the tables found slews past 5% (26.6 and 28.6 fF, wire and load alike). Each run ends by the characteriser's rule and steps at 20 ps as it does, so that the levels that set the thresholds are read at the same time after the edge. A pin with two side states (the XOR2's) runs under both, and, as in the tables, the slower state gives the delay and the input slew and the greater of the two output slews is the slew. The chain interpolates each delay and output slew table at its own input slew and load, and fails where one differs by more than signoff's 5% or 2 ps. The flip-flop's clock-to-Q tables run in the same way from its clock receiver: two copies of the cell, clocked through their own trees and wires by one source, hold D at 1 and at 0 with each slave preset to the complement by `.ic`, so that one edge times Q's rise and fall, each Q feeding the chain. For the flip-flop's setup and hold it runs both edges of D at 10 and 80 fF data wires, between the table's 1, 20, 40 and 160 fF: a run by the characteriser's rule times the data receiver's slew and its delay from the gate edge, the table is read at that slew, and D is placed so that the receivers' crossings lie the table's constraint apart, with a second run that moves D by what the first missed (the data's delay moves by about 3 ps with the clock edge beside it). The cell must capture there, as the characteriser judges a capture, and be disturbed 30% short of it, as signoff's arcs judge a constraint. It stands in for signoff's arcs, which cannot time these pins (What signoff can judge). Its tests (tests/chain.test) check the interpolation by hand, each bound just inside and just past, an entry raised by 10% at a point, the worst error and the slower state in both orders, the points of each corner and the decks' wires, stops and side states, and missing or garbled tables and measures. `--corner` and `--cell` narrow it to some corners and cells, as the swap_and2_inputs fault uses it; its tests cover each option, a corner or cell that is not known and an option without its name.
+tcl/chain.tcl compares the committed Liberty with a second simulation: the extracted cell, its input pair driven by a standard tree through a wire and each output pair feeding two extracted AND2 in a chain through B, each stage timed from the cell's receiver to the next one's. The input wire and the load are set apart. At each corner every grid wire runs once, each with the grid load shifted by the corner's place in the specification (tt: 1 and 1, 20 and 5, 40 and 10, 80 and 20, 160 and 40 fF; ss one load further, ff two), so that each corner's tables are read at every row and every column and the three corners read 15 of the 25 entries of a table. Two points lie between grid points on both axes, a 7 fF wire with a 30 fF load and a 30 fF wire with a 7 fF load, and the XOR2's B at ff also runs the two points at which a review of the tables found slews past 5% (26.6 and 28.6 fF, wire and load alike). Each run ends by the characteriser's rule and steps at 20 ps as it does, so that the levels that set the thresholds are read at the same time after the edge. A pin with two side states (the XOR2's) runs under both, and, as in the tables, the slower state gives the delay and the input slew and the greater of the two output slews is the slew. The chain interpolates each delay and output slew table at its own input slew and at the load plus the Liberty capacitance of the B pin that the output feeds, as a timer reads it, and fails where one differs by more than signoff's 5% or 2 ps. The flip-flop's clock-to-Q tables run in the same way from its clock receiver: two copies of the cell, clocked through their own trees and wires by one source, hold D at 1 and at 0 with each slave preset to the complement by `.ic`, so that one edge times Q's rise and fall, each Q feeding the chain. For the flip-flop's setup and hold it runs both edges of D at 10 and 80 fF data wires, between the table's 1, 20, 40 and 160 fF: a run by the characteriser's rule times the data receiver's slew and its delay from the gate edge, the table is read at that slew, and D is placed so that the receivers' crossings lie the table's constraint apart, with a second run that moves D by what the first missed (the data's delay moves by about 3 ps with the clock edge beside it). The cell must capture there, as the characteriser judges a capture, and be disturbed 30% short of it, as signoff's arcs judge a constraint. It stands in for signoff's arcs, which cannot time these pins (What signoff can judge). Its tests (tests/chain.test) check the interpolation by hand, the receiving pin's capacitance added to the load, each bound just inside and just past, an entry raised by 10% at a point, the worst error and the slower state in both orders, the points of each corner and the decks' wires, stops and side states, and missing or garbled tables and measures. `--corner` and `--cell` narrow it to some corners and cells, as the swap_and2_inputs fault uses it; its tests cover each option, a corner or cell that is not known and an option without its name.
 
 The bias pins' capacitance and the bias cell's leakage are figures that signoff does not simulate again, and on the current-mode cells so are the delays, slews, energy and signal pin capacitance (What signoff can judge). The test hand-pins finds 2 and 3 fF on 2 and 3 fF pin capacitors in both states and 4 fF on a 4 fF bias pin capacitor by the AC methods, and 60 uW on a 50 uA tail, and the bias bench (`signoff sim signoff/fothar.toml bias --samples 0`, at each corner's own temperature) gives the same bias cell leakage as the Liberty files:
 
@@ -1004,15 +1004,15 @@ Both reference inputs are in the bias cell's leakage. The same bench's tail at t
 
 ### AND2 against the kit
 
-Typical Liberty at 10 fF: ours at its first grid point, whose input slew is the 280 to 285 ps that a 1 fF wire gives at the cell's receiver, and the kit's sg13g2_and2_1 interpolated linearly in its own tables at the same input slew. Our arc runs from the cell's receiver to the next one's and so holds that receiver, where the kit's arc ends at its output pin:
+Typical Liberty files at a net of 10 fF, each interpolated linearly in its own tables: ours in the first row, whose input slew is the 281 to 290 ps that a 1 fF wire gives at the cell's receiver, and the kit's sg13g2_and2_1 at the same input slew. Our arc runs from the cell's receiver to the next one's and so holds that receiver, where the kit's arc ends at its output pin:
 
 | arc | fothar_mcml_and2_1 rise / fall (ps) | sg13g2_and2_1 rise / fall (ps) |
 |---|---|---|
-| A to Y | 265.1 / 264.7 | 169.2 / 156.0 |
-| B to Y | 285.5 / 286.4 | 173.5 / 169.3 |
+| A to Y | 243.9 / 247.1 | 169.4 / 156.2 |
+| B to Y | 266.1 / 269.0 | 174.8 / 170.2 |
 | static power | 61.75 uW | 138 pW |
 
-B is 8% slower than A on either edge, so the later of two signals still belongs on A, though by less than in the voltage-mode AND2 (22 and 35%). The AND2's area is 99.8 um2 against the kit's 9.1.
+B is 9% slower than A on either edge, so the later of two signals still belongs on A, though by less than in the voltage-mode AND2 (22 and 35%). The AND2's area is 99.8 um2 against the kit's 9.1.
 
 ## Supply spikes and power against the kit
 
