@@ -1128,7 +1128,7 @@ No buffering, resizing or clock tree runs, because a CMOS buffer on one wire of 
 | route | 0 violations; pin access 2 min 32 s of CPU, the whole detailed route 253 s on 8 cores |
 | routed check | the kit's DRC with no violation, LVS with 1179 devices matched (signoff's routed check in CI at f11f348) |
 
-The figures are from `make block` at f11f348. tests/block.test simulates the adder's netlist on our Verilog models with their specify delays over all 512 cases of A, B and CI, and the accumulator's over 64 clocked additions, with EN at 0 for the first and every sixteenth; the fault adder_or_unswapped (a carry OR whose output pair is not swapped) fails cases of both. Pin access took 73 s of CPU for the adder alone (Pin landings) and 152 s here. The AND2's, XOR2's, fan-out cell's and bias cell's bias pins are still straps (design review, D58), and four flip-flops with a bias cell take 22 s in the test deck; we have not measured how the 152 s split between the cells.
+The figures are from `make block` at f11f348. tests/block.test simulates the adder's netlist on our Verilog models with their specify delays over all 512 cases of A, B and CI, and the accumulator's over 64 clocked additions, with EN at 0 for the first and every sixteenth, once with the specify delays and once without; the fault adder_or_unswapped (a carry OR whose output pair is not swapped) fails cases of both. It also clocks one flip-flop through three fan-out cells, with and without delays, D changing while the clock is high. Pin access took 73 s of CPU for the adder alone (Pin landings) and 152 s here. The AND2's, XOR2's, fan-out cell's and bias cell's bias pins are still straps (design review, D58), and four flip-flops with a bias cell take 22 s in the test deck; we have not measured how the 152 s split between the cells.
 
 ### Pair lengths
 
