@@ -361,7 +361,7 @@ Drawn AND2 with receivers and the fan-out cell
      - The input slew is set by the input wire (1 to 160 fF), and each table carries its measured slews as its own index_1; the characteriser fails when they do not grow.
      - tests/characterise.test (input-slews cases); every characterisation.
    * - D31
-     - An edge that follows another 6 ns later is up to 6% faster than one from rest (292.6 against 310.0 ps through B at 20 fF, tt), because the wire that has just gone idle is still rising through its clamp, so a cell's delay depends on how long its net has been idle.
+     - An edge that follows another 6 ns later is faster than one from rest, by 6% at tt (292.6 against 310.0 ps through B at 20 fF), because the wire that has just gone idle is still rising through its clamp, so a cell's delay depends on how long its net has been idle.
      - low
      - The tables hold the slower case: each characterised and each chain edge starts from the operating point.
      - The chain deck with its two edges in either order (not kept).

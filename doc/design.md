@@ -307,6 +307,8 @@ With one reference per role the tail holds 45.7 to 54.3 uA and the swing 0.494 t
 - With ITAIL missing, VBN stays at 0.002 to 0.14 V and the tails carry 0.001 to 0.3 uA. VBP sits at VDD, so the gates draw no current and their receivers read 0.03 to 0.16 V: no gate holds a logic state.
 - With IREF missing, the 20 uA sink is off, the OTA has no tail and VBP falls to 5 to 17 mV, so every load is fully on. The tails flow (46.5 to 55.5 uA), but the receivers read -0.008 to 0.07 V: the gates switch current with no usable swing. At ss, -40 C VBP is still moving by 158 mV in the last microsecond.
 
+A block must not be clocked until VBN and VBP have settled after power-up or after a reference returns. The settling time grows with the number of gates on the bias cell, since the cell charges VBN through its own mirror; this power-up run measures it with two AND2 only.
+
 The replica was a full gate. With IREF 13% above typical at ff, -40 C, the cell drew 127 uA against the 120 uA row (bias on the schematics), so the replica is now half a gate. Its narrower devices move the swing by -31 to +3 mV on the schematics, most at ss, -40 C. With the resistor shortened from 50 to 49 um, the extracted swing keeps 12 and 15 mV from the two ends of the row. The half replica also widens the swing's spread under mismatch (Mismatch of the swing).
 
 We also tried a regulated tail mirror, an amplifier holding a fifth-size replica of the stack at the output level. It removed the tail's supply dependence but oscillated, so the simple tail mirror stays (design review, D3).
@@ -983,7 +985,7 @@ The MCML cells are characterised as a block uses them, with current-mode pins:
 - Signal input capacitance is the small-signal value at the operating point, from an AC run at 1 MHz with each pin held by a current source (50 uA on the pin that carries its pair's current, none on the other), the mean over every state. VBN, VBP, IREF and ITAIL are fed through an AC source from a copy of the fixture's voltage.
 - Every operating point starts at gmin stepping (`noopiter`), because direct Newton iteration never converges on a deck with the bias cell. From the state before, it once settled the bias cell at a second solution (design review, D52), so the characteriser fails when the fixture's VBN or VBP at any operating point of the pins deck lies more than 1 mV from the first.
 - Where a pin has two side states that sensitise it (the XOR2's), each table keeps the delay, energy and input slew of the slower state and the greater output slew of the two. The two states' delays lie within 0.3% and their slews up to 4% apart, so a slew taken with the delay followed whichever state came out slower (design review, D55).
-- Each edge runs from the operating point. An edge that follows another 6 ns later is up to 6% faster, because the wire that has just gone idle is still rising through its clamp, so the tables hold the slower case.
+- Each edge runs from the operating point. An edge that follows another 6 ns later is faster than one from rest, by 6% at tt (292.6 against 310.0 ps through B at 20 fF) and by more at ff, because the wire that has just gone idle is still rising through its clamp, so the tables hold the slower case.
 - Each run steps at most 20 ps. The supply charge of an edge is read from a 1 pF capacitor that integrates the VDD source's current in the deck, because the trapezoid of a `meas integ` over 20 ps steps misses up to 2.8% of an edge's energy where the integrator misses 0.33% (the characteriser's deck of the AND2's B fall at tt on a 1 fF wire, from the clean-clone run at b50ffa3, run again at 5 and 20 ps). Delays and slews of that deck moved by at most 0.26% from 5 to 20 ps. A 1 Tohm resistor holds that node at the operating point; without it every DC method fails and ngspice finds the operating point by a transient, which doubled its cost.
 
 The flip-flop's clock-to-Q, setup, hold and pulse widths are characterised in the same run by tcl/flop.tcl (MCML flip-flop, Liberty).
@@ -1100,7 +1102,7 @@ At 500 MHz the MCML divider takes 244 uW at tt against 32 uW for the kit divider
 
 The block is a 4-bit MCML accumulator, fothar_accumulator4, written as structural Verilog by block/accumulator.tcl on the ripple-carry adder of block/adder.tcl, because differential logic cannot be synthesised from single-rail RTL. Each bit of the adder has two XOR2 (propagate and sum), an AND2 for generate, an AND2 for transfer, and an AND2 for the carry OR, which takes both pairs and gives its output with each pair swapped (!C = !G & !T). Every net of more than one sink goes through a fan-out cell, four for each bit of the adder (A, B, propagate and carry).
 
-Each rising edge of CLK adds A and CI to the stored sum, or to zero while EN is 0, and stores the four sum bits and the carry in fothar_mcml_dff_1. The cell has no reset, so a user starts with EN at 0. Each stored bit goes out as R0 to R3 and, through a fan-out cell and an AND2 with its bit of EN, back to the adder's B. The clock pair reaches the five registers through four fan-out cells, CLK to two, each of those to two and one of the four to two more, and EN reaches the four AND2 through three. These are routed as signal pairs like every other net: no clock tree is built. Two bias cells each feed two bits, 31 and 25 gates. The CMOS tie's HI and LO are brought out to the ports TIE_HI and TIE_LO until the DICE configuration register takes them.
+Each rising edge of CLK adds A and CI to the stored sum, or to zero while EN is 0, and stores the four sum bits and the carry in fothar_mcml_dff_1. The cell has no reset, so a user starts with EN at 0, and clocks the block only once VBN and VBP have settled after power-up or after a reference returns (Bias cell, Power-up). Each stored bit goes out as R0 to R3 and, through a fan-out cell and an AND2 with its bit of EN, back to the adder's B. The clock pair reaches the five registers through four fan-out cells, CLK to two, each of those to two and one of the four to two more, and EN reaches the four AND2 through three. These are routed as signal pairs like every other net: no clock tree is built. Two bias cells each feed two bits, 31 and 25 gates. The CMOS tie's HI and LO are brought out to the ports TIE_HI and TIE_LO until the DICE configuration register takes them.
 
 | port | pins | kind |
 |---|---|---|
