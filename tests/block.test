@@ -10,6 +10,13 @@ set cases [file join $root tests cases block]
 # Icarus drops specify blocks unless -gspecify is given, and the benches'
 # waits would then prove nothing about the ripple. The zero-delay runs
 # check the models as a simulator without timing sees them.
+proc folder {name} {
+    set work [file join [temporaryDirectory] block $name]
+    file delete -force $work
+    file mkdir $work
+    return $work
+}
+
 proc compile {name timing sources} {
     set work [file join [temporaryDirectory] block $name]
     set options [expr {$timing eq "specify" ? {-gspecify} : {}}]
@@ -19,9 +26,7 @@ proc compile {name timing sources} {
 }
 
 proc simulate {name script bench {timing specify}} {
-    set work [file join [temporaryDirectory] block $name]
-    file delete -force $work
-    file mkdir $work
+    set work [folder $name]
     exec tclsh $script [file join $work block.v] 2>@1
     return [compile $name $timing [list [file join $work block.v] [file join $::cases $bench.v]]]
 }
@@ -72,9 +77,7 @@ test block-accumulator-zero-delay {64 additions of the accumulator's netlist wit
 
 foreach timing {specify zero} {
     test block-clock-fanout-$timing "a flip-flop clocked through three fan-out cells stores on the rising clock only, $timing delay" -body {
-        set work [file join [temporaryDirectory] block clock_fanout_$timing]
-        file delete -force $work
-        file mkdir $work
+        folder clock_fanout_$timing
         summary clock_fanout_bench [compile clock_fanout_$timing $timing [list [file join $cases clock_fanout_bench.v]]]
     } -result {4 0}
 }
@@ -83,9 +86,7 @@ foreach timing {specify zero} {
 # Four flip-flops on one bias cell, routed by the block's own flow with its
 # router defaults. The flow fails on any violation left after routing.
 test block-registers {four flip-flops in N and FS rows route clean} -body {
-    set work [file join [temporaryDirectory] block registers4]
-    file delete -force $work
-    file mkdir $work
+    set work [folder registers4]
     set log [file join $work flow.log]
     set ::env(FLOW_DESIGN) fothar_registers4
     set ::env(FLOW_NETLIST) [file join $cases registers4.v]
